@@ -1,0 +1,124 @@
+* flag: the tracking dropout flag at load {iload}. FAULT is read where it crosses 1.65 V.
+* Three transients of one VIN profile, each from the regulated start at {vdd}:
+*  run 1 (fast): VIN falls from {vdd} to 3.1 V at 1 V/ms and rises back at 1 V/ms. It locates VL, VH
+*    and the dropout point roughly, and gives fault_delay (FAULT's fall after VIN - VOUT crosses the
+*    static VL on a 1 V/ms ramp).
+*  runs 2 and 3: the same profile, but at 0.05 V/ms (run 2) and 0.0125 V/ms (run 3) through 50 mV
+*    windows centred on run 1's VL, dropout and VH points, 1 V/ms between them.
+* The comparator's lag grows as the square root of the ramp rate (architecture.md, "Dropout flag";
+* review F4), so the post extrapolates VL and VH from runs 2 and 3 to zero rate, and uses those
+* static values for the hysteresis, the VL/dropout ratio and as fault_delay's reference. Dropout is
+* read on run 3's fall (the output capacitor then carries 12.5 uA).
+.param esr=0.05 iload=0.01
+* the VIN profile: levels and times, set by the control section before each run
+.param pv0={vdd} pva=4.3 pvb=4.2 pvc=4.1 pvd=4.0 pve=3.1 pvf=3.5 pvg=3.6
+.param pt1=200u pt2=300u pt3=400u pt4=500u pt5=600u pt6=700u pt7=750u pt8=850u pt9=950u
++ pt10=1050u pt11=1150u
+.include cells/ldo.spice
+.include benches/harness.inc
+Vin VIN 0 PWL(0 {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve}
++ {pt7} {pve} {pt8} {pvf} {pt9} {pvg} {pt10} {pv0} {pt11} {pv0})
+Iload VOUT 0 {iload}
+Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+op
+let v0 = v(vin)
+set s_v0 = "$&v0"
+* run 1: one 1 V/ms ramp down and up (the window levels only need to be ordered)
+set s_va = "$&v0"
+set s_vb = "$&v0"
+set s_vc = "$&v0"
+set s_vd = "$&v0"
+set s_vf = 3.2
+set s_vg = 3.2
+set s_rs = 1000
+set run = 1
+while $run <= 3
+  let rf = 1000
+  let rs = $s_rs
+  let v0 = $s_v0
+  let va = $s_va
+  let vb = $s_vb
+  let vc = $s_vc
+  let vd = $s_vd
+  let ve = 3.1
+  let vf = $s_vf
+  let vg = $s_vg
+  let t1 = 200e-6
+  let t2 = t1 + (v0 - va)/rf + 1e-9
+  let t3 = t2 + (va - vb)/rs + 1e-9
+  let t4 = t3 + (vb - vc)/rf + 1e-9
+  let t5 = t4 + (vc - vd)/rs + 1e-9
+  let t6 = t5 + (vd - ve)/rf + 1e-9
+  let t7 = t6 + 50e-6
+  let t8 = t7 + (vf - ve)/rf + 1e-9
+  let t9 = t8 + (vg - vf)/rs + 1e-9
+  let t10 = t9 + (v0 - vg)/rf + 1e-9
+  let t11 = t10 + 100e-6
+  let tstop_s = t11
+  let rate_vps = rs
+  let reg_from = 150e-6
+  let reg_to = t1
+  let tmax = 1e-6
+  if $run > 1
+    let tmax = 4e-6
+  end
+  alterparam pva = $&va
+  alterparam pvb = $&vb
+  alterparam pvc = $&vc
+  alterparam pvd = $&vd
+  alterparam pvf = $&vf
+  alterparam pvg = $&vg
+  alterparam pt2 = $&t2
+  alterparam pt3 = $&t3
+  alterparam pt4 = $&t4
+  alterparam pt5 = $&t5
+  alterparam pt6 = $&t6
+  alterparam pt7 = $&t7
+  alterparam pt8 = $&t8
+  alterparam pt9 = $&t9
+  alterparam pt10 = $&t10
+  alterparam pt11 = $&t11
+  reset
+  wrdata flag_meta$run.txt tstop_s rate_vps reg_from reg_to t2 t6 t7 t10
+  tran 0.1u $&t11 0 $&tmax
+  write flag_run$run.raw v(vin) v(vout) v(fault)
+  if $run = 1
+*   windows for runs 2 and 3 from run 1's crossings; a missing crossing voids the run
+    meas tran est_vinl find v(vin) when v(fault)=1.65 fall=1
+    meas tran est_vinh find v(vin) when v(fault)=1.65 rise=1
+    meas tran est_vreg avg v(vout) from=150u to=200u
+    let est_lvl = est_vreg - 0.1
+    meas tran est_vind find v(vin) when v(vout)=$&est_lvl fall=1
+    let w = 0.025
+    let wa = est_vinl + w
+    let wb = est_vinl - w
+    let wc = est_vind + w
+    if wc > wb
+      let wc = wb
+    end
+    let wd = est_vind - w
+    if wd < 3.11
+      let wd = 3.11
+    end
+    let wf = est_vinh - w
+    let wg = est_vinh + w
+    set s_va = "$&wa"
+    set s_vb = "$&wb"
+    set s_vc = "$&wc"
+    set s_vd = "$&wd"
+    set s_vf = "$&wf"
+    set s_vg = "$&wg"
+    set s_rs = 50
+  end
+  if $run = 2
+    set s_rs = 12.5
+  end
+  let run = $run + 1
+  set run = "$&run"
+end
+.endc
+.end

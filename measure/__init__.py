@@ -1,0 +1,1 @@
+"""Measurement of the mobilerailguard benches: reads the decks' raw files and prints figures."""

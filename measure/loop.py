@@ -1,0 +1,69 @@
+"""loop bench: phase margin of T = -v(FBD)/v(FBA), with crossover and gain margin.
+
+The AC run counts only if its operating point is the regulated one (review F6): VOUT within 1% of
+3.3 V and EAO off its rails.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from measure.common import MeasureError, load_raw, main, read_meta
+
+VNOM = 3.3
+RAIL_MARGIN = 0.3  # EAO must sit this far inside GND..VIN
+
+
+def check_op(op: dict, path: Path) -> None:
+    try:
+        vin, vout, eao = (op[k] for k in ("op_vin", "op_vout", "op_eao"))
+    except KeyError as exc:
+        raise MeasureError(f"{path}: operating point lacks {exc} (figure pm_deg)") from exc
+    if abs(vout - VNOM) > 0.01 * VNOM:
+        raise MeasureError(f"{path}: operating point VOUT {vout:.4g} V is not within 1% of 3.3 V "
+                           "(figure pm_deg)")
+    if not (RAIL_MARGIN < eao < vin - RAIL_MARGIN):
+        raise MeasureError(f"{path}: operating point EAO {eao:.4g} V is on a rail (figure pm_deg)")
+
+
+def margins(freq: np.ndarray, t: np.ndarray, path: Path) -> dict[str, float]:
+    """Phase margin at the first fall of |T| through 1; gain margin where the phase reaches -180."""
+    mag = np.abs(t)
+    phase = np.degrees(np.unwrap(np.angle(t)))
+    if mag[0] <= 1:
+        raise MeasureError(f"{path}: loop gain {mag[0]:.3g} at {freq[0]:.3g} Hz is not above 1 "
+                           "(figure pm_deg)")
+    # phase is taken from DC, where T is real and positive
+    if abs(phase[0]) > 60:
+        phase = phase - 360 * np.round(phase[0] / 360)
+        if abs(phase[0]) > 60:
+            raise MeasureError(f"{path}: loop gain at {freq[0]:.3g} Hz has phase {phase[0]:.1f} "
+                               "deg: the loop is not negative feedback (figure pm_deg)")
+    below = np.nonzero(mag <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError(f"{path}: |T| never falls to 1 below {freq[-1]:.3g} Hz (figure pm_deg)")
+    i = below[0]
+    lm = np.log10(mag[i - 1:i + 1])
+    frac = (0 - lm[0]) / (lm[1] - lm[0])
+    lf = np.log10(freq[i - 1:i + 1])
+    fc = 10 ** (lf[0] + frac * (lf[1] - lf[0]))
+    pc = phase[i - 1] + frac * (phase[i] - phase[i - 1])
+    out = {"pm_deg": 180.0 + pc, "crossover_khz": fc / 1e3, "dc_gain_db": 20 * np.log10(mag[0])}
+    under = np.nonzero(phase <= -180)[0]
+    if len(under):
+        j = under[0]
+        gm = -20 * np.log10(mag[j])
+        out["gain_margin_db"] = gm
+    return out
+
+
+def measure(run: Path) -> dict[str, float]:
+    op_path, ac_path = run / "loop_op.txt", run / "loop_ac.raw"
+    check_op(read_meta(op_path, "pm_deg"), op_path)
+    ac = load_raw(ac_path, ["frequency", "v(fbd)", "v(fba)"], "pm_deg")
+    freq = np.real(ac["frequency"])
+    t = -ac["v(fbd)"] / ac["v(fba)"]
+    return margins(freq, t, ac_path)
+
+
+if __name__ == "__main__":
+    main(measure)
