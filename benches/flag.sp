@@ -10,7 +10,7 @@
 * static values for the hysteresis, the VL/dropout ratio and as fault_delay's reference. Dropout is
 * read on run 3's fall (the output capacitor then carries 12.5 uA).
 .param esr=0.05 iload=0.01
-* the VIN profile: levels and times, set by the control section before each run
+* the VIN profile: levels and times, set by the control section before each run (alterparam)
 .param pv0={vdd} pva=4.3 pvb=4.2 pvc=4.1 pvd=4.0 pve=3.1 pvf=3.5 pvg=3.6
 .param pt1=200u pt2=300u pt3=400u pt4=500u pt5=600u pt6=700u pt7=750u pt8=850u pt9=950u
 + pt10=1050u pt11=1150u
@@ -27,7 +27,7 @@ set wr_singlescale
 op
 let v0 = v(vin)
 set s_v0 = "$&v0"
-* run 1: one 1 V/ms ramp down and up (the window levels only need to be ordered)
+* run 1: 1 V/ms down and up; its windows are empty (all levels at v0, the rise at 3.2 V)
 set s_va = "$&v0"
 set s_vb = "$&v0"
 set s_vc = "$&v0"
@@ -37,6 +37,8 @@ set s_vg = 3.2
 set s_rs = 1000
 set run = 1
 while $run <= 3
+* a fresh plot for this run's scalars, so that wrdata writes one line of them
+  setplot new
   let rf = 1000
   let rs = $s_rs
   let v0 = $s_v0
@@ -47,16 +49,17 @@ while $run <= 3
   let ve = 3.1
   let vf = $s_vf
   let vg = $s_vg
+* breakpoints 0.1 us apart at least, so that no two PWL times coincide
   let t1 = 200e-6
-  let t2 = t1 + (v0 - va)/rf + 1e-9
-  let t3 = t2 + (va - vb)/rs + 1e-9
-  let t4 = t3 + (vb - vc)/rf + 1e-9
-  let t5 = t4 + (vc - vd)/rs + 1e-9
-  let t6 = t5 + (vd - ve)/rf + 1e-9
+  let t2 = t1 + (v0 - va)/rf + 1e-7
+  let t3 = t2 + (va - vb)/rs + 1e-7
+  let t4 = t3 + (vb - vc)/rf + 1e-7
+  let t5 = t4 + (vc - vd)/rs + 1e-7
+  let t6 = t5 + (vd - ve)/rf + 1e-7
   let t7 = t6 + 50e-6
-  let t8 = t7 + (vf - ve)/rf + 1e-9
-  let t9 = t8 + (vg - vf)/rs + 1e-9
-  let t10 = t9 + (v0 - vg)/rf + 1e-9
+  let t8 = t7 + (vf - ve)/rf + 1e-7
+  let t9 = t8 + (vg - vf)/rs + 1e-7
+  let t10 = t9 + (v0 - vg)/rf + 1e-7
   let t11 = t10 + 100e-6
   let tstop_s = t11
   let rate_vps = rs
@@ -83,28 +86,43 @@ while $run <= 3
   alterparam pt10 = $&t10
   alterparam pt11 = $&t11
   reset
-  wrdata flag_meta$run.txt tstop_s rate_vps reg_from reg_to t2 t6 t7 t10
+  wrdata flag_meta{$run}.txt tstop_s rate_vps reg_from reg_to t2 t6 t7 t10
   tran 0.1u $&t11 0 $&tmax
-  write flag_run$run.raw v(vin) v(vout) v(fault)
+  write flag_run{$run}.raw v(vin) v(vout) v(fault)
   if $run = 1
-*   windows for runs 2 and 3 from run 1's crossings; a missing crossing voids the run
+*   Windows for runs 2 and 3 around run 1's crossings: VIN at FAULT's fall (VL), VIN where VOUT
+*   has fallen 100 mV (dropout), VIN at FAULT's rise (VH). A crossing missing here leaves the
+*   windows empty and the post reports the missing crossing.
     meas tran est_vinl find v(vin) when v(fault)=1.65 fall=1
     meas tran est_vinh find v(vin) when v(fault)=1.65 rise=1
     meas tran est_vreg avg v(vout) from=150u to=200u
     let est_lvl = est_vreg - 0.1
     meas tran est_vind find v(vin) when v(vout)=$&est_lvl fall=1
-    let w = 0.025
-    let wa = est_vinl + w
-    let wb = est_vinl - w
-    let wc = est_vind + w
+    let w = 0.02
+*   the two falling windows in descending order of VIN, the lower one kept below the upper
+    let chi = est_vinl
+    let clo = est_vind
+    if est_vind > est_vinl
+      let chi = est_vind
+      let clo = est_vinl
+    end
+    let wa = chi + w
+    let wb = chi - w
+    let wc = clo + w
     if wc > wb
       let wc = wb
     end
-    let wd = est_vind - w
+    let wd = clo - w
     if wd < 3.11
       let wd = 3.11
     end
+    if wd > wc - 0.001
+      let wd = wc - 0.001
+    end
     let wf = est_vinh - w
+    if wf < 3.11
+      let wf = 3.11
+    end
     let wg = est_vinh + w
     set s_va = "$&wa"
     set s_vb = "$&wb"

@@ -5,6 +5,9 @@ from measure.common import MeasureError, first_crossing, load_tran, main, read_m
 
 VNOM = 3.3
 FAULT_LEVEL = 1.65
+# DO and UV are read this long after FAULT's fall: FAULT crosses 1.65 V while the flag that pulled
+# it is still on its way to VIN, and VOUT keeps falling, so neither flag changes in between.
+SETTLE_S = 5e-6
 
 
 def measure(run: Path) -> dict[str, float]:
@@ -19,8 +22,12 @@ def measure(run: Path) -> dict[str, float]:
     if tc < meta["t_slow"]:
         raise MeasureError(f"{raw}: FAULT fell at {tc:.4g} s, before the slow drag began "
                            "(figure trip_pct)")
-    vin = value_at(t, data["v(vin)"], tc)
-    logic = {name: float(value_at(t, data[f"v(xdut.{name})"], tc) > vin / 2)
+    ts = tc + SETTLE_S
+    if ts > t[-1]:
+        raise MeasureError(f"{raw}: FAULT fell at {tc:.4g} s, too near the run's end to read DO "
+                           "and UV (figure trip_pct)")
+    vin = value_at(t, data["v(vin)"], ts)
+    logic = {name: float(value_at(t, data[f"v(xdut.{name})"], ts) > vin / 2)
              for name in ("do", "uv")}
     return {"trip_pct": value_at(t, data["v(vout)"], tc) / VNOM * 100.0,
             "do_at_trip": logic["do"], "uv_at_trip": logic["uv"]}

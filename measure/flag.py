@@ -1,0 +1,97 @@
+"""flag bench: the tracking dropout flag's VL, VH, hysteresis, VL/dropout and FAULT delay.
+
+Runs 2 and 3 cross each threshold at two slow rates r2 > r3. The comparator's lag on a ramp of
+rate r grows as sqrt(r) (architecture.md, "Dropout flag"; review F4), so a threshold read at rate r
+is V(r) = V0 + k*sqrt(r), and the two readings give the static value
+    V0 = (V3*sqrt(r2) - V2*sqrt(r3)) / (sqrt(r2) - sqrt(r3)).
+VL and VH are VIN - VOUT where FAULT crosses 1.65 V (falling and rising). The static values give
+vl_mv, hyst_mv and vl_ratio, and are fault_delay's reference: the delay is from VIN - VOUT crossing
+the static VL on run 1's 1 V/ms fall to FAULT's fall. Dropout is VIN - VOUT where VOUT has fallen
+100 mV from its regulated value, on run 3's fall.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from measure.common import MeasureError, first_crossing, load_tran, main, read_meta, value_at
+from measure.dropout import dropout_point
+
+FAULT_LEVEL = 1.65
+VNOM = 3.3
+NAMES = ["v(vin)", "v(vout)", "v(fault)"]
+
+
+def load_run(run: Path, k: int, figure: str):
+    meta = read_meta(run / f"flag_meta{k}.txt", figure)
+    raw = run / f"flag_run{k}.raw"
+    data = load_tran(raw, NAMES, meta["tstop_s"], figure)
+    t, vout, fault = data["time"], data["v(vout)"], data["v(fault)"]
+    if fault[0] < FAULT_LEVEL:
+        raise MeasureError(f"{raw}: FAULT starts low (figure {figure})")
+    if abs(vout[0] - VNOM) > 0.1 * VNOM:
+        raise MeasureError(f"{raw}: VOUT starts at {vout[0]:.4g} V, not regulated (figure {figure})")
+    return raw, meta, t, data["v(vin)"] - vout, vout, fault
+
+
+def thresholds(run: Path, k: int, figure: str) -> tuple[float, float, float]:
+    """(rate in V/s, VL, VH) of one run: the first FAULT fall after the fall begins, the first
+    rise after the rise begins."""
+    raw, meta, t, head, _, fault = load_run(run, k, figure)
+    tl = first_crossing(t, fault, FAULT_LEVEL, "fall", raw, "vl_mv", after=meta["reg_to"],
+                        before=meta["t7"])
+    th = first_crossing(t, fault, FAULT_LEVEL, "rise", raw, "hyst_mv", after=meta["t7"])
+    return meta["rate_vps"], value_at(t, head, tl), value_at(t, head, th)
+
+
+def static(v_fast: float, v_slow: float, r_fast: float, r_slow: float) -> float:
+    """Extrapolate two readings to zero rate with the sqrt(rate) law."""
+    s_f, s_s = np.sqrt(r_fast), np.sqrt(r_slow)
+    if not s_f > s_s > 0:
+        raise MeasureError(f"ramp rates {r_fast} and {r_slow} V/s are not two distinct slow rates")
+    return float((v_slow * s_f - v_fast * s_s) / (s_f - s_s))
+
+
+def dropout_on(run: Path, k: int) -> float:
+    raw, meta, t, head, vout, _ = load_run(run, k, "vl_ratio")
+    fall = t <= meta["t7"]
+    return dropout_point(t[fall], (head + vout)[fall], vout[fall], meta["reg_from"],
+                         meta["reg_to"], raw, "vl_ratio")[1]
+
+
+def fault_delay(run: Path, vl0: float) -> float:
+    raw, meta, t, head, _, fault = load_run(run, 1, "fault_delay_us")
+    tx = first_crossing(t, head, vl0, "fall", raw, "fault_delay_us", after=meta["reg_to"],
+                        before=meta["t7"])
+    tf = first_crossing(t, fault, FAULT_LEVEL, "fall", raw, "fault_delay_us",
+                        after=meta["reg_to"], before=meta["t7"])
+    if tf < tx:
+        raise MeasureError(f"{raw}: FAULT fell {1e6 * (tx - tf):.3g} us before VIN - VOUT reached "
+                           f"the static VL {1e3 * vl0:.4g} mV (figure fault_delay_us)")
+    return tf - tx
+
+
+def measure(run: Path) -> dict[str, float]:
+    r2, vl2, vh2 = thresholds(run, 2, "vl_mv")
+    r3, vl3, vh3 = thresholds(run, 3, "vl_mv")
+    vl0, vh0 = static(vl2, vl3, r2, r3), static(vh2, vh3, r2, r3)
+    dropout = dropout_on(run, 3)
+    if not dropout > 0:
+        raise MeasureError(f"{run}: dropout {dropout:.4g} V is not positive (figure vl_ratio)")
+    return {
+        "vl_mv": 1e3 * vl0,
+        "vh_mv": 1e3 * vh0,
+        "hyst_mv": 1e3 * (vh0 - vl0),
+        "vl_ratio": vl0 / dropout,
+        "dropout_mv": 1e3 * dropout,
+        "fault_delay_us": 1e6 * fault_delay(run, vl0),
+        "rate2_vps": r2,
+        "hyst_rate2_mv": 1e3 * (vh2 - vl2),
+        "rate3_vps": r3,
+        "hyst_rate3_mv": 1e3 * (vh3 - vl3),
+        "hyst_rate_diff_mv": 1e3 * abs((vh2 - vl2) - (vh3 - vl3)),
+        "vl_rate3_mv": 1e3 * vl3,
+    }
+
+
+if __name__ == "__main__":
+    main(measure)

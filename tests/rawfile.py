@@ -1,0 +1,45 @@
+"""Writes ngspice-style binary raw files for the measurement tests (the form ngspice's `write` gives)."""
+from pathlib import Path
+
+import numpy as np
+
+
+def write_raw(path: Path, traces: dict[str, np.ndarray], plotname: str = "Transient Analysis",
+              kinds: dict[str, str] | None = None) -> Path:
+    """Real or complex traces, the first one being the scale; all of one length."""
+    names = list(traces)
+    cplx = any(np.iscomplexobj(v) for v in traces.values())
+    if cplx:
+        cols = [np.asarray(traces[n], dtype=complex) for n in names]
+        data = np.column_stack([x for c in cols for x in (c.real, c.imag)]).astype("<f8")
+    else:
+        data = np.column_stack([np.asarray(traces[n], dtype="<f8") for n in names])
+    kinds = kinds or {}
+    scale_kind = "time" if names[0] == "time" else "frequency"
+    lines = ["Title: * measurement test case", "Date: test", "Command: ngspice-45, test writer",
+             f"Plotname: {plotname}", f"Flags: {'complex' if cplx else 'real'}", f"No. Variables: {len(names)}",
+             f"No. Points: {len(data)}", "Variables:"]
+    for i, n in enumerate(names):
+        kind = scale_kind if i == 0 else kinds.get(n, "current" if n.startswith("i(") else "voltage")
+        lines.append(f"\t{i}\t{n}\t{kind}")
+    lines.append("Binary:")
+    path = Path(path)
+    path.write_bytes(("\n".join(lines) + "\n").encode("ascii") + data.tobytes())
+    return path
+
+
+def write_meta(path: Path, values: dict[str, float]) -> Path:
+    """A meta file in the form of ngspice's wrdata with wr_vecnames and wr_singlescale: a scale
+    column first, then one column per scalar."""
+    names = ["scale", *values]
+    nums = [0.0, *values.values()]
+    Path(path).write_text(" ".join(f"{n:>15}" for n in names) + "\n"
+                          + " ".join(f"{v:15.8e}" for v in nums) + "\n")
+    return Path(path)
+
+
+def pwl(points: list[list[float]], extra: int = 2001) -> tuple[np.ndarray, np.ndarray]:
+    """A piecewise-linear waveform, sampled on a uniform grid joined with its own corners."""
+    p = np.asarray(points, dtype=float)
+    grid = np.union1d(np.linspace(p[0, 0], p[-1, 0], extra), p[:, 0])
+    return grid, np.interp(grid, p[:, 0], p[:, 1])

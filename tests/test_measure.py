@@ -1,0 +1,201 @@
+"""Tests of the measurement code (measure/) on synthetic waveforms from tests/cases/.
+
+Each raw file is written here in ngspice's binary form and read back through spicelib's RawRead,
+as the bench posts read the decks' own files.
+"""
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import flag, iq, loop, regulation
+from measure.common import MeasureError, crossings, first_crossing, load_raw, load_tran, low_intervals
+from rawfile import pwl, write_meta, write_raw
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CROSS = json.loads((CASES / "crossings.json").read_text())
+
+
+def wave(case):
+    t_us, v = pwl(case["points"])
+    return t_us * 1e-6, v
+
+
+@pytest.mark.parametrize("case", CROSS["cases"], ids=lambda c: c["name"])
+def test_crossings_in_either_order(tmp_path, case):
+    t, v = wave(case)
+    raw = write_raw(tmp_path / "c.raw", {"time": t, "v(fault)": v})
+    data = load_tran(raw, ["v(fault)"], t[-1], "test")
+    level = CROSS["level"]
+    for direction in ("fall", "rise"):
+        got = np.array(crossings(data["time"], data["v(fault)"], level, direction)) * 1e6
+        assert got == pytest.approx(case[direction], abs=1e-6), direction
+
+
+@pytest.mark.parametrize("case", CROSS["cases"], ids=lambda c: c["name"])
+def test_low_intervals_count_a_low_start(case):
+    t, v = wave(case)
+    assert low_intervals(t, v, CROSS["level"]) == case["low_intervals"]
+
+
+def test_missing_crossing_is_an_error():
+    case = next(c for c in CROSS["cases"] if c["name"] == "never_low")
+    t, v = wave(case)
+    with pytest.raises(MeasureError, match="no fall of level 1.65"):
+        first_crossing(t, v, 1.65, "fall", "never_low.raw", "test")
+
+
+def regulation_run(tmp_path, fault_points, tstop_us=1300.0, cut_us=None):
+    t, vf = pwl(fault_points)
+    t = t * 1e-6
+    vout = 3.3 - 0.01 * np.sin(t * 2e4)
+    keep = t <= (cut_us if cut_us else tstop_us) * 1e-6
+    write_raw(tmp_path / "regulation.raw", {"time": t[keep], "v(vout)": vout[keep],
+                                           "v(fault)": vf[keep]})
+    write_meta(tmp_path / "regulation_meta.txt",
+               {"tstop_s": tstop_us * 1e-6, "w0_from": 150e-6, "w0_to": 200e-6, "w25_from": 450e-6,
+                "w25_to": 500e-6, "w50_from": 850e-6, "w50_to": 900e-6})
+    return tmp_path
+
+
+def test_regulation_fault_starting_low_counts_once(tmp_path):
+    # review F5: FAULT low from t = 0 and never falling again is one low interval, not zero
+    run = regulation_run(tmp_path, [[0, 0.0], [1300, 0.0]])
+    assert regulation.measure(run)["fault_edges"] == 1
+
+
+def test_regulation_clean_run(tmp_path):
+    run = regulation_run(tmp_path, [[0, 3.3], [1300, 3.3]])
+    fig = regulation.measure(run)
+    assert fig["fault_edges"] == 0
+    assert fig["vout_error_pct"] == pytest.approx(0.01 / 3.3 * 100, rel=1e-3)
+
+
+def test_truncated_transient_is_an_error(tmp_path):
+    # review F6: a transient that stops short of its stop time is not measured as whole
+    run = regulation_run(tmp_path, [[0, 3.3], [1300, 3.3]], cut_us=1000.0)
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        regulation.measure(run)
+
+
+def iq_run(tmp_path):
+    t = np.linspace(0, 400e-6, 401)
+    write_raw(tmp_path / "iq.raw", {"time": t, "i(vin)": np.full_like(t, -50e-6),
+                                   "v(vout)": np.full_like(t, 3.3)})
+    write_meta(tmp_path / "iq_meta.txt", {"tstop_s": 400e-6, "t_from": 200e-6})
+    return tmp_path
+
+
+def test_iq_reads_back(tmp_path):
+    assert iq.measure(iq_run(tmp_path))["iq_ua"] == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("damage", ["header", "cut", "empty"])
+def test_garbled_raw_fails(tmp_path, damage):
+    run = iq_run(tmp_path)
+    raw = run / "iq.raw"
+    data = raw.read_bytes()
+    if damage == "header":
+        data = data.replace(b"No. Points: 401", b"No. Points: 4x1").replace(b"Variables:", b"Varia#les:")
+    elif damage == "cut":
+        data = data[: len(data) // 2 + 3]
+    else:
+        data = b""
+    raw.write_bytes(data)
+    with pytest.raises(MeasureError):
+        iq.measure(run)
+
+
+def test_garbled_raw_fails_from_the_command_line(tmp_path):
+    run = iq_run(tmp_path)
+    (run / "iq.raw").write_bytes(b"Title: garbage\n\x00\x01\x02 not a raw file")
+    proc = subprocess.run([sys.executable, "-m", "measure.iq", str(run)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert proc.returncode != 0
+    assert "iq.raw" in proc.stderr
+    assert "iq_ua =" not in proc.stdout
+
+
+def loop_run(tmp_path, vout=3.3, eao=3.0, vin=5.0):
+    f = np.logspace(-2, 8, 401)
+    s = 2j * np.pi * f
+    t = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)))
+    write_raw(tmp_path / "loop_ac.raw", {"frequency": f, "v(fbd)": -t, "v(fba)": np.ones_like(t)},
+              plotname="AC Analysis")
+    write_meta(tmp_path / "loop_op.txt", {"op_vin": vin, "op_vout": vout, "op_eao": eao})
+    return tmp_path, f, t
+
+
+def test_loop_phase_margin_of_a_known_loop(tmp_path):
+    run, f, t = loop_run(tmp_path)
+    # the same loop on a fine grid
+    ff = np.logspace(4, 7, 300001)
+    s = 2j * np.pi * ff
+    tt = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)))
+    k = np.argmin(np.abs(np.abs(tt) - 1))
+    fig = loop.measure(run)
+    assert fig["crossover_khz"] == pytest.approx(ff[k] / 1e3, rel=0.01)
+    assert fig["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(tt[k])), abs=0.5)
+
+
+@pytest.mark.parametrize("op", [{"vout": 3.25}, {"eao": 4.9}, {"eao": 0.1}])
+def test_loop_refuses_a_wrong_operating_point(tmp_path, op):
+    # review F6: an AC run off the regulated point is not a phase margin
+    run, _, _ = loop_run(tmp_path, **op)
+    with pytest.raises(MeasureError, match="operating point"):
+        loop.measure(run)
+
+
+FLAG = json.loads((CASES / "flag_ramps.json").read_text())
+
+
+def flag_runs(tmp_path, drop_fall_in=None):
+    c = FLAG
+    v0, vlow = c["vin_start"], c["vin_low"]
+    for k, rate in enumerate(c["rates_vps"], start=1):
+        lag = c["lag_k"] * np.sqrt(rate)
+        t1 = 200e-6
+        t6 = t1 + (v0 - vlow) / rate
+        t7 = t6 + 50e-6
+        t10 = t7 + (v0 - vlow) / rate
+        tstop = t10 + 100e-6
+        fall = t1 + (v0 - 3.3 - (c["vl0"] - lag)) / rate
+        rise = t7 + (3.3 + c["vh0"] + lag - vlow) / rate
+        # FAULT's edges take 2 ns and cross 1.65 V at their midpoints, the times above
+        edges = [fall - 1e-9, fall + 1e-9, rise - 1e-9, rise + 1e-9]
+        t = np.union1d(np.linspace(0, tstop, 200001), [t1, t6, t7, t10, tstop, *edges])
+        vin = np.interp(t, [0, t1, t6, t7, t10, tstop], [v0, v0, vlow, vlow, v0, v0])
+        vout = np.minimum(3.3, vin - c["dropout"])
+        fault = np.interp(t, [0, *edges, tstop], [3.3, 3.3, 0.0, 0.0, 3.3, 3.3])
+        if drop_fall_in == k:
+            fault = np.full_like(t, 3.3)
+        write_raw(tmp_path / f"flag_run{k}.raw", {"time": t, "v(vin)": vin, "v(vout)": vout,
+                                                 "v(fault)": fault})
+        write_meta(tmp_path / f"flag_meta{k}.txt",
+                   {"tstop_s": tstop, "rate_vps": rate, "reg_from": 150e-6, "reg_to": t1,
+                    "t2": t1, "t6": t6, "t7": t7, "t10": t10})
+    return tmp_path
+
+
+def test_flag_extrapolates_to_the_static_thresholds(tmp_path):
+    # issue 4, case 1: the ramp lag must not widen the hysteresis or shorten the delay
+    fig = flag.measure(flag_runs(tmp_path))
+    c = FLAG
+    assert fig["vl_mv"] == pytest.approx(1e3 * c["vl0"], abs=0.01)
+    assert fig["vh_mv"] == pytest.approx(1e3 * c["vh0"], abs=0.01)
+    assert fig["hyst_mv"] == pytest.approx(1e3 * (c["vh0"] - c["vl0"]), abs=0.02)
+    assert fig["vl_ratio"] == pytest.approx(c["vl0"] / c["dropout"], rel=1e-3)
+    assert fig["dropout_mv"] == pytest.approx(1e3 * c["dropout"], abs=0.01)
+    r1 = c["rates_vps"][0]
+    assert fig["fault_delay_us"] == pytest.approx(1e6 * c["lag_k"] * np.sqrt(r1) / r1, rel=0.01)
+    # the readings at each rate are wider than the static hysteresis, as the lag makes them
+    assert fig["hyst_rate2_mv"] > fig["hyst_mv"] and fig["hyst_rate3_mv"] > fig["hyst_mv"]
+
+
+def test_flag_missing_fall_is_an_error(tmp_path):
+    with pytest.raises(MeasureError, match="flag_run3.raw: no fall"):
+        flag.measure(flag_runs(tmp_path, drop_fall_in=3))
