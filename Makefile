@@ -1,0 +1,44 @@
+# mobilerailguard: characterisation, tests and sign-off.
+#   make characterise              every bench at the typical corner (the README's first command)
+#   make test                      the measurement and sizing tests, then the whole sign-off
+#   make sim BENCH=flag CORNER=tt  one bench at one corner, while designing (AT=iload=0.05 optional)
+#   make sizing                    print the main sizes from the plan's equations
+
+PYTHON ?= python3
+CONFIG := signoff/mobilerailguard.toml
+BENCHES := iq regulation ilimit flag dropout uv loop
+BENCH ?= flag
+CORNER ?= tt
+AT ?=
+DEPS := build/deps.stamp
+
+.PHONY: all characterise test pytest signoff sim sizing deps clean
+
+all: characterise
+
+# Python packages that measure/, sizing/ and tests/ import, from the package registry
+$(DEPS):
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check spicelib matplotlib pytest
+	@mkdir -p build && touch $@
+
+deps: $(DEPS)
+
+characterise: $(DEPS)
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
+
+sim: $(DEPS)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
+
+sizing: $(DEPS)
+	$(PYTHON) -m sizing
+
+pytest: $(DEPS)
+	$(PYTHON) -m pytest -q tests
+
+signoff: $(DEPS)
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+clean:
+	rm -rf build
