@@ -1,5 +1,5 @@
 * loop: loop gain broken at the error amplifier's FB input, DC loop closed. The divider's tap FBD
-* reaches the amplifier's input FBA through 1 MH (a short at DC, open at every frequency of
+* reaches the amplifier's input FBA through 1e12 H (a short at DC, open at every frequency of
 * interest); 1 F from FBA to the AC source sets v(FBA) = 1. Loop gain T = -v(FBD)/v(FBA).
 * Load {iload}, ESR {esr}. The operating point is written first, so the post can refuse an AC run
 * that was not taken at the regulated point (review F6).
@@ -8,7 +8,7 @@
 .include benches/harness.inc
 Vin VIN 0 {vdd}
 Xdut VIN 0 VOUT VREF IBIAS FAULT FBD FBA ldo_loop
-Lbrk FBD FBA 1meg
+Lbrk FBD FBA 1e12
 Cinj FBA inj 1
 Vinj inj 0 DC 0 AC 1
 Iload VOUT 0 {iload}
@@ -18,9 +18,11 @@ op
 let op_vin = v(vin)
 let op_vout = v(vout)
 let op_eao = v(xdut.eao)
+* the clamp's sense node L sits at VIN while the current limit is off
+let op_clamp_l = v(xdut.xpass.l)
 set wr_vecnames
 set wr_singlescale
-wrdata loop_op.txt op_vin op_vout op_eao
+wrdata loop_op.txt op_vin op_vout op_eao op_clamp_l
 ac dec 40 0.01 100meg
 write loop_ac.raw v(fbd) v(fba)
 .endc

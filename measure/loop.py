@@ -1,7 +1,8 @@
 """loop bench: phase margin of T = -v(FBD)/v(FBA), with crossover and gain margin.
 
 The AC run counts only if its operating point is the regulated one (review F6): VOUT within 1% of
-3.3 V and EAO off its rails.
+3.3 V, EAO off its rails, and the current-limit clamp off (its sense node L within CLAMP_OFF_V of
+VIN, where the clamp's output device MCL has no gate drive).
 """
 from pathlib import Path
 
@@ -11,11 +12,12 @@ from measure.common import MeasureError, load_raw, main, read_meta
 
 VNOM = 3.3
 RAIL_MARGIN = 0.3  # EAO must sit this far inside GND..VIN
+CLAMP_OFF_V = 0.5  # VIN - L under this: MCL's gate drive is far under its threshold
 
 
 def check_op(op: dict, path: Path) -> None:
     try:
-        vin, vout, eao = (op[k] for k in ("op_vin", "op_vout", "op_eao"))
+        vin, vout, eao, clamp_l = (op[k] for k in ("op_vin", "op_vout", "op_eao", "op_clamp_l"))
     except KeyError as exc:
         raise MeasureError(f"{path}: operating point lacks {exc} (figure pm_deg)") from exc
     if abs(vout - VNOM) > 0.01 * VNOM:
@@ -23,6 +25,9 @@ def check_op(op: dict, path: Path) -> None:
                            "(figure pm_deg)")
     if not (RAIL_MARGIN < eao < vin - RAIL_MARGIN):
         raise MeasureError(f"{path}: operating point EAO {eao:.4g} V is on a rail (figure pm_deg)")
+    if vin - clamp_l > CLAMP_OFF_V:
+        raise MeasureError(f"{path}: operating point has the current-limit clamp on (L {clamp_l:.4g} V "
+                           f"against VIN {vin:.4g} V) (figure pm_deg)")
 
 
 def margins(freq: np.ndarray, t: np.ndarray, path: Path) -> dict[str, float]:

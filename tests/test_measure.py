@@ -120,13 +120,14 @@ def test_garbled_raw_fails_from_the_command_line(tmp_path):
     assert "iq_ua =" not in proc.stdout
 
 
-def loop_run(tmp_path, vout=3.3, eao=3.0, vin=5.0):
+def loop_run(tmp_path, vout=3.3, eao=3.0, vin=5.0, clamp_l=5.0):
     f = np.logspace(-2, 8, 401)
     s = 2j * np.pi * f
     t = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)))
     write_raw(tmp_path / "loop_ac.raw", {"frequency": f, "v(fbd)": -t, "v(fba)": np.ones_like(t)},
               plotname="AC Analysis")
-    write_meta(tmp_path / "loop_op.txt", {"op_vin": vin, "op_vout": vout, "op_eao": eao})
+    write_meta(tmp_path / "loop_op.txt", {"op_vin": vin, "op_vout": vout, "op_eao": eao,
+                                               "op_clamp_l": clamp_l})
     return tmp_path, f, t
 
 
@@ -142,7 +143,7 @@ def test_loop_phase_margin_of_a_known_loop(tmp_path):
     assert fig["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(tt[k])), abs=0.5)
 
 
-@pytest.mark.parametrize("op", [{"vout": 3.25}, {"eao": 4.9}, {"eao": 0.1}])
+@pytest.mark.parametrize("op", [{"vout": 3.25}, {"eao": 4.9}, {"eao": 0.1}, {"clamp_l": 3.5}])
 def test_loop_refuses_a_wrong_operating_point(tmp_path, op):
     # review F6: an AC run off the regulated point is not a phase margin
     run, _, _ = loop_run(tmp_path, **op)
