@@ -1,0 +1,1 @@
+"""Main sizes of mobilerailguard from the plan's equations (architecture.md, "Budgets")."""

@@ -1,0 +1,60 @@
+"""The netlists hold the sizes that sizing/ derives from the plan's equations."""
+import re
+
+import pytest
+
+from netlist import instances
+from sizing import plan
+
+
+@pytest.fixture(scope="module")
+def detector_plan():
+    return plan.detector()
+
+
+def test_pass_device():
+    p = plan.pass_device()
+    cell = instances("pass_stage")
+    mp, mr = cell["XMP"], cell["XMR"]
+    assert mp["params"] == {"w": p["w"], "l": p["l"], "nf": p["nf"]}
+    assert mr["params"]["w"] == p["replica_w"] and mr["params"]["l"] == p["l"]
+    assert mr["params"].get("nf", 1) == 1
+    # replica and pass share gate and source
+    assert mp["nets"][1:3] == mr["nets"][1:3]
+
+
+def test_detector_mirror_and_string(detector_plan):
+    d = detector_plan
+    cell = instances("dropout_detector")
+    mn1, mn2 = cell["XMN1"]["params"], cell["XMN2"]["params"]
+    assert mn1["nf"] == d["mn1_units"] and mn1["w"] == 2 * d["mn1_units"] and mn1["l"] == 2
+    assert mn2.get("nf", 1) == d["mn2_units"] and mn2["w"] == 2 and mn2["l"] == 2
+    r0 = [n for n in cell if re.fullmatch(r"XR0_\d+", n)]
+    r1 = [n for n in cell if re.fullmatch(r"XR1_\d+", n)]
+    assert len(r0) == d["r0_units"]
+    assert len(r1) == d["r1_units"]
+    for name in r0 + r1:
+        assert cell[name]["model"] == "sky130_fd_pr__res_high_po_1p41"
+        assert cell[name]["params"]["l"] == plan.UNIT_L
+
+
+def test_divider_taps():
+    v = plan.divider()
+    cell = instances("divider")
+    # FB sits at vernier node fb_tap: the unit below ends on it, the unit above starts on it
+    below = cell[f"XRV{v['fb_tap']}"]["nets"]
+    above = cell[f"XRV{v['fb_tap'] + 1}"]["nets"]
+    assert below[1] == "FB" and above[0] == "FB"
+    assert cell["XR24"]["nets"][1] == "UVS" and cell["XR25"]["nets"][0] == "UVS"
+    assert len([n for n in cell if re.fullmatch(r"XR\d+", n)]) == 62
+    assert len([n for n in cell if re.fullmatch(r"XRV\d+", n)]) == 30
+    assert 92 < v["uv_trip_pct"] < 96.5
+
+
+def test_current_limit_reference():
+    c = plan.current_limit()
+    cell = instances("pass_stage")
+    assert cell["XNCD"]["params"]["nf"] == c["diode_units"]
+    series = [n for n in cell if re.fullmatch(r"XNCM\d+", n)]
+    assert len(series) == c["series_units"]
+    assert cell["XPREF"]["params"] == {"w": 4, "l": 2}
