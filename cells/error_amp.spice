@@ -6,8 +6,9 @@
 * Gain: the 1 uF output pole is dominant (architecture.md, "Loop"), so the OTA runs wideband with
 * its gain set by the resistor string RG from EAO to the mirror's diode node D1 (at the balance
 * EAO = D1, so RG carries no standing current and does not move the balance point). The mirror
-* doubles RG's current, so the OTA's output resistance is RG/2 at DC: RG = 5.25 Mohm gives a DC
-* gain of about 100. CM from the string's tap MID to VIN (RA = 0.875 Mohm above it) makes the
+* doubles RG's current, so the OTA's output resistance is RG/2 at DC: RG = 6.7 Mohm gives a DC
+* gain of about 125 (100 measured at 5.25 Mohm, scaled; 5.25 Mohm left VOUT 1.1% high at 0.1 mA,
+* ff_hot, where the pass device needs EAO far above the balance). CM from the string's tap MID to VIN (RA = 0.875 Mohm above it) makes the
 * output resistance RA above about 30 kHz: a mid-band gain of about 36, which puts the crossover
 * at 50 mA near 440 kHz with EAO's pole (RA against about 100 fF) above 3 MHz. The DC gain is
 * thus about three times the gain that the crossover allows (architecture.md, "Regulation":
@@ -30,7 +31,7 @@ XM2 EAO VREF TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4
 XM3 D1 D1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8
 XM4 EAO D1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8
 * RA (EAO - MID) and RB (MID - D1): one unit resistor, res_high_po_0p35 l=291.7 (about
-* 292 kohm at tt), three units for RA (0.875 Mohm) and fifteen for RB (4.375 Mohm).
+* 292 kohm at tt), three units for RA (0.875 Mohm) and twenty for RB (5.83 Mohm).
 XRA1 EAO RA1 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRA2 RA1 RA2 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRA3 RA2 MID GND sky130_fd_pr__res_high_po_0p35 l=291.7
@@ -48,7 +49,12 @@ XRB11 RB10 RB11 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB12 RB11 RB12 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB13 RB12 RB13 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB14 RB13 RB14 GND sky130_fd_pr__res_high_po_0p35 l=291.7
-XRB15 RB14 D1 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRB15 RB14 RB15 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRB16 RB15 RB16 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRB17 RB16 RB17 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRB18 RB17 RB18 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRB19 RB18 RB19 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRB20 RB19 D1 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 * CM: 7 pF (w=l=59.2 um) from MID to VIN: the zero near 30 kHz; to VIN, so EAO follows VIN.
 XCM VIN MID sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2
 * M5: follower bias, four PMOS units from PB (w=16 l=2 nf=4) = 20 uA: sets the follower's gm

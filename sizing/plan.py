@@ -29,9 +29,10 @@ RATIO_MIN = 1.3          # VL/dropout at 50 mA at the worst corner (review F3)
 UNIT_L = 5.52            # um, the unit resistor res_high_po_1p41 (about 1.55 kohm at tt)
 
 # Dropout at 50 mA of the regulator itself, per corner: signoff sim signoff/mobilerailguard.toml
-# dropout --corner C (schematic), 2026-12-24. The detector does not move it.
-DROPOUT_50MA = {"tt": 0.10825, "ss_hot": 0.13470, "ss_cold": 0.11066, "ff_hot": 0.11067,
-                "ff_cold": 0.08559}
+# dropout --corner C (schematic), 2026-12-24, with the 0.69 um divider. The detector does not
+# move it.
+DROPOUT_50MA = {"tt": 0.10801, "ss_hot": 0.13449, "ss_cold": 0.11030, "ff_hot": 0.11044,
+                "ff_cold": 0.08536}
 
 # --- divider --------------------------------------------------------------------------------------
 VREF = 1.2
@@ -44,7 +45,7 @@ VERNIER_BASE = 21        # the vernier starts at main node 21
 VERNIER_STEP = 1 / 16    # units per vernier node
 # VOUT at 25 mA, tt, VIN 5.5 V, ESR 10 mohm, with FB at vernier node 24 (regulation bench,
 # signoff sim ... regulation --corner tt, schematic, 2026-12-24): the OTA's standing error there
-VOUT_25MA_AT_TAP24 = 3.2996
+VOUT_25MA_AT_TAP24 = 3.29971
 
 # --- current limit --------------------------------------------------------------------------------
 ILIM_AIM = 0.100         # A, the middle of the plan's 70 to 130 mA
