@@ -3,6 +3,7 @@
 #   make test                      the measurement and sizing tests, then the whole sign-off
 #   make sim BENCH=flag CORNER=tt  one bench at one corner, while designing (AT=iload=0.05 optional)
 #   make sizing                    print the main sizes from the plan's equations
+#   make results                   rewrite the README's results table from the last two runs
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -12,7 +13,10 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps clean
+.PHONY: all characterise test pytest signoff sim sizing deps results clean
+
+empty :=
+space := $(empty) $(empty)
 
 all: characterise
 
@@ -42,3 +46,10 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# The README's results table, from the last `make test` (signoff run) and `make characterise` folders
+results:
+	$(PYTHON) tools/results_table.py build/signoff/mobilerailguard \
+	  "signoff run signoff/mobilerailguard.toml (schematic)" \
+	  "build/signoff/mobilerailguard.sim.$(subst $(space),+,$(BENCHES))" \
+	  "make characterise (schematic)"

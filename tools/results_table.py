@@ -1,9 +1,13 @@
 """Writes the README's results table from a sign-off run's spec/table.md and spec/values.csv.
 
-    python3 tools/results_table.py build/signoff/mobilerailguard "signoff run ..., date"
+    python3 tools/results_table.py RUN "RUN's command" CHAR "CHAR's command"
 
-The table sits in README.md between the two marker lines below, and is replaced there; the run's
-name is given by the caller, since only the caller knows which command made the folder.
+RUN is a `signoff run` folder (build/signoff/mobilerailguard): the worst over the corners. CHAR is the
+folder of the typical characterisation (`make characterise`): the figure at tt, which it also gives
+for rows that the sign-off runs at other corners only (dropout). A row with no tt figure there (the
+mismatch row) takes RUN's tt samples. The table sits in README.md between the two marker lines
+below, and is replaced there; the runs' names are given by the caller, since only the caller knows
+which commands made the folders.
 """
 import csv
 import sys
@@ -15,7 +19,16 @@ BEGIN = "<!-- results table: written by tools/results_table.py; do not edit by h
 END = "<!-- end of results table -->"
 
 
-def main(run: Path, run_name: str) -> None:
+def tt_values(spec: Path) -> dict[str, list[float]]:
+    out: dict[str, list[float]] = {}
+    with open(spec / "values.csv") as fh:
+        for rec in csv.DictReader(fh):
+            if rec["where"].split()[0] == "tt":
+                out.setdefault(rec["row"], []).append(float(rec["value"]))
+    return out
+
+
+def main(run: Path, run_name: str, char: Path, char_name: str) -> None:
     spec = run / "spec"
     with open(ROOT / "signoff" / "mobilerailguard.limits.toml", "rb") as fh:
         rows = tomllib.load(fh)["spec"]
@@ -24,11 +37,9 @@ def main(run: Path, run_name: str) -> None:
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
         if len(cells) == 8:
             table[cells[0]] = cells
-    values: dict[str, list[tuple[str, str]]] = {}
-    with open(spec / "values.csv") as fh:
-        for rec in csv.DictReader(fh):
-            values.setdefault(rec["row"], []).append((rec["where"], rec["value"]))
-    out = [f"Run: `{run_name}` (all five corners; the figures at tt are that run's tt points).", "",
+    run_tt, char_tt = tt_values(spec), tt_values(char / "spec")
+    out = [f"At tt: `{char_name}`, but for rows marked *, whose tt figures are the tt samples of the",
+           f"sign-off run. Worst over the corners and status: `{run_name}`.", "",
            "| row | limit | at tt | worst over the corners (where) | status |",
            "|---|---|---|---|---|"]
     for row in rows:
@@ -37,8 +48,11 @@ def main(run: Path, run_name: str) -> None:
         if about not in table:
             raise SystemExit(f"row {row['name']} ({about}) is not in {spec / 'table.md'}")
         _, limit, worst, _, where, _, _, status = table[about]
-        tt = [float(v) for w, v in values.get(row["name"], []) if w.split()[0] == "tt"]
+        tt, mark = char_tt.get(row["name"], []), ""
+        if not tt and run_tt.get(row["name"]):
+            tt, mark = run_tt[row["name"]], " *"
         at_tt = (f"{min(tt):.4g}" if len(tt) == 1 else f"{min(tt):.4g} to {max(tt):.4g}") if tt else "none"
+        at_tt += mark
         worst_txt = f"{worst} ({where})" if worst else "none"
         out.append(f"| {row['name']}: {about} | {limit} {unit} | {at_tt} {unit if tt else ''} | "
                    f"{worst_txt} {unit if worst else ''} | {status} |".replace("  ", " "))
@@ -50,4 +64,4 @@ def main(run: Path, run_name: str) -> None:
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]), sys.argv[2])
+    main(Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]), sys.argv[4])

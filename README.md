@@ -37,6 +37,25 @@ Figures are on the schematic (no block is drawn yet); the flag rows are to be ju
 extracted detector, which is not built yet (signoff/pending).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
+At tt: `make characterise, i.e. signoff sim signoff/mobilerailguard.toml iq regulation ilimit flag dropout uv loop --corner tt --samples 0 (schematic), 2026-12-24`, but for rows marked *, whose tt figures are the tt samples of the
+sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml (schematic), 2026-12-24`.
+
+| row | limit | at tt | worst over the corners (where) | status |
+|---|---|---|---|---|
+| dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 108 mV | 134.49 (ss_hot iload=0.05) mV | met on the schematic |
+| dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 108 mV | 134.49 (ss_hot iload=0.05) mV | met on the schematic (stretch) |
+| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.612 to 2.721 | 1.4563 (ff_hot iload=0.05) | met on the schematic |
+| vl_50ma: Falling VL at 50 mA | at most 600 mV | 174.4 mV | 206.35 (ss_hot iload=0.05) mV | met on the schematic |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.972 to 38.02 mV | 5.555 (ff_cold iload=0.001) mV | met on the schematic |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 0.8323 to 1.329 us | 1.8962 (ff_hot iload=0.01) us | met on the schematic (stretch) |
+| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 0.681 to 0.7848 % | 1.316 (ff_hot esr=0.01 vdd=5.5) % | met on the schematic |
+| no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | met on the schematic |
+| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.23 % | 94.299 (ff_hot) % | met on the schematic |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.97 to 94.69 * % | 94.693 (tt sample 59) % | met on the schematic |
+| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 58.16 to 83.84 deg | 55.495 (ss_cold esr=0.01 iload=0.0001) deg | met on the schematic |
+| quiescent: Zero-load quiescent current | at most 80 uA | 52.42 uA | 52.422 (tt) uA | met on the schematic |
+| current_limit: Output current limit | at least 50 mA | 93.49 mA | 92.508 (ff_hot) mA | met on the schematic |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | none | none | not measured |
 <!-- end of results table -->
 
 ## Set-up and use
