@@ -12,6 +12,8 @@ Iload VOUT 0 {iload}
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 .control
 set num_threads=1
+* only the nodes that the post reads
+save v(vin) v(vout)
 tran 1u 9.9m 0 5u
 write dropout.raw v(vin) v(vout)
 let tstop_s = 9.9m

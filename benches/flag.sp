@@ -22,6 +22,8 @@ Iload VOUT 0 {iload}
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 .control
 set num_threads=1
+* only the nodes that the post reads
+save v(vin) v(vout) v(fault)
 set wr_vecnames
 set wr_singlescale
 op

@@ -9,6 +9,8 @@ Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 Vhold VOUT 0 3.0
 .control
 set num_threads=1
+* only the nodes that the post reads
+save i(vhold) v(vout)
 tran 1u 400u 0 2u
 write ilimit.raw i(vhold) v(vout)
 let tstop_s = 400u

@@ -7,6 +7,8 @@ Vin VIN 0 {vdd}
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 .control
 set num_threads=1
+* only the nodes that the post reads
+save i(vin) v(vout)
 tran 1u 400u
 write iq.raw i(vin) v(vout)
 let tstop_s = 400u

@@ -14,6 +14,8 @@ Vinj inj 0 DC 0 AC 1
 Iload VOUT 0 {iload}
 .control
 set num_threads=1
+* only the nodes that the post reads
+save v(vin) v(vout) v(xdut.eao) v(xdut.xpass.l) v(fbd) v(fba)
 op
 let op_vin = v(vin)
 let op_vout = v(vout)

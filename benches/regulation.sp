@@ -10,6 +10,8 @@ Iload VOUT 0 PWL(0 0 200u 0 210u 25m 500u 25m 510u 1m 700u 1m 701u 50m 900u 50m 
 + 1100u 1m 1110u 0 1300u 0)
 .control
 set num_threads=1
+* only the nodes that the post reads
+save v(vout) v(fault)
 tran 0.1u 1300u 0 0.5u
 write regulation.raw v(vout) v(fault)
 let tstop_s = 1300u

@@ -13,6 +13,8 @@ Rdrag VOUT drag 5
 Vdrag drag 0 PWL(0 3.2 200u 3.2 500u 2.9 9.5m 2.0)
 .control
 set num_threads=1
+* only the nodes that the post reads
+save v(vin) v(vout) v(fault) v(xdut.do) v(xdut.uv)
 tran 1u 9.5m 0 5u
 write uv.raw v(vin) v(vout) v(fault) v(xdut.do) v(xdut.uv)
 let tstop_s = 9.5m

@@ -8,8 +8,8 @@ Each entry: what failed, why, and what was changed. Figures name the run that ma
 - **Cause**: the kit's pfet_g5v0d10v5 models are binned by width per finger; copies made with `m`
   also share one mismatch draw, which is wrong for a device that is drawn as fingers.
 - **Fix**: one instance, w=6000 nf=1000 (6 um fingers, the sense replica's own width). Checked at
-  tt: the same drain current as six 1000 um copies to five digits (scratch op run, VSG 3.5 V,
-  VDS 0.2 V: 0.3556 A for both).
+  tt with a scratch operating point (VSG 3.5 V, VDS 0.2 V): one w=6000 nf=300 instance and six
+  w=1000 nf=50 copies each drew 0.1778 A.
 
 ## Flag bench: run files overwritten, meta files holding whole waveforms
 - **What**: the flag deck's three runs wrote one file named `flag_run` instead of `flag_run1..3`,
