@@ -24,6 +24,8 @@ through 40 mV windows placed by a first 1 V/ms pass) and the post extrapolates V
 rate with V0 = (V3*sqrt(r2) - V2*sqrt(r3)) / (sqrt(r2) - sqrt(r3)). The static values give
 ``vl_mv``, ``hyst_mv`` and ``vl_ratio``, and the static VL is the reference from which
 ``fault_delay_us`` is timed on the 1 V/ms fall. The bench also prints the hysteresis at each rate
-and their difference. A measurement test (tests/test_measure.py, flag extrapolation) feeds the post
+and their difference, and the post refuses a crossing (VL, VH or the dropout point) that did not
+happen on the run's own slow ramp, so that a threshold outside its window is never extrapolated as
+if it had been read slowly. A measurement test (tests/test_measure.py, flag extrapolation) feeds the post
 synthetic runs with a known square-root lag and checks that it returns the static thresholds and the
 true delay.

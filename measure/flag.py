@@ -36,11 +36,24 @@ def load_run(run: Path, k: int, figure: str):
 def thresholds(run: Path, k: int, figure: str) -> tuple[float, float, float]:
     """(rate in V/s, VL, VH) of one run: the first FAULT fall after the fall begins, the first
     rise after the rise begins."""
-    raw, meta, t, head, _, fault = load_run(run, k, figure)
+    raw, meta, t, head, vout, fault = load_run(run, k, figure)
     tl = first_crossing(t, fault, FAULT_LEVEL, "fall", raw, "vl_mv", after=meta["reg_to"],
                         before=meta["t7"])
     th = first_crossing(t, fault, FAULT_LEVEL, "rise", raw, "hyst_mv", after=meta["t7"])
+    for tc, name in ((tl, "vl_mv"), (th, "hyst_mv")):
+        check_rate(t, head + vout, tc, meta["rate_vps"], raw, name)
     return meta["rate_vps"], value_at(t, head, tl), value_at(t, head, th)
+
+
+def check_rate(t, vin, tc: float, rate: float, raw: Path, figure: str) -> None:
+    """The crossing must lie on the ramp of the run's own rate: a threshold outside the slow window
+    would be read on a fast segment and extrapolated as if slow."""
+    dt = min(2e-6, 0.2e-3 / rate)
+    slope = abs(value_at(t, vin, tc + dt) - value_at(t, vin, tc - dt)) / (2 * dt)
+    if abs(slope - rate) > 0.1 * rate:
+        raise MeasureError(f"{raw}: FAULT crossed at {tc:.6g} s where VIN moves at {slope:.4g} V/s, "
+                           f"not at the run's {rate:.4g} V/s: the threshold is outside the slow "
+                           f"window (figure {figure})")
 
 
 def static(v_fast: float, v_slow: float, r_fast: float, r_slow: float) -> float:
@@ -54,8 +67,10 @@ def static(v_fast: float, v_slow: float, r_fast: float, r_slow: float) -> float:
 def dropout_on(run: Path, k: int) -> float:
     raw, meta, t, head, vout, _ = load_run(run, k, "vl_ratio")
     fall = t <= meta["t7"]
-    return dropout_point(t[fall], (head + vout)[fall], vout[fall], meta["reg_from"],
-                         meta["reg_to"], raw, "vl_ratio")[1]
+    _, drop, tc = dropout_point(t[fall], (head + vout)[fall], vout[fall], meta["reg_from"],
+                                meta["reg_to"], raw, "vl_ratio")
+    check_rate(t, head + vout, tc, meta["rate_vps"], raw, "vl_ratio")
+    return drop
 
 
 def fault_delay(run: Path, vl0: float) -> float:

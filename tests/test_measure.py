@@ -154,7 +154,7 @@ def test_loop_refuses_a_wrong_operating_point(tmp_path, op):
 FLAG = json.loads((CASES / "flag_ramps.json").read_text())
 
 
-def flag_runs(tmp_path, drop_fall_in=None):
+def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None):
     c = FLAG
     v0, vlow = c["vin_start"], c["vin_low"]
     for k, rate in enumerate(c["rates_vps"], start=1):
@@ -177,7 +177,8 @@ def flag_runs(tmp_path, drop_fall_in=None):
         write_raw(tmp_path / f"flag_run{k}.raw", {"time": t, "v(vin)": vin, "v(vout)": vout,
                                                  "v(fault)": fault})
         write_meta(tmp_path / f"flag_meta{k}.txt",
-                   {"tstop_s": tstop, "rate_vps": rate, "reg_from": 150e-6, "reg_to": t1,
+                   {"tstop_s": tstop, "rate_vps": (meta_rate or {}).get(k, rate),
+                    "reg_from": 150e-6, "reg_to": t1,
                     "t2": t1, "t6": t6, "t7": t7, "t10": t10})
     return tmp_path
 
@@ -200,3 +201,10 @@ def test_flag_extrapolates_to_the_static_thresholds(tmp_path):
 def test_flag_missing_fall_is_an_error(tmp_path):
     with pytest.raises(MeasureError, match="flag_run3.raw: no fall"):
         flag.measure(flag_runs(tmp_path, drop_fall_in=3))
+
+
+def test_flag_crossing_off_the_slow_window_is_an_error(tmp_path):
+    # run 2 says it crossed at 50 V/s, but its VIN moved at 25 V/s there: a threshold outside the
+    # slow window must not be extrapolated as if it were read slowly
+    with pytest.raises(MeasureError, match="outside the slow window"):
+        flag.measure(flag_runs(tmp_path, meta_rate={2: 25.0}))
