@@ -51,7 +51,7 @@ def check_rate(t, vin, tc: float, rate: float, raw: Path, figure: str) -> None:
     dt = min(2e-6, 0.2e-3 / rate)
     slope = abs(value_at(t, vin, tc + dt) - value_at(t, vin, tc - dt)) / (2 * dt)
     if abs(slope - rate) > 0.1 * rate:
-        raise MeasureError(f"{raw}: FAULT crossed at {tc:.6g} s where VIN moves at {slope:.4g} V/s, "
+        raise MeasureError(f"{raw}: the crossing at {tc:.6g} s lies where VIN moves at {slope:.4g} V/s, "
                            f"not at the run's {rate:.4g} V/s: the threshold is outside the slow "
                            f"window (figure {figure})")
 
