@@ -7,3 +7,5 @@ Vref VREF 0 1.2
 Ibias 0 IBIAS 5u
 Vpu PU 0 3.3
 Rpu PU FAULT 100k
+* the FAULT pin's own load: pad, trace and the MCU's input
+Cfault FAULT 0 10p

@@ -13,7 +13,7 @@ def main() -> None:
     print("  unit resistor: " + ", ".join(f"{c} {r:.0f} ohm" for c, r in d["unit_ohm"].items()))
     print(f"  R0 = {d['r0_units']} units (R0*m = 620 ohm); hysteresis at tt: "
           + ", ".join(f"{k} {v:.1f} mV" for k, v in d["hyst_mv_tt"].items()))
-    print(f"  R1 = {d['r1_units']} units: VL/dropout >= 1.3 at 50 mA, worst corner {d['worst_corner']}; "
+    print(f"  R1 = {d['r1_units']} units: VL/dropout >= {plan.RATIO_MIN} at 50 mA, worst corner {d['worst_corner']}; "
           + ", ".join(f"{c} {r:.2f}" for c, r in d["ratio_50ma"].items()))
     v = plan.divider()
     print("divider")

@@ -25,7 +25,9 @@ SENSE_RATIO = 1000       # ISNS = ILOAD / 1000
 M = 0.2                  # string current per sensed current (MN2 : MN1 = 1 : 5 units)
 IFIX_LOAD = 0.010        # A: the fixed share equals the sensed share at 10 mA of load
 HYST_R0M = 620.0         # ohm, R0*m: the hysteresis window's centre over the resistor corners
-RATIO_MIN = 1.3          # VL/dropout at 50 mA at the worst corner (review F3)
+RATIO_MIN = 1.45         # VL/dropout at 50 mA at the worst corner, by this estimate: centres the
+                         # ratio between 1.1 (50 mA, worst crossing, 3-sigma mismatch) and 5.0 (10 mA)
+MN2_UNITS = 2            # MN2 units; MN1 has MN2_UNITS/M of them (area against mismatch)
 UNIT_L = 5.52            # um, the unit resistor res_high_po_1p41 (about 1.55 kohm at tt)
 
 # Dropout at 50 mA of the regulator itself, per corner: signoff sim signoff/mobilerailguard.toml
@@ -82,7 +84,7 @@ def detector(ru: dict[str, float] | None = None) -> dict:
     worst = max(CORNERS, key=lambda c: DROPOUT_50MA[c] / ru[c])
     n1 = math.ceil(RATIO_MIN * DROPOUT_50MA[worst] / (ru[worst] * i50))
     ratios = {c: n1 * ru[c] * i50 / DROPOUT_50MA[c] for c in CORNERS}
-    return {"m": M, "mn1_units": round(1 / M), "mn2_units": 1, "ifix_a": ifix, "unit_ohm": ru,
+    return {"m": M, "mn1_units": round(MN2_UNITS / M), "mn2_units": MN2_UNITS, "ifix_a": ifix, "unit_ohm": ru,
             "r0_units": n0, "r1_units": n1, "worst_corner": worst, "ratio_50ma": ratios,
             "hyst_mv_tt": {f"{i * 1e3:g}mA": 1e3 * n0 * ru["tt"] * (M * i / SENSE_RATIO + ifix)
                            for i in (0.001, 0.010, 0.050)}}

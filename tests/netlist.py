@@ -1,5 +1,5 @@
 """A small reader of the project's hand-written cells: instances of each .subckt with their nets,
-model and parameters (continuation lines joined, comments dropped)."""
+model and parameters (continuation lines joined, comments and inline ` $ ` comments dropped)."""
 from pathlib import Path
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -9,6 +9,7 @@ def instances(cell: str) -> dict[str, dict]:
     text = (CELLS / f"{cell}.spice").read_text().splitlines()
     lines: list[str] = []
     for ln in text:
+        ln = ln.split(" $ ")[0]
         if ln.startswith("+") and lines:
             lines[-1] += " " + ln[1:]
         elif ln.strip() and not ln.lstrip().startswith("*"):

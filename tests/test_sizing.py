@@ -28,7 +28,7 @@ def test_detector_mirror_and_string(detector_plan):
     cell = instances("dropout_detector")
     mn1, mn2 = cell["XMN1"]["params"], cell["XMN2"]["params"]
     assert mn1["nf"] == d["mn1_units"] and mn1["w"] == 2 * d["mn1_units"] and mn1["l"] == 2
-    assert mn2.get("nf", 1) == d["mn2_units"] and mn2["w"] == 2 and mn2["l"] == 2
+    assert mn2.get("nf", 1) == d["mn2_units"] and mn2["w"] == 2 * d["mn2_units"] and mn2["l"] == 2
     r0 = [n for n in cell if re.fullmatch(r"XR0_\d+", n)]
     r1 = [n for n in cell if re.fullmatch(r"XR1_\d+", n)]
     assert len(r0) == d["r0_units"]
