@@ -4,6 +4,8 @@
 #   make sim BENCH=flag CORNER=tt  one bench at one corner, while designing (AT=iload=0.05 optional)
 #   make sizing                    print the main sizes from the plan's equations
 #   make results                   rewrite the README's results table from the last two runs
+#   make crossings                 every bench at the four crossings beyond the five corners, outside
+#                                  CI (signoff/crossings.toml): writes doc/crossings.md
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -13,7 +15,7 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results clean
+.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean
 
 empty :=
 space := $(empty) $(empty)
@@ -53,3 +55,8 @@ results:
 	  "signoff run signoff/mobilerailguard.toml (schematic)" \
 	  "build/signoff/mobilerailguard.sim.$(subst $(space),+,$(BENCHES))" \
 	  "make characterise (schematic)"
+
+# Every bench of the sign-off at the crossings of signoff/crossings.toml, one crossing at a time and at
+# most 3 runs at once; doc/crossings.md is the table, misses and errors included
+crossings: $(DEPS)
+	$(PYTHON) tools/crossings.py
