@@ -4,6 +4,7 @@
 #   make sim BENCH=flag CORNER=tt  one bench at one corner, while designing (AT=iload=0.05 optional)
 #   make sizing                    print the main sizes from the plan's equations
 #   make results                   rewrite the README's results table from the last two runs
+#   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -13,7 +14,7 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results clean
+.PHONY: all characterise test pytest signoff sim sizing deps results clean layout
 
 empty :=
 space := $(empty) $(empty)
@@ -27,10 +28,18 @@ $(DEPS):
 
 deps: $(DEPS)
 
-characterise: $(DEPS)
+# The drawn dropout detector: Magic in batch from the kit's device generators; the flag rows and
+# the detector's own sign-off simulate its extraction.
+LAYOUT := build/layout/dropout_detector.gds
+$(LAYOUT): layout/dropout_detector.py
+	$(PYTHON) layout/dropout_detector.py --out build/layout
+
+layout: $(LAYOUT)
+
+characterise: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
-sim: $(DEPS)
+sim: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 sizing: $(DEPS)
@@ -39,7 +48,7 @@ sizing: $(DEPS)
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) $(LAYOUT)
 	signoff run $(CONFIG)
 
 test: pytest signoff
