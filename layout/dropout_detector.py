@@ -12,8 +12,9 @@ Floorplan, bottom to top: the R0/R1 string (with MP3 beside it), the sense mirro
 the comparator pair as a cross-quad in two rows (with the tail, the second stage's NMOS and the
 inverter's NMOS beside it), the PMOS row (loads, second stage, inverter). Above each row is a
 wiring channel: every device terminal is brought up on metal2 to a metal3 track of its net in the
-channel above its row (the string's lower ends go down to a channel of their own). A net met in
-more than one channel, and every port, has a metal2 trunk in the left margin. Every guard ring
+channel above its row (the string's lower ends go down to a channel of their own). Each port has
+a metal2 trunk in the left margin, labelled there; any other net met in more than one channel has
+a metal4 trunk among its own devices. Every guard ring
 is a tap of the device's body net: GND for the NMOS and the string, VIN for the PMOS.
 """
 from __future__ import annotations
@@ -66,6 +67,9 @@ STUB = 30             # half width of a metal2 stub or trunk
 TRUNK_PITCH = 160
 V1 = 26               # half size of a via1 tile (0.26 um)
 V2 = 28               # half size of a via2 tile (0.28 um)
+V3 = 32               # half size of a via3 tile (0.32 um)
+M4 = 40               # half width of a metal4 trunk
+M4_PITCH = 200
 PAD = 32              # half size of a metal1 landing pad
 
 
@@ -238,10 +242,10 @@ def tcl_box(r):
 
 
 def draw(out: Path, check: bool) -> None:
-    out.mkdir(parents=True, exist_ok=True)
     proto = out / "proto"
-    proto.mkdir(exist_ok=True)
-    for f in proto.glob("*.mag"):
+    proto.mkdir(parents=True, exist_ok=True)
+    # Magic would load a cell left from an earlier run and draw over it
+    for f in [*out.glob("*.mag"), *out.glob("*.gds"), *proto.glob("*.mag")]:
         f.unlink()
     # 1. one device of each kind, to read its contacts
     lines = ["snap internal", "load protos"]
@@ -311,14 +315,25 @@ def draw(out: Path, check: bool) -> None:
         for (x0, n0), (x1, n1) in zip(xs, xs[1:]):
             if x1 - x0 < 2 * STUB + 40 and n0 != n1:
                 sys.exit(f"row {key}: stubs of {n0} and {n1} at {x0} and {x1} are too close")
-    # trunks: nets in more than one channel, and the ports
-    chans = defaultdict(set)
-    for ch, net, *_ in pins:
+    # trunks: the ports on metal2 in the left margin; every other net met in more than one
+    # channel on metal4 among its own pins (its median pin), moved aside from a trunk that
+    # spans the same channels
+    chans, xs = defaultdict(set), defaultdict(list)
+    for ch, net, d, x, *_ in pins:
         chans[net].add(ch)
-    trunk_nets = [n for n in PORTS] + sorted(n for n, c in chans.items()
-                                             if len(c) > 1 and n not in PORTS)
-    trunk_x = {n: -4 * UM - k * TRUNK_PITCH for k, n in enumerate(trunk_nets)}
-    # tracks: one per net and channel, packed into lanes left to right
+        xs[net].append(d.x + x)
+    trunk_x = {n: -4 * UM - k * TRUNK_PITCH for k, n in enumerate(PORTS)}
+    local_x = {}
+    for net in sorted(n for n, c in chans.items() if len(c) > 1 and n not in PORTS):
+        lo, hi = min(chans[net]), max(chans[net])
+        taken = [x for n, x in local_x.items() if min(chans[n]) <= hi and max(chans[n]) >= lo]
+        x = sorted(xs[net])[len(xs[net]) // 2]
+        for k in range(200):
+            xk = x + (k + 1) // 2 * (-1) ** k * M4_PITCH
+            if all(abs(xk - t) >= M4_PITCH for t in taken):
+                local_x[net] = xk
+                break
+    # tracks: one per net and channel, reaching its trunk, packed into lanes left to right
     spans = defaultdict(lambda: [10 ** 9, -10 ** 9])
     for ch, net, d, x, *_ in pins:
         x = d.x + x
@@ -327,6 +342,8 @@ def draw(out: Path, check: bool) -> None:
     for (ch, net), s in spans.items():
         if net in trunk_x:
             s[0] = min(s[0], trunk_x[net])
+        if net in local_x:
+            s[0], s[1] = min(s[0], local_x[net]), max(s[1], local_x[net])
         s[0], s[1] = s[0] - 40, s[1] + 40
         if s[1] - s[0] < 200:
             s[1] = s[0] + 200
@@ -384,8 +401,12 @@ def draw(out: Path, check: bool) -> None:
         yl = lane_y(ch, net)
         paint["metal3"].append((s[0], yl - TRACK, s[1], yl + TRACK))
         if net in trunk_x:
-            xt = trunk_x[net]
-            paint["via2"].append(square(xt, yl, V2))
+            paint["via2"].append(square(trunk_x[net], yl, V2))
+        if net in local_x:
+            paint["via3"].append(square(local_x[net], yl, V3))
+    for net, xt in local_x.items():
+        ys = [lane_y(ch, n) for (ch, n) in spans if n == net]
+        paint["metal4"].append((xt - M4, min(ys) - M4, xt + M4, max(ys) + M4))
     labels = []
     for net, xt in trunk_x.items():
         ys = [lane_y(ch, n) for (ch, n) in spans if n == net]
@@ -395,7 +416,7 @@ def draw(out: Path, check: bool) -> None:
         paint["metal2"].append((xt - STUB, lo, xt + STUB, hi))
         if net in PORTS:
             labels.append((net, (xt - STUB, lo, xt + STUB, hi)))
-    for layer in ("metal1", "metal2", "metal3", "via1", "via2"):
+    for layer in ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"):
         for r in paint[layer]:
             t += [tcl_box(r), f"paint {layer}"]
     for k, (net, r) in enumerate(labels, 1):
@@ -404,7 +425,7 @@ def draw(out: Path, check: bool) -> None:
           f"save {CELL}", "writeall force", f"gds write {CELL}.gds"]
     if check:
         t += ["drc style drc(full)", "drc on", "select top cell", "drc check", "drc catchup",
-              "puts \"DRC count: [drc list count total]\"", "drc listall why"]
+              "puts \"DRC count: [drc list count total]\"", "puts [drc listall why]"]
     t += ["quit -noprompt"]
     (out / f"{CELL}.tcl").write_text("\n".join(t) + "\n")
     log = magic(out / f"{CELL}.tcl", out)
