@@ -5,6 +5,7 @@
 #   make sizing                    print the main sizes from the plan's equations
 #   make results                   rewrite the README's results table from the last two runs
 #   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
+#   make layout-png                its picture, doc/dropout_detector_layout.png (KLayout's Python)
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -14,7 +15,7 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results clean layout
+.PHONY: all characterise test pytest signoff sim sizing deps results clean layout layout-png
 
 empty :=
 space := $(empty) $(empty)
@@ -36,6 +37,10 @@ $(LAYOUT): layout/dropout_detector.py
 
 layout: $(LAYOUT)
 
+# KLayout's Python module is in $PYTHON_EXE
+layout-png: $(LAYOUT)
+	$${PYTHON_EXE:-python3} layout/plot.py $(LAYOUT) doc/dropout_detector_layout.png 900
+
 characterise: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
@@ -48,7 +53,9 @@ sizing: $(DEPS)
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# the drawn detector's own sign-off (DRC, LVS, extraction, its row), then the regulator's
 signoff: $(DEPS) $(LAYOUT)
+	signoff run signoff/dropout_detector.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff

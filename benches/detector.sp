@@ -4,6 +4,8 @@
 * VIN profile: 1 V/ms to VOUT + 0.4 V, then a slow ramp (50 V/s in run 1, 12.5 V/s in run 2) down
 * to VOUT and back up to VOUT + 0.4 V, then 1 V/ms back to {vdd}. The comparator's lag grows as the
 * square root of the rate, so the post extrapolates VL and VH to zero rate as the flag bench does.
+* The step is held to 10 uV of VIN: at 5 us steps the 50 V/s readings moved by 0.2 mV from run to
+* run, which the extrapolation doubles.
 
 * PARAMETERS
 .param isns=1e-5
@@ -63,7 +65,8 @@ while $run <= 2
   alterparam pt7 = $&t7
   reset
   wrdata detector_meta{$run}.txt tstop_s rate_vps t2 t3 t4 t5
-  tran 1u $&t7 0 5u
+  let tmax = 1e-5/rs
+  tran 1u $&t7 0 $&tmax
   write detector_run{$run}.raw v(vin) v(vout) v(do)
   set s_rs = 12.5
   let run = $run + 1
