@@ -116,20 +116,18 @@ def geometry(path: Path) -> dict:
         return bound([m for m in m1 if near(m, r)])
 
     geo = {"fixed": fixed, "outline": outline}
-    if layers.get("xpolycontact"):
-        heads = sorted(layers["xpolycontact"], key=lambda r: (r[0], r[1]))
-        tops = sorted((metal_on(r) for r in heads if r[1] > 0), key=lambda r: r[0])
-        bottoms = sorted((metal_on(r) for r in heads if r[3] < 0), key=lambda r: r[0])
+    if layers.get("xpolycontact"):      # the string: a contact head at each end of each unit
+        heads = layers["xpolycontact"]
+        geo["tops"] = sorted((metal_on(r) for r in heads if r[1] > 0), key=lambda r: r[0])
+        geo["bottoms"] = sorted((metal_on(r) for r in heads if r[3] < 0), key=lambda r: r[0])
         low = min(r[1] for r in heads)
-    else:
+    else:                                # a MOS: source/drain strips and gate contacts
         diffc = layers.get("mvndiffc") or layers.get("mvpdiffc")
         geo["strips"] = sorted((metal_on(r) for r in diffc), key=lambda r: r[0])
         geo["gates"] = [metal_on(r) for r in layers["polycont"]]
         low = min(r[1] for r in diffc)
-    if layers.get("xpolycontact"):
-        geo["tops"], geo["bottoms"] = tops, bottoms
-    ring = [m for m in m1 if m[3] < low - 20]
-    geo["ring"] = bound(ring)
+    # the guard ring's metal1 runs along its bottom side, under everything else
+    geo["ring"] = bound([m for m in m1 if m[3] < low - 20])
     return geo
 
 
@@ -262,7 +260,7 @@ def draw(out: Path, check: bool) -> None:
     geo = {k: geometry(proto / f"{cells[k]}.mag") for k in KINDS}
 
     rows = floorplan()
-    # 2. x placement; pins as (net, x, y in the cell, row, up or down, paint list)
+    # 2. rows left to right; every terminal a pin whose stub goes to a channel
     for row in rows:
         x = 0
         for d in row:
@@ -421,8 +419,7 @@ def draw(out: Path, check: bool) -> None:
             t += [tcl_box(r), f"paint {layer}"]
     for k, (net, r) in enumerate(labels, 1):
         t += [tcl_box(r), f"label {net} c metal2", f"port make {k}"]
-    t += [f"select top cell", "box values",
-          f"save {CELL}", "writeall force", f"gds write {CELL}.gds"]
+    t += [f"save {CELL}", "writeall force", f"gds write {CELL}.gds"]
     if check:
         t += ["drc style drc(full)", "drc on", "select top cell", "drc check", "drc catchup",
               "puts \"DRC count: [drc list count total]\"", "puts [drc listall why]"]
@@ -435,7 +432,13 @@ def draw(out: Path, check: bool) -> None:
         sys.exit(f"{CELL}.mag holds {len(placed)} devices, not the {len(want)} drawn: "
                  f"missing {sorted(set(want) - set(placed))}")
     if check:
-        print("\n".join(l for l in log.splitlines() if "DRC" in l or "um" in l)[-4000:])
+        count = re.search(r"^DRC count: (\d+)", log, re.M)
+        if not count:
+            sys.exit(f"no DRC count in {out / (CELL + '.log')}")
+        print(f"Magic DRC (full rules): {count.group(1)} errors")
+        if int(count.group(1)):
+            print(log[count.end():count.end() + 4000])
+            sys.exit(1)
     width = (max(d.x + geo[d.kind]["outline"][2] for row in rows for d in row)
              - min(trunk_x.values()) + STUB) / UM
     print(f"{CELL}: {len(want)} device cells, {width:.1f} x {height / UM:.1f} um, "
