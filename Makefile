@@ -6,6 +6,8 @@
 #   make results                   rewrite the README's results table from the last two runs
 #   make crossings                 every bench at the four crossings beyond the five corners, outside
 #                                  CI (signoff/crossings.toml): writes doc/crossings.md
+#   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
+#   make layout-png                its picture, doc/dropout_detector_layout.png (KLayout's Python)
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -15,7 +17,7 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean
+.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png
 
 empty :=
 space := $(empty) $(empty)
@@ -29,10 +31,22 @@ $(DEPS):
 
 deps: $(DEPS)
 
-characterise: $(DEPS)
+# The drawn dropout detector: Magic in batch from the kit's device generators; the flag rows and
+# the detector's own sign-off simulate its extraction.
+LAYOUT := build/layout/dropout_detector.gds
+$(LAYOUT): layout/dropout_detector.py
+	$(PYTHON) layout/dropout_detector.py --out build/layout
+
+layout: $(LAYOUT)
+
+# KLayout's Python module is in $PYTHON_EXE
+layout-png: $(LAYOUT)
+	$${PYTHON_EXE:-python3} layout/plot.py $(LAYOUT) doc/dropout_detector_layout.png 900
+
+characterise: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
 
-sim: $(DEPS)
+sim: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 sizing: $(DEPS)
@@ -41,7 +55,9 @@ sizing: $(DEPS)
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+# the drawn detector's own sign-off (DRC, LVS, extraction, its row), then the regulator's
+signoff: $(DEPS) $(LAYOUT)
+	signoff run signoff/dropout_detector.toml
 	signoff run $(CONFIG)
 
 test: pytest signoff
@@ -58,5 +74,5 @@ results:
 
 # Every bench of the sign-off at the crossings of signoff/crossings.toml, one crossing at a time and at
 # most 3 runs at once; doc/crossings.md is the table, misses and errors included
-crossings: $(DEPS)
+crossings: $(DEPS) $(LAYOUT)
 	$(PYTHON) tools/crossings.py
