@@ -1,25 +1,34 @@
-* flag: the tracking dropout flag at load {iload}. FAULT is read where it crosses 1.65 V.
-* Three transients of one VIN profile, each from the regulated start at {vdd}:
-*  run 1 (fast): VIN falls from {vdd} to 3.1 V at 1 V/ms and rises back at 1 V/ms. It locates VL, VH
-*    and the dropout point roughly, and gives fault_delay (FAULT's fall after VIN - VOUT crosses the
-*    static VL on a 1 V/ms ramp).
-*  runs 2 and 3: the same profile, but at 0.05 V/ms (run 2) and 0.0125 V/ms (run 3) through 50 mV
-*    windows centred on run 1's VL, dropout and VH points, 1 V/ms between them.
-* The comparator's lag grows as the square root of the ramp rate (architecture.md, "Dropout flag";
-* review F4), so the post extrapolates VL and VH from runs 2 and 3 to zero rate, and uses those
-* static values for the hysteresis, the VL/dropout ratio and as fault_delay's reference. Dropout is
-* read on run 3's fall (the output capacitor then carries 12.5 uA).
+* flag: the tracking dropout flag at load {iload}, FAULT read where it crosses 1.65 V
+
+* Four transients of one VIN profile, each from a regulated start:
+*  run 1: VIN falls from {vdd} to 3.1 V at 1 V/ms and rises back at 1 V/ms; it places the windows.
+*  runs 2 and 3: the same at 0.05 and 0.0125 V/ms through 40 mV windows around run 1's VL, dropout
+*    and VH points, in steps of 20 uV of VIN.
+*  run 4: from 0.1 V above run 1's VL, VIN falls at 1 V/ms through VL in 20 ns steps (20 uV of VIN):
+*    FAULT's delay after VIN - VOUT crosses the static VL.
+* The comparator's lag grows as the square root of the rate, so the post extrapolates VL and VH from
+* runs 2 and 3 to zero rate. Dropout is read on run 3's fall (the output capacitor carries 12.5 uA).
+
+* PARAMETERS
 .param esr=0.05 iload=0.01
-* the VIN profile: levels and times, set by the control section before each run (alterparam)
+* the VIN profile's levels and times, set before each run by alterparam
 .param pv0={vdd} pva=4.3 pvb=4.2 pvc=4.1 pvd=4.0 pve=3.1 pvf=3.5 pvg=3.6
 .param pt1=200u pt2=300u pt3=400u pt4=500u pt5=600u pt6=700u pt7=750u pt8=850u pt9=950u
 + pt10=1050u pt11=1150u
+
+* BENCH
 .include cells/ldo.spice
 .include benches/harness.inc
+
+* SOURCES
 Vin VIN 0 PWL(0 {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve}
 + {pt7} {pve} {pt8} {pvf} {pt9} {pvg} {pt10} {pv0} {pt11} {pv0})
 Iload VOUT 0 {iload}
+
+* DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
+
+* CONTROL
 .control
 set num_threads=1
 * only the nodes that the post reads
@@ -37,8 +46,10 @@ set s_vd = "$&v0"
 set s_vf = 3.2
 set s_vg = 3.2
 set s_rs = 1000
+set s_t1 = 200e-6
+set s_ve = 3.1
 set run = 1
-while $run <= 3
+while $run <= 4
 * a fresh plot for this run's scalars, so that wrdata writes one line of them
   setplot new
   let rf = 1000
@@ -48,11 +59,11 @@ while $run <= 3
   let vb = $s_vb
   let vc = $s_vc
   let vd = $s_vd
-  let ve = 3.1
+  let ve = $s_ve
   let vf = $s_vf
   let vg = $s_vg
 * breakpoints 0.1 us apart at least, so that no two PWL times coincide
-  let t1 = 200e-6
+  let t1 = $s_t1
   let t2 = t1 + (v0 - va)/rf + 1e-7
   let t3 = t2 + (va - vb)/rs + 1e-7
   let t4 = t3 + (vb - vc)/rf + 1e-7
@@ -65,18 +76,26 @@ while $run <= 3
   let t11 = t10 + 100e-6
   let tstop_s = t11
   let rate_vps = rs
-  let reg_from = 150e-6
+  let reg_from = t1 - 50e-6
   let reg_to = t1
   let tmax = 1e-6
   if $run > 1
-    let tmax = 4e-6
+    let tmax = 2e-5/rs
+  end
+  if $run = 4
+*   the run ends after the fall's hold; its rise is not simulated
+    let tstop_s = t7
+    let rate_vps = rf
+    let tmax = 2e-8
   end
   alterparam pva = $&va
   alterparam pvb = $&vb
   alterparam pvc = $&vc
   alterparam pvd = $&vd
+  alterparam pve = $&ve
   alterparam pvf = $&vf
   alterparam pvg = $&vg
+  alterparam pt1 = $&t1
   alterparam pt2 = $&t2
   alterparam pt3 = $&t3
   alterparam pt4 = $&t4
@@ -89,7 +108,7 @@ while $run <= 3
   alterparam pt11 = $&t11
   reset
   wrdata flag_meta{$run}.txt tstop_s rate_vps reg_from reg_to t2 t6 t7 t10
-  tran 0.1u $&t11 0 $&tmax
+  tran 0.1u $&tstop_s 0 $&tmax
   write flag_run{$run}.raw v(vin) v(vout) v(fault)
   if $run = 1
 *   Windows for runs 2 and 3 around run 1's crossings: VIN at FAULT's fall (VL), VIN where VOUT
@@ -133,9 +152,29 @@ while $run <= 3
     set s_vf = "$&wf"
     set s_vg = "$&wg"
     set s_rs = 50
+    set s_vl = "$&est_vinl"
   end
   if $run = 2
     set s_rs = 12.5
+  end
+  if $run = 3
+*   run 4 starts regulated 0.1 V above VL and falls at 1 V/ms to 0.05 V under it
+    let v4 = $s_vl + 0.1
+    let ve4 = $s_vl - 0.05
+    if ve4 < 3.1
+      let ve4 = 3.1
+    end
+    set s_v0 = "$&v4"
+    set s_va = "$&v4"
+    set s_vb = "$&v4"
+    set s_vc = "$&v4"
+    set s_vd = "$&v4"
+    set s_ve = "$&ve4"
+    set s_vf = "$&ve4"
+    set s_vg = "$&ve4"
+    set s_rs = 1000
+    set s_t1 = 50e-6
+    alterparam pv0 = $&v4
   end
   let run = $run + 1
   set run = "$&run"

@@ -1,13 +1,13 @@
 """flag bench: the tracking dropout flag's VL, VH, hysteresis, VL/dropout and FAULT delay.
 
 Runs 2 and 3 cross each threshold at two slow rates r2 > r3. The comparator's lag on a ramp of
-rate r grows as sqrt(r) (architecture.md, "Dropout flag"; review F4), so a threshold read at rate r
-is V(r) = V0 + k*sqrt(r), and the two readings give the static value
+rate r grows as sqrt(r), so a threshold read at rate r is V(r) = V0 + k*sqrt(r), and the two
+readings give the static value
     V0 = (V3*sqrt(r2) - V2*sqrt(r3)) / (sqrt(r2) - sqrt(r3)).
 VL and VH are VIN - VOUT where FAULT crosses 1.65 V (falling and rising). The static values give
-vl_mv, hyst_mv and vl_ratio, and are fault_delay's reference: the delay is from VIN - VOUT crossing
-the static VL on run 1's 1 V/ms fall to FAULT's fall. Dropout is VIN - VOUT where VOUT has fallen
-100 mV from its regulated value, on run 3's fall.
+vl_mv, hyst_mv and vl_ratio, and are fault_delay's reference: the delay runs from VIN - VOUT
+crossing the static VL on run 4's 1 V/ms fall to FAULT's fall. Dropout is VIN - VOUT where VOUT has
+fallen 100 mV from its regulated value, on run 3's fall.
 """
 from pathlib import Path
 
@@ -74,7 +74,7 @@ def dropout_on(run: Path, k: int) -> float:
 
 
 def fault_delay(run: Path, vl0: float) -> float:
-    raw, meta, t, head, _, fault = load_run(run, 1, "fault_delay_us")
+    raw, meta, t, head, _, fault = load_run(run, 4, "fault_delay_us")
     tx = first_crossing(t, head, vl0, "fall", raw, "fault_delay_us", after=meta["reg_to"],
                         before=meta["t7"])
     tf = first_crossing(t, fault, FAULT_LEVEL, "fall", raw, "fault_delay_us",

@@ -157,7 +157,8 @@ FLAG = json.loads((CASES / "flag_ramps.json").read_text())
 def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None):
     c = FLAG
     v0, vlow = c["vin_start"], c["vin_low"]
-    for k, rate in enumerate(c["rates_vps"], start=1):
+    # run 4 is the delay run, a 1 V/ms fall like run 1
+    for k, rate in enumerate([*c["rates_vps"], c["rates_vps"][0]], start=1):
         lag = c["lag_k"] * np.sqrt(rate)
         t1 = 200e-6
         t6 = t1 + (v0 - vlow) / rate
@@ -184,7 +185,7 @@ def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None):
 
 
 def test_flag_extrapolates_to_the_static_thresholds(tmp_path):
-    # issue 4, case 1: the ramp lag must not widen the hysteresis or shorten the delay
+    # the ramp lag must not widen the hysteresis or shorten the delay
     fig = flag.measure(flag_runs(tmp_path))
     c = FLAG
     assert fig["vl_mv"] == pytest.approx(1e3 * c["vl0"], abs=0.01)
