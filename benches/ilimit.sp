@@ -1,18 +1,27 @@
-* ilimit: VOUT held at 3.0 V (the regulator wants 3.3 V, so its loop drives the pass device fully on
-* and only the current-limit clamp bounds the current); ilim_ma is the current sourced into the
-* holding source, as the mean of the last 100 us of a 400 us transient (settled, no ringing left).
-.param esr=0.05
+* ilimit: VOUT held at {vhold}, VIN {vdd}
+
+* PARAMETERS
+* At 3.0 V the regulator wants 3.3 V, so its loop drives the pass device fully on and only the
+* current-limit clamp bounds the current; at 1.5 V and 0 V the output is shorted.
+.param esr=0.05 vhold=3.0
+
+* SOURCES
 .include cells/ldo.spice
 .include benches/harness.inc
 Vin VIN 0 {vdd}
+Vhold VOUT 0 {vhold}
+
+* DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
-Vhold VOUT 0 3.0
+
+* CONTROL
+* ilim_ma is the current sourced into the holding source and iin_ma the current drawn from VIN
+* (the output current plus the quiescent current), each as the mean of the last 100 us of 400 us.
 .control
 set num_threads=1
-* only the nodes that the post reads
-save i(vhold) v(vout)
+save i(vhold) i(vin) v(vout)
 tran 1u 400u 0 2u
-write ilimit.raw i(vhold) v(vout)
+write ilimit.raw i(vhold) i(vin) v(vout)
 let tstop_s = 400u
 let t_from = 300u
 set wr_vecnames

@@ -15,13 +15,13 @@ Iload VOUT 0 {iload}
 .control
 set num_threads=1
 * only the nodes that the post reads
-save v(vin) v(vout) v(xdut.eao) v(xdut.xpass.l) v(fbd) v(fba)
+save v(vin) v(vout) v(xdut.eao) v(xdut.xlim.l) v(fbd) v(fba)
 op
 let op_vin = v(vin)
 let op_vout = v(vout)
 let op_eao = v(xdut.eao)
 * the clamp's sense node L sits at VIN while the current limit is off
-let op_clamp_l = v(xdut.xpass.l)
+let op_clamp_l = v(xdut.xlim.l)
 set wr_vecnames
 set wr_singlescale
 wrdata loop_op.txt op_vin op_vout op_eao op_clamp_l
