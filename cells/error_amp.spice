@@ -4,9 +4,6 @@
 * Five transistors: NMOS pair, PMOS mirror from VIN, NMOS tail from NB. FB sits on the mirror's
 * diode side, so FB up moves EAO, and GATE with it, up (less pass current).
 XMT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NMOS unit, 5 uA
-
-
-
 * W/L 16 at 2.5 uA: weak inversion, gm about 70 uS, and a low VGS that keeps the tail near 0.3 V;
 * 64 um^2 each hold the offset to about 1.5 mV.
 XM1 D1 FB TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
@@ -49,18 +46,11 @@ XCM VIN MID sky130_fd_pr__cap_mim_m3_1 w=64.8 l=64.8 $ 7 pF: the zero near 30 kH
 
 * GATE FOLLOWER
 XM5 GATE PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four PMOS units, 20 uA: GATE's pole near 10 MHz
-
-
-
 * Own n-well, W/L 80 at 20 uA: VSG 0.95 V (GATE's low level) and a high gm.
 XM6 GND EAO GATE GATE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 
 * LEAVING DROPOUT
-* In dropout the OTA holds EAO at its floor. When VIN then steps up, M7 pulls GATE up behind a
-* rising EAO faster than M5's 20 uA can; it is off (VGS near -1 V) whenever GATE follows EAO.
+* In dropout the OTA holds EAO at its floor. When VIN then steps up and EAO rises, M7 pulls GATE
+* after it faster than M5's 20 uA can; it is off (VGS near -1 V) whenever GATE follows EAO.
 XM7 VIN EAO GATE GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* M8 keeps EAO above PB less its own VGS, so the pass device's VSG stays near 2 V while VIN climbs
-* (at most about 250 mA before the current limit acts); weak and long, so the floor lies below
-* EAO's low level near VIN = 3.4 V and costs dropout at 50 mA about 8 mV (ss_hot).
-XM8 VIN PB EAO GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends error_amp

@@ -1,8 +1,9 @@
 .subckt pass_stage VIN GND GATE VOUT Y DR ISNS K
 
 * PASS DEVICE
-* One instance of 1000 fingers of 6 um: the 5 V model bins by finger width, and copies made with m
-* would share one mismatch draw. Ron 1.3 ohm at VSG 3 V (tt), gm 0.23 S at 50 mA.
+* 1000 fingers of 6 um, written as one finger with m=1000: the kit scales a device's corner
+* shift with its instance width, so only a finger-sized instance shifts as the replica does;
+* mult=1000 gives the shared mismatch draw the whole device's area. Ron 1.3 ohm at VSG 3 V (tt).
 XMP VOUT GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 mult=1000 m=1000 ad=1.74 as=1.74 pd=12.58 ps=12.58
 CGW GATE GND 0.5p $ estimated wire load until the block is drawn: the gate runs across 6 mm
 
@@ -11,9 +12,6 @@ CGW GATE GND 0.5p $ estimated wire load until the block is drawn: the gate runs 
 * DR equals VOUT, and MC hands the whole replica current to ISNS.
 XMR DR GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMC ISNS Y DR DR sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ own n-well: VSG 0.8 V at 1 uA to 1.14 V at 130 uA
-
-
-
 CDRW DR GND 0.1p $ estimated wire load until the block is drawn: DR to the hold amplifier
 
 * CLAMP REPLICA
@@ -22,7 +20,4 @@ CDRW DR GND 0.1p $ estimated wire load until the block is drawn: DR to the hold 
 XMRC DC GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCC K Y DC DC sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XNCD K K GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five NMOS units: 1.3 V at 60 uA
-
-
-
 .ends pass_stage

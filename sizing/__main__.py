@@ -23,7 +23,8 @@ def main() -> None:
     c = plan.current_limit()
     print("current limit")
     print(f"  copy ratio aim {c['copy_ratio_aim']:.3f}: {c['series_units']} series units against a "
-          f"{c['diode_units']}-unit diode; ideal limit {c['ilim_ideal_a'] * 1e3:.0f} mA")
+          f"{c['diode_units']}-unit diode; ideal limit {c['ilim_ideal_a'] * 1e3:.0f} mA, "
+          f"with the stack's gain {c['ilim_expected_a'] * 1e3:.0f} mA")
 
 
 if __name__ == "__main__":

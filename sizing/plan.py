@@ -50,8 +50,13 @@ VERNIER_STEP = 1 / 16    # units per vernier node
 VOUT_25MA_AT_TAP24 = 3.29971
 
 # --- current limit --------------------------------------------------------------------------------
-ILIM_AIM = 0.100         # A, the middle of the plan's 70 to 130 mA
+ILIM_AIM = 0.115         # A, in the plan's 70 to 130 mA, high enough that VOUT climbs back fast
+                         # when the regulator leaves dropout at 50 mA
 IREF = 5e-6              # A, one PMOS unit from PB
+SERIES_UNITS = 4         # NMOS units in series in the copy stack
+# A stack of series units carries more than its W/L ratio, since its lower devices run in triode:
+# 4 series units against a 4-unit diode gave 93 mA for an ideal 80 (ilimit bench, tt, VOUT 3.0 V)
+STACK_GAIN = 93 / 80
 
 
 def ron_finger(corner: str, vsg: float) -> float:
@@ -104,7 +109,8 @@ def divider() -> dict:
 
 def current_limit() -> dict:
     copy = SENSE_RATIO * IREF / ILIM_AIM       # copy of the clamp replica's current compared with IREF
-    # implemented as n series units against the diode's n parallel units: 1/n^2
-    n = round(1 / math.sqrt(copy))
-    return {"copy_ratio_aim": copy, "series_units": n, "diode_units": n,
-            "ilim_ideal_a": SENSE_RATIO * IREF * n * n}
+    # implemented as s series units against the diode's d parallel units: STACK_GAIN/(s*d)
+    d = round(1 / (copy * SERIES_UNITS * STACK_GAIN))
+    return {"copy_ratio_aim": copy, "series_units": SERIES_UNITS, "diode_units": d,
+            "ilim_ideal_a": SENSE_RATIO * IREF * SERIES_UNITS * d,
+            "ilim_expected_a": SENSE_RATIO * IREF * SERIES_UNITS * d * STACK_GAIN}

@@ -16,7 +16,10 @@ def test_pass_device():
     p = plan.pass_device()
     cell = instances("pass_stage")
     mp, mr = cell["XMP"], cell["XMR"]
-    assert mp["params"] == {"w": p["w"], "l": p["l"], "nf": p["nf"]}
+    # the pass device is written as one finger of the replica's width, m = fingers
+    mpp = mp["params"]
+    assert mpp["w"] * mpp["m"] == p["w"] and mpp["m"] == p["nf"] and mpp["mult"] == mpp["m"]
+    assert mpp["w"] == p["replica_w"] and mpp["l"] == p["l"]
     assert mr["params"]["w"] == p["replica_w"] and mr["params"]["l"] == p["l"]
     assert mr["params"].get("nf", 1) == 1
     # replica and pass share gate and source
@@ -53,8 +56,11 @@ def test_divider_taps():
 
 def test_current_limit_reference():
     c = plan.current_limit()
-    cell = instances("pass_stage")
-    assert cell["XNCD"]["params"]["nf"] == c["diode_units"]
+    diode = instances("pass_stage")["XNCD"]["params"]
+    assert diode["nf"] == c["diode_units"] and diode["w"] == 2 * c["diode_units"] and diode["l"] == 2
+    cell = instances("current_limit")
     series = [n for n in cell if re.fullmatch(r"XNCM\d+", n)]
     assert len(series) == c["series_units"]
-    assert cell["XPREF"]["params"] == {"w": 4, "l": 2}
+    for name in series:
+        assert {k: cell[name]["params"][k] for k in ("w", "l")} == {"w": 2, "l": 2}
+    assert {k: cell["XPREF"]["params"][k] for k in ("w", "l")} == {"w": 4, "l": 2}
