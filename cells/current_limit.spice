@@ -16,10 +16,10 @@ XCL LZ GND sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF: the limit loop's dominan
 XRZ LZ L GND sky130_fd_pr__res_high_po_0p35 l=32 $ about 30 kohm: its zero near 1 MHz
 
 * LAG BOUND
-* Two PMOS diodes hold L within about 2.3 V of VIN, so that a fast VIN step (leaving dropout)
-* drives MCL only a little past the error amplifier's sink and does not shut the pass device.
-XB1 B1 B1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB2 L L B1 B1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Two PMOS diodes pull L back towards VIN once it lags more than about 2.2 V, so that after a
+* fast VIN step (leaving dropout) MCL lets go of EAO sooner.
+XB1 B1 B1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB2 L L B1 B1 sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * FOLDBACK
 * Below VOUT of about 1.1 V (NB) the pair steers its tail into the mirror on L and lowers the

@@ -29,10 +29,11 @@ build/scratch with the kit header of sizing/kit.py.
 - **Copy**: 4 series units against a 5-unit diode (the plan's equation now carries the stack's
   measured gain, 93/80): the limit with VOUT at 3.0 V is 112 to 115 mA over the corners; 122 mA is
   the largest current over VIN 3.0 to 5.5 V and VOUT 0, 1.5, 3.0 V (signoff sim ... ilimit, all
-  corners, 60 points).
+  corners, 60 points; 127 mA with the final lag bound).
 - **Loop**: the stronger MCL (about 5 uS against 2 uS) with CL = 10 pF crossed at 2.6 MHz with
-  35 deg (scratch limitloop, tt). CL = 5 pF in series with 30 kohm (zero near 1 MHz): 68.4 to
-  80.0 deg (signoff sim ... limitloop, all corners, both ESR).
+  35 deg (scratch limitloop, tt). CL = 5 pF in series with 30 kohm (zero near 1 MHz): 68.2 to
+  82.4 deg (signoff sim ... limitloop, all corners, both ESR). A smaller CL (3.5 pF, 43 kohm)
+  kept 57 deg but made leaving dropout and the inrush worse.
 
 ## Replica ratio at the process corners
 - **What**: at 1 mA in regulation the replica read -4.0% (ss_cold) and +2.8% (ff_hot) (scratch,
@@ -90,7 +91,10 @@ build/scratch with the kit header of sizing/kit.py.
   3.19 V then. With the undervoltage comparator's hysteresis stack shortened from 7 to 2 units
   (scratch only, not in the branch: rising trip 97.5 to 99.8% over the corners) all 15 recovery
   points meet 3% (at most 2.25%).
-- **Kept**: CL to GND with the lag bound (two PMOS diodes, L within about 2.3 V of VIN).
+- **Kept**: CL to GND with the lag bound (two PMOS diodes w=8 l=2 from VIN to L). Final figures
+  (signoff sim ... recovery and startup, all corners): inrush 118 to 142 mA; recovery met at 10
+  of 15 points, missed at 1 mA ss_hot (3.15%), ss_cold (3.03%) and at 50 mA ss_cold (3.11%),
+  ff_hot (3.23%), ff_cold (3.05%). With w=2 l=2 diodes the worst miss was 3.90% (ss_cold, 50 mA).
 - **Tried**: a 10 to 20 pF capacitor from VIN into the foldback pair's tail (the ramp's current
   reaches L only while VOUT is under 1.1 V): recovery failed only at 50 mA, ff_cold (3.20%), but
   the inrush on the 100 us ramp rose to 160 mA. A reference 15% higher (PREF w=4.6): recovery met
