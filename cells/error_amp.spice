@@ -15,13 +15,14 @@ XM4 EAO D1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 
 CEW EAO GND 0.1p $ estimated wire load until the block is drawn
 
 * GAIN STRING
-* RA (EAO - MID, 3 units) and RB (MID - D1, 20 units) of res_high_po_0p35 l=291.7 (292 kohm at tt).
-* At the balance EAO = D1, so the string carries no standing current. The mirror doubles its
-* current: a DC gain near 125 from RA + RB, and above 30 kHz (CM) a mid-band gain near 36 from RA,
-* which puts the 50 mA crossover near 440 kHz with EAO's pole above 3 MHz.
+* RA (EAO - MID, 2.5 units) and RB (MID - D1, 20 units) of res_high_po_0p35 l=291.7 (292 kohm at
+* tt). At the balance EAO = D1, so the string carries no standing current. The mirror doubles its
+* current: a DC gain near 120 from RA + RB, and above the CM zero a mid-band gain near 30 from RA,
+* which puts the 50 mA crossover near 400 kHz; RA of 2.5 units, not 3, keeps EAO's pole above
+* three times that with EAO's wire load.
 XRA1 EAO RA1 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRA2 RA1 RA2 GND sky130_fd_pr__res_high_po_0p35 l=291.7
-XRA3 RA2 MID GND sky130_fd_pr__res_high_po_0p35 l=145.85
+XRA3 RA2 MID GND sky130_fd_pr__res_high_po_0p35 l=145.85 $ half a unit
 XRB1 MID RB1 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB2 RB1 RB2 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB3 RB2 RB3 GND sky130_fd_pr__res_high_po_0p35 l=291.7
@@ -42,7 +43,7 @@ XRB17 RB16 RB17 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB18 RB17 RB18 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB19 RB18 RB19 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRB20 RB19 D1 GND sky130_fd_pr__res_high_po_0p35 l=291.7
-XCM VIN MID sky130_fd_pr__cap_mim_m3_1 w=64.8 l=64.8 $ 7 pF: the zero near 30 kHz; to VIN, so EAO follows VIN
+XCM VIN MID sky130_fd_pr__cap_mim_m3_1 w=64.8 l=64.8 $ 8.4 pF: the zero near 30 kHz; to VIN, so EAO follows VIN
 
 * GATE FOLLOWER
 XM5 GATE PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four PMOS units, 20 uA: GATE's pole near 10 MHz

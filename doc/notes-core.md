@@ -92,9 +92,10 @@ build/scratch with the kit header of sizing/kit.py.
   (scratch only, not in the branch: rising trip 97.5 to 99.8% over the corners) all 15 recovery
   points meet 3% (at most 2.25%).
 - **Kept**: CL to GND with the lag bound (two PMOS diodes w=8 l=2 from VIN to L). Final figures
-  (signoff sim ... recovery and startup, all corners): inrush 118 to 142 mA; recovery met at 10
-  of 15 points, missed at 1 mA ss_hot (3.15%), ss_cold (3.03%) and at 50 mA ss_cold (3.11%),
-  ff_hot (3.23%), ff_cold (3.05%). With w=2 l=2 diodes the worst miss was 3.90% (ss_cold, 50 mA).
+  (signoff sim ... recovery and startup, all corners): inrush 120 to 142 mA; recovery met at 11
+  of 15 points, missed at 1 mA ss_hot (3.15%), ss_cold (3.03%) and at 50 mA ff_hot (3.23%),
+  ff_cold (3.20%), every miss VOUT under 97% at FAULT's release (peaks at most 3.375 V). With
+  w=2 l=2 diodes the worst miss was 3.90% (ss_cold, 50 mA).
 - **Tried**: a 10 to 20 pF capacitor from VIN into the foldback pair's tail (the ramp's current
   reaches L only while VOUT is under 1.1 V): recovery failed only at 50 mA, ff_cold (3.20%), but
   the inrush on the 100 us ramp rose to 160 mA. A reference 15% higher (PREF w=4.6): recovery met
