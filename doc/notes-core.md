@@ -35,6 +35,13 @@ build/scratch with the kit header of sizing/kit.py.
   82.4 deg (signoff sim ... limitloop, all corners, both ESR). A smaller CL (3.5 pF, 43 kohm)
   kept 57 deg but made leaving dropout and the inrush worse.
 
+- **Short through 0.1 ohm** (scratch, switched at 200 us, VIN 3.0 and 5.5 V, five corners): the
+  input current settles at 96 to 111 mA (118 to 193 mA before); the clamp takes about 1 us to act,
+  and the input current peaks at 0.2 to 0.9 A in that time.
+- **VIN steps 4.4 to 5.5 V and back in 1 us** in regulation (scratch, 0 and 50 mA, tt, ss_cold,
+  ff_hot): VOUT within 3.278 to 3.339 V, FAULT high: the lag of L with CL to GND stays under
+  MCL's threshold at that rate.
+
 ## Replica ratio at the process corners
 - **What**: at 1 mA in regulation the replica read -4.0% (ss_cold) and +2.8% (ff_hot) (scratch,
   device currents of MP and MR at equal VSD and VSG); -1% and +0.7% at 50 mA.
