@@ -45,21 +45,21 @@ XMP3 N1 DO VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=29 p
 XMNP A INP TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 640 um^2: 0.46 mV sigma; weak inversion
 
 XMNN B VOUT TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-XMNT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, 10 uA: sets the delay on a ramp
+XMNT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three units, 15 uA: the delay on a 1 V/ms ramp goes as 1/sqrt(gm)
 
 
 * LOAD, CROSS-COUPLED AT UNITY RATIO
 * W/L of 4 keeps the pair out of triode with the inputs 70 mV under VIN.
-XMPA A A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMPB B B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMPXA A B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-XMPXB B A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=14 l=3.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMPA A A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPB B B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPXA A B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPXB B A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * SECOND STAGE
 * Eighth-size copies of the load: 0.6 uA while B is low, none while A is low.
-XMOA X A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.75 l=3.5 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ A low (INP above VOUT) pulls X up
+XMOA X A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ A low (INP above VOUT) pulls X up
 
-XMOB D B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.75 l=3.5 nf=1 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMOB D B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMD D D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM X D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ B low (INP under VOUT) pulls X down
 

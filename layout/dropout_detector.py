@@ -48,13 +48,13 @@ NX = N_R0 + N_R1 + 2 * N_RDUMMY
 # generator parameters of each device kind; a generator's w is the width of one finger
 KINDS = {
     "nunit": (NFET, f"w 2 l 2 nf 1 {MOS_OPTS}"),
-    "ntail": (NFET, f"w 2 l 2 nf 2 {MOS_OPTS}"),
+    "ntail": (NFET, f"w 2 l 2 nf 3 {MOS_OPTS}"),
     "npair": (NFET, f"w 10 l 4 nf 8 {MOS_OPTS}"),
     "nsmall": (NFET, f"w 1 l 2 nf 1 {MOS_OPTS}"),
     "ninv": (NFET, f"w 2 l 0.5 nf 1 {MOS_OPTS}"),
     "pswitch": (PFET, f"w 20 l 0.5 nf 8 {MOS_OPTS}"),
-    "pload": (PFET, f"w 14 l 3.5 nf 1 {MOS_OPTS}"),
-    "pcopy": (PFET, f"w 1.75 l 3.5 nf 1 {MOS_OPTS}"),
+    "pload": (PFET, f"w 10 l 2.5 nf 1 {MOS_OPTS}"),
+    "pcopy": (PFET, f"w 1.25 l 2.5 nf 1 {MOS_OPTS}"),
     "pinv": (PFET, f"w 4 l 0.5 nf 1 {MOS_OPTS}"),
     "rstring": (RES, f"w 1.41 l 5.52 nx {NX} viagb 100"),
 }
@@ -218,7 +218,7 @@ def floorplan():
     mirror = centroid_rows()
     quad_a = [mos("MNP_a", "npair", fingers(8, "TAIL", "A"), "INP", "GND"),
               mos("MNN_a", "npair", fingers(8, "TAIL", "B"), "VOUT", "GND"),
-              mos("MNT", "ntail", fingers(2, "GND", "TAIL"), "NB", "GND")]
+              mos("MNT", "ntail", fingers(3, "GND", "TAIL"), "NB", "GND")]
     quad_b = [mos("MNN_b", "npair", fingers(8, "TAIL", "B"), "VOUT", "GND"),
               mos("MNP_b", "npair", fingers(8, "TAIL", "A"), "INP", "GND"),
               mos("MD", "nsmall", ["GND", "D"], "D", "GND"),

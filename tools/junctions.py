@@ -24,14 +24,15 @@ def junctions(w: float, nf: int) -> dict[str, float]:
 
 
 def fix_line(line: str) -> str:
-    body, sep, comment = line.partition(" $ ")
+    end = "\n" if line.endswith("\n") else ""
+    body, sep, comment = line.rstrip("\n").partition(" $ ")
     params = dict(re.findall(r"(\w+)=(\S+)", body))
     if "w" not in params or "l" not in params:
         raise ValueError(f"MOS line without w or l: {line.strip()}")
     values = junctions(float(params["w"]), int(params.get("nf", 1)))
     body = re.sub(r"\s+(ad|as|pd|ps)=\S+", "", body.rstrip())
     body += "".join(f" {k}={v:.4g}" for k, v in values.items())
-    return body + (sep + comment if sep else "") + ("\n" if line.endswith("\n") else "")
+    return body + (sep + comment if sep else "") + end
 
 
 def main(paths: list[str]) -> None:
