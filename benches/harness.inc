@@ -1,4 +1,4 @@
-* The bench around the IP (architecture.md, "Benches"): the off-chip 1 uF output capacitor with its
+* The bench around the IP: the off-chip 1 uF output capacitor with its
 * ESR {esr} in series, the 1.2 V reference, 5 uA into IBIAS, and the 100 kohm FAULT pull-up to 3.3 V.
 * Included by every deck after its .param lines; the deck names the IP's instance and its VIN.
 Cout VOUT cesr 1u

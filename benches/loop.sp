@@ -2,7 +2,7 @@
 * reaches the amplifier's input FBA through 1e12 H (a short at DC, open at every frequency of
 * interest); 1 F from FBA to the AC source sets v(FBA) = 1. Loop gain T = -v(FBD)/v(FBA).
 * Load {iload}, ESR {esr}. The operating point is written first, so the post can refuse an AC run
-* that was not taken at the regulated point (review F6).
+* that was not taken at the regulated point.
 .param esr=0.05 iload=0.05
 .include cells/ldo.spice
 .include benches/harness.inc

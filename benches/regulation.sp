@@ -1,6 +1,6 @@
-* regulation: VOUT in regulation at VIN {vdd}, ESR {esr}. Load: 0, 25 mA (F1's mid point),
+* regulation: VOUT in regulation at VIN {vdd}, ESR {esr}. Load: 0, 25 mA (the load where VOUT is centred),
 * 1 mA, a 1 to 50 mA step with a 1 us edge, 50 to 1 mA with a 1 us edge, then 0.
-* The plateaus give VOUT at 0, 25 and 50 mA (review F1); FAULT must stay high throughout.
+* The plateaus give VOUT at 0, 25 and 50 mA; FAULT must stay high throughout.
 .param esr=0.05
 .include cells/ldo.spice
 .include benches/harness.inc

@@ -2,8 +2,8 @@
 * from VOUT to a source that falls from 3.2 V: the load grows until the current limit holds it, and
 * from there VOUT = Vdrag + 5 ohm * Ilim follows the source down at 0.1 V/ms (the limit may lie
 * anywhere from 50 to 150 mA: the slow stretch covers trips from Vdrag 2.9 V down to 2.0 V).
-* trip_pct = VOUT at FAULT's fall over 3.3 V. DO and UV are read at the trip (review F8: the trip
-* must come from UV, with DO still 0).
+* trip_pct = VOUT at FAULT's fall over 3.3 V. DO and UV are read at the trip: the trip
+* must come from UV, with DO still 0.
 .param esr=0.05
 .include cells/ldo.spice
 .include benches/harness.inc

@@ -73,7 +73,7 @@ def load_tran(path: Path, names: list[str], tstop: float, figure: str) -> dict[s
 
 
 def check_stop(t: np.ndarray, tstop: float, path: Path, figure: str) -> None:
-    """A transient whose last point falls short of its stop time is an error (review F6)."""
+    """A transient whose last point falls short of its stop time is an error."""
     if not (tstop > 0):
         raise MeasureError(f"{path}: no stop time given (figure {figure})")
     if t[-1] < tstop * (1 - 1e-6):
@@ -128,7 +128,7 @@ def value_at(t: np.ndarray, y: np.ndarray, tq: float) -> float:
 
 
 def low_intervals(t: np.ndarray, y: np.ndarray, level: float) -> int:
-    """Count the intervals where y is below level: falling edges, plus one if it starts low (F5)."""
+    """Count the intervals where y is below level: falling edges, plus one if it starts low."""
     starts_low = 1 if y[0] < level else 0
     return starts_low + len(crossings(t, y, level, "fall"))
 

@@ -1,6 +1,6 @@
 """loop bench: phase margin of T = -v(FBD)/v(FBA), with crossover and gain margin.
 
-The AC run counts only if its operating point is the regulated one (review F6): VOUT within 1% of
+The AC run counts only if its operating point is the regulated one: VOUT within 1% of
 3.3 V, EAO off its rails, and the current-limit clamp off (its sense node L within CLAMP_OFF_V of
 VIN, where the clamp's output device MCL has no gate drive).
 """

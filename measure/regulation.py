@@ -1,4 +1,4 @@
-"""regulation bench: worst |VOUT - 3.3 V| in %, FAULT's low intervals, and the F1 plateaus."""
+"""regulation bench: worst |VOUT - 3.3 V| in %, FAULT's low intervals, and VOUT at 0, 25 and 50 mA."""
 from pathlib import Path
 
 import numpy as np
@@ -14,7 +14,7 @@ def measure(run: Path) -> dict[str, float]:
     meta = read_meta(run / "regulation_meta.txt", "vout_error_pct")
     data = load_tran(raw, ["v(vout)", "v(fault)"], meta["tstop_s"], "vout_error_pct")
     t, vout, fault = data["time"], data["v(vout)"], data["v(fault)"]
-    # A run that did not start regulated is broken, not a figure (review F5, F6)
+    # A run that did not start regulated is broken, not a figure
     if abs(vout[0] - VNOM) > 0.1 * VNOM:
         raise MeasureError(f"{raw}: VOUT starts at {vout[0]:.4g} V, not regulated "
                            "(figure vout_error_pct)")

@@ -1,4 +1,4 @@
-"""uv bench: VOUT at FAULT's fall as % of 3.3 V, with DO and UV at that moment (review F8)."""
+"""uv bench: VOUT at FAULT's fall as % of 3.3 V, with DO and UV at that moment: the trip must come from UV, with DO still 0."""
 from pathlib import Path
 
 from measure.common import MeasureError, first_crossing, load_tran, main, read_meta, value_at

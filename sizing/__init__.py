@@ -1,1 +1,1 @@
-"""Main sizes of mobilerailguard from the plan's equations (architecture.md, "Budgets")."""
+"""Main sizes of mobilerailguard from their sizing equations."""

@@ -1,4 +1,4 @@
-"""The plan's sizing equations (architecture.md, "Budgets"), with the kit points they need.
+"""The sizing equations of the regulator's main devices, with the kit points they need.
 
 Each function returns the size and the numbers it came from; __main__ prints them and
 tests/test_sizing.py checks that the netlists in cells/ hold them.
@@ -98,7 +98,7 @@ def detector(ru: dict[str, float] | None = None) -> dict:
 def divider() -> dict:
     uvs_units = MAIN_UNITS_BELOW_UVS - 2 + WINDOW
     trip = VREF * STRING / uvs_units
-    # review F1: centre VOUT on 3.3 V at 25 mA with the OTA's standing error there included
+    # centre VOUT on 3.3 V at 25 mA with the OTA's standing error there included
     beta24 = (VERNIER_BASE + 24 * VERNIER_STEP) / STRING
     error_25 = VOUT_25MA_AT_TAP24 * beta24 - VREF
     beta = (VREF + error_25) / VNOM

@@ -63,7 +63,7 @@ def regulation_run(tmp_path, fault_points, tstop_us=1300.0, cut_us=None):
 
 
 def test_regulation_fault_starting_low_counts_once(tmp_path):
-    # review F5: FAULT low from t = 0 and never falling again is one low interval, not zero
+    # FAULT low from t = 0 and never falling again is one low interval, not zero
     run = regulation_run(tmp_path, [[0, 0.0], [1300, 0.0]])
     assert regulation.measure(run)["fault_edges"] == 1
 
@@ -76,7 +76,7 @@ def test_regulation_clean_run(tmp_path):
 
 
 def test_truncated_transient_is_an_error(tmp_path):
-    # review F6: a transient that stops short of its stop time is not measured as whole
+    # a transient that stops short of its stop time is not measured as whole
     run = regulation_run(tmp_path, [[0, 3.3], [1300, 3.3]], cut_us=1000.0)
     with pytest.raises(MeasureError, match="short of its stop time"):
         regulation.measure(run)
@@ -145,7 +145,7 @@ def test_loop_phase_margin_of_a_known_loop(tmp_path):
 
 @pytest.mark.parametrize("op", [{"vout": 3.25}, {"eao": 4.9}, {"eao": 0.1}, {"clamp_l": 3.5}])
 def test_loop_refuses_a_wrong_operating_point(tmp_path, op):
-    # review F6: an AC run off the regulated point is not a phase margin
+    # an AC run off the regulated point is not a phase margin
     run, _, _ = loop_run(tmp_path, **op)
     with pytest.raises(MeasureError, match="operating point"):
         loop.measure(run)

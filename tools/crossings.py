@@ -233,7 +233,9 @@ def table(cfg: Config, runs: dict[str, Path], logs: dict[str, Path], header: lis
     lines += ["", "A row that sets vdd in its points runs at those VIN values, not the crossing's. A figure "
               "marked * is read from its run's line in the log (5 digits): signoff leaves a row out of "
               "its values file when another run of that row gave no value.",
-              f"Netlists: {', '.join(netlists) or 'none'}.", ""]
+              f"Netlists, as signoff's values file names them: {', '.join(netlists) or 'none'}. A block "
+              "with a layout key (the dropout detector) is simulated from its extraction; signoff names "
+              "a run 'schematic' while any of its blocks is one.", ""]
     lines += ["| row | bench | at | limit | " + " | ".join(names) + " |",
               "|---|---|---|---|" + "---|" * len(names)]
     problems, errors, absent = [], 0, []

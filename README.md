@@ -6,35 +6,57 @@ A 3.3 V, 50 mA linear regulator IP for USB-powered microcontrollers, in SKY130 w
 threshold VL that tracks the load current, so firmware is warned while VOUT is still in regulation,
 and when VOUT falls below an undervoltage trip (as in current limit).
 
-`.subckt ldo VIN GND VOUT VREF IBIAS FAULT` (cells/ldo.spice): VREF 1.2 V, 5 uA into IBIAS, 1 uF
-with 10 to 100 mohm ESR on VOUT, 100 kohm from FAULT to 3.3 V.
+`.subckt ldo VIN GND VOUT VREF IBIAS FAULT` (cells/ldo.spice).
+
+| Pin | Direction | Description |
+|---|---|---|
+| VIN | supply | 3.0 to 5.5 V, -40 to 125 C |
+| GND | ground | the one substrate ground of every block |
+| VOUT | output | 3.3 V, 0 to 50 mA; 1 uF with 10 to 100 mohm ESR off chip |
+| VREF | input | 1.2 V reference, gates only |
+| IBIAS | input | 5 uA sunk |
+| FAULT | output | open drain through 1 kohm, active low; 100 kohm to 3.3 V off chip |
 
 ## Block diagram
 
 ```
-VIN ──┬───────────┬──────────────────┬──────────────────────┬───────────────┬────────────┐
-      │           │                  │                      │               │            │
-   [bias]──NB,PB─►[error_amp]──GATE─►[pass_stage]───────────┼──► VOUT       │            │
-   IBIAS        VREF, FB ▲   EAO ◄── clamp │ ISNS = ILOAD/1000              │            │
-                         │                 ▼                │               │            │
-                         │          [dropout_detector] ◄── VIN, VOUT        │            │
-                         │           R0/R1 string, MP3, comparator, I1      │            │
-                         │                 │ DO (1 = dropout)               │            │
-                 [divider]─FB              ▼                                │            │
-                 (VOUT)  ─UVS─►[uv_comparator]─UV─►[fault_output] ◄─ DO, OT = GND ───────┘
-                                                     NOR3, inverter, open drain, R2
-                                                         └──► FAULT (open drain)
+VIN ──┬───────────┬──────────────────┬────────────────────────┬───────────────┬────────────┐
+      │           │                  │                        │               │            │
+   [bias]──NB,PB─►[error_amp]──GATE─►[pass_stage]─────────────┼──► VOUT       │            │
+   IBIAS        VREF, FB ▲   EAO ◄─┐   │ DR,Y  │ K  │ ISNS = ILOAD/1000       │            │
+                         │         │ [sense_hold]  ▼  ▼                       │            │
+                         │         └──[current_limit] [dropout_detector] ◄── VIN, VOUT     │
+                         │                            R0/R1, MP3, comparator, I1           │
+                         │                                 │ DO (1 = dropout)              │
+                 [divider]─FB                              ▼                               │
+                 (VOUT)  ─UVS─►[uv_comparator]─UV─►[fault_output] ◄─ DO, OT = GND ─────────┘
+                                                     NOR3 with release delay, inverter,
+                                                     open drain, R2 ──► FAULT
 ```
 
-Seven leaf blocks, one `.subckt` a file in cells/ (bias, error_amp, pass_stage, divider,
-dropout_detector, uv_comparator, fault_output); `ldo` and the loop bench's `ldo_loop` only wire
-them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2, Ifix = 2 uA), so FAULT
-falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0 gives the hysteresis I*R0.
+Nine leaf blocks, one `.subckt` a file in cells/: bias, error_amp, pass_stage (the pass device,
+its 1:1000 sense replica and the clamp's replica), sense_hold (the amplifier that holds the
+replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator and fault_output.
+`ldo` and the wrappers that open its loops for the AC benches (`ldo_loop`, `ldo_hold`,
+`ldo_limit`) only wire them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2,
+Ifix = 2.1 uA), so FAULT falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0
+gives the hysteresis I*R0. FAULT falls within 2 us of DO or UV, and is released about 2.5 us after
+both clear, by which time VOUT is back inside 3% of 3.3 V.
+
+The FAULT logic is transistor-level (a NOR3, an inverter and the open-drain NMOS in 5 V devices),
+so the IP has no standard-cell logic and no OpenROAD flow.
+
+The dropout detector is drawn (layout/dropout_detector.py writes the Magic script that places the
+kit's device generators): sense mirror common centroid, comparator pair as a cross-quad, R0 and R1
+interdigitated from one unit with dummies. Its own sign-off (`signoff/dropout_detector.toml`) checks
+DRC, LVS and its extraction, and the regulator's flag rows simulate that extraction.
+
+![dropout_detector layout](doc/dropout_detector_layout.png)
 
 ## Results
 
-Figures are on the schematic (no block is drawn yet); the flag rows are to be judged on the
-extracted detector, which is not built yet (signoff/pending).
+The dropout detector is simulated from its extraction in every row (status "met"); every other
+block from its schematic ("met on the schematic"), since it is not drawn.
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 At tt: `make characterise, i.e. signoff sim signoff/mobilerailguard.toml iq regulation ilimit flag dropout uv loop --corner tt --samples 0 (schematic), 2026-12-24`, but for rows marked *, whose tt figures are the tt samples of the
@@ -65,24 +87,27 @@ Two commands on a fresh machine, from the project's root:
     make characterise     # installs the Python packages, then every bench at the typical corner
     make test             # the measurement and sizing tests (pytest), then the whole sign-off
 
-The project needs `signoff`, the sign-off tool (`signoff run signoff/mobilerailguard.toml`); it
-also needs ngspice and the SKY130 kit under `$PDK_ROOT`. The last line of a sign-off run is its
+The project needs `signoff`, the sign-off tool (`signoff run signoff/dropout_detector.toml`, then
+`signoff run signoff/mobilerailguard.toml`); it also needs ngspice, Magic, netgen, KLayout and the
+SKY130 kit under `$PDK_ROOT`. The last line of a sign-off run is its
 verdict, and only `SIGNOFF PASS` is signed off. While items stay in signoff/pending, `make test`
 ends at `SIGNOFF OPEN`.
 
 While designing: `make sim BENCH=flag CORNER=tt` (add `AT=iload=0.05` for one load) runs one bench
-at one corner; `make sizing` prints the main sizes from the plan's equations.
+at one corner; `make sizing` prints the main sizes from the sizing equations; `make layout` draws
+the detector; `make crossings` runs every bench at the four crossings beyond the five corners
+(outside CI) and writes doc/crossings.md.
 
 ## Layout of the repository
 
 | folder | what |
 |---|---|
 | cells/ | the leaf blocks and the ldo wrappers, hand-written SPICE |
-| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit |
+| layout/ | the dropout detector's layout script (Magic, the kit's device generators) and its picture |
+| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector |
 | measure/ | the benches' posts: read the raw files (spicelib), print `name = number` |
-| sizing/ | the plan's sizing equations, with kit points from ngspice |
-| signoff/ | the sign-off configuration, the locked limits file, the pending list |
-| tests/ | pytest: measurement code on synthetic cases (tests/cases/), sizing against the netlists; planted faults (tests/faults/) |
-| docs/ | the review table (review.md) and the design notes (design-notes.md) |
-| doc/ | the design review cases (design_review.rst) |
-| tools/ | the README's results-table writer |
+| sizing/ | the sizing equations, with kit points from ngspice |
+| signoff/ | the sign-off configurations, the locked limits files, the pending list, the crossings configuration |
+| tests/ | pytest: measurement code on synthetic cases (tests/cases/), sizing against the netlists, the layout's placement; planted faults (tests/faults/) |
+| doc/ | the design notes, the review cases (design_review.rst), the crossings table, the layout picture |
+| tools/ | the results-table and crossings-table writers, the junction-area rule |

@@ -41,13 +41,13 @@ Block bench runs at tt and the four other corners (divider fed from a VOUT sourc
 - **Mismatch runs all alike**: `.option seed=N` after the kit header was ignored (the header's
   seed=1 came first). Fix for block benches: the seed option before the header.
 
-## Detector threshold: VL/dropout 5.7 at 10 mA, tt (review F3)
+## Detector threshold: VL/dropout 5.7 at 10 mA, tt
 - **What**: with R1 = 19 units (m*R1 = 5.9 kohm, the plan's first number for VL near 0.36 V at
   50 mA) the flag bench gave VL/dropout = 5.66 at 10 mA, tt, over the 5.0 limit.
 - **Cause**: the pass device is stronger than the plan assumed: dropout at 50 mA is 86 to 135 mV
   over the corners (dropout bench), not about 200 mV, so the plan's VL is far above it; and the
   ratio at 10 mA is about 1.7 times the ratio at 50 mA.
-- **Fix**: R1 set by the plan's rule, VL/dropout = 1.3 at 50 mA at the worst corner, from the
+- **Fix**: R1 set by the sizing rule, VL/dropout = 1.3 at 50 mA at the worst corner, from the
   regulator's own dropout at each corner and the unit resistor's value there (sizing/): 9 units.
   Worst corner ff_hot (low resistors, dropout not lowest). Five corners, flag bench in
   `signoff run signoff/mobilerailguard.toml` (schematic), 2026-12-24:
@@ -75,7 +75,7 @@ Block bench runs at tt and the four other corners (divider fed from a VOUT sourc
 ## Phase margin 43.5 deg at 50 mA, ss_cold; VOUT 1.1% high at 0.1 mA, ff_hot
 First full sign-off run (schematic), 2026-12-24.
 - **What**: phase_margin 43.5 deg at ss_cold, 50 mA, 10 mohm (limit 45); and at ff_hot, 0.1 mA the
-  loop bench refused its operating point, VOUT 3.336 V, over the 1% of review F6.
+  loop bench refused its operating point, VOUT 3.336 V, over the 1% that the loop post allows.
 - **Cause**: the divider's 1.41 um wide string (7300 um^2 of poly over substrate) put a pole near
   1.6 MHz into the loop, under four times the 543 kHz crossover. At ff_hot the pass device needs
   EAO far above the OTA's balance at light load, and the OTA's DC gain (about 100) left 36 mV of
@@ -108,3 +108,224 @@ Behavioural regulator around the cell (VOUT = min(3.3 V, VIN - ILOAD*1.5 ohm), i
 - **Larger loads made the comparator late** (w=16 l=8: 2.2 to 2.6 us at 1 V/ms), and a narrow
   load (w=4 l=8) put the pair into triode with the inputs 70 mV under VIN, moving VL at 1 mA by
   +6 mV. The chosen load balances offset, delay and headroom.
+
+## Flag margins over corners, crossings and mismatch
+Corners: `signoff sim signoff/mobilerailguard.toml flag --corner C --at iload=0.001,0.01,0.05
+--samples 0` (detector extracted, other blocks schematic), 2026-12-24. Crossings: doc/crossings.md.
+Mismatch: the same with `--corner tt --samples 30`.
+- **What**: with R1 of 9 units VL/dropout was 1.155 at 50 mA at the crossing of slow transistors,
+  low resistors, 125 C and 4.4 V, and the hysteresis 5.56 mV at 1 mA, ff_cold; 20 mismatch seeds
+  at tt spread them by -4% and -7%.
+- **Cause**: R1 had been set for 1.3 at the five corners only; and both flag figures spread with
+  the mirrors' mismatch: at 1 mA the fixed share (the bias diode against the fixed-share stack),
+  at 50 mA the sense chain (replica finger against the pass device, MN2 against MN1).
+- **Fix**: R1 of 10 units; MN1 and MN2 of twice the area (10 and 2 units). The ratio's room is
+  the same at both ends: the lowest nominal figure times (1 - 3 sigma) against 1.1, the highest
+  times (1 + 3 sigma) against 5.0.
+
+| figure | worst nominal (where) | 3 sigma at tt | worst with 3 sigma | limit |
+|---|---|---|---|---|
+| VL/dropout, 50 mA | 1.284 (ss, low R, 125 C, 4.4 V) | 6.2% | 1.20 | at least 1.1 |
+| VL/dropout, 10 mA | 4.195 (ff, high R, -40 C, 5.5 V) | 10.1% | 4.62 | at most 5.0 |
+| hysteresis, 1 mA | 5.62 mV (ff_cold) | 10.2% | 5.05 mV | at least 5 mV |
+| hysteresis, 50 mA | 45.52 mV (ss_hot) | 9.4% | 49.8 mV | at most 50 mV |
+
+  The hysteresis window is set by the tracking itself: h(50 mA)/h(1 mA) = (50 + 10.5)/(1 + 10.5)
+  = 5.3 with the fixed share equal to 10.5 mA of load, times 1.47 for the resistor over its corners
+  and temperature, against the 10 that the limits allow; 3-sigma mismatch at both ends leaves
+  1% and 0.4%. A larger fixed share would narrow it, but widens VL/dropout between 10 and 50 mA by
+  the same factor, where the ceiling has 8% left; so the fixed share stays. The drawn detector's
+  wiring moves the hysteresis by under 0.15 mV (block bench, extraction against schematic).
+  Mismatch is drawn at tt only in the sign-off (rows vl_ratio_mismatch and hysteresis_mismatch):
+  there the lowest sample is 6.39 mV at 1 mA and the highest 39.8 mV at 50 mA.
+
+## Flag bench: FAULT's delay read on one-microsecond steps
+- **What**: on the extraction the flag post stopped at tt, 1 mA: "FAULT fell 0.379 us before
+  VIN - VOUT reached the static VL 36.08 mV"; the same error at the crossing of fast transistors,
+  high resistors, -40 C, 10 mA, on the schematic.
+- **Cause**: run 1 stepped at most 1 us, 1 mV of VIN at 1 V/ms, while fault_delay is timed from a
+  static VL known to 0.1 mV: one step is about 1 us of delay either way.
+- **Fix**: a fourth run for the delay, from 0.1 V above VL through VL at 1 V/ms in 20 ns steps
+  (23 s a run in place of 8 s); the slow runs step at 20 uV of VIN. tt, 1 mA, extraction: 1.54 us.
+  A first version of run 4 left the PWL's first time and its low level at run 1's values, so VIN
+  jumped 0.34 V at once and the delay read 0.17 us; both now take the run's own values.
+
+## FAULT released with VOUT under 97% on leaving dropout
+- **What**: VIN 3.0 V, then 5.5 V in 1 us: VOUT 3.03 to 3.23% low at FAULT's release at 1 mA
+  (ss_hot, ss_cold) and 50 mA (ff_hot, ff_cold) (`signoff sim ... recovery`, schematic).
+- **Cause**: FAULT was released as soon as UV cleared at the comparator's rising trip (95.3%),
+  and the pin crossed 1.65 V 0.7 us later; VOUT, climbing at the current limit, was then near 96%.
+- **Fix**: fault_output releases FAULT through RD (1.17 Mohm) against CD (3 pF): about 2.5 us
+  after DO, UV and OT clear, while FAULT still falls within tens of ns. Recovery 0.25 to 1.9% at
+  those points, FAULT released 3.1 to 10.8 us after the step. The undervoltage trip is untouched.
+  The release lag adds d*sqrt(r2*r3) = 2.5 us * 25 V/s = 0.06 mV to the flag's rising threshold.
+
+## FAULT delay over 2 us on the extraction (stretch row)
+- **What**: fault_delay 2.16 us at ff_hot, 10 mA, with the detector extracted (1.75 us on the
+  schematic); 2.01 us at 50 mA.
+- **Cause**: the first stage integrates through the trip; the extraction adds the pair's
+  gate-drain fringe inside the kit's cell and the wiring of A and B.
+- **Fix**: tail of three units (15 uA, quiescent 54.3 to 59.5 uA at tt) and the cross-coupled load
+  at half the gate area (w=10 l=2.5, the same W/L): 1.89 us at ff_hot, 10 mA. At the crossing of
+  slow transistors, low resistors, 125 C, 10 mA it is still 2.09 us (doc/crossings.md), and the
+  tt mismatch samples reach 2.08 us at 50 mA: the stretch row is met at the five corners, not with
+  margin.
+
+## pass_stage split into three leaves
+- **What**: the hold loop and the current-limit loop had no port to open them at.
+- **Fix**: pass_stage keeps the pass device, the two replicas, their cascodes and the clamp's
+  diode (output K); sense_hold holds the hold amplifier (input DR, output Y); current_limit holds
+  the copy stack, the reference, the foldback and the pull-up on EAO (input K). ldo wires them;
+  ldo_hold opens DR, ldo_limit opens K. Both breaks are at a low-impedance driver (MC's source, a
+  diode) into gates.
+
+## Current limit in a short and at low VIN
+- **What**: VOUT held at 0 V, VIN 3.3 V, tt: 333 mA; 290 mA at VOUT 1.5 V (scratch, VOUT held by a
+  source). With VOUT held at 0 V, L sat at 0.17 V (clamp fully asked for) while EAO stayed at
+  0.26 V: MCL's 500 kohm degeneration left it 1.4 V of source voltage, under its threshold.
+- **Cause 1**: the pull-up on EAO could not source the OTA's 5 uA at low VIN.
+  **Fix**: RCL 160 kohm (one res_high_po_0p35, l=160) and MCL w=8 l=1: at VIN 3.0 V, ss_cold the
+  clamp now holds 102 mA with VOUT at 0 V and 119 mA at 1.5 V (input current, final cells).
+- **Cause 2**: with VOUT low the replica's drain cannot follow (its cascode needs DR above ISNS),
+  so the replica works at a VSD of VIN - 1.3 V while the pass device has VIN - VOUT; at L = 0.5 um
+  the pass device then carries 1.25 to 1.6 times what the replica reads (152 mA at VIN 5.5 V,
+  VOUT 0 V, ss_cold, after fix 1). **Fix**: a foldback pair (VOUT against NB) that, below VOUT of
+  about 1.1 V, steers 1 uA into L: 92 to 106 mA with VOUT at 0 V, 114 to 122 mA at 1.5 V, over
+  VIN 3.0 to 5.5 V and the corners.
+- **Copy**: 4 series units against a 5-unit diode (the plan's equation now carries the stack's
+  measured gain, 93/80): the limit with VOUT at 3.0 V is 112 to 115 mA over the corners; 122 mA is
+  the largest current over VIN 3.0 to 5.5 V and VOUT 0, 1.5, 3.0 V (signoff sim ... ilimit, all
+  corners, 60 points; 127 mA with the final lag bound).
+- **Loop**: the stronger MCL (about 5 uS against 2 uS) with CL = 10 pF crossed at 2.6 MHz with
+  35 deg (scratch limitloop, tt). CL = 5 pF in series with 30 kohm (zero near 1 MHz): 68.2 to
+  82.4 deg (signoff sim ... limitloop, all corners, both ESR). A smaller CL (3.5 pF, 43 kohm)
+  kept 57 deg but made leaving dropout and the inrush worse.
+
+- **Short through 0.1 ohm** (scratch, switched at 200 us, VIN 3.0 and 5.5 V, five corners): the
+  input current settles at 96 to 111 mA (118 to 193 mA before); the clamp takes about 1 us to act,
+  and the input current peaks at 0.2 to 0.9 A in that time.
+- **VIN steps 4.4 to 5.5 V and back in 1 us** in regulation (scratch, 0 and 50 mA, tt, ss_cold,
+  ff_hot): VOUT within 3.278 to 3.339 V, FAULT high: the lag of L with CL to GND stays under
+  MCL's threshold at that rate.
+
+## Replica ratio at the process corners
+- **What**: at 1 mA in regulation the replica read -4.0% (ss_cold) and +2.8% (ff_hot) (scratch,
+  device currents of MP and MR at equal VSD and VSG); -1% and +0.7% at 50 mA.
+- **Cause**: the kit scales each device's corner threshold shift with its instance's total width
+  and area (delvto terms in 7/w and 56/(w*l)): the w=6 replica shifts 4% more than a w=6000
+  instance, about 2 mV, which at 1 uA per finger (weak inversion) is 4 to 6%.
+- **Fix**: the pass device written as the replica's finger with m=1000 (and mult=1000, so its
+  mismatch draw has the whole device's area). Ratio error now under 0.05% at 1 mA, every corner.
+  Magic extracts a multi-finger device finger by finger, so this is also how the drawn device
+  will simulate.
+
+## Hold amplifier in dropout
+- **What**: in deep dropout DR sat 5 to 18 mV under VOUT (scratch, op at VIN 3.0 V), so at 1 and
+  10 mA with 2 to 30 mV across the pass device the sensed current read 20 to 590% high.
+- **Cause**: the pair's drains: HX sits one mirror VSG (1.3 V, w=2 l=4 at 0.5 uA) under VIN and
+  the tail one pair VGS under VOUT, so with VIN near VOUT the input device is in triode.
+- **Fix**: pair and load w=32 l=6 nf=4 (weak inversion, load VSG under the pair's VGS); offset
+  sigma 1.22 mV (30 seeds at tt, 10 mA, mismatch on; scratch mc.py); load HD 1.5% wider than HC
+  to centre the systematic offset in dropout. With VIN - VOUT of 42 to 64 mV, ISNS is within
+  -1.1% to +1.2% of ILOAD/1000 at 1, 10 and 50 mA (tt, ss_hot, ff_hot; scratch sdrop.sp); in
+  regulation within 0.5%. Hold loop margin 62.5 to 78.6 deg (signoff sim ... sensehold).
+
+## EAO wire load cost the main loop 13 deg
+- **What**: with 0.1 pF on EAO the loop margin at 50 mA, ss_cold, 10 mohm fell from 57.2 to
+  44.3 deg (signoff sim ... loop --corner ss_cold --at iload=0.05 --at esr=0.01).
+- **Cause**: EAO's pole (RA against EAO's capacitance) halved.
+- **Fix**: RA 2.5 units (0.73 Mohm) and CM 8.4 pF (w=l=64.8), which keeps the zero near the old
+  place: 52.6 deg there; the lowest margin over the 50 points is 51.4 deg (ss_cold, 0.1 mA).
+  RA of 2 units gave 59.6 deg at 50 mA but 47.3 deg at 0.1 mA.
+
+## Leaving dropout (VIN 3.0 V, then 5.5 V in 1 us)
+- **What**: VOUT peaked at 3.485 V (+5.6%, ff_cold, 0 mA) with the clamp of the first fix.
+- **Cause**: in dropout EAO and GATE sit at their floor; on the step the pass device conducts
+  400 to 650 mA, and M5's 20 uA slews GATE up at about 2 V/us, so the pass device stays on for
+  about 1.5 us after VOUT passes 3.3 V.
+- **Fix**: M7, an NMOS follower from VIN driven by EAO, pulls GATE up as soon as EAO rises; off in
+  regulation (VGS near -1 V). With the final current limit: 1.99 to 2.82% at 0 mA and 2.25 to
+  3.18% at 1 mA from FAULT's release (signoff sim ... recovery, all corners); see the next entry
+  for the 1 and 50 mA misses.
+- **Tried**: an EAO floor referenced to PB (an NMOS follower, w=1 l=16) that caps the pass
+  device's VSG near 2 V while VIN climbs: it cut the overshoot but cost dropout (142.6 mV at
+  ss_hot, 50 mA, against 134.7 mV; 216.8 mV with w=2 l=2) and held the 50 mA case low. Removed.
+
+## Start-up inrush against leaving dropout at 50 mA
+- **What**: with CL to VIN the peak input current on the 10 us ramp was 225 to 289 mA (signoff
+  sim ... startup); with CL to GND, 118 to 142 mA, but leaving dropout then fails at 1 and 50 mA
+  (3.04 to 3.90%).
+- **Cause**: CL to VIN makes L follow VIN, so on a rising VIN the copy must pull L down against
+  CL's displacement current and the clamp engages late; CL to GND lets L lag VIN, so the clamp
+  engages on the ramp, but on the 2.5 V/us step it also throttles the pass device after the surge.
+  The recovery failures are all VOUT under 97% at FAULT's release: the undervoltage comparator
+  releases at its rising trip, 3.144 V at tt (95.3%), and FAULT crosses 1.65 V about 0.7 us later
+  (100 kohm, 10 pF); with the limit at 115 mA and 50 mA of load VOUT climbs 65 mV/us, so it is at
+  3.19 V then. With the undervoltage comparator's hysteresis stack shortened from 7 to 2 units
+  (scratch only, not in the branch: rising trip 97.5 to 99.8% over the corners) all 15 recovery
+  points meet 3% (at most 2.25%).
+- **Kept**: CL to GND with the lag bound (two PMOS diodes w=8 l=2 from VIN to L). Final figures
+  (signoff sim ... recovery and startup, all corners): inrush 120 to 142 mA; recovery met at 11
+  of 15 points, missed at 1 mA ss_hot (3.15%), ss_cold (3.03%) and at 50 mA ff_hot (3.23%),
+  ff_cold (3.20%), every miss VOUT under 97% at FAULT's release (peaks at most 3.375 V). With
+  w=2 l=2 diodes the worst miss was 3.90% (ss_cold, 50 mA).
+- **Tried**: a 10 to 20 pF capacitor from VIN into the foldback pair's tail (the ramp's current
+  reaches L only while VOUT is under 1.1 V): recovery failed only at 50 mA, ff_cold (3.20%), but
+  the inrush on the 100 us ramp rose to 160 mA. A reference 15% higher (PREF w=4.6): recovery met
+  at 14 of 15 points, inrush 141 to 187 mA.
+- **Then**: the four misses were closed by FAULT's release delay ("FAULT released with VOUT under
+  97% on leaving dropout", above); the current limit and CL were kept as they are here.
+
+## Start-up figure near 3%
+- The start-up row's error runs from VOUT's first entry into the band, so its first sample inside
+  the band is itself up to 3% off: the figure reads near 3% whenever VOUT enters slowly (2.93% at
+  tt, 50 mA, 100 us) although VOUT then stays well inside. The post takes the first sample inside
+  the band, never an interpolated crossing, so the figure cannot exceed 3% by rounding.
+
+## tools/junctions.py doubles the line break after an inline comment
+- A device line with a ` $ ` comment keeps its line break inside the comment and gets a second one,
+  so every run adds a blank line after such devices. Fix: the script takes the line break off
+  before it splits the comment from the device.
+
+## Layout drawn over the previous run's cell
+- **What**: the second run of `python3 layout/dropout_detector.py --check` in the same build/layout
+  gave 50 Magic DRC errors (metal1 spacing at the gate bars); 45 of the 47 device cells sat 0.5 to
+  9 um above the places the script had computed for them, while the wires were where it meant.
+- **Cause**: `load dropout_detector` opened the .mag left by the run before, and the generators
+  added to it.
+- **Fix**: the script deletes its earlier .mag and .gds files before Magic runs. DRC count 0 on
+  every later run, and `signoff run signoff/dropout_detector.toml` passes DRC (Magic's full rules and
+  the KLayout deck) and LVS (34 devices and 6 ports).
+
+## Wiring capacitance of the second stage
+- **What**: in the first cut every net met in more than one wiring channel had a metal2 trunk in
+  the left margin, so X and D (the second stage, 0.6 uA) ran about 100 um of metal3 each way:
+  36 fF on each, 76 and 74 fF on A and B, 13838 um^2 (`signoff run signoff/dropout_detector.toml`, pex).
+- **Fix**: the ports keep their metal2 trunks in the margin; every other net crosses channels on
+  a metal4 trunk at the median of its own pins: 17 fF on X and D, 59 and 62 fF on A and B,
+  11619 um^2 (same run).
+
+## Pair's gate-drain fringe in the extraction
+- **What**: the extraction puts 14.5 fF between INP and A and 14.8 fF between VOUT and B, which
+  the schematic does not have; they add to the pair's Miller capacitance.
+- **Cause**: the generator's cell itself. Extracted alone, one w=10 l=4 nf=8 cell couples each
+  gate finger to each neighbouring contact strip by 0.82 fF (poly to the local-interconnect and
+  metal1 strip along the 10 um finger), and each device has 16 drain-side edges. Moving the gate
+  tracks away from the drain tracks in their channels did not lower it (16.4 fF), so the tracks
+  stay in plain left-edge order.
+
+## Detector bench: readings at 50 V/s moved with the time step
+- **What**: with 5 us steps the detector bench's hysteresis at ff_cold, 1 uA read 5.78 mV at the
+  default tolerance and 6.06 mV at reltol 1e-4; the 50 V/s readings moved by 0.2 to 0.3 mV between
+  runs, and the zero-rate extrapolation (2 V3 - V2 for rates 50 and 12.5 V/s) doubles that.
+- **Cause**: a crossing is quantised to one time step, 0.25 mV of VIN at 50 V/s.
+- **Fix**: steps of at most 10 uV of VIN (tmax = 1e-5/rate): 5.740, 5.745, 5.745 and 5.745 mV at
+  reltol 1e-3 (default), 1e-4, 1e-5 and 1e-6 (`signoff sim signoff/dropout_detector.toml detector
+  --corner ff_cold --at isns=1e-6`, extraction). A run of the row's 15 points takes 250 s on 3 cores.
+
+## signoff: a row's values leave its values file when any of its runs failed
+- **What**: in the crossings run at ff_highrc_cold, vl_ratio, hysteresis and fault_delay had no
+  figure at 10 mA, and spec/values.csv then held none of their figures at 1 and 50 mA either,
+  though those runs printed them.
+- **Fix**: tools/crossings.py reads such figures from the run's line in the sim log (5 digits)
+  and marks them * in doc/crossings.md.
