@@ -11,7 +11,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
-BENCHES := iq regulation ilimit flag dropout uv loop
+BENCHES := iq regulation ilimit flag dropout uv loop startup recovery sensehold limitloop
 BENCH ?= flag
 CORNER ?= tt
 AT ?=
@@ -65,12 +65,13 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# The README's results table, from the last `make test` (signoff run) and `make characterise` folders
+# The README's results table, from the last `make test` (both signoff runs) and `make characterise`
 results:
 	$(PYTHON) tools/results_table.py build/signoff/mobilerailguard \
-	  "signoff run signoff/mobilerailguard.toml (schematic)" \
+	  "signoff run signoff/mobilerailguard.toml" \
 	  "build/signoff/mobilerailguard.sim.$(subst $(space),+,$(BENCHES))" \
-	  "make characterise (schematic)"
+	  "make characterise" \
+	  build/signoff/dropout_detector "signoff run signoff/dropout_detector.toml"
 
 # Every bench of the sign-off at the crossings of signoff/crossings.toml, one crossing at a time and at
 # most 3 runs at once; doc/crossings.md is the table, misses and errors included

@@ -55,29 +55,46 @@ DRC, LVS and its extraction, and the regulator's flag rows simulate that extract
 
 ## Results
 
-The dropout detector is simulated from its extraction in every row (status "met"); every other
-block from its schematic ("met on the schematic"), since it is not drawn.
+Every row of the regulator simulates the dropout detector from its extraction and the other
+blocks, not drawn, from their schematics; the detector's own row is on its extraction alone.
+The sign-off run below is the one CI ran on the committed cells; the four crossings beyond the
+five corners are in doc/crossings.md (`make crossings`, outside CI).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
-At tt: `make characterise, i.e. signoff sim signoff/mobilerailguard.toml iq regulation ilimit flag dropout uv loop --corner tt --samples 0 (schematic), 2026-12-24`, but for rows marked *, whose tt figures are the tt samples of the
-sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml (schematic), 2026-12-24`.
+At tt: `make characterise, 2026-12-24`, but for rows marked *, whose tt figures are the tt samples of the
+sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml, 2026-12-24`; the last row: `signoff run signoff/dropout_detector.toml, 2026-12-24`.
+Status is signoff's own word, which says "on the schematic" while any block of a run is
+simulated from its schematic; the netlist column says which block is extracted.
 
-| row | limit | at tt | worst over the corners (where) | status |
-|---|---|---|---|---|
-| dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 108 mV | 134.49 (ss_hot iload=0.05) mV | met on the schematic |
-| dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 108 mV | 134.49 (ss_hot iload=0.05) mV | met on the schematic (stretch) |
-| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.612 to 2.721 | 1.4563 (ff_hot iload=0.05) | met on the schematic |
-| vl_50ma: Falling VL at 50 mA | at most 600 mV | 174.4 mV | 206.35 (ss_hot iload=0.05) mV | met on the schematic |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.972 to 38.02 mV | 5.555 (ff_cold iload=0.001) mV | met on the schematic |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 0.8323 to 1.329 us | 1.8962 (ff_hot iload=0.01) us | met on the schematic (stretch) |
-| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 0.681 to 0.7848 % | 1.316 (ff_hot esr=0.01 vdd=5.5) % | met on the schematic |
-| no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | met on the schematic |
-| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.23 % | 94.299 (ff_hot) % | met on the schematic |
-| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.97 to 94.69 * % | 94.693 (tt sample 59) % | met on the schematic |
-| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 58.16 to 83.84 deg | 55.495 (ss_cold esr=0.01 iload=0.0001) deg | met on the schematic |
-| quiescent: Zero-load quiescent current | at most 80 uA | 52.42 uA | 52.422 (tt) uA | met on the schematic |
-| current_limit: Output current limit | at least 50 mA | 93.49 mA | 92.508 (ff_hot) mA | met on the schematic |
-| model_vl: Model VL at 50 mA against the transistors | at most 10 % | none | none | not measured |
+| row | limit | at tt | worst over the corners (where) | netlist | status |
+|---|---|---|---|---|---|
+| dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 108 mV | 134.74 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 108 mV | 134.74 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
+| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.789 to 2.989 | 1.6017 (ff_hot iload=0.05) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| vl_50ma: Falling VL at 50 mA | at most 600 mV | 193.6 mV | 230.91 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.842 to 38.15 mV | 5.6245 (ff_cold iload=0.001) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.235 to 1.541 us | 1.8884 (ff_hot iload=0.01) us | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
+| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 0.8733 to 1.005 % | 1.4716 (ff_hot esr=0.01 vdd=5.5) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.22 % | 94.199 (ff_cold) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.86 to 94.52 * % | 93.86 (tt sample 13) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 54.05 to 76.79 deg | 51.395 (ss_cold esr=0.01 iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
+| quiescent: Zero-load quiescent current | at most 80 uA | 59.53 uA | 59.527 (tt) uA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| current_limit: Output current limit | at least 50 mA | 112.9 mA | 112.64 (ss_hot) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.579 to 2.702 % | 2.8943 (ff_cold iload=0.05 trise=1e-05) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 to 0 | 0 (tt iload=0.0 trise=1e-05) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 64.94 to 76.31 deg | 62.385 (ff_cold iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
+| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 71.17 to 71.2 deg | 66.452 (ff_cold esr=0.1) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | none | none | none | not measured |
+| inrush: Peak input current at power-up | at most 150 mA | 119.3 to 128.7 mA | 139.92 (ss_cold iload=0.0 trise=1e-05) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.05714 to 117.6 mA | 126.71 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2741 to 0.9857 % | 2.2529 (ff_hot iload=0.0) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 to 0 | 0 (tt iload=0.0) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.717 to 3.243 * | 1.7167 (tt iload=0.05 sample 12) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.392 to 39.79 * mV | 6.392 (tt iload=0.001 sample 30) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.7999 to 1.481 * % | 1.4807 (tt esr=0.01 vdd=4.4 sample 27) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 101.8 to 124.4 * mA | 101.76 (tt sample 21) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| detector_hysteresis: Detector alone: VH - VL at the sense current of 1, 10 and 50 mA of load | at least 5, at most 50 mV | 6.977 to 38.26 mV | 5.7316 (ff_cold isns=1e-06) mV | extracted | met |
 <!-- end of results table -->
 
 ## Set-up and use
