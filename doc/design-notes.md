@@ -166,7 +166,8 @@ Mismatch: the same with `--corner tt --samples 30`.
 - **Cause**: the first stage integrates through the trip; the extraction adds the pair's
   gate-drain fringe inside the kit's cell and the wiring of A and B.
 - **Fix**: tail of three units (15 uA, quiescent 54.3 to 59.5 uA at tt) and the cross-coupled load
-  at half the gate area (w=10 l=2.5, the same W/L): 1.89 us at ff_hot, 10 mA. At the crossing of
+  at half the gate area (w=10 l=2.5, the same W/L): 1.89 us at ff_hot, 10 mA; the drawn cell is
+  then 100.3 x 113.3 um, 11217 um^2, still DRC and LVS clean (`signoff run signoff/dropout_detector.toml`). At the crossing of
   slow transistors, low resistors, 125 C, 10 mA it is still 2.09 us (doc/crossings.md), and the
   tt mismatch samples reach 2.08 us at 50 mA: the stretch row is met at the five corners, not with
   margin.
