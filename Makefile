@@ -3,7 +3,7 @@
 #   make test                      the measurement and sizing tests, then the whole sign-off
 #   make sim BENCH=flag CORNER=tt  one bench at one corner, while designing (AT=iload=0.05 optional)
 #   make sizing                    print the main sizes from the plan's equations
-#   make results                   rewrite the README's results table from the last two runs
+#   make results                   rewrite the README's results table from the last three runs
 #   make crossings                 every bench at the four crossings beyond the five corners, outside
 #                                  CI (signoff/crossings.toml): writes doc/crossings.md
 #   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
