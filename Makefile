@@ -8,6 +8,8 @@
 #                                  CI (signoff/crossings.toml): writes doc/crossings.md
 #   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
 #   make layout-png                its picture, doc/dropout_detector_layout.png (KLayout's Python)
+#   make datasheet                 doc/datasheet.md and doc/ds_*.png from the last sign-off runs in
+#                                  $(DS_RUNS), after the faulthold and reverse benches at tt
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -17,7 +19,8 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png
+.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png \
+	datasheet
 
 empty :=
 space := $(empty) $(empty)
@@ -77,3 +80,16 @@ results:
 # most 3 runs at once; doc/crossings.md is the table, misses and errors included
 crossings: $(DEPS) $(LAYOUT)
 	$(PYTHON) tools/crossings.py
+
+# The datasheet. DS_RUNS holds the last `make test` (both sign-off runs); point it at another
+# project's build/signoff to read its runs. The application-note benches run here at tt first, and
+# the sheet names these commands as their runs.
+DS_RUNS ?= build/signoff
+FAULTHOLD_SIM := faulthold --corner tt --at iload=0.05,0.001
+REVERSE_SIM := reverse --corner tt
+datasheet: $(DEPS) $(LAYOUT)
+	signoff sim $(CONFIG) $(FAULTHOLD_SIM)
+	signoff sim $(CONFIG) $(REVERSE_SIM)
+	$(PYTHON) tools/datasheet.py $(DS_RUNS) \
+	  build/signoff/mobilerailguard.sim.faulthold "signoff sim $(CONFIG) $(FAULTHOLD_SIM)" \
+	  build/signoff/mobilerailguard.sim.reverse "signoff sim $(CONFIG) $(REVERSE_SIM)"
