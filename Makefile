@@ -2,7 +2,7 @@
 #   make characterise              every bench at the typical corner (the README's first command)
 #   make test                      the measurement and sizing tests, then the whole sign-off
 #   make sim BENCH=flag CORNER=tt  one bench at one corner, while designing (AT=iload=0.05 optional)
-#   make sizing                    print the main sizes from the plan's equations
+#   make sizing                    print the main sizes from the sizing equations
 #   make results                   rewrite the README's results table from the last three runs
 #   make crossings                 every bench at the four crossings beyond the five corners, outside
 #                                  CI (signoff/crossings.toml): writes doc/crossings.md

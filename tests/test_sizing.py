@@ -1,19 +1,19 @@
-"""The netlists hold the sizes that sizing/ derives from the plan's equations."""
+"""The netlists hold the sizes that sizing/ derives from the sizing equations."""
 import re
 
 import pytest
 
 from netlist import instances
-from sizing import plan
+from sizing import equations as eq
 
 
 @pytest.fixture(scope="module")
-def detector_plan():
-    return plan.detector()
+def detector_sizes():
+    return eq.detector()
 
 
 def test_pass_device():
-    p = plan.pass_device()
+    p = eq.pass_device()
     cell = instances("pass_stage")
     mp, mr = cell["XMP"], cell["XMR"]
     # the pass device is written as one finger of the replica's width, m = fingers
@@ -26,8 +26,8 @@ def test_pass_device():
     assert mp["nets"][1:3] == mr["nets"][1:3]
 
 
-def test_detector_mirror_and_string(detector_plan):
-    d = detector_plan
+def test_detector_mirror_and_string(detector_sizes):
+    d = detector_sizes
     cell = instances("dropout_detector")
     mn1, mn2 = cell["XMN1"]["params"], cell["XMN2"]["params"]
     assert mn1["nf"] == d["mn1_units"] and mn1["w"] == 2 * d["mn1_units"] and mn1["l"] == 2
@@ -38,11 +38,11 @@ def test_detector_mirror_and_string(detector_plan):
     assert len(r1) == d["r1_units"]
     for name in r0 + r1:
         assert cell[name]["model"] == "sky130_fd_pr__res_high_po_1p41"
-        assert cell[name]["params"]["l"] == plan.UNIT_L
+        assert cell[name]["params"]["l"] == eq.UNIT_L
 
 
 def test_divider_taps():
-    v = plan.divider()
+    v = eq.divider()
     cell = instances("divider")
     # FB sits at vernier node fb_tap: the unit below ends on it, the unit above starts on it
     below = cell[f"XRV{v['fb_tap']}"]["nets"]
@@ -55,7 +55,7 @@ def test_divider_taps():
 
 
 def test_current_limit_reference():
-    c = plan.current_limit()
+    c = eq.current_limit()
     diode = instances("pass_stage")["XNCD"]["params"]
     assert diode["nf"] == c["diode_units"] and diode["w"] == 2 * c["diode_units"] and diode["l"] == 2
     cell = instances("current_limit")

@@ -13,9 +13,9 @@ CORNERS = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
 # --- pass device -------------------------------------------------------------------------------
 ILOAD_MAX = 0.050        # A, the specification's load
-DROPOUT_AIM = 0.200      # V at 50 mA, ss_hot: the stretch row the plan aims at
+DROPOUT_AIM = 0.200      # V at 50 mA, ss_hot: the stretch row, aimed at
 RON_MAX = DROPOUT_AIM / ILOAD_MAX   # 4 ohm
-GATE_LOW = 1.8           # V, the plan's budget for GATE's lowest level (EAO low + follower VSG)
+GATE_LOW = 1.8           # V, GATE's lowest level in the headroom budget (EAO low + follower VSG)
 VIN_AT_DROPOUT = 3.4     # V, VIN where a 50 mA load reaches 200 mV of dropout (3.2 V + 0.2 V)
 FINGER_W = 6.0           # um: the replica is one finger, so every pass finger is the same
 PASS_L = 0.5             # um, the shortest 5 V PMOS: lowest Ron
@@ -50,7 +50,7 @@ VERNIER_STEP = 1 / 16    # units per vernier node
 VOUT_25MA_AT_TAP24 = 3.29971
 
 # --- current limit --------------------------------------------------------------------------------
-ILIM_AIM = 0.115         # A, in the plan's 70 to 130 mA, high enough that VOUT climbs back fast
+ILIM_AIM = 0.115         # A, between 70 and 130 mA, high enough that VOUT climbs back fast
                          # when the regulator leaves dropout at 50 mA
 IREF = 5e-6              # A, one PMOS unit from PB
 SERIES_UNITS = 4         # NMOS units in series in the copy stack
