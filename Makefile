@@ -13,7 +13,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
-BENCHES := iq regulation ilimit flag dropout uv loop startup recovery sensehold limitloop
+BENCHES := iq regulation ilimit flag dropout uv loop startup recovery sensehold limitloop faulthold reverse
 BENCH ?= flag
 CORNER ?= tt
 AT ?=

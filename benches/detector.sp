@@ -1,11 +1,4 @@
 * detector: the dropout detector alone, its hysteresis VH - VL at the sense current {isns}
-* VOUT is held at 3.3 V and VIN falls from {vdd} through VL and rises back through VH. DO is read
-* where it crosses VIN/2: rising on the fall (VL), falling on the rise (VH). Two transients of one
-* VIN profile: 1 V/ms to VOUT + 0.4 V, then a slow ramp (50 V/s in run 1, 12.5 V/s in run 2) down
-* to VOUT and back up to VOUT + 0.4 V, then 1 V/ms back to {vdd}. The comparator's lag grows as the
-* square root of the rate, so the post extrapolates VL and VH to zero rate as the flag bench does.
-* The step is held to 10 uV of VIN: at 5 us steps the 50 V/s readings moved by 0.2 mV from run to
-* run, which the extrapolation doubles.
 
 * PARAMETERS
 .param isns=1e-5
@@ -30,6 +23,12 @@ Xbias VIN 0 IBIAS NB PB bias
 Xdut VIN 0 VOUT ISNS NB DO dropout_detector
 
 * CONTROL
+* VOUT is held at 3.3 V. Two transients of one VIN profile: 1 V/ms to VOUT + 0.4 V, then a slow
+* ramp (50 V/s in run 1, 12.5 V/s in run 2) down to VOUT and back up to VOUT + 0.4 V, then 1 V/ms
+* back to {vdd}. DO is read where it crosses VIN/2: rising on the fall (VL), falling on the rise
+* (VH). The comparator's lag grows as the square root of the rate, so the post extrapolates VL and
+* VH to zero rate as the flag bench does. Steps of at most 10 uV of VIN keep the 50 V/s readings
+* steady from run to run.
 .control
 set num_threads=1
 save v(vin) v(vout) v(do)

@@ -1,18 +1,27 @@
-* dropout: load {iload}; VIN held at {vdd}, then falls at 1 V/ms to 3.9 V and at 0.1 V/ms to 3.0 V
-* (the output capacitor then carries 0.1 mA, 0.2% of 50 mA). VOUT's regulated value is read at
-* the end of the hold; dropout_mv = VIN - VOUT where VOUT has fallen 100 mV below it.
+* dropout: VIN falling into dropout at load {iload}
+
+* PARAMETERS
 .param esr=0.05 iload=0.05
 .param t1=200u
 .param t2={t1 + (vdd - 3.9)/1000}
 .param t3={t2 + (3.9 - 3.0)/100}
+
+* SOURCES
+* VIN held at {vdd}, then 1 V/ms to 3.9 V and 0.1 V/ms to 3.0 V, so that the output capacitor
+* carries only 0.1 mA (0.2% of 50 mA) through dropout.
 .include cells/ldo.spice
 .include benches/harness.inc
 Vin VIN 0 PWL(0 {vdd} {t1} {vdd} {t2} 3.9 {t3} 3.0)
 Iload VOUT 0 {iload}
+
+* DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
+
+* CONTROL
+* VOUT's regulated value is read at the end of the hold; dropout_mv = VIN - VOUT where VOUT has
+* fallen 100 mV below it.
 .control
 set num_threads=1
-* only the nodes that the post reads
 save v(vin) v(vout)
 tran 1u 9.9m 0 5u
 write dropout.raw v(vin) v(vout)

@@ -1,14 +1,5 @@
 * flag: the tracking dropout flag at load {iload}, FAULT read where it crosses 1.65 V
 
-* Four transients of one VIN profile, each from a regulated start:
-*  run 1: VIN falls from {vdd} to 3.1 V at 1 V/ms and rises back at 1 V/ms; it places the windows.
-*  runs 2 and 3: the same at 0.05 and 0.0125 V/ms through 40 mV windows around run 1's VL, dropout
-*    and VH points, in steps of 20 uV of VIN.
-*  run 4: from 0.1 V above run 1's VL, VIN falls at 1 V/ms through VL in 20 ns steps (20 uV of VIN):
-*    FAULT's delay after VIN - VOUT crosses the static VL.
-* The comparator's lag grows as the square root of the rate, so the post extrapolates VL and VH from
-* runs 2 and 3 to zero rate. Dropout is read on run 3's fall (the output capacitor carries 12.5 uA).
-
 * PARAMETERS
 .param esr=0.05 iload=0.01
 * the VIN profile's levels and times, set before each run by alterparam
@@ -29,6 +20,14 @@ Iload VOUT 0 {iload}
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 
 * CONTROL
+* Four transients of one VIN profile, each from a regulated start:
+*  run 1: VIN falls from {vdd} to 3.1 V at 1 V/ms and rises back at 1 V/ms; it places the windows.
+*  runs 2 and 3: the same at 0.05 and 0.0125 V/ms through 40 mV windows around run 1's VL, dropout
+*    and VH points, in steps of 20 uV of VIN.
+*  run 4: from 0.1 V above run 1's VL, VIN falls at 1 V/ms through VL in 20 ns steps (20 uV of VIN):
+*    FAULT's delay after VIN - VOUT crosses the static VL.
+* The comparator's lag grows as the square root of the rate, so the post extrapolates VL and VH from
+* runs 2 and 3 to zero rate. Dropout is read on run 3's fall (the output capacitor carries 12.5 uA).
 .control
 set num_threads=1
 * only the nodes that the post reads

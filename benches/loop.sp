@@ -1,26 +1,34 @@
-* loop: loop gain broken at the error amplifier's FB input, DC loop closed. The divider's tap FBD
-* reaches the amplifier's input FBA through 1e12 H (a short at DC, open at every frequency of
-* interest); 1 F from FBA to the AC source sets v(FBA) = 1. Loop gain T = -v(FBD)/v(FBA).
-* Load {iload}, ESR {esr}. The operating point is written first, so the post can refuse an AC run
-* that was not taken at the regulated point.
+* loop: loop gain at load {iload}, ESR {esr}, broken at the error amplifier's FB input
+
+* PARAMETERS
 .param esr=0.05 iload=0.05
+
+* SOURCES
 .include cells/ldo.spice
 .include benches/harness.inc
 Vin VIN 0 {vdd}
+
+* DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT FBD FBA ldo_loop
+
+* LOOP BREAK AND LOAD
+* FBD reaches FBA through 1e12 H (a short at DC, open at every frequency of interest); 1 F from
+* FBA to the AC source sets v(FBA) = 1. Loop gain T = -v(FBD)/v(FBA).
 Lbrk FBD FBA 1e12
 Cinj FBA inj 1
 Vinj inj 0 DC 0 AC 1
 Iload VOUT 0 {iload}
+
+* CONTROL
+* The operating point first, so that the post can refuse an AC run taken away from the regulated
+* point. The clamp's sense node L sits at VIN while the current limit is off.
 .control
 set num_threads=1
-* only the nodes that the post reads
 save v(vin) v(vout) v(xdut.eao) v(xdut.xlim.l) v(fbd) v(fba)
 op
 let op_vin = v(vin)
 let op_vout = v(vout)
 let op_eao = v(xdut.eao)
-* the clamp's sense node L sits at VIN while the current limit is off
 let op_clamp_l = v(xdut.xlim.l)
 set wr_vecnames
 set wr_singlescale

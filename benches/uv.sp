@@ -1,19 +1,28 @@
-* uv: VOUT dragged slowly below regulation with the regulator in current limit. A 5 ohm resistor
-* from VOUT to a source that falls from 3.2 V: the load grows until the current limit holds it, and
-* from there VOUT = Vdrag + 5 ohm * Ilim follows the source down at 0.1 V/ms (the limit may lie
-* anywhere from 50 to 150 mA: the slow stretch covers trips from Vdrag 2.9 V down to 2.0 V).
-* trip_pct = VOUT at FAULT's fall over 3.3 V. DO and UV are read at the trip: the trip
-* must come from UV, with DO still 0.
+* uv: VOUT dragged below regulation in current limit, VIN {vdd}
+
+* PARAMETERS
 .param esr=0.05
+
+* SOURCES
 .include cells/ldo.spice
 .include benches/harness.inc
 Vin VIN 0 {vdd}
+
+* DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
+
+* DRAG
+* A 5 ohm resistor from VOUT to a source falling from 3.2 V: the load grows until the current
+* limit holds it, and from there VOUT = Vdrag + 5 ohm * Ilim follows the source down at 0.1 V/ms.
+* The slow stretch covers trips from Vdrag 2.9 V down to 2.0 V, for any limit from 50 to 150 mA.
 Rdrag VOUT drag 5
 Vdrag drag 0 PWL(0 3.2 200u 3.2 500u 2.9 9.5m 2.0)
+
+* CONTROL
+* trip_pct = VOUT at FAULT's fall over 3.3 V. DO and UV are read at the trip: the trip must come
+* from UV, with DO still 0.
 .control
 set num_threads=1
-* only the nodes that the post reads
 save v(vin) v(vout) v(fault) v(xdut.do) v(xdut.uv)
 tran 1u 9.5m 0 5u
 write uv.raw v(vin) v(vout) v(fault) v(xdut.do) v(xdut.uv)

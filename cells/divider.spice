@@ -1,28 +1,13 @@
-* divider: the output feedback and undervoltage string (res_high_po), VOUT - UVS - FB - GND.
-*
-* Every segment is one unit resistor, res_high_po_0p69 l=27.1 (about 13.2 kohm at tt incl. the
-* head): equal units make both ratios independent of the sheet-resistance corner and of
-* temperature. Width 0.69, not 1.41: the string's distributed capacitance to the substrate sits
-* inside the loop, and the 1.41 um string (7300 um^2) put a pole near 1.6 MHz that left 43.5 deg of
-* phase margin at 50 mA, ss_cold (loop bench); at a quarter of the area it is 62.8 deg. The ratio
-* mismatch stays well inside the UV budget (uv bench, 60 fixed-seed samples at tt).
-*
-* Main string: 62 units, nodes n0 = GND ... n62 = VOUT; UVS is main node 24.
-* Vernier: 30 units in series (v0 ... v30) across the two main units n21 - n23. A window of two
-* units shunted by 30 units is 2*30/32 = 1.875 units, and vernier node v sits 1/16 unit per node
-* above n21. In units of the effective string (M = 60 + 1.875 = 61.875 units, about 824 kohm,
-* 4.0 uA at VOUT = 3.3 V):
-*   UVS/VOUT = (24 - 2 + 1.875)/61.875 = 23.875/61.875 = 0.385859   (1.2/3.110 = 0.385852;
-*              UVS = 1.2 V at VOUT = 3.1099 V)
-*   FB/VOUT  = (21 + v/16)/61.875; FB = vernier node v = 24: 22.5/61.875 = 4/11 = 1.2/3.3 exactly.
-* Moving FB: FB is whichever vernier node carries the name; one node is 1/16 unit, 0.278% of the
-* FB ratio (VOUT moves the other way by 0.278% per node). v = 0 ... 30 spans -6.7% ... +1.7% of
-* the ratio (VOUT +7.1% ... -1.6%). Rename one node (vN <-> FB); the UVS ratio does not change,
-* since the window's 1.875 units stay below UVS wherever the tap sits. Lower v raises VOUT.
-* No current is drawn from FB or UVS (gates only).
 .subckt divider VOUT GND FB UVS
-* Main string, bottom (GND) to top (VOUT). Bodies to GND (the substrate).
-XR1 GND n1 GND sky130_fd_pr__res_high_po_0p69 l=27.1
+
+* MAIN STRING
+* 62 equal units from GND (n0) to VOUT (n62), UVS at n24: equal units make both ratios
+* independent of the sheet-resistance corner and of temperature. Bodies to GND, the substrate.
+* Units are 0.69 um wide because the wider string's substrate capacitance sits inside the loop and
+* cost 19 deg of phase margin at 50 mA, ss_cold.
+* With the vernier the string is 61.875 units: UVS/VOUT = 23.875/61.875, so UVS = VREF at
+* VOUT = 3.110 V. FB and UVS are gates only.
+XR1 GND n1 GND sky130_fd_pr__res_high_po_0p69 l=27.1 $ 13.2 kohm at tt with its head; the string 824 kohm, 4.0 uA at 3.3 V
 XR2 n1 n2 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XR3 n2 n3 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XR4 n3 n4 GND sky130_fd_pr__res_high_po_0p69 l=27.1
@@ -84,7 +69,13 @@ XR59 n58 n59 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XR60 n59 n60 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XR61 n60 n61 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XR62 n61 VOUT GND sky130_fd_pr__res_high_po_0p69 l=27.1
-* Vernier across n21 - n23 (two main units XR22, XR23); FB at vernier node 24 of 30.
+
+* FB VERNIER
+* 30 units across n21 - n23: the two main units shunted by 30 are 1.875 units, and vernier node v
+* sits v/16 unit above n21. FB at node 24: (21 + 24/16)/61.875 = 4/11 = 1.2/3.3 exactly.
+* Move FB by renaming one vernier node (vN and FB): each node moves VOUT by 0.28%, a lower node
+* raises it; nodes 0 to 30 span VOUT +7.1% to -1.6%. UVS does not move, since the window stays
+* below it.
 XRV1 n21 v1 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV2 v1 v2 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV3 v2 v3 GND sky130_fd_pr__res_high_po_0p69 l=27.1

@@ -7,7 +7,6 @@ XMN1 ISNS ISNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.4
 
 XMN2 INP ISNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, m = 1/5; 8 um^2 for 2.9 mV sigma
 
-
 * FIXED SHARE
 * Six stages of three units in series: Ifix = 2.1 uA at tt, the sensed share at 10 mA of load.
 * The stack's lower devices run in triode, so it carries less than its 3/6 ratio of the unit.
@@ -38,7 +37,6 @@ XR1_10 RB9 INP GND sky130_fd_pr__res_high_po_1p41 l=5.52
 * HYSTERESIS SWITCH
 XMP3 N1 DO VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=29 pd=162.3 ps=202.9 $ 41 ohm on, under 2% of R0
 
-
 * COMPARATOR, FIRST STAGE
 * The pair's body effect lifts its VGS near VIN to 1.35 V, so its drains keep headroom with the
 * inputs up to VIN.
@@ -46,7 +44,6 @@ XMNP A INP TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1
 
 XMNN B VOUT TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 XMNT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three units, 15 uA: the delay on a 1 V/ms ramp goes as 1/sqrt(gm)
-
 
 * LOAD, CROSS-COUPLED AT UNITY RATIO
 * W/L of 4 keeps the pair out of triode with the inputs 70 mV under VIN.
@@ -62,7 +59,6 @@ XMOA X A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=2.5 nf=1 ad=0.3625 as=0.3
 XMOB D B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMD D D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM X D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ B low (INP under VOUT) pulls X down
-
 
 * OUTPUT INVERTER
 XMPI DO X VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives MP3's gate and fault_output

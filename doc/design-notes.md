@@ -34,7 +34,7 @@ Block bench runs at tt and the four other corners (divider fed from a VOUT sourc
   (same area) and a seven-unit stack (about 0.6 uA): 1.03% at tt.
 - **Tail starved**: 0.25 V on its drain at tt, 0.18 V at ss_cold (4.4 and 4.1 uA). Cause: the long
   pair's gate-source voltage at VREF = 1.2 V. Fix: the l=2 pair (0.35 and 0.23 V; 4.6 and 4.4 uA).
-  Still tight at ss_cold: a risk noted for the corner issue.
+  Still tight at ss_cold: a risk to watch at the corners.
 - **Falling trip 94.43% at ff_hot** and 2.9 uA through the inverter while UV = 1. Cause: the
   l=0.5 inverter's switching point and the hysteresis switch on the output node. Fix: inverter
   PMOS w=2 l=1, NMOS w=1 l=8, switch moved to the stack's foot: +0.9 mV at UVS, 5 nA.
@@ -42,10 +42,10 @@ Block bench runs at tt and the four other corners (divider fed from a VOUT sourc
   seed=1 came first). Fix for block benches: the seed option before the header.
 
 ## Detector threshold: VL/dropout 5.7 at 10 mA, tt
-- **What**: with R1 = 19 units (m*R1 = 5.9 kohm, the plan's first number for VL near 0.36 V at
+- **What**: with R1 = 19 units (m*R1 = 5.9 kohm, the first estimate, for VL near 0.36 V at
   50 mA) the flag bench gave VL/dropout = 5.66 at 10 mA, tt, over the 5.0 limit.
-- **Cause**: the pass device is stronger than the plan assumed: dropout at 50 mA is 86 to 135 mV
-  over the corners (dropout bench), not about 200 mV, so the plan's VL is far above it; and the
+- **Cause**: the pass device is stronger than first estimated: dropout at 50 mA is 86 to 135 mV
+  over the corners (dropout bench), not about 200 mV, so that VL is far above it; and the
   ratio at 10 mA is about 1.7 times the ratio at 50 mA.
 - **Fix**: R1 set by the sizing rule, VL/dropout = 1.3 at 50 mA at the worst corner, from the
   regulator's own dropout at each corner and the unit resistor's value there (sizing/): 9 units.
@@ -60,7 +60,7 @@ Block bench runs at tt and the four other corners (divider fed from a VOUT sourc
 | ff_hot | 22.3 mV | 55.6 mV | 2.50 | 110.6 mV | 161.1 mV | 1.46 |
 | ff_cold | 17.2 mV | 49.7 mV | 2.89 | 85.5 mV | 147.9 mV | 1.73 |
 
-  Dropout is largest at ss_hot in this design (the plan expected the cold corners): the datasheet
+  Dropout is largest at ss_hot in this design (the first estimate expected the cold corners): the datasheet
   will say so. The ratios read about 10% above sizing's estimate: the mirror reads 3.5 to 5% high
   (MN2's larger VDS) and the comparator adds its own share.
 
@@ -193,7 +193,7 @@ Mismatch: the same with `--corner tt --samples 30`.
   VOUT 0 V, ss_cold, after fix 1). **Fix**: a foldback pair (VOUT against NB) that, below VOUT of
   about 1.1 V, steers 1 uA into L: 92 to 106 mA with VOUT at 0 V, 114 to 122 mA at 1.5 V, over
   VIN 3.0 to 5.5 V and the corners.
-- **Copy**: 4 series units against a 5-unit diode (the plan's equation now carries the stack's
+- **Copy**: 4 series units against a 5-unit diode (the sizing equation now carries the stack's
   measured gain, 93/80): the limit with VOUT at 3.0 V is 112 to 115 mA over the corners; 122 mA is
   the largest current over VIN 3.0 to 5.5 V and VOUT 0, 1.5, 3.0 V (signoff sim ... ilimit, all
   corners, 60 points; 127 mA with the final lag bound).
