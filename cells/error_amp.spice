@@ -18,8 +18,8 @@ CEW EAO GND 0.1p $ estimated wire load until the block is drawn
 * RA (EAO - MID, 2.5 units) and RB (MID - D1, 20 units) of res_high_po_0p35 l=291.7 (292 kohm at
 * tt). At the balance EAO = D1, so the string carries no standing current. The mirror doubles its
 * current: a DC gain near 120 from RA + RB, and above the CM zero a mid-band gain near 30 from RA,
-* which puts the 50 mA crossover near 400 kHz; RA of 2.5 units, not 3, keeps EAO's pole above
-* three times that with EAO's wire load.
+* which puts the 50 mA crossover near 400 kHz; RA of 2.5 units keeps EAO's pole, with EAO's wire
+* load, above three times that.
 XRA1 EAO RA1 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRA2 RA1 RA2 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRA3 RA2 MID GND sky130_fd_pr__res_high_po_0p35 l=145.85 $ half a unit
