@@ -525,8 +525,9 @@ def main(argv: list[str]) -> None:
             *cap, "",
             "### VIN below which FAULT can no longer be held low", "",
             "FAULT is driven from VIN, so it can hold its pin low only while VIN gives its "
-            "open-drain device gate drive. The faulthold bench lets VIN fall at 0.1 V/ms from "
-            "3.0 V to 0 V with FAULT's 100 kohm pull-up on a separate 3.3 V rail (run 3, tt):", "",
+            "open-drain device gate drive. The faulthold bench lets VIN fall from 5 V to 0 V, at "
+            "0.1 V/ms below 3.0 V, with FAULT's 100 kohm pull-up on a separate 3.3 V rail (run 3, "
+            "tt):", "",
             "| load at 3.3 V | FAULT falls below 0.4 V at VIN | FAULT held below 0.4 V down to VIN |",
             "|---|---|---|"]
     for p in FAULTHOLD_POINTS:
