@@ -8,6 +8,8 @@
 #                                  CI (signoff/crossings.toml): writes doc/crossings.md
 #   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
 #   make layout-png                its picture, doc/dropout_detector_layout.png (KLayout's Python)
+#   make error-budget              the VL/dropout error budget: five corners and 30 mismatch samples
+#                                  of the budget bench, at most 3 runs at once: writes doc/error-budget.md
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -17,7 +19,8 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png
+.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png \
+	error-budget
 
 empty :=
 space := $(empty) $(empty)
@@ -77,3 +80,9 @@ results:
 # most 3 runs at once; doc/crossings.md is the table, misses and errors included
 crossings: $(DEPS) $(LAYOUT)
 	$(PYTHON) tools/crossings.py
+
+# The error budget of the flag's VL/dropout ratio: the budget bench (benches/budget.sp) through
+# `signoff sim` at the five corners and over 30 fixed-seed mismatch samples at tt, 10 and 50 mA;
+# doc/error-budget.md is generated, with no date, and reproduces byte for byte
+error-budget: $(DEPS) $(LAYOUT)
+	$(PYTHON) tools/error_budget.py
