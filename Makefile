@@ -10,6 +10,8 @@
 #   make layout-png                its picture, doc/dropout_detector_layout.png (KLayout's Python)
 #   make datasheet                 doc/datasheet.md and doc/ds_*.png from the last sign-off runs in
 #                                  $(DS_RUNS), after the faulthold and reverse benches at tt
+#   make error-budget              the VL/dropout error budget: five corners and 30 mismatch samples
+#                                  of the budget bench, at most 3 runs at once: writes doc/error-budget.md
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -20,7 +22,7 @@ AT ?=
 DEPS := build/deps.stamp
 
 .PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png \
-	datasheet
+	datasheet error-budget
 
 empty :=
 space := $(empty) $(empty)
@@ -93,3 +95,9 @@ datasheet: $(DEPS) $(LAYOUT)
 	$(PYTHON) tools/datasheet.py $(DS_RUNS) \
 	  build/signoff/mobilerailguard.sim.faulthold "signoff sim $(CONFIG) $(FAULTHOLD_SIM)" \
 	  build/signoff/mobilerailguard.sim.reverse "signoff sim $(CONFIG) $(REVERSE_SIM)"
+
+# The error budget of the flag's VL/dropout ratio: the budget bench (benches/budget.sp) through
+# `signoff sim` at the five corners and over 30 fixed-seed mismatch samples at tt, 10 and 50 mA;
+# doc/error-budget.md is generated, with no date, and reproduces byte for byte
+error-budget: $(DEPS) $(LAYOUT)
+	$(PYTHON) tools/error_budget.py
