@@ -8,6 +8,9 @@
 #                                  CI (signoff/crossings.toml): writes doc/crossings.md
 #   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
 #   make layout-png                its picture, doc/dropout_detector_layout.png (KLayout's Python)
+#   make model                     compile the Verilog-A model, build/model/ldo.osdi (OpenVAF)
+#   make threshold-curve           sweep the model over 20 loads and five temperatures: writes
+#                                  doc/threshold_curve.csv and doc/threshold_curve.png
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -17,7 +20,8 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png
+.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png \
+        model threshold-curve
 
 empty :=
 space := $(empty) $(empty)
@@ -77,3 +81,17 @@ results:
 # most 3 runs at once; doc/crossings.md is the table, misses and errors included
 crossings: $(DEPS) $(LAYOUT)
 	$(PYTHON) tools/crossings.py
+
+# The behavioural model: OpenVAF compiles it for ngspice (pre_osdi). The `model` bench compiles its
+# own copy into its run folder.
+OSDI := build/model/ldo.osdi
+$(OSDI): model/ldo.va
+	@mkdir -p $(dir $@)
+	openvaf model/ldo.va -o $@
+
+model: $(OSDI)
+
+# The model's flag thresholds over load and temperature at its typical-corner defaults, through the
+# flag bench's deck, at most 3 ngspice at once
+threshold-curve: $(DEPS) $(OSDI)
+	$(PYTHON) tools/threshold_curve.py --osdi $(OSDI)
