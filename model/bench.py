@@ -28,6 +28,7 @@ ILOAD = 0.05
 ISNS_STEP = 50e-6
 VDS_PASS = 3.3      # VIN for the pass resistance: where the flag bench reads dropout at 50 mA
 VOUT_DET = 3.3
+TRIP_WINDOW = 0.02   # V either side of the string's VL and VH: room for the comparator's offset
 
 CONTROL = """.control
 set num_threads=1
@@ -128,7 +129,7 @@ let vgate = v(gate)
 wrdata pass.txt rpass vgate""")
 
 TRIP_DECK = """* model extraction: the detector's static trips VL and VH at the 50 mA sense current
-* VOUT held at 3.3 V; VIN falls through a 20 mV window around the string's VL and rises through
+* VOUT held at 3.3 V; VIN falls through a 40 mV window around the string's VL and rises through
 * one around its VH, at 50 and then 12.5 V/s (1 V/ms between); the post extrapolates to zero rate
 * as the flag bench does. ISNS comes through the replica's output impedance, as in the detector bench.
 .include {header}
@@ -260,8 +261,8 @@ def read_trip(folder: Path) -> tuple[float, float]:
 def extract_corner(work: Path, header: str, netlist: str,
                    temp_c: float) -> tuple[dict[str, float], dict[str, float]]:
     """Every model parameter of this corner from the block decks; also the figures behind them."""
-    UNIT = extract.UNIT
-    ngspice(UNIT_DECK.format(header=header, cell=UNIT["cell"], l=UNIT["l"]), work, "unit")
+    unit = extract.UNIT
+    ngspice(UNIT_DECK.format(header=header, cell=unit["cell"], l=unit["l"]), work, "unit")
     ru = extract.figures(work / "unit.txt", ["ru"], "res_corner")["ru"]
     rc = extract.res_corner(ru, temp_c)
 
@@ -271,8 +272,8 @@ def extract_corner(work: Path, header: str, netlist: str,
     p1 = extract.figures(work / "string1.txt", names, "mirror")
     st = extract.string(p0, p1, ISNS_STEP, ru)
 
-    r1 = UNIT["n1"] * ru
-    r0par = UNIT["n0"] * ru * st["ron_mp3"] / (UNIT["n0"] * ru + st["ron_mp3"])
+    r1 = unit["n1"] * ru
+    r0par = unit["n0"] * ru * st["ron_mp3"] / (unit["n0"] * ru + st["ron_mp3"])
     sense_pts = {}
     for iload in (0.01, ILOAD):
         vds = (st["mirror"] * iload / 1000 + st["ifix"]) * (r1 + r0par)
@@ -289,10 +290,11 @@ def extract_corner(work: Path, header: str, netlist: str,
     isns50 = se["ksense"] * ILOAD + se["isns0"]
     istr = st["mirror"] * isns50 + st["ifix"]
     vle = istr * (r1 + r0par)
-    vhe = istr * (r1 + UNIT["n0"] * ru)
+    vhe = istr * (r1 + unit["n0"] * ru)
+    w = TRIP_WINDOW
     deck = TRIP_DECK.format(header=header, netlist=netlist, isns=f"{isns50:.6e}", vout=VOUT_DET,
-                            vla=f"{VOUT_DET + vle + 0.012:.6f}", vlb=f"{VOUT_DET + vle - 0.012:.6f}",
-                            vhc=f"{VOUT_DET + vhe - 0.012:.6f}", vhd=f"{VOUT_DET + vhe + 0.012:.6f}")
+                            vla=f"{VOUT_DET + vle + w:.6f}", vlb=f"{VOUT_DET + vle - w:.6f}",
+                            vhc=f"{VOUT_DET + vhe - w:.6f}", vhd=f"{VOUT_DET + vhe + w:.6f}")
     ngspice(deck, work, "trip")
     vl_det, vh_det = read_trip(work)
     cmp = extract.comparator(vl_det, vh_det, istr, ru, st["ron_mp3"])

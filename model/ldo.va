@@ -32,7 +32,6 @@ parameter real rpass = 1.7654;            // ohm at 27 C, VIN 3.3 V, lowest gate
 parameter real ptc1 = 1.429e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt
 parameter real ptc2 = -1.830e-6;          // 1/K^2: the same runs
 parameter real ilim = 0.11286;            // A, output current limit: ilimit bench, tt (112.86 mA)
-parameter real nlim = 8.0;                // sharpness of the smooth current limit
 
 // SENSE AND STRING CURRENT
 parameter real ksense = 0.994063e-3;      // ISNS/ILOAD, through 10 and 50 mA: `signoff sim ... model --corner tt`
@@ -80,7 +79,7 @@ parameter real tau_rel = 3.6e-6;          // s, release lag: 2.5 us to half driv
 parameter real iq = 55.5e-6;              // A from VIN at zero load: iq bench, tt (59.53 uA) less the divider's 4.0 uA
 parameter real rbias = 2.22e5;            // ohm, IBIAS pin: 1.11 V at 5 uA (bias cell, tt)
 
-real tc, dt, tf, rsh, weff, ru, r0, r1, rpt;
+real ipos, q2, tc, dt, tf, rsh, weff, ru, r0, r1, rpt;
 real vt, err, vdrv, vsrc, ilin, ipass, isns, istr;
 real ddo, duv, gmp3, r0eff, vinp, u_do, u_uv, f, w, tau, sw;
 real sdo_star, a_do, suv_star, a_uv, ivin;
@@ -129,7 +128,11 @@ analog begin
     I(x, GND) <+ g_aw * vsmin * softplus((vdrv - V(VIN, GND) - v_aw) / vsmin); // anti-windup
     vsrc = softmin(V(VIN, GND), vdrv, vsmin);                   // no higher than VIN: dropout
     ilin = (vsrc - V(VOUT, GND)) / rpt;                         // A, VOUT = VIN - I*Rpass in dropout
-    ipass = ilin / pow(1.0 + pow((ilin / ilim) * (ilin / ilim), 0.5 * nlim), 1.0 / nlim); // A, smooth limit
+    // The current limit, (1 + (I/ilim)^8)^(-1/8), acts on sourcing only: reverse current (VOUT over
+    // VIN) flows as through the PMOS in triode, and Newton then finds the operating point unaided.
+    ipos = 0.5 * (ilin + sqrt(ilin * ilin + 1e-12));            // A, the sourcing part of it
+    q2 = (ipos / ilim) * (ipos / ilim);
+    ipass = ilin - ipos + ipos / pow(1.0 + q2 * q2 * q2 * q2, 0.125); // A, sourcing limited to ilim
     I(VIN, VOUT) <+ ipass;
     I(VOUT, GND) <+ V(VOUT, GND) / (rdiv * tf);                 // the divider, same resistor family
 
