@@ -18,10 +18,11 @@ parameter real res_corner = 0.0;          // kit resistor corner: -1 low, 0 typi
 parameter real pf = 1.0;                  // pass resistance process factor, 1 at tt
 
 // REGULATION LOOP
-parameter real vratio = 2.75;             // VOUT/VREF: divider FB tap at 4/11
+parameter real vratio = 2.75;             // VOUT/VREF: the divider's FB tap at 4/11 (cells/divider.spice)
 parameter real a_ea = 20.0;               // error amplifier DC gain, V/V: 5 mV of VOUT at 50 mA
 parameter real r_ea = 1.0e6;              // ohm at the state node
-parameter real c_ea = 200e-12;            // F: loop pole at 800 Hz, crossover a_ea times higher (16 kHz)
+parameter real c_ea = 200e-12;            // F: the dominant pole at 800 Hz, crossover a_ea times higher,
+                                          // 16 kHz, under the output's Rpass*Cout pole (90 kHz)
 parameter real xmax = 0.6;                // V, the drive's swing above the target: slews at 3 V/ms
 parameter real vsmin = 2e-3;              // V, softness of the drive limit at VIN
 parameter real g_aw = 1e-4;               // S, anti-windup: holds the drive within v_aw of VIN in dropout
@@ -39,7 +40,8 @@ parameter real isns0 = 13.67e-9;          // A, its offset at zero load: `signof
 parameter real mirror = 0.208481;         // string share of ISNS: `signoff sim ... model --corner tt`
 parameter real ifix = 2.09726e-6;         // A, fixed share: `signoff sim ... model --corner tt`
 
-// THRESHOLD STRING, KIT res_high_po UNITS
+// THRESHOLD STRING: res_high_po UNITS, AS THE KIT MODELS THEM (models_resistors.spice,
+// parameters_res_*.spice)
 parameter real ru_w = 1.41;               // um, drawn width of the unit (res_high_po_1p41)
 parameter real ru_l = 5.52;               // um, drawn length
 parameter real n0 = 2.0;                  // units in R0
@@ -55,7 +57,7 @@ parameter real rhead0 = 345.8312;         // ohm/sq of the head, one head a unit
 parameter real dhead = 0.125;             // head's relative change per unit of res_corner
 parameter real dwh = 0.1558;              // um, the head's width is weff + dwh, its length 1 um
 parameter real ron_mp3 = 39.70;           // ohm, MP3 on across R0: `signoff sim ... model --corner tt`
-parameter real rdiv = 8.24e5;             // ohm, divider at tt, 27 C (61.875 units of 13.3 kohm)
+parameter real rdiv = 8.24e5;             // ohm, divider at tt, 27 C: 61.875 units of 13.3 kohm (cells/divider.spice)
 
 // DROPOUT COMPARATOR
 parameter real vos_do = 0.3179e-3;        // V, falling trip of INP - VOUT: `signoff sim ... model --corner tt`
@@ -66,7 +68,7 @@ parameter real tau_do = 50e-9;            // s, state time constant
 parameter real ksw = 10.0;                // MP3's gate swing over the state's: off to 1e-8 of on at |s| = 0.98
 
 // UNDERVOLTAGE COMPARATOR
-parameter real kuv = 0.385859;            // UVS/VOUT, the divider's UV tap
+parameter real kuv = 0.385859;            // UVS/VOUT, the divider's UV tap (cells/divider.spice)
 parameter real vos_uv = -0.28e-3;         // V, falling trip of UVS - VREF: uv bench, tt (94.219% of 3.3 V)
 parameter real vhys_uv = 12.5e-3;         // V at UVS, rising over falling trip: uv_comparator, tt
 parameter real k_uv = 1.5;                // positive feedback loop gain, as k_do
