@@ -1,11 +1,11 @@
 """The `model` bench: the Verilog-A model against the transistors at one corner.
 
 In $SIGNOFF_DIR it compiles model/ldo.va, extracts the model's corner parameters from block decks
-(the kit's unit resistor, the detector's string and trip, the pass stage's sense ratio and its
-resistance at the lowest gate), then runs the flag bench's deck at 50 mA on the model and on the
-transistors and prints vl_error_pct with the two VLs and every parameter. The parameters come from
-the blocks, never from the assembled regulator, so that an assembly that does not behave as its
-blocks say shows as an error here.
+(the kit's unit resistor, the detector's string and trip, the pass stage's sense ratio, and its
+resistance with the error amplifier driving it as at the dropout point), then runs the flag bench's
+deck at 50 mA on the model and on the transistors and prints vl_error_pct with the two VLs and
+every parameter. The parameters come from the blocks, never from the assembled regulator, so that
+an assembly that does not behave as its blocks say shows as an error here.
 
     python3 -m model.bench              the bench, from the signoff environment
     python3 -m model.bench --pass-tc    rpass, ptc1, ptc2 at tt from -40, 27 and 125 C (the model's defaults)
@@ -27,6 +27,7 @@ VA = ROOT / "model" / "ldo.va"
 ILOAD = 0.05
 ISNS_STEP = 50e-6
 VDS_PASS = 3.3      # VIN for the pass resistance: where the flag bench reads dropout at 50 mA
+FB_DROPOUT = 3.2 * 4 / 11   # V, FB with VOUT 100 mV under 3.3 V (the divider's FB tap is 4/11)
 VOUT_DET = 3.3
 TRIP_WINDOW = 0.02   # V either side of the string's VL and VH: room for the comparator's offset
 
@@ -104,15 +105,16 @@ let vout = v(vout)
 let vdsr = v(vin) - v(vout)
 wrdata {out} isns vout vdsr""")
 
-PASS_DECK = """* model extraction: pass resistance at the lowest gate, the error amplifier driving as in dropout
-* FB at 0 V puts EAO at its floor and GATE at its lowest; VIN {vin} V, 50 mA drawn from VOUT.
+PASS_DECK = """* model extraction: pass resistance, the error amplifier driving the pass as in dropout
+* FB at {fb} V; VIN {vin} V, 50 mA drawn from VOUT. FB at 1.1636 V is the amplifier's input with VOUT
+* 100 mV under 3.3 V, where dropout is defined; FB at 0 V gives GATE's lowest level of all.
 .include {header}
 .include {netlist}
 
 * SOURCES
 Vin VIN 0 {vin}
 Vref VREF 0 1.2
-Vfb FB 0 0
+Vfb FB 0 {fb}
 Ibias 0 IBIAS 5u
 Vsn ISNS 0 1.1
 Iload VOUT 0 {iload}
@@ -126,7 +128,7 @@ Xhold VIN 0 VOUT DR NB Y sense_hold
 """ + CONTROL.replace("{body}", """op
 let rpass = (v(vin) - v(vout))/({iload} + i(vsn))
 let vgate = v(gate)
-wrdata pass.txt rpass vgate""")
+wrdata {out} rpass vgate""")
 
 TRIP_DECK = """* model extraction: the detector's static trips VL and VH at the 50 mA sense current
 * VOUT held at 3.3 V; VIN falls through a 40 mV window around the string's VL and rises through
@@ -283,8 +285,10 @@ def extract_corner(work: Path, header: str, netlist: str,
         sense_pts[iload] = extract.figures(work / out, ["isns", "vout", "vdsr"], "ksense")["isns"]
     se = extract.sense(sense_pts[0.01], 0.01, sense_pts[ILOAD], ILOAD)
 
-    ngspice(PASS_DECK.format(header=header, netlist=netlist, vin=VDS_PASS, iload=ILOAD), work, "pass")
+    ngspice(pass_deck(header, netlist, FB_DROPOUT, "pass.txt"), work, "pass")
     pp = extract.figures(work / "pass.txt", ["rpass", "vgate"], "pf")
+    ngspice(pass_deck(header, netlist, 0.0, "pass_floor.txt"), work, "pass_floor")
+    pfl = extract.figures(work / "pass_floor.txt", ["rpass", "vgate"], "rpass_floor")
     pf = extract.pass_factor(pp["rpass"], temp_c)
 
     isns50 = se["ksense"] * ILOAD + se["isns0"]
@@ -302,11 +306,17 @@ def extract_corner(work: Path, header: str, netlist: str,
     params = {"res_corner": rc, "pf": pf, "ksense": se["ksense"], "isns0": se["isns0"],
               "mirror": st["mirror"], "ifix": st["ifix"], "ron_mp3": st["ron_mp3"],
               "vos_do": cmp["vos_do"], "vhys_do": max(cmp["own_hyst"], extract.VHYS_MIN)}
-    shown = {"ru_ohm": ru, "rpass_ohm": pp["rpass"], "vgate_low_v": pp["vgate"],
+    shown = {"ru_ohm": ru, "rpass_ohm": pp["rpass"], "vgate_v": pp["vgate"],
+             "rpass_floor_ohm": pfl["rpass"], "vgate_floor_v": pfl["vgate"],
              "ksense_10ma": se["ksense_10ma"], "ksense_50ma": se["ksense_50ma"],
              "istr_50ma_ua": 1e6 * istr, "det_vl_mv": 1e3 * vl_det, "det_vh_mv": 1e3 * vh_det,
              "cmp_own_hyst_mv": 1e3 * cmp["own_hyst"]}
     return params, shown
+
+
+def pass_deck(header, netlist, fb: float, out: str) -> str:
+    return PASS_DECK.format(header=header, netlist=netlist, vin=VDS_PASS, iload=ILOAD,
+                            fb=f"{fb:.6f}", out=out)
 
 
 def flag_deck(body: str, top: str, iload: float = ILOAD) -> str:
@@ -367,7 +377,7 @@ def pass_tc() -> dict[str, float]:
         folder.mkdir(parents=True, exist_ok=True)
         h = folder / "header.spice"
         h.write_text(re.sub(r"^\.temp .*$", f".temp {temp:g}", header, flags=re.M))
-        ngspice(PASS_DECK.format(header=h, netlist=netlist, vin=VDS_PASS, iload=ILOAD), folder, "pass")
+        ngspice(pass_deck(h, netlist, FB_DROPOUT, "pass.txt"), folder, "pass")
         points.append((temp, extract.figures(folder / "pass.txt", ["rpass"], "ptc1")["rpass"]))
     return extract.pass_tc(points)
 

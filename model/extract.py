@@ -9,7 +9,8 @@ value or figure out of its physical range is a MeasureError, never a default.
     string          I = mirror*ISNS + ifix, from I at ISNS = 0 and at the 50 mA sense current
     MP3             R0 || ron = (VIN - V(N1))/I while DO = 0
     sense           ISNS = ksense*ILOAD + isns0, through the points at 10 and 50 mA
-    pass            Rpass = (VIN - VOUT)/ILOAD at the lowest gate; pf = Rpass/(rpass*(1 + ptc1*dT + ptc2*dT^2))
+    pass            Rpass = (VIN - VOUT)/ILOAD, the amplifier driving as at the dropout point;
+                    pf = Rpass/(rpass*(1 + ptc1*dT + ptc2*dT^2))
     comparator      vos = VL - I*(R1 + R0 || ron) at the detector's static falling trip;
                     its own hysteresis = (VH - VL) - I*(R0 - R0 || ron)
 """
@@ -32,7 +33,7 @@ UNIT = {"cell": "sky130_fd_pr__res_high_po_1p41", "w": 1.41, "l": 5.52, "n0": 2,
 # unity ratio, after MP3's share is taken off) is near zero, so the model takes at least this.
 VHYS_MIN = 0.2e-3
 
-PASS_TT = {"rpass": 1.7654, "ptc1": 1.429e-3, "ptc2": -1.830e-6}
+PASS_TT = {"rpass": 2.1783, "ptc1": 1.570e-3, "ptc2": -2.171e-6}
 
 
 def figures(path: Path, names: list[str], figure: str) -> dict[str, float]:

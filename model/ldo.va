@@ -29,9 +29,9 @@ parameter real g_aw = 1e-4;               // S, anti-windup: holds the drive wit
 parameter real v_aw = 10e-3;              // V
 
 // PASS ELEMENT
-parameter real rpass = 1.7654;            // ohm at 27 C, VIN 3.3 V, lowest gate: model.bench --pass-tc, tt
-parameter real ptc1 = 1.429e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt
-parameter real ptc2 = -1.830e-6;          // 1/K^2: the same runs
+parameter real rpass = 2.1783;            // ohm at 27 C, VIN 3.3 V, 50 mA, FB at dropout: model.bench --pass-tc, tt
+parameter real ptc1 = 1.570e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt
+parameter real ptc2 = -2.171e-6;          // 1/K^2: the same runs
 parameter real ilim = 0.11286;            // A, output current limit: ilimit bench, tt (112.86 mA)
 
 // SENSE AND STRING CURRENT
@@ -61,7 +61,7 @@ parameter real rdiv = 8.24e5;             // ohm, divider at tt, 27 C: 61.875 un
 
 // DROPOUT COMPARATOR
 parameter real vos_do = 0.3179e-3;        // V, falling trip of INP - VOUT: `signoff sim ... model --corner tt`
-parameter real vhys_do = 0.2e-3;          // V, own hysteresis; the detector's, -0.05 mV (same run), is
+parameter real vhys_do = 0.2e-3;          // V, own hysteresis; the detector's, -0.06 mV (same run), is
                                           // under the least a latch needs
 parameter real k_do = 1.5;                // positive feedback loop gain, > 1 for a latch
 parameter real tau_do = 50e-9;            // s, state time constant
@@ -118,7 +118,7 @@ analog begin
     r1 = n1 * ru;                                               // ohm
 
     // PASS ELEMENT
-    rpt = rpass * pf * (1.0 + ptc1 * dt + ptc2 * dt * dt);      // ohm at the lowest gate
+    rpt = rpass * pf * (1.0 + ptc1 * dt + ptc2 * dt * dt);      // ohm, the pass in dropout
 
     // REGULATION LOOP
     vt = V(VREF, GND) * vratio;                                 // V, target VOUT

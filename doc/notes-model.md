@@ -8,18 +8,19 @@ Each entry: what failed, why, and what was changed. Figures name the run that ma
   the corner's temperature with the kit's rsh, head and temperature coefficients); the detector
   with the bias cell at ISNS = 0 and 50 uA (ifix, mirror, MP3's on-resistance from V(N1) and
   V(INP)); pass_stage with sense_hold, GATE set by a bench amplifier for the load at VIN - VOUT
-  equal to the string's VL there (ksense, isns0 through 10 and 50 mA); bias, error_amp with FB at
-  0 V, pass_stage and sense_hold at VIN 3.3 V and 50 mA (Rpass at the lowest gate, hence pf); the
+  equal to the string's VL there (ksense, isns0 through 10 and 50 mA); bias, error_amp,
+  pass_stage and sense_hold at VIN 3.3 V and 50 mA with FB at 1.1636 V, VOUT 100 mV under 3.3 V
+  where dropout is defined (Rpass, hence pf; with FB at 0 V too, printed only); the
   detector alone on 50 and 12.5 V/s windows around VL and VH at the 50 mA sense current,
   extrapolated to zero rate as the flag bench does (vos_do; its own hysteresis).
 - rpass, ptc1, ptc2 at tt are the model's defaults, from `python3 -m model.bench --pass-tc` (the
-  pass deck at -40, 27 and 125 C, tt header of a `signoff sim ... model --corner tt` run folder):
-  1.5819, 1.7654, 1.9816 ohm, so ptc1 = 1.429e-3/K, ptc2 = -1.830e-6/K^2. At each corner pf is the
-  corner's Rpass over that curve at the corner's temperature.
+  pass deck at -40, 27 and 125 C on the header and cells of a `signoff sim ... model --corner tt`
+  run folder): 1.9280, 2.1783, 2.4681 ohm, so ptc1 = 1.570e-3/K, ptc2 = -2.171e-6/K^2. At each
+  corner pf is the corner's Rpass over that curve at the corner's temperature.
 - The kit's low resistor corner is 325 - 48 ohm/sq, not 325 - 45, and ss/ff move the poly width
   (sw_polycd): the bench's res_corner is the continuous value that gives the simulated unit, so
   those shifts fold into it (-1.010 at ff_hot, +0.936 at ss_hot: `signoff sim ... model`).
-- The detector's own hysteresis, (VH - VL) less MP3's share I*(R0 - R0 || ron), is -0.05 mV at tt:
+- The detector's own hysteresis, (VH - VL) less MP3's share I*(R0 - R0 || ron), is -0.06 mV at tt:
   its cross-coupled load at unity ratio has none. The model's latch needs some, so vhys_do takes
   at least 0.2 mV; it raises the model's VH by that much and leaves VL alone.
 
@@ -68,13 +69,17 @@ Each entry: what failed, why, and what was changed. Figures name the run that ma
   the full value to its meta file.
 - **Fix**: the meta file's stop time is 10 us before the run's end.
 
-## Dropout: model 88 mV, transistors 108 mV at tt (open)
-- The model's dropout at 50 mA (88.2 mV, flag deck on the model) is I*Rpass at the lowest gate
-  (1.763 ohm at tt). The flag bench reads dropout where VOUT has fallen 100 mV, and there the
-  transistor amplifier has not yet reached its floor (FB is only 36 mV under VREF), so the pass
-  resistance there is about 2.16 ohm. The model row judges VL only; a model dropout that matches
-  needs the amplifier's soft approach to its floor in the drive limit (a_ea, xmax), fitted to an
-  error_amp block deck: not done.
+## Dropout: model 88 mV, transistors 108 mV at tt
+- **What**: with Rpass taken at GATE's lowest level (FB at 0 V: 1.763 ohm at tt) the model's
+  dropout at 50 mA on the flag deck was 88.2 mV against the transistors' 108.2 mV, 70.0 against
+  85.3 at ff_cold (`signoff sim signoff/mobilerailguard.toml model --corner C`, all five corners
+  18 to 20% low).
+- **Cause**: the error amplifier's floor follows its input level: with FB at 0 V its tail and EAO
+  sit lowest and GATE is at 1.02 V, but where dropout is read (VOUT 100 mV under regulation) FB is
+  1.1636 V and GATE 1.31 V (tt), so the pass resistance there is 2.18 ohm.
+- **Fix**: Rpass from the same blocks with FB at 1.1636 V. Model against transistors, dropout at
+  50 mA, same runs: tt 108.8 / 108.2, ss_hot 138.5 / 135.0, ss_cold 111.6 / 110.8, ff_hot
+  111.2 / 110.5, ff_cold 83.9 / 85.3 mV. VL moved by 0.04 mV at most.
 
 ## Threshold curve
 - `make threshold-curve` runs the flag bench's own deck (benches/flag.sp: 1 V/ms between 40 mV
