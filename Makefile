@@ -12,6 +12,9 @@
 #                                  $(DS_RUNS), after the faulthold and reverse benches at tt
 #   make error-budget              the VL/dropout error budget: five corners and 30 mismatch samples
 #                                  of the budget bench, at most 3 runs at once: writes doc/error-budget.md
+#   make model                     compile the Verilog-A model, build/model/ldo.osdi (OpenVAF)
+#   make threshold-curve           sweep the model over 20 loads and five temperatures: writes
+#                                  doc/threshold_curve.csv and doc/threshold_curve.png
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -22,7 +25,7 @@ AT ?=
 DEPS := build/deps.stamp
 
 .PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png \
-	datasheet error-budget
+	datasheet error-budget model threshold-curve
 
 empty :=
 space := $(empty) $(empty)
@@ -101,3 +104,17 @@ datasheet: $(DEPS) $(LAYOUT)
 # doc/error-budget.md is generated, with no date, and reproduces byte for byte
 error-budget: $(DEPS) $(LAYOUT)
 	$(PYTHON) tools/error_budget.py
+
+# The behavioural model: OpenVAF compiles it for ngspice (pre_osdi). The `model` bench compiles its
+# own copy into its run folder.
+OSDI := build/model/ldo.osdi
+$(OSDI): model/ldo.va
+	@mkdir -p $(dir $@)
+	openvaf model/ldo.va -o $@
+
+model: $(OSDI)
+
+# The model's flag thresholds over load and temperature at its typical-corner defaults, through the
+# flag bench's deck, at most 3 ngspice at once
+threshold-curve: $(DEPS) $(OSDI)
+	$(PYTHON) tools/threshold_curve.py --osdi $(OSDI)
