@@ -1,7 +1,6 @@
 """Tests of the faulthold and reverse posts on synthetic runs (tests/cases/appnotes/), written as
 ngspice raw files and read back as the posts read them, and on a garbled raw file."""
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -78,7 +77,10 @@ def test_faulthold_truncated_run_fails(tmp_path):
 
 def test_faulthold_garbled_raw_fails(tmp_path):
     faulthold_run(tmp_path)
-    shutil.copy(CASE_DIR / "garbled_faulthold.raw", tmp_path / "faulthold.raw")
+    # the header promises every point; the binary part stops a little after its start
+    raw = tmp_path / "faulthold.raw"
+    data = raw.read_bytes()
+    raw.write_bytes(data[:data.index(b"Binary:\n") + 8 + 2000])
     with pytest.raises(MeasureError, match="unreadable raw file|unequal length|NaN"):
         faulthold.measure(tmp_path)
 

@@ -330,3 +330,191 @@ Mismatch: the same with `--corner tt --samples 30`.
   though those runs printed them.
 - **Fix**: tools/crossings.py reads such figures from the run's line in the sim log (5 digits)
   and marks them * in doc/crossings.md.
+
+## Model: how the bench takes its parameters
+- The model's corner parameters come from block decks written by `python3 -m model.bench` in the
+  run folder (extract/): the kit's unit resistor alone (res_corner, solved from its resistance at
+  the corner's temperature with the kit's rsh, head and temperature coefficients); the detector
+  with the bias cell at ISNS = 0 and 50 uA (ifix, mirror, MP3's on-resistance from V(N1) and
+  V(INP)); pass_stage with sense_hold, GATE set by a bench amplifier for the load at VIN - VOUT
+  equal to the string's VL there (ksense, isns0 through 10 and 50 mA); bias, error_amp,
+  pass_stage and sense_hold at VIN 3.3 V and 50 mA with FB at 1.1636 V, VOUT 100 mV under 3.3 V
+  where dropout is defined (Rpass, hence pf; with FB at 0 V too, printed only); the
+  detector alone on 50 and 12.5 V/s windows around VL and VH at the 50 mA sense current,
+  extrapolated to zero rate as the flag bench does (vos_do; its own hysteresis).
+- rpass, ptc1, ptc2 at tt are the model's defaults, from `python3 -m model.bench --pass-tc` (the
+  pass deck at -40, 27 and 125 C on the header and cells of a `signoff sim ... model --corner tt`
+  run folder): 1.9280, 2.1783, 2.4681 ohm, so ptc1 = 1.570e-3/K, ptc2 = -2.171e-6/K^2. At each
+  corner pf is the corner's Rpass over that curve at the corner's temperature.
+- The kit's low resistor corner is 325 - 48 ohm/sq, not 325 - 45, and ss/ff move the poly width
+  (sw_polycd): the bench's res_corner is the continuous value that gives the simulated unit, so
+  those shifts fold into it (-1.010 at ff_hot, +0.936 at ss_hot: `signoff sim ... model`).
+- The detector's own hysteresis, (VH - VL) less MP3's share I*(R0 - R0 || ron), is -0.06 mV at tt:
+  its cross-coupled load at unity ratio has none. The model's latch needs some, so vhys_do takes
+  at least 0.2 mV; it raises the model's VH by that much and leaves VL alone.
+
+## Model: operating point not found (NaN)
+- **What**: the flag deck on the model stopped at its first `op` ("timestep too small" in the
+  transient op) once the error amplifier's gain was lowered. Run: a by-hand deck of the model on
+  the flag's VIN profile (build/model/t1.sp).
+- **Cause**: the smooth current limit raised I/ilim to the real power 8: a negative I (VOUT over
+  the drive during Newton's first steps) gave NaN.
+- **Fix**: (I/ilim)^2 raised to the fourth, and then the limit on the sourcing part only (next
+  entry).
+
+## Model: operating point only by source stepping
+- **What**: the model's `op` failed direct Newton, dynamic and true gmin stepping and was found by
+  source stepping (`op` of the model alone at VIN 5 V, 50 mA, defaults).
+- **Cause**: with the pass in its current limit, VOUT's only DC conductance is the divider's, so
+  Newton's first step throws VOUT tens of kV off, then as far the other way: a two-sided limit
+  saturates both ways. Any saturating shape (tanh, x/sqrt(1 + x^2)) did the same; a parallel
+  conductance of 10 mS did not help.
+- **Fix**: the limit acts on the sourcing part of the current only, as the regulator's clamp
+  does; the reverse current flows through Rpass as through the PMOS in triode. Direct Newton
+  converges.
+
+## Model: timestep too small at ff_cold and ss_cold
+- **What**: `signoff sim signoff/mobilerailguard.toml model --corner ff_cold` (and ss_cold) stopped
+  in the model's flag run: "timestep too small ... trouble with node n.xdut.n1#implicit_equation_0".
+- **Cause**: FAULT's release lag was written I = 1e-6*tau*ddt(V(rel)) with tau switching with the
+  state, so OpenVAF made ddt's argument an implicit equation, which stalled where tau switched.
+- **Fix**: a fixed capacitance and a conductance of 1e-6/tau; both corners then ran.
+
+## Model: VH 2 mV low at 50 mA, 2 mV high at 0.1 mA
+- **What**: the model's VH at 27 C was 230.1 mV at 50 mA against 232.1 expected (I*(R0 + R1) + vos
+  + hysteresis), and 42.1 against 39.9 at 0.1 mA (tools/threshold_curve.py points).
+- **Cause, low**: MP3's share followed (1 - DO) linearly, and the latch's state saturates at about
+  0.98, not 1, so MP3 still shunted R0 in dropout. Fix: MP3's conductance follows tanh(10*s),
+  its gate swinging rail to rail: off to 1e-8 of on.
+- **Cause, high**: the loop's state wound up in dropout and, on the flag's 1 V/ms rise, held VOUT
+  above 3.3 V for 0.2 ms, so run 1 placed its slow VH window 70 mV too high and runs 2 and 3 read
+  VH while VOUT was still settling. Fix: anti-windup, a conductance that holds the drive within
+  10 mV of VIN in dropout.
+
+## Model: trip deck transient short of its stop time
+- **What**: ss_hot stopped in the detector's trip run: "transient ends at 0.00199458 s, short of its
+  stop time 0.00199458 s" (`signoff sim ... model --corner ss_hot`).
+- **Cause**: the deck passed its stop time to `tran` through `$&`, which prints 6 digits, and wrote
+  the full value to its meta file.
+- **Fix**: the meta file's stop time is 10 us before the run's end.
+
+## Model: dropout 88 mV on the model, transistors 108 mV at tt
+- **What**: with Rpass taken at GATE's lowest level (FB at 0 V: 1.763 ohm at tt) the model's
+  dropout at 50 mA on the flag deck was 88.2 mV against the transistors' 108.2 mV, 70.0 against
+  85.3 at ff_cold (`signoff sim signoff/mobilerailguard.toml model --corner C`, all five corners
+  18 to 20% low).
+- **Cause**: the error amplifier's floor follows its input level: with FB at 0 V its tail and EAO
+  sit lowest and GATE is at 1.02 V, but where dropout is read (VOUT 100 mV under regulation) FB is
+  1.1636 V and GATE 1.31 V (tt), so the pass resistance there is 2.18 ohm.
+- **Fix**: Rpass from the same blocks with FB at 1.1636 V. Model against transistors, dropout at
+  50 mA, same runs: tt 108.8 / 108.2, ss_hot 138.5 / 135.0, ss_cold 111.6 / 110.8, ff_hot
+  111.2 / 110.5, ff_cold 83.9 / 85.3 mV. VL moved by 0.04 mV at most.
+
+## Model: threshold curve
+- `make threshold-curve` runs the flag bench's own deck (benches/flag.sp: 1 V/ms between 40 mV
+  windows at 50 and 12.5 V/s, extrapolated to zero rate by measure.flag) on the model at its
+  typical-corner defaults, VIN 5.0 V, ESR 50 mohm. The model's comparator has no rate lag, so the
+  extrapolation changes its readings by microvolts only. 100 points in about 10 s at 3 ngspice at
+  once; two runs gave the same CSV byte for byte.
+
+## Error budget: load parameter overridden by the deck's own
+- **What**: a first hand-made run of benches/budget.sp (build/eb-try, tt, `.param iload=0.05`
+  written after the kit header) read VL at 53 mV and a dropout of 20 mV: the 10 mA figures.
+- **Cause**: the deck's own `.param esr=0.05 iload=0.01` comes later, and the last definition wins.
+- **Fix**: the budget runs through `signoff sim`, which repeats the run's parameters at the deck's
+  end; a hand-made run must put them after the deck's lines too.
+
+## Error budget: detector from its schematic reads VL 1.3% low
+- **What**: at tt, 50 mA, the bench read VL 191.05 mV with the detector's schematic and 193.50 mV
+  with its extraction (build/eb-try and build/eb-x, plain ngspice, same deck); the sign-off's flag
+  row reads 193.62 mV (extraction, zero-rate).
+- **Fix**: the budget simulates the extraction, through `signoff sim` with the configuration's
+  layout key, as the flag rows do. At the five corners its ratios then sit 0.02% to 0.13% under the
+  last sign-off's vl_ratio (the bench reads at 12.5 V/s, the flag post extrapolates to zero rate).
+
+## Error budget: signoff sim on every core
+- **What**: `signoff sim signoff/mobilerailguard.toml budget --corner tt --samples 30` (60 runs)
+  took 60 s of real time and 350 s of processor time: about six ngspice at once, over the three
+  allowed.
+- **Fix**: the generator passes `-j 3`; a whole `make error-budget` then takes 2 min 8 s to
+  2 min 16 s with 345 to 375 s of processor time.
+
+## Error budget: comparator offset over mismatch above its budget
+- **What**: at tt, 50 mA, the comparator's input at its trip (Vos = VL - Istring*R1) spreads by
+  1.16 mV sigma over 30 samples on the extraction (`make error-budget`), 1.05 mV on the schematic
+  (`signoff sim ... budget --corner tt --samples 30 --schematic --at iload=0.05 -j 3`): 3.5 and
+  3.2 mV at 3 sigma, against the 3 mV budgeted for it and the 2.55 mV that the block bench gave with 60
+  seeds. Thirty samples know sigma to about +-13%, so this is a flag for a longer run, not a miss;
+  the ratio's own limits keep 36% of room (doc/error-budget.md).
+
+## Error budget: the terms against the sign-off's samples
+- Samples k = 1 to 30 of the budget bench are the same dies as the sign-off's vl_ratio_mismatch
+  samples (signoff's seed k, the same devices in the same order): at 50 mA sample 1 reads 1.82508
+  against 1.82567, sample 7 1.85568 against 1.85642, sample 12 1.71611 against 1.71672.
+- The samples' whole ratio spreads 10.18% (10 mA) and 6.23% (50 mA) at 3 sigma of the nominal
+  ratio; the last sign-off's vl_ratio_mismatch rows spread 10.20% and 6.25% (3 sigma over their
+  mean). Terms 2 to 4 with the dropout's own mismatch give 10.85% and 6.82% by root-sum-square: a
+  little more than the whole, since the terms are not quite independent on 30 dies.
+
+## Application benches: faulthold and reverse gave no figures at first
+- **What**: `signoff sim signoff/mobilerailguard.toml faulthold --corner tt` printed only "layout of
+  dropout_detector: there is no file build/layout/dropout_detector.gds" and left an empty run folder.
+- **Cause**: a fresh worktree has no drawn detector; the regulator's benches simulate its extraction.
+- **Fix**: `make layout` first; `make datasheet` depends on the layout as `make sim` does.
+- Two `signoff sim` commands of one bench at once share one run folder, and the second wiped the
+  first's point. Give one bench's points to one command (`--at iload=0.05,0.001`). Two parameters
+  take two `--at` options: `--at iload=0.05,esr=0.01` reads as a list of loads.
+
+## Application benches: FAULT held low as VIN falls to 0 V (faulthold bench)
+VIN 5 V, 1 V/ms to 3.0 V, 0.1 V/ms to 0 V; FAULT's 100 kohm pull-up on its own 3.3 V rail; resistive
+load of 1 and 50 mA at 3.3 V. `signoff sim signoff/mobilerailguard.toml faulthold --corner C --at
+iload=0.05,0.001`, dropout_detector extracted, other blocks schematic, 2026-12-24:
+
+| corner | FAULT below 0.4 V from VIN (1 mA / 50 mA) | held below 0.4 V down to VIN |
+|---|---|---|
+| tt | 3.343 / 3.483 V | 0.925 V |
+| ss_hot | 3.353 / 3.523 V | 0.892 V |
+| ss_cold | 3.330 / 3.496 V | 1.037 V |
+| ff_hot | 3.353 / 3.464 V | 0.782 V |
+| ff_cold | 3.328 / 3.444 V | 0.932 V |
+
+The release level is the same at both loads: it is the open-drain device's gate drive from VIN
+alone. No second low interval after the release at any corner. Row fault_hold: at most 1.5 V.
+
+## Application benches: the reverse path (reverse bench)
+VOUT held at 3.3 V. `signoff sim signoff/mobilerailguard.toml reverse --corner C`, 2026-12-24:
+
+| corner | VIN open (1 uF, 10 kohm): current, VIN | VIN at 0 V through 1 ohm: current, VIN |
+|---|---|---|
+| tt | 0.390 mA, 3.296 V | 2.07 A, 2.07 V |
+| ss_hot | 0.390 mA, 3.298 V | 2.19 A, 2.19 V |
+| ss_cold | 0.375 mA, 3.174 V | 2.00 A, 2.00 V |
+| ff_hot | 0.391 mA, 3.299 V | 2.19 A, 2.19 V |
+| ff_cold | 0.387 mA, 3.258 V | 2.01 A, 2.01 V |
+
+With VIN open, VIN sits 2 to 126 mV under VOUT, less than a junction's drop: the pass channel
+conducts backwards as well as its body diode. No row: the IP has no reverse blocking, and the
+datasheet tells the user what to add.
+
+## Datasheet writer
+- The sign-off tool writes a run's own parameters after the deck's defaults in run.sp (`.param
+  esr=0.05` from the deck, then `.param esr=0.1` from the point); the writer takes the last.
+- values.csv says "schematic" for every regulator row while the detector is extracted (the tool's
+  word while any block is a schematic); the sheet's source column adds the drawn cells from the
+  configuration's `[[cell]]` layout keys.
+- A run older than the configuration (a row missing from its table) is an error, not a blank row.
+
+## Style pass: what moved out of the cells and decks
+- divider: the 1.41 um string (7300 um^2) put a pole near 1.6 MHz that left 43.5 deg of phase
+  margin at 50 mA, ss_cold (loop bench); at 0.69 um, a quarter of the area, 62.8 deg. The ratio
+  mismatch stays inside the UV budget (uv bench, 60 fixed-seed samples at tt).
+- uv_comparator: at ff_hot the falling trip sat 2.5 mV above VREF with the hysteresis switch at
+  OUT and a short (l=0.5) inverter; 0.9 mV with the switch at the stack's foot and MN3 at l=8. MN3
+  at l=0.5 drew 3 uA with OUT low at the tail level (0.5 V, ff_hot); at l=8, 5 nA.
+- bias: a unit mirror at 1 V of drain gives 5.0 uA at tt, 5.2 uA at 3.6 V.
+- detector bench: at 5 us steps the 50 V/s readings moved by 0.2 mV from run to run, which the
+  extrapolation to zero rate doubles; hence steps of at most 10 uV of VIN.
+- Comment-only check: every changed cell and deck has the same lines as before once comments and
+  blank lines are dropped, in the same order; `signoff sim ... iq`, `uv` and `loop --at iload=0.05
+  --at esr=0.01` at tt give 59.527 uA, 94.219 % (mismatch 93.86 to 94.519 %) and 62.927 deg, the
+  figures of the last characterisation.
