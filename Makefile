@@ -18,7 +18,9 @@
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
-BENCHES := iq regulation ilimit flag dropout uv loop startup recovery sensehold limitloop faulthold reverse
+BENCHES := iq regulation ilimit flag dropout uv loop startup recovery sensehold limitloop model faulthold \
+	reverse
+CHAR := build/characterise
 BENCH ?= flag
 CORNER ?= tt
 AT ?=
@@ -26,9 +28,6 @@ DEPS := build/deps.stamp
 
 .PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png \
 	datasheet error-budget model threshold-curve
-
-empty :=
-space := $(empty) $(empty)
 
 all: characterise
 
@@ -51,8 +50,9 @@ layout: $(LAYOUT)
 layout-png: $(LAYOUT)
 	$${PYTHON_EXE:-python3} layout/plot.py $(LAYOUT) doc/dropout_detector_layout.png 900
 
+# every bench at tt, in $(CHAR)
 characterise: $(DEPS) $(LAYOUT)
-	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0
+	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(CHAR)
 
 sim: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
@@ -77,7 +77,7 @@ clean:
 results:
 	$(PYTHON) tools/results_table.py build/signoff/mobilerailguard \
 	  "signoff run signoff/mobilerailguard.toml" \
-	  "build/signoff/mobilerailguard.sim.$(subst $(space),+,$(BENCHES))" \
+	  $(CHAR) \
 	  "make characterise" \
 	  build/signoff/dropout_detector "signoff run signoff/dropout_detector.toml"
 

@@ -1,15 +1,5 @@
 * budget: the flag's threshold taken apart at load {iload}, for the VL/dropout error budget
 
-* Two transients of one VIN profile, each from a regulated start at {vdd}:
-*  run 1: VIN falls at 1 V/ms to 3.1 V; it places the windows at DO's rise (VL) and at VOUT fallen
-*    100 mV (dropout).
-*  run 2: the same fall, at 12.5 V/s through 30 mV windows around run 1's two points (steps of
-*    20 uV of VIN), at 1 V/ms between them.
-* The replica's current reaches the detector through Visns (ldo_hold splits ISNS), so the post reads
-* the sensed current, the string's drop VIN - V(INP) just before DO rises (Istring*R1 with MP3 on),
-* the trip itself, and the dropout, on run 2. Nothing else of the regulator is opened: DRD and DRA
-* are joined by a 0 V source.
-
 * PARAMETERS
 .param esr=0.05 iload=0.01
 * the VIN profile's levels and times, set before each run by alterparam
@@ -23,6 +13,7 @@
 * SOURCES
 Vin VIN 0 PWL(0 {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve})
 Iload VOUT 0 {iload}
+* DRD and DRA joined: the hold loop stays closed; Visns reads the sensed current
 Vdr DRD DRA 0
 Visns ISD ISA 0
 
@@ -30,6 +21,11 @@ Visns ISD ISA 0
 Xdut VIN 0 VOUT VREF IBIAS FAULT DRD DRA ISD ISA ldo_hold
 
 * CONTROL
+* Run 1: VIN falls at 1 V/ms to 3.1 V; it places the windows at DO's rise (VL) and at VOUT fallen
+* 100 mV (dropout). Run 2: the same fall at 12.5 V/s through 30 mV windows around run 1's two
+* points (steps of 20 uV of VIN), at 1 V/ms between them. The post reads, on run 2, the sensed
+* current, the string's drop VIN - V(INP) just before DO rises (Istring*R1 with MP3 on), the trip
+* and the dropout.
 .control
 set num_threads=1
 * only the nodes that the post reads

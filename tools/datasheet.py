@@ -309,7 +309,8 @@ def threshold_curve() -> tuple[str, list[dict]]:
         if not path.is_file():
             raise SheetError(f"{path}: no such file: run `make threshold-curve` first")
     with open(THRESHOLD_CSV) as fh:
-        reader = csv.DictReader(fh)
+        # the generator's own line comes first, as a comment
+        reader = csv.DictReader(line for line in fh if not line.startswith("#"))
         if reader.fieldnames != THRESHOLD_COLUMNS:
             raise SheetError(f"{THRESHOLD_CSV}: columns {reader.fieldnames}, not {THRESHOLD_COLUMNS}")
         recs = []

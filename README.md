@@ -53,6 +53,26 @@ DRC, LVS and its extraction, and the regulator's flag rows simulate that extract
 
 ![dropout_detector layout](doc/dropout_detector_layout.png)
 
+## Model, threshold curve, error budget and datasheet
+
+model/ldo.va is a Verilog-A model of `ldo` with the same pins, for OpenVAF and ngspice, in
+continuous time only: the pass resistance against temperature with a process factor, the loop's
+dominant pole, R0 and R1 from the kit's resistor unit (its sheet-resistance corner and temperature
+coefficients), and the two comparators as smooth gain stages whose hysteresis comes from internal
+positive feedback. The sign-off's `model` bench takes its parameters at each corner from
+simulations of the blocks alone (never of the assembled regulator), runs the model and the
+transistors on the flag bench's ramp at 50 mA, and prints the difference in VL (row model_vl).
+A planted wiring fault (tests/faults/replica_outputs_merged.patch) must make that row fail.
+
+- `make threshold-curve`: the model over 20 loads (0.1 to 50 mA) and five temperatures,
+  doc/threshold_curve.csv and .png.
+- `make error-budget`: the VL/dropout ratio's error at 10 and 50 mA in four terms, each from
+  simulation of the transistors (five corners, 30 fixed-seed mismatch samples), doc/error-budget.md.
+- `make datasheet`: doc/datasheet.md and its curves, from the last `make test` runs and the
+  application-note benches (faulthold, reverse) at tt.
+
+![threshold curve](doc/threshold_curve.png)
+
 ## Results
 
 Every row of the regulator simulates the dropout detector from its extraction and the other
@@ -85,11 +105,12 @@ simulated from its schematic; the netlist column says which block is extracted.
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 to 0 | 0 (tt iload=0.0 trise=1e-05) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 64.94 to 76.31 deg | 62.385 (ff_cold iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
 | limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 71.17 to 71.2 deg | 66.452 (ff_cold esr=0.1) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| model_vl: Model VL at 50 mA against the transistors | at most 10 % | none | none | none | not measured |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.1436 % | 0.18362 (ff_cold) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | inrush: Peak input current at power-up | at most 150 mA | 119.3 to 128.7 mA | 139.92 (ss_cold iload=0.0 trise=1e-05) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
 | current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.05714 to 117.6 mA | 126.71 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
 | recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2741 to 0.9857 % | 2.2529 (ff_hot iload=0.0) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 to 0 | 0 (tt iload=0.0) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 0.9248 to 0.9248 V | 1.0367 (ss_cold iload=0.001) V | dropout_detector extracted, other blocks schematic | met on the schematic |
 | vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.717 to 3.243 * | 1.7167 (tt iload=0.05 sample 12) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.392 to 39.79 * mV | 6.392 (tt iload=0.001 sample 30) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
 | regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.7999 to 1.481 * % | 1.4807 (tt esr=0.01 vdd=4.4 sample 27) % | dropout_detector extracted, other blocks schematic | met on the schematic |
@@ -106,7 +127,7 @@ Two commands on a fresh machine, from the project's root:
 
 The project needs `signoff`, the sign-off tool (`signoff run signoff/dropout_detector.toml`, then
 `signoff run signoff/mobilerailguard.toml`); it also needs ngspice, Magic, netgen, KLayout and the
-SKY130 kit under `$PDK_ROOT`. The last line of a sign-off run is its
+SKY130 kit under `$PDK_ROOT`, and OpenVAF for the model. The last line of a sign-off run is its
 verdict, and only `SIGNOFF PASS` is signed off. While items stay in signoff/pending, `make test`
 ends at `SIGNOFF OPEN`.
 
@@ -121,10 +142,11 @@ the detector; `make crossings` runs every bench at the four crossings beyond the
 |---|---|
 | cells/ | the leaf blocks and the ldo wrappers, hand-written SPICE |
 | layout/ | the dropout detector's layout script (Magic, the kit's device generators) and its picture |
-| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector |
+| model/ | the Verilog-A model (ldo.va), the `model` bench's driver and its parameter extraction |
+| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; faulthold and reverse (application notes); budget (the error budget) |
 | measure/ | the benches' posts: read the raw files (spicelib), print `name = number` |
 | sizing/ | the sizing equations, with kit points from ngspice |
 | signoff/ | the sign-off configurations, the locked limits files, the pending list, the crossings configuration |
 | tests/ | pytest: measurement code on synthetic cases (tests/cases/), sizing against the netlists, the layout's placement; planted faults (tests/faults/) |
-| doc/ | the design notes, the review cases (design_review.rst), the crossings table, the layout picture |
-| tools/ | the results-table and crossings-table writers, the junction-area rule |
+| doc/ | the datasheet, the design notes, the design review's findings and fixes (design_review.rst), the error budget, the threshold curve, the crossings table, the layout picture |
+| tools/ | the writers of the results table, the crossings table, the threshold curve, the error budget and the datasheet; the junction-area rule |
