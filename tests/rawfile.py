@@ -43,3 +43,15 @@ def pwl(points: list[list[float]], extra: int = 2001) -> tuple[np.ndarray, np.nd
     p = np.asarray(points, dtype=float)
     grid = np.union1d(np.linspace(p[0, 0], p[-1, 0], extra), p[:, 0])
     return grid, np.interp(grid, p[:, 0], p[:, 1])
+
+
+def sampled(points, grid_us):
+    """A PWL waveform, [[time_us, value], ...], at the grid's times."""
+    p = np.asarray(points, dtype=float)
+    return np.interp(grid_us, p[:, 0], p[:, 1])
+
+
+def grid(points_lists, tstop_us, n):
+    """n even steps to tstop_us, with every PWL corner of the waveforms added."""
+    corners = [p[0] for pts in points_lists for p in pts]
+    return np.union1d(np.linspace(0, tstop_us, n), corners)

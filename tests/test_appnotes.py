@@ -8,26 +8,16 @@ import pytest
 
 from measure import faulthold, reverse
 from measure.common import MeasureError
-from rawfile import write_meta, write_raw
+from rawfile import grid, sampled, write_meta, write_raw
 
 CASE_DIR = Path(__file__).parent / "cases" / "appnotes"
 CASES = json.loads((CASE_DIR / "appnotes.json").read_text())
 
 
-def sampled(points, grid_us):
-    p = np.asarray(points, dtype=float)
-    return np.interp(grid_us, p[:, 0], p[:, 1])
-
-
-def grid(points_lists, tstop_us, n=20001):
-    corners = [p[0] for pts in points_lists for p in pts]
-    return np.union1d(np.linspace(0, tstop_us, n), corners)
-
-
 def faulthold_run(tmp_path, fault=None, cut_us=None):
     c = CASES["faulthold"]
     fault = fault or c["fault"]
-    g = grid([c["vin"], c["vout"], fault], c["tstop_us"])
+    g = grid([c["vin"], c["vout"], fault], c["tstop_us"], 20001)
     keep = g <= (cut_us or c["tstop_us"])
     write_raw(tmp_path / "faulthold.raw", {"time": g[keep] * 1e-6,
                                            "v(vin)": sampled(c["vin"], g)[keep],
@@ -92,7 +82,7 @@ def reverse_run(tmp_path, open_ihold=None, drop=None):
             continue
         w = c[case]
         ihold = open_ihold if (case == "open" and open_ihold) else w["ihold_ma"]
-        g = grid([w["vin"], ihold], c["tstop_us"])
+        g = grid([w["vin"], ihold], c["tstop_us"], 20001)
         # the holding source delivers current out of its + node: i(vhold) is negative
         write_raw(tmp_path / f"reverse_{case}.raw", {"time": g * 1e-6,
                                                      "v(vin)": sampled(w["vin"], g),

@@ -8,26 +8,16 @@ import pytest
 
 from measure import ilimit, limitloop, recovery, sensehold, startup
 from measure.common import MeasureError
-from rawfile import write_meta, write_raw
+from rawfile import grid, sampled, write_meta, write_raw
 
 CASES = json.loads((Path(__file__).parent / "cases" / "core_posts.json").read_text())
-
-
-def sampled(points, grid_us):
-    p = np.asarray(points, dtype=float)
-    return np.interp(grid_us, p[:, 0], p[:, 1])
-
-
-def grid(points_lists, tstop_us, n=40001):
-    corners = [p[0] for pts in points_lists for p in pts]
-    return np.union1d(np.linspace(0, tstop_us, n), corners)
 
 
 def startup_run(tmp_path, fault=None, cut_us=None, vout=None):
     c = CASES["startup"]
     fault = fault or c["fault"]
     vout = vout or c["vout"]
-    g = grid([c["vout"], fault, c["iin"]], c["tstop_us"])
+    g = grid([c["vout"], fault, c["iin"]], c["tstop_us"], 40001)
     keep = g <= (cut_us or c["tstop_us"])
     # the supply's draw is -i(vin) in ngspice's sign
     write_raw(tmp_path / "startup.raw", {"time": g[keep] * 1e-6, "v(vout)": sampled(vout, g)[keep],
@@ -73,7 +63,7 @@ def test_startup_truncated_run_fails(tmp_path):
 def recovery_run(tmp_path, fault=None):
     c = CASES["recovery"]
     fault = fault or c["fault"]
-    g = grid([c["vin"], c["vout"], fault], c["tstop_us"])
+    g = grid([c["vin"], c["vout"], fault], c["tstop_us"], 40001)
     write_raw(tmp_path / "recovery.raw", {"time": g * 1e-6, "v(vin)": sampled(c["vin"], g),
                                           "v(vout)": sampled(c["vout"], g),
                                           "v(fault)": sampled(fault, g)})
