@@ -3,7 +3,6 @@ ngspice raw files and read back as the posts read them, and on a garbled raw fil
 import json
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from measure import faulthold, reverse
