@@ -167,3 +167,19 @@ def test_model_compiles_and_regulates(tmp_path):
     got = extract.figures(tmp_path / "op.txt", ["vo", "vf"], "op")
     assert got["vo"] == pytest.approx(3.3, abs=0.01)
     assert got["vf"] == pytest.approx(3.3, abs=0.01)
+
+
+def test_extraction_constants_equal_the_model_defaults():
+    """The kit's resistor numbers, the unit's geometry and the typical pass resistance stand both in
+    model/extract.py and as defaults in model/ldo.va: they must not drift apart."""
+    import re
+    text = (ROOT / "model" / "ldo.va").read_text()
+    va = {m.group(1): float(m.group(2))
+          for m in re.finditer(r"^parameter real (\w+) = ([-+0-9.eE]+);", text, re.M)}
+    want = dict(extract.KIT)
+    want.update(extract.PASS_TT)
+    want.update(ru_w=extract.UNIT["w"], ru_l=extract.UNIT["l"], n0=extract.UNIT["n0"],
+                n1=extract.UNIT["n1"])
+    for name, value in want.items():
+        assert name in va, f"model/ldo.va has no parameter {name}"
+        assert va[name] == pytest.approx(value, rel=1e-9), name

@@ -518,3 +518,15 @@ datasheet tells the user what to add.
   blank lines are dropped, in the same order; `signoff sim ... iq`, `uv` and `loop --at iload=0.05
   --at esr=0.01` at tt give 59.527 uA, 94.219 % (mismatch 93.86 to 94.519 %) and 62.927 deg, the
   figures of the last characterisation.
+
+## Tests: a case file that git ignores
+- **What**: `make test` failed in test_faulthold_garbled_raw_fails: tests/cases/appnotes/
+  garbled_faulthold.raw was missing from the project, though the test passed where it was written.
+- **Cause**: .gitignore ignores `*.raw` (no waveforms are committed), so the case was never added.
+- **Fix**: the test writes its garbled file itself, cutting a synthetic raw file's binary part.
+
+## Characterisation folder cut short
+- **What**: `make results` found no characterisation run once faulthold and reverse joined the
+  bench list: `signoff sim` names its folder after the benches and cuts a long name
+  (`...sensehold+limitloop+f`).
+- **Fix**: `make characterise` gives `signoff sim` its folder, `--out build/characterise`.
