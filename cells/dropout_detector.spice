@@ -19,8 +19,8 @@ XMF1 F1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=
 
 * THRESHOLD STRING
 * One unit Ru = res_high_po_1p41 l=5.52 (1.55 kohm at tt, 0.7% sigma), interdigitated with dummies.
-* R0 = 2 Ru sets the hysteresis (m*R0 = 620 ohm); R1 = 10 Ru sets VL/dropout near 1.45 at 50 mA at
-* the lowest of the corners and crossings.
+* R0 = 2 Ru sets the hysteresis (m*R0 = 620 ohm); R1 = 10 Ru sets VL/dropout near 1.28 at 50 mA at
+* the lowest of the corners and crossings (slow transistors, low resistors, 125 C).
 XR0_1 VIN RA1 GND sky130_fd_pr__res_high_po_1p41 l=5.52
 XR0_2 RA1 N1 GND sky130_fd_pr__res_high_po_1p41 l=5.52
 XR1_1 N1 RB1 GND sky130_fd_pr__res_high_po_1p41 l=5.52
