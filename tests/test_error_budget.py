@@ -10,7 +10,9 @@ both loads and Vos by v = (0.3, -0.3, 0) mV; each has a sample standard deviatio
     term 4 = 3*0.3/VL = 1.5% and 0.5%;     3a = 0 (every die's slope is 3 kohm); 3b = term 3;
     whole ratio: 3e + c + v = (0, 0.3, -0.3) mV, 3*0.3/VL = 1.5% and 0.5%.
 Corners: ss_hot 66/25 = 2.64 (-12%) and 200/120 (-7.407%); ff_cold 56/16 = 3.5 (+16.67%) and
-160/80 = 2.0 (+11.11%).
+160/80 = 2.0 (+11.11%). One crossing, xc_5v5: 50/25 = 2.0 and 150/125 = 1.2, the lowest R of all, so
+the room over corners and crossings is 1.2*(1 - sqrt(0.005^2 + 0.01^2 + 0.005^2)) = 1.185303 at
+50 mA, and the highest is still ff_cold's 3.5 with 10 mA's mismatch on top, 3.628598.
 """
 import json
 import math
@@ -36,7 +38,7 @@ def runs_of(case):
 
 
 def compute(runs):
-    return eb.compute(runs, CASE["unit_ohm"], CASE["corners"], CASE["samples"])
+    return eb.compute(runs, CASE["unit_ohm"], CASE["corners"], CASE["samples"], CASE["crossings"])
 
 
 def test_known_answer():
@@ -62,6 +64,9 @@ def test_known_answer():
     assert lo["stacked_lo"] == pytest.approx(2.543000, rel=1e-6)
     assert lo["stacked_hi"] == pytest.approx(3.628598, rel=1e-6)
     assert hi["worst_lo"] == pytest.approx(1.664856, rel=1e-6)
+    assert hi["all_lo"] == pytest.approx(1.185303, rel=1e-6) and hi["all_lo_at"] == "xc_5v5"
+    assert lo["all_hi"] == pytest.approx(3.628598, rel=1e-6) and lo["all_hi_at"] == "ff_cold"
+    assert lo["pass_lo"] == pytest.approx(0.2) and lo["pass_hi"] == pytest.approx(0.25)
     ss = next(r for r in lo["corner_rows"] if r["corner"] == "ss_hot")
     assert ss["pass_share"] == pytest.approx(-0.2) and ss["res_share"] == pytest.approx(0.2)
     assert ss["vl_share"] == pytest.approx(0.1)
@@ -69,12 +74,21 @@ def test_known_answer():
 
 def test_document_is_stable_and_names_its_command():
     b = compute(runs_of(CASE))
-    cmds = eb.sim_commands(CASE["corners"])
+    cmds = eb.sim_commands(CASE["corners"], CASE["crossings"])
     text = eb.render(b, cmds)
     assert text.splitlines()[0] == eb.FIRST_LINE
     assert "make error-budget" in text.splitlines()[0]
     assert text == eb.render(compute(runs_of(CASE)), cmds)
-    assert "| 1. pass-device resistance over process and temperature | -12.00% / +16.67% |" in text
+    assert "| 1. process and temperature: the whole ratio at the corners | -12.00% / +16.67% |" in text
+    assert "| 1a. of which the pass device alone, DO(tt)/DO(corner) - 1 | -20.00% / +25.00% |" in text
+    assert "| corner and crossing extremes with terms 2 to 4 | 1.185 |" in text
+
+
+def test_missing_crossing_run_is_an_error():
+    runs = runs_of(CASE)
+    del runs[("xc_5v5", 0.05, 0)]
+    with pytest.raises(MeasureError, match="no run at xc_5v5, 50 mA"):
+        compute(runs)
 
 
 def test_missing_sample_is_an_error():
@@ -96,6 +110,7 @@ def test_garbled_figure_is_an_error():
     ("tt_iload_0.01", ("tt", 0.01, 0)),
     ("ss_hot_iload_0.05", ("ss_hot", 0.05, 0)),
     ("tt_iload_0.05_sample_17", ("tt", 0.05, 17)),
+    ("ss_cold_5v5_iload_0.01", ("ss_cold_5v5", 0.01, 0)),
 ])
 def test_run_names(name, want):
     assert eb.parse_run_name(name) == want

@@ -8,9 +8,12 @@ transresistance; b = Ifix*R1) and ISNS = s*ILOAD. One bench, benches/budget.sp w
 measure/budget.py, reads ISNS, G, Vos, VL and the dropout on one slow fall of VIN. It runs through
 `signoff sim` (the detector from its extraction, the other blocks from their schematics, at most
 3 runs at once):
-  - at the five corners, at 10 and 50 mA: term 1, the corner spread of R. Beside it, the share of
-    the pass device alone, DO(tt)/DO(corner) - 1, and the resistor's own corner, one unit of R1
+  - at the five corners, at 10 and 50 mA: term 1, the corner spread of the whole ratio R (the pass
+    device, the resistor and the sensed and fixed currents moving together). Beside it, the share
+    of the pass device alone, DO(tt)/DO(corner) - 1, and the resistor's own corner, one unit of R1
     simulated alone at each corner (sizing/kit.py's operating point);
+  - at the four crossings beyond the corners (signoff/crossings.toml), at 10 and 50 mA: R there,
+    for the room;
   - at tt over 30 mismatch samples (signoff's fixed draw, `.option seed=k` for sample k), each
     sample's shares of R, with the dropout at its nominal value:
         term 2, sense ratio       a*(ISNS_k - ISNS_0)/VL_0
@@ -21,8 +24,8 @@ measure/budget.py, reads ISNS, G, Vos, VL and the dropout on one slow fall of VI
     is the check that the terms add up.
 Each mismatch term is 3 sigma (sample standard deviation) as a share of R_0; term 1 is the largest
 excursion below and above R at tt, taken as a 3-sigma equivalent in the root-sum-square. The room is
-R_0*(1 - RSS) against 1.1 and R_0*(1 + RSS) against 5.0, and, stacked, the lowest and highest corner
-values with the mismatch terms' RSS.
+R_0*(1 - RSS) against 1.1 and R_0*(1 + RSS) against 5.0, and, stacked, the lowest and highest values
+with the mismatch terms' RSS, over the corners and over the corners and crossings together.
 Any run that is missing or cannot be read stops the writer with exit status 1.
 """
 from __future__ import annotations
@@ -43,6 +46,7 @@ sys.path.insert(0, str(ROOT))
 from measure.common import MeasureError  # noqa: E402
 
 CONFIG = "signoff/mobilerailguard.toml"
+CROSSINGS = ROOT / "signoff" / "crossings.toml"
 BENCH = "budget"
 OUT = ROOT / "build" / "error-budget"
 DOC = ROOT / "doc" / "error-budget.md"
@@ -55,17 +59,35 @@ RATIO_MIN, RATIO_MAX = 1.1, 5.0
 UNIT = "sky130_fd_pr__res_high_po_1p41 l=5.52"
 UNIT_V = 0.02
 FIGURES = ("vl_mv", "g_mv", "vos_mv", "isns_ua", "dropout_mv")
-RUN_NAME = re.compile(r"^(?P<corner>[a-z]+(?:_[a-z]+)*)_iload_(?P<iload>[0-9.e+-]+)"
+RUN_NAME = re.compile(r"^(?P<corner>[a-z][a-z0-9]*(?:_[a-z0-9]+)*?)_iload_(?P<iload>[0-9.e+-]+)"
                       r"(?:_sample_(?P<sample>[0-9]+))?$")
 
 
-def sim_commands(corners: list[str]) -> dict[str, list[str]]:
-    """The two `signoff sim` command lines, by their output folder's name."""
+def crossing_names() -> list[str]:
+    """The crossings' corner names, from signoff/crossings.toml."""
+    import tomllib
+
+    try:
+        with open(CROSSINGS, "rb") as fh:
+            names = [c["name"] for c in tomllib.load(fh)["corner"]]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as exc:
+        raise MeasureError(f"{CROSSINGS}: no crossings read ({exc})") from exc
+    if not names:
+        raise MeasureError(f"{CROSSINGS}: no crossings")
+    return names
+
+
+def sim_commands(corners: list[str], crossings: list[str]) -> dict[str, list[str]]:
+    """The three `signoff sim` command lines, by their output folder's name."""
     at = "iload=" + ",".join(f"{x:g}" for x in LOADS)
-    base = ["signoff", "sim", CONFIG, BENCH, "-j", str(JOBS), "--at", at]
+    tail = [BENCH, "-j", str(JOBS), "--at", at]
+    base = ["signoff", "sim", CONFIG, *tail]
     return {
         "corners": base + ["--corner", ",".join(corners), "--samples", "0",
                            "--out", "build/error-budget/corners"],
+        "crossings": ["signoff", "sim", "signoff/crossings.toml", *tail,
+                      "--corner", ",".join(crossings), "--samples", "0",
+                      "--out", "build/error-budget/crossings"],
         "mismatch": base + ["--corner", "tt", "--samples", str(SAMPLES),
                             "--out", "build/error-budget/mismatch"],
     }
@@ -133,7 +155,8 @@ def figures_of(runs: dict, key: tuple[str, float, int]) -> dict[str, float]:
     return fig
 
 
-def compute(runs: dict, ru: dict[str, float], corners: list[str], samples: int) -> dict:
+def compute(runs: dict, ru: dict[str, float], corners: list[str], samples: int,
+            crossings: list[str]) -> dict:
     """The budget from measured runs: {(corner, iload, sample): figures} and the unit resistor."""
     if "tt" not in corners:
         raise MeasureError("the corners hold no tt")
@@ -146,7 +169,8 @@ def compute(runs: dict, ru: dict[str, float], corners: list[str], samples: int) 
     if not di > 0:
         raise MeasureError("the sensed current does not grow with the load at tt")
     a_kohm = (nom[hi]["g_mv"] - nom[lo]["g_mv"]) / di  # mV/uA = kohm
-    out = {"a_kohm": a_kohm, "loads": {}, "corners": corners, "samples": samples}
+    out = {"a_kohm": a_kohm, "loads": {}, "corners": corners, "samples": samples,
+           "crossings": crossings}
     # Each die is simulated at both loads, so its own string line G = a_k*ISNS + b_k splits term 3
     # into the sensed share's mirror (a_k: MN1/MN2 with R1) and the fixed share (b_k: the bias
     # diode against the fixed-share stack, with R1).
@@ -181,22 +205,34 @@ def compute(runs: dict, ru: dict[str, float], corners: list[str], samples: int) 
             t3b.append((line[k][1] - b_0) / n["vl_mv"])
             tdo.append(n["dropout_mv"] / f["dropout_mv"] - 1)
             tall.append(f["vl_mv"] / f["dropout_mv"] / r0 - 1)
+        crossing_rows = []
+        for c in crossings:
+            f = figures_of(runs, (c, L, 0))
+            crossing_rows.append({"corner": c, "dropout_mv": f["dropout_mv"], "vl_mv": f["vl_mv"],
+                                  "ratio": f["vl_mv"] / f["dropout_mv"]})
         shares = [row["share"] for row in corner_rows]
+        pass_shares = [row["pass_share"] for row in corner_rows]
         term1_lo, term1_hi = max(0.0, -min(shares)), max(0.0, max(shares))
         s2, s3, s4 = three_sigma(t2), three_sigma(t3), three_sigma(t4)
         mm = math.sqrt(s2 ** 2 + s3 ** 2 + s4 ** 2)
         rss_lo = math.sqrt(term1_lo ** 2 + mm ** 2)
         rss_hi = math.sqrt(term1_hi ** 2 + mm ** 2)
         ratios = [row["ratio"] for row in corner_rows]
+        all_ratios = ratios + [row["ratio"] for row in crossing_rows]
         out["loads"][L] = {
             "nominal": n, "ratio": r0, "corner_rows": corner_rows,
+            "crossing_rows": crossing_rows,
             "term1_lo": term1_lo, "term1_hi": term1_hi, "term2": s2, "term3": s3, "term4": s4,
+            "pass_lo": max(0.0, -min(pass_shares)), "pass_hi": max(0.0, max(pass_shares)),
             "term3a": three_sigma(t3a), "term3b": three_sigma(t3b),
             "mismatch_rss": mm, "dropout_mm": three_sigma(tdo), "whole": three_sigma(tall),
             "check_rss": math.sqrt(mm ** 2 + three_sigma(tdo) ** 2),
             "rss_lo": rss_lo, "rss_hi": rss_hi,
             "worst_lo": r0 * (1 - rss_lo), "worst_hi": r0 * (1 + rss_hi),
             "stacked_lo": min(ratios) * (1 - mm), "stacked_hi": max(ratios) * (1 + mm),
+            "all_lo": min(all_ratios) * (1 - mm), "all_hi": max(all_ratios) * (1 + mm),
+            "all_lo_at": min(zip(all_ratios, corners + crossings))[1],
+            "all_hi_at": max(zip(all_ratios, corners + crossings))[1],
         }
     return out
 
@@ -211,7 +247,9 @@ def render(b: dict, cmds: dict[str, list[str]]) -> str:
           "The ratio is R = VL/dropout at the same load, with VL = Istring*R1 + Vos (MP3 on, "
           "shorting R0), Istring = m*ISNS + Ifix and ISNS = s*ILOAD; its limits are 1.1 and 5.0 "
           "at 10 and 50 mA at every corner. Each term is a share of R at tt; term 1 is the corner "
-          "spread (lowest and highest), terms 2 to 4 are 3 sigma over the mismatch samples.", "",
+          "spread (lowest and highest) of the whole ratio, in which the pass device, the resistor "
+          "and the sensed and fixed currents move together, with the pass device's own share "
+          "beside it; terms 2 to 4 are 3 sigma over the mismatch samples.", "",
           "## How it was simulated", "",
           "- Bench benches/budget.sp, post measure/budget.py: the regulator (ldo_hold, the sense "
           "current read through a 0 V source between ISD and ISA) from a regulated start, VIN "
@@ -222,6 +260,8 @@ def render(b: dict, cmds: dict[str, list[str]]) -> str:
           "- Netlists: the dropout detector from its extraction, the other blocks from their "
           "schematics (signoff's [[cell]] layout key).",
           f"- Corners: {', '.join(corners)}, no mismatch: `{' '.join(cmds['corners'])}`.",
+          f"- Crossings beyond the corners (signoff/crossings.toml): {', '.join(b['crossings'])}, "
+          f"no mismatch, for the room only: `{' '.join(cmds['crossings'])}`.",
           f"- Mismatch: tt, {samples} samples at each load, signoff's fixed draw (`.option seed=k` "
           f"for sample k, k = 1 to {samples}, the same dies at both loads): "
           f"`{' '.join(cmds['mismatch'])}`.",
@@ -239,8 +279,8 @@ def render(b: dict, cmds: dict[str, list[str]]) -> str:
                f"Nominal at tt: R = {d['ratio']:.4f} (VL {n['vl_mv']:.2f} mV = G {n['g_mv']:.2f} mV"
                f" + Vos {n['vos_mv']:.3f} mV; ISNS {n['isns_ua']:.3f} uA; dropout "
                f"{n['dropout_mv']:.2f} mV).", "",
-               "Term 1, the corners (pass device over process and temperature; the resistor's own "
-               "corner beside it):", "",
+               "Term 1, the corners: the whole ratio's move, with the pass device's and the "
+               "resistor's own shares beside it:", "",
                "| corner | dropout | VL | R | R against tt | pass device alone | unit resistor "
                "| VL against tt |",
                "|---|---|---|---|---|---|---|---|"]
@@ -253,9 +293,12 @@ def render(b: dict, cmds: dict[str, list[str]]) -> str:
                "corner and temperature), which VL follows, together with the sensed and fixed "
                "currents' own moves ('VL against tt').", "",
                "| term | spread, share of R | how |", "|---|---|---|",
-               f"| 1. pass-device resistance over process and temperature | "
+               f"| 1. process and temperature: the whole ratio at the corners | "
                f"-{100 * d['term1_lo']:.2f}% / +{100 * d['term1_hi']:.2f}% | "
                f"corner spread, {len(corners)} corners |",
+               f"| 1a. of which the pass device alone, DO(tt)/DO(corner) - 1 | "
+               f"-{100 * d['pass_lo']:.2f}% / +{100 * d['pass_hi']:.2f}% | "
+               "the same runs; not added, since VL follows the resistor and partly cancels it |",
                f"| 2. sense ratio (ISNS/ILOAD) | {100 * d['term2']:.2f}% | 3 sigma, {samples} "
                "samples |",
                f"| 3. mirror and resistor mismatch | {100 * d['term3']:.2f}% | 3 sigma, {samples} "
@@ -273,19 +316,30 @@ def render(b: dict, cmds: dict[str, list[str]]) -> str:
                f"{100 * d['whole']:.2f}% for the samples' whole ratio VL_k/DO_k.", "",
                f"Worst: R = {d['worst_lo']:.3f} to {d['worst_hi']:.3f} with the root-sum-square "
                f"of 1 to 4; {d['stacked_lo']:.3f} to {d['stacked_hi']:.3f} with the lowest and "
-               "highest corner and the mismatch terms' root-sum-square on top.", ""]
+               "highest corner and the mismatch terms' root-sum-square on top; "
+               f"{d['all_lo']:.3f} ({d['all_lo_at']}) to {d['all_hi']:.3f} ({d['all_hi_at']}) "
+               "with the lowest and highest of the corners and crossings and that root-sum-square "
+               "on top.", "",
+               "At the crossings:", "", "| crossing | dropout | VL | R |", "|---|---|---|---|"]
+        ln += [f"| {row['corner']} | {row['dropout_mv']:.2f} mV | {row['vl_mv']:.2f} mV | "
+               f"{row['ratio']:.4f} |" for row in d["crossing_rows"]]
+        ln += [""]
     lo = min(d["worst_lo"] for d in b["loads"].values())
     hi = max(d["worst_hi"] for d in b["loads"].values())
     slo = min(d["stacked_lo"] for d in b["loads"].values())
     shi = max(d["stacked_hi"] for d in b["loads"].values())
+    alo = min(d["all_lo"] for d in b["loads"].values())
+    ahi = max(d["all_hi"] for d in b["loads"].values())
     ln += ["## Room", "",
            "| | lowest R | room above 1.1 | highest R | room under 5.0 |", "|---|---|---|---|---|",
            f"| root-sum-square of terms 1 to 4 | {lo:.3f} | {pct(lo / RATIO_MIN - 1)} | {hi:.3f} | "
            f"{pct(1 - hi / RATIO_MAX)} |",
            f"| corner extremes with terms 2 to 4 | {slo:.3f} | {pct(slo / RATIO_MIN - 1)} | "
-           f"{shi:.3f} | {pct(1 - shi / RATIO_MAX)} |", "",
-           "The lowest R is at 50 mA, the highest at 10 mA; the five corners are the sign-off's, "
-           "not the crossings beyond them (doc/crossings.md).", ""]
+           f"{shi:.3f} | {pct(1 - shi / RATIO_MAX)} |",
+           f"| corner and crossing extremes with terms 2 to 4 | {alo:.3f} | "
+           f"{pct(alo / RATIO_MIN - 1)} | {ahi:.3f} | {pct(1 - ahi / RATIO_MAX)} |", "",
+           "The first two rows are over the sign-off's five corners; the last takes the four "
+           "crossings beyond them too, and is the room that the flag has.", ""]
     return "\n".join(ln)
 
 
@@ -307,13 +361,15 @@ def main(argv: list[str] | None = None) -> int:
     from sizing import kit
 
     corners = list(kit.corners())
-    cmds = sim_commands(corners)
     try:
+        crossings = crossing_names()
+        cmds = sim_commands(corners, crossings)
         if not args.doc_only:
             simulate(cmds)
         runs = collect(OUT / "corners")
+        runs.update(collect(OUT / "crossings"))
         runs.update(collect(OUT / "mismatch"))
-        b = compute(runs, unit_resistance(corners), corners, SAMPLES)
+        b = compute(runs, unit_resistance(corners), corners, SAMPLES, crossings)
     except MeasureError as exc:
         print(f"error: {exc}", file=sys.stderr)
         return 1
