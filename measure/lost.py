@@ -1,0 +1,38 @@
+"""lostref and lostbias benches: a reference or the bias current is lost while the regulator runs.
+low_after_us is the time from the loss's start to the last moment at which FAULT stood at or above
+0.4 V: FAULT pulled low by then and held to the run's end. Where FAULT stands at or above 0.4 V at
+the run's last point, it was never held low, and the figure is the whole time to the run's end."""
+from pathlib import Path
+
+import numpy as np
+
+from measure.common import MeasureError, crossings, load_tran, main, read_meta
+
+VNOM = 3.3
+BAND = 0.03
+VOL = 0.4  # FAULT's low level, a logic low for a 3.3 V input
+FAULT_LEVEL = 1.65
+
+
+def measure(run: Path) -> dict[str, float]:
+    raw = run / "lost.raw"
+    meta = read_meta(run / "lost_meta.txt", "low_after_us")
+    data = load_tran(raw, ["v(vout)", "v(fault)"], meta["tstop_s"], "low_after_us")
+    t, vout, fault = data["time"], data["v(vout)"], data["v(fault)"]
+    t0 = meta["t_lose"]
+    before = t <= t0
+    # the run counts only from a regulated start: FAULT high and VOUT inside the band
+    if np.any(fault[before] < FAULT_LEVEL) or np.any(np.abs(vout[before] - VNOM) > BAND * VNOM):
+        raise MeasureError(f"{raw}: the run does not start regulated (FAULT high, VOUT within 3%) "
+                           "before the loss (figure low_after_us)")
+    if fault[-1] >= VOL:
+        t_low = float(t[-1])
+    else:
+        falls = crossings(t, fault, VOL, "fall")
+        t_low = falls[-1]  # FAULT is low at the end and high at t0, so it fell at least once
+    return {"low_after_us": (t_low - t0) * 1e6,
+            "vout_end_v": float(vout[-1]), "fault_end_v": float(fault[-1])}
+
+
+if __name__ == "__main__":
+    main(measure)
