@@ -1,8 +1,179 @@
-# Design notes: failures met, their causes and their fixes
+# Design notes
+
+Two parts: the architecture of the blocks added after the first sign-off (the over-temperature
+sensor, the fail-safe flag and the FAULT release), with their budgets and how their benches read
+them; then the failures met, their causes and their fixes.
+
+# Part 1. Architecture: over-temperature sensor, fail-safe flag, one flag per event
+
+This part was written before the circuits and reviewed once by a reader who had no part in it
+(doc/design_review.rst, rows P1 onwards); where the review changed it, the text below is the
+changed plan.
+
+## Ports
+
+| cell | ports | change |
+|---|---|---|
+| ot_sensor (new) | VIN GND VREF NB PB OT | OT = VIN when hot or when the bias is lost; drives fault_output's OT, which was tied to GND |
+| uv_comparator | VIN GND UVS VREF NB UV (as before) | gains a coarse undervoltage trip that does not use VREF |
+| fault_output | VIN GND DO UV OT FAULT (as before) | release delay sized from the loop's recovery |
+| error_amp | as before | tail headroom; room for EAO and GATE towards VIN |
+| ldo and its wrappers | as before | Xot between bias and fault_output; OT no longer GND |
+
+## Over-temperature sensor (ot_sensor)
+
+**What it must do.** OT rises between 140 and 170 C at every corner's process, VIN and resistor
+setting; it falls again 10 to 30 C below its own rising trip; it never rises at 125 C, at the
+corners and over 30 fixed-seed mismatch samples; it draws at most 5 uA at tt. FAULT falls within
+10 us of OT. These are project rows (the specification gives OT no numbers).
+
+**Topology.** A self-biased PTAT core compared with VREF:
+
+- Core: a beta-multiplier of two NMOS with common gates, MA (one unit) and MB (K = 8 units), both
+  in weak inversion, under a PMOS mirror from VIN. MB's source sits on RP; both sources sit on a
+  common resistor RT to GND, which carries both branches, so the top of RT stands at
+  VPTAT = 2*I*RT with I = dVS/RP, where dVS is the sources' difference. In this kit dVS is not
+  UT*ln(K): the 5 V NMOS's drain current moves with its source at only 0.66 of the ideal
+  weak-inversion slope, so dVS is 1.47 to 1.54 times UT*ln(K) from -40 to 170 C (review P1).
+  VPTAT is then nearly, not exactly, proportional to absolute temperature; the slope factor's drift
+  is in every corner's run. RP, RT and the hysteresis share RTH are whole numbers of one
+  res_high_po unit, so the sheet-resistance corner, the head resistance and the temperature
+  coefficients cancel.
+- Sizing: about 0.75 uA a branch at 27 C; RT/RP set from simulation for the trip at 155 C (about
+  5.2, not the ideal 7.8, which would trip at 7 C). The NMOS pair is long (L = 4 um) and wide enough
+  to stay in weak inversion up to 170 C.
+- Supply rejection (review P2): with a plain mirror the PMOS diode sits at VSD 1.2 V against 3.7 V
+  on the other side and MB's drain moves with VIN, which moves the trip 23 C from VIN 5.5 to 3.0 V.
+  The PMOS mirror is cascoded (wide swing) and MB's drain is cascoded, so both sides of the core
+  see the same drain voltages at any VIN; the core's gate reaches 2.34 V at most, under the
+  cascodes' 2.6 V of compliance at VIN 3.0 V. The trip moves at most 2 C over VIN 3.0 to 5.5 V.
+- Devices at 170 C and beyond (review P3): the kit's pfet_g5v0d10v5 model stops ("Vsat not
+  positive") at 168 C and above in its bins with W >= 2 um and L >= 8 um. Every PMOS of the sensor,
+  and of the blocks its bench loads, has L <= 4 um; a long device is a series stack of such
+  segments. A run that aborts is an error of the bench, never an OT-clear reading.
+- Mismatch budget (review P4): a mirror error e moves VPTAT by e*(1/ln(K) + 1/2), 0.98*e: 4.2 C
+  for 1%. The mirror is sized for 0.5% sigma (stacked strong-inversion devices of large area):
+  2.1 C a sigma. The pair's VT mismatch acts against dVS (about 107 mV at 155 C): 1.6 C a sigma
+  at 0.4 mV. RT/RP 0.5 C, comparator 0.4 C a sigma (1 mV against 2.5 mV/K). Three sigma: 8.2 C.
+  With process and resistor corners +-2 C and VIN +-2 C the trip stays inside 140 to 170 C when
+  it is centred at 155 C.
+- Comparator: an NMOS pair (VPTAT against VREF) with a PMOS mirror load and an output inverter,
+  as the undervoltage comparator; its tail and every other current of the sensor are copies of
+  the core's, so the sensor needs neither NB nor PB once running.
+- Hysteresis: RTH, about 5% of RT, at the foot of RT, shorted by an NMOS switch (source at GND,
+  gate at OT's complement) while OT = 0. When OT rises the switch opens, VPTAT steps up by 5%, and
+  OT falls again only when the temperature has dropped by 21 to 25 C (the slope factor's drift
+  widens it from 20 C). The switch's on-resistance is under 0.2% of RT.
+- Start-up: the core has a zero-current state. A small NMOS pulls the mirror's gate down while a
+  start-up node is high; the node is charged by a fraction of a PMOS unit from PB and pulled low by
+  an NMOS on the core's gate once the core runs. The start-up device is off and long in
+  operation: 22 pA of leakage at 165 C, against 0.75 uA.
+- Lost bias (found by the lostbias bench at tt, before any circuit: FAULT fell only 134 us after
+  IBIAS opened, as NB decays slowly through the bias diode and the comparators starve): a copy of
+  the core current (about 0.25 uA) is compared with a long NB device (about 1 uA while the bias is
+  there). When IBIAS opens, NB falls under 0.85 V within 10 us, its device's current falls to
+  nanoamperes, and the node between them rises: OT is set. OT is so the sensor's flag for
+  over-temperature and for a lost bias; FAULT does not tell them apart.
+- Current budget (tt): core 1.5 uA (the reviewer's P8), comparator 0.75 uA, bias check 0.25 uA,
+  start-up 0.3 uA (off once running), inverters none static: about 2.8 uA against 5 uA.
+- A lost reference: with VREF at 0 V the comparator sees VPTAT above it and sets OT. Its trip
+  scales one to one with VREF: with VREF sagged to 0.9 V, OT rises from 40 to 50 C upwards
+  (review P6), so at 27 C and -40 C that case is left to the coarse undervoltage trip below.
+
+**Its bench (otsense).** The sensor alone, with the bias cell for NB and PB, fault_output behind
+OT and the harness's FAULT pull-up. ngspice has one temperature for a whole run, so the bench
+steps it between runs (`option temp`), each run a short transient that starts in the state under
+test: the comparator's output node and OT are set by `.ic` for OT clear (rising trip) or OT set
+(release). A run whose first point is not in the state asked for is an error, and so is a run
+that aborts. Bisection on the temperature between 100 and 190 C for the rising trip (OT clear at
+the start, set at the end means above the trip), and between 60 C and the trip for the release,
+each to 0.5 C. Figures: otsense.trip_c, otsense.release_c, otsense.hyst_c = trip - release,
+otsense.iq_ua (the sensor's own current from VIN at 27 C with OT clear), otsense.ot_at_125 (1 if
+OT is set at the end of a run at 125 C started clear, else 0), otsense.fault_delay_us (a run 2 C
+above the trip, started clear: FAULT's fall at 1.65 V after OT's rise at VIN/2). The rows' reason
+says that the bench sets the temperature itself.
+
+**Project rows** (signoff/mobilerailguard.toml): ot_trip 140 to 170 C and ot_hysteresis 10 to
+30 C at every corner; ot_clear_125 (ot_at_125 at most 0) at every corner and over 30 samples at
+tt; ot_fault_delay at most 10 us; ot_current at most 5 uA at tt; the locked quiescent row stays met
+with the sensor in ldo.
+
+**Model.** model/ldo.va gains OT: one more smooth comparator, on temperature ($temperature), whose
+state has internal positive feedback, with its trip and hysteresis taken by the model bench from
+the otsense bench at the same corner. The threshold curve and the datasheet show the trip.
+
+## Fail-safe flag
+
+**Case.** VREF falling from 1.2 V to 0 V with the regulator running: VOUT follows VREF down to
+0.43 V, but the undervoltage comparator compares UVS with the same reference and stays quiet:
+FAULT high on a dead rail.
+
+**Path.** A coarse undervoltage trip inside uv_comparator that uses no VREF: an NMOS at the bias
+diode's current density (w=2 l=8, a quarter of the w=2 l=2 unit) with its gate on UVS, against a
+quarter-unit PMOS current source from PB (about 1.3 uA). At equal density the two match when UVS
+equals NB, the bias diode's VGS at 5 uA (review P5: a unit device against a quarter load would
+trip 140 to 220 mV lower): VOUT = NB/0.386 = 2.67 V (ff_hot) to 3.02 V (ss_cold), always under the
+main trip and 70 mV of UVS under the regulation floor. Its output pulls the comparator's OUT node
+low, so UV rises and the comparator's own hysteresis switch engages. With VREF at 0 V (VOUT
+0.43 V) and with VREF sagged to 0.9 V (VOUT 2.48 V, 75%) it trips at every corner; OT also
+catches the first case, and the second at the hot corners.
+
+**Rows.** lost_reference (VREF 1.2 V to 0 V, and to 0.9 V, in 10 us, VIN 5 V, 10 mA resistive
+load): FAULT under 0.4 V within 50 us of the fall's start and held to the run's end; lost_bias
+(IBIAS 5 uA to 0 in 10 us, same load): the same. Both at every corner; they drive VIN themselves
+at 5 V (the rows' reason says so). Planted fault: a patch that removes the coarse trip's pull on
+OUT must fail lost_reference; it does so at the sag to 0.9 V at tt and the cold corners, where
+OT does not act.
+
+## One flag per event: the release delay
+
+**Case.** VIN from 5.0 to 3.35 V in 1 us at 10 mA: FAULT falls when VIN - VOUT crosses VL, DO
+clears 3.4 us later while VOUT sags (VIN - VOUT above VH), and sets again when the loop has
+pulled VOUT back: two low intervals, since FAULT's release delay (2.5 us) is shorter than the
+loop's recovery.
+
+**Fix.** fault_output's release delay RD*CD made twice the longest gap between DO clearing and
+setting again in the dip bench over the corners. The dip bench, run first with the delay as it
+was (`signoff sim signoff/mobilerailguard.toml dip`, schematic, 2026-12-24), gives gaps of 5.06 us
+(tt), 4.03 us (ss_cold) and at most 1.5 us elsewhere: a release delay of 10 us. The falling path
+stays tens of ns. Cost: on the flag bench's slow ramps a release delay d reads VH late by d*r;
+the bench extrapolates its two rates to zero rate as V0 = (V3*sqrt(r2) - V2*sqrt(r3))/(sqrt(r2) -
+sqrt(r3)), which turns that linear lag into -d*sqrt(r2*r3) (r2 = 50, r3 = 12.5 V/s): VH and the
+hysteresis read low by d*25 V/s, 0.25 mV at 10 us against 5.62 mV at 1 mA, ff_cold. Twice the
+gap is the rule; a delay over 15 us would first need that hysteresis budget met another way.
+
+**Rows.** dip bench: VIN 5.0 V to 3.2 and 3.35 V in 1 us, held 200 us, back in 1 us, at 10 and
+50 mA, every corner; dip_intervals (FAULT's low intervals) at most 1; dip_recovery (VOUT's error
+from 3.3 V after FAULT's release) at most 3%. A dip that never crosses VL gives zero intervals
+and no release; its dip_recovery is then VOUT's error from the dip's start, since FAULT high says
+that the rail is good.
+
+## Error amplifier headroom
+
+- Tail: at ss_cold, VIN 4.4 V, the tail has 17 mV of VDS over its VDSAT and carries 4.33 of its
+  5 uA, since the pair's VGS (with body effect) leaves it about 0.23 V. Target: VDS - VDSAT at
+  least 0.1 V at ss_cold from VIN 3.0 V up, tail current within 2% of its value at tt; by a pair
+  deeper in weak inversion and, if that is not enough, a tail of lower VDSAT from a local diode.
+- EAO and GATE: at ff_hot, VIN 5.5 V, 0 mA the pass device needs GATE 0.29 V under VIN, so EAO
+  sits at 4.53 V and the mirror's output device (w=1 l=8, VDSAT near 1 V) and the follower's
+  source (M5) are in triode; the OTA's gain collapses and VOUT is 1.34% high. Target: EAO able to
+  sit 1.0 V under VIN with the mirror saturated (mirror of lower VDSAT, balance re-centred by the
+  divider's vernier), at no cost in the 50 mA dropout (GATE's floor) or the phase margin.
+- Row: phase_margin_zero_load, project row: the loop bench at 0 mA, both ESR limits, every corner,
+  at least 45 deg, with the bench's own operating-point guard unchanged.
+
+## Quiescent budget at tt (locked row: at most 80 uA)
+
+59.5 uA today; the sensor about 2.8 uA, the coarse undervoltage trip 1.3 uA: about 63.6 uA, plus
+whatever the error amplifier's repair adds (at most 5 uA): 68.6 uA.
+
+# Part 2. Failures met, their causes and their fixes
 
 Each entry: what failed, why, and what was changed. Figures name the run that made them.
 
 ## Pass device as copies (m) or as one 6 mm finger
+*Superseded by "Replica ratio at the process corners" below: the pass device is now the
+replica's finger with m=1000 (mult=1000), not one w=6000 nf=1000 instance.*
 - **What**: a single 5 V PMOS instance wider than about 1010 um stops ngspice with "could not find
   a valid modelname"; the first draft worked round it with six copies (`m=6`).
 - **Cause**: the kit's pfet_g5v0d10v5 models are binned by width per finger; copies made with `m`
