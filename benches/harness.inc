@@ -1,5 +1,5 @@
 * harness: the board around the IP, included after a deck's parameters
-.include benches/board.inc
+.include board.inc
 
 * REFERENCE AND BIAS
 Vref VREF 0 1.2

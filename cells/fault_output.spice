@@ -1,18 +1,22 @@
 .subckt fault_output VIN GND DO UV OT FAULT
 
 * NOR3, WITH A RELEASE DELAY
-* FAULT falls within tens of ns of DO, UV or OT, but is released about 2.5 us after all three clear
-* (RD against CD): VOUT climbs from the undervoltage comparator's rising trip (95.3%) past 97%
-* while FAULT is still low, so firmware never sees FAULT high with VOUT outside 3%.
+* FAULT falls within tens of ns of DO, UV or OT, but is released about 11 us after all three clear
+* (RD against CD): twice the longest time that DO clears while the loop pulls VOUT back after a fast
+* VIN dip, so one event gives one low interval; and VOUT is back inside 3% before the release.
 * No static current in either state: RD hangs from the PMOS stack, which is off while FAULT is low.
 XMPA P1 DO VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS width: a stack of three
 XMPB P2 UV P1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPC P3 OT P2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRD1 P3 RD1 GND sky130_fd_pr__res_high_po_0p35 l=291.7 $ four units of 292 kohm: RD 1.17 Mohm at tt
+XRD1 P3 RD1 GND sky130_fd_pr__res_high_po_0p35 l=291.7 $ eight units of 292 kohm: RD 2.34 Mohm at tt
 XRD2 RD1 RD2 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRD3 RD2 RD3 GND sky130_fd_pr__res_high_po_0p35 l=291.7
-XRD4 RD3 NR GND sky130_fd_pr__res_high_po_0p35 l=291.7
-XCD NR GND sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7 $ 3 pF: RD*CD = 3.5 us, NR reaches the inverter's threshold in 2.4 us
+XRD4 RD3 RD4 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRD5 RD4 RD5 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRD6 RD5 RD6 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRD7 RD6 RD7 GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XRD8 RD7 NR GND sky130_fd_pr__res_high_po_0p35 l=291.7
+XCD NR GND sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ 7 pF: RD*CD = 16 us, NR reaches the inverter's threshold in about 11 us
 XMNA NR DO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ each discharges CD in tens of ns
 XMNB NR UV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNC NR OT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

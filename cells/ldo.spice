@@ -11,7 +11,7 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB UV uv_comparator
+Xuv VIN GND UVS VREF NB PB UV uv_comparator
 * OT: the over-temperature input, tied to GND until its sensor exists
 Xfo VIN GND DO UV GND FAULT fault_output
 .ends ldo
@@ -28,7 +28,7 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FBD UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB UV uv_comparator
+Xuv VIN GND UVS VREF NB PB UV uv_comparator
 Xfo VIN GND DO UV GND FAULT fault_output
 .ends ldo_loop
 
@@ -45,7 +45,7 @@ Xhold VIN GND VOUT DRA NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISA NB DO dropout_detector
-Xuv VIN GND UVS VREF NB UV uv_comparator
+Xuv VIN GND UVS VREF NB PB UV uv_comparator
 Xfo VIN GND DO UV GND FAULT fault_output
 .ends ldo_hold
 
@@ -61,6 +61,6 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND KA VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB UV uv_comparator
+Xuv VIN GND UVS VREF NB PB UV uv_comparator
 Xfo VIN GND DO UV GND FAULT fault_output
 .ends ldo_limit

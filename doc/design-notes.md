@@ -15,7 +15,7 @@ changed plan.
 | cell | ports | change |
 |---|---|---|
 | ot_sensor (new) | VIN GND VREF NB PB OT | OT = VIN when hot or when the bias is lost; drives fault_output's OT, which was tied to GND |
-| uv_comparator | VIN GND UVS VREF NB UV (as before) | gains a coarse undervoltage trip that does not use VREF |
+| uv_comparator | VIN GND UVS VREF NB PB UV | gains PB and a coarse undervoltage trip that does not use VREF |
 | fault_output | VIN GND DO UV OT FAULT (as before) | release delay sized from the loop's recovery |
 | error_amp | as before | tail headroom; room for EAO and GATE towards VIN |
 | ldo and its wrappers | as before | Xot between bias and fault_output; OT no longer GND |
