@@ -11,6 +11,7 @@ electrical VIN, GND, VOUT, VREF, IBIAS, FAULT;
 electrical x;      // error amplifier state: the loop pole
 electrical sdo;    // dropout comparator state, +1 regulating, -1 dropout
 electrical suv;    // undervoltage comparator state, +1 above the trip, -1 under it
+electrical sot;    // over-temperature comparator state, +1 clear, -1 over the trip
 electrical rel;    // FAULT pull-down drive with its release lag, 0 released, 1 pulled
 
 // CORNER
@@ -74,10 +75,16 @@ parameter real vhys_uv = 12.5e-3;         // V at UVS, rising over falling trip:
 parameter real k_uv = 1.5;                // positive feedback loop gain, as k_do
 parameter real tau_uv = 50e-9;            // s, state time constant
 
+// OVER-TEMPERATURE SENSOR
+parameter real ot_trip = 155.0;           // C, rising trip: otsense bench, tt
+parameter real ot_hys = 22.0;             // C, rising trip less release: otsense bench, tt
+parameter real k_ot = 1.5;                // positive feedback loop gain, as k_do
+parameter real tau_ot = 50e-9;            // s, state time constant
+
 // FAULT OUTPUT AND SUPPLY
 parameter real ron_fault = 1.3e3;         // ohm, R2 (1 kohm) plus MN4 on (0.3 kohm at VIN 3.0 V, ss_hot)
 parameter real tau_set = 20e-9;           // s, FAULT falling after DO or UV
-parameter real tau_rel = 3.6e-6;          // s, release lag: 2.5 us to half drive (fault_output)
+parameter real tau_rel = 15.9e-6;         // s, release lag: 11 us to half drive (fault_output; dip bench, tt)
 parameter real iq = 55.5e-6;              // A from VIN at zero load: iq bench, tt (59.53 uA) less the divider's 4.0 uA
 parameter real rbias = 2.22e5;            // ohm, IBIAS pin: 1.11 V at 5 uA (bias cell, tt)
 
@@ -85,6 +92,7 @@ real ipos, q2, tc, dt, tf, rsh, weff, ru, r0, r1, rpt;
 real vt, err, vdrv, vsrc, ilin, ipass, isns, istr;
 real ddo, duv, gmp3, r0eff, vinp, u_do, u_uv, f, w, tau, sw;
 real sdo_star, a_do, suv_star, a_uv, ivin;
+real dot, u_ot, sot_star, a_ot;
 
 analog function real softplus;
     input z;
@@ -162,8 +170,16 @@ analog begin
     I(suv, GND) <+ (V(suv, GND) - tanh(a_uv * u_uv + k_uv * V(suv, GND))) * 1e-6;
     I(suv, GND) <+ 1e-6 * tau_uv * ddt(V(suv, GND));
 
-    // FAULT: open drain, on for DO or UV, released after a lag
-    f = 1.0 - (1.0 - ddo) * (1.0 - duv);                        // smooth OR
+    // OVER-TEMPERATURE COMPARATOR: the same latch on the die's temperature, in C
+    sot_star = sqrt(1.0 - 1.0 / k_ot);
+    a_ot = 2.0 * (k_ot * sot_star - 0.5 * ln((1.0 + sot_star) / (1.0 - sot_star))) / ot_hys;
+    dot = 0.5 * (1.0 - V(sot, GND));                            // OT, 1 = over the trip
+    u_ot = ot_trip - 0.5 * ot_hys - tc;                         // C, centred on the hysteresis
+    I(sot, GND) <+ (V(sot, GND) - tanh(a_ot * u_ot + k_ot * V(sot, GND))) * 1e-6;
+    I(sot, GND) <+ 1e-6 * tau_ot * ddt(V(sot, GND));
+
+    // FAULT: open drain, on for DO, UV or OT, released after a lag
+    f = 1.0 - (1.0 - ddo) * (1.0 - duv) * (1.0 - dot);          // smooth OR
     w = 0.5 * (1.0 + tanh((f - V(rel, GND)) / 0.02));           // 1 while setting, 0 while releasing
     tau = w * tau_set + (1.0 - w) * tau_rel;                    // s
     I(rel, GND) <+ (V(rel, GND) - f) * 1e-6 / tau;              // first-order lag of time constant tau

@@ -701,3 +701,34 @@ datasheet tells the user what to add.
   bench list: `signoff sim` names its folder after the benches and cuts a long name
   (`...sensehold+limitloop+f`).
 - **Fix**: `make characterise` gives `signoff sim` its folder, `--out build/characterise`.
+
+## FAULT released twice for one VIN dip
+- **What**: VIN from 5.0 to 3.35 V in 1 us at 10 mA: two FAULT low intervals at tt and ss_cold
+  (`signoff sim signoff/mobilerailguard.toml dip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at
+  iload=0.01,0.05 --at vdip=3.2,3.35`, schematic, 2026-12-24). DO cleared for 5.06 us (tt) and
+  4.03 us (ss_cold) while VOUT sagged, then set again when the loop had pulled VOUT back.
+- **Cause**: fault_output released FAULT 2.5 us after DO cleared, shorter than the loop's recovery.
+- **Fix**: RD of eight units (2.34 Mohm) against CD of 7 pF: FAULT released 8.1 to 15.8 us after
+  the dip's end over the corners; one low interval at every corner and point, VOUT within 0.74% of
+  3.3 V after the release (same command). Cost on the flag bench: the longer release reads VH late
+  by d*r on each slow ramp; the square-root extrapolation turns that into a hysteresis 0.13 to
+  0.22 mV lower (ff_cold 1 mA 5.49 mV, tt 1 mA 6.63 mV: `signoff sim ... flag --corner ff_cold,tt
+  --at iload=0.001,0.05`, detector extracted), and the hysteresis at the two rates now differs by
+  0.43 to 0.56 mV (it was 0.04 to 0.23 mV), of which d*(r2 - r3) = 0.41 mV is the release's.
+  The reading stays on the low, safe side; the bench is not changed.
+
+## Coarse undervoltage trip: PB was not a port of uv_comparator
+- **What**: the first run with the coarse trip (`signoff sim ... iq --corner tt`) read 38 uA of
+  quiescent current and VOUT 3.334 V, with "singular matrix: check node xdut.xuv.pb" in its log.
+- **Cause**: the quarter-unit PMOS took its gate from PB, which the cell's ports did not hold, so
+  PB was a floating node inside the cell.
+- **Fix**: uv_comparator gains the port PB (VIN GND UVS VREF NB PB UV); 61.5 uA at tt (same
+  command). The trip then holds at every corner: row lost_reference 7.8 to 34.7 us at VREF 0 and
+  0.9 V (`signoff sim ... lostref --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at vref_end=0,0.9`).
+
+## The harness's board as an include of its own
+- **What**: the model bench's own decks stopped with "Could not find include file
+  benches/board.inc" once harness.inc included the board by the project-relative path.
+- **Cause**: ngspice resolves an include relative to the file that holds it; signoff's inliner
+  resolved it either way, so the sign-off benches ran.
+- **Fix**: harness.inc includes `board.inc`, its own neighbour.
