@@ -4,7 +4,9 @@ A 3.3 V, 50 mA linear regulator IP for USB-powered microcontrollers, in SKY130 w
 (nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, cap_mim_m3_1), from VIN 3.0 to 5.5 V over -40 to
 125 C. Its point is the FAULT flag: open drain, active low, falling when VIN - VOUT drops below a
 threshold VL that tracks the load current, so firmware is warned while VOUT is still in regulation,
-and when VOUT falls below an undervoltage trip (as in current limit).
+when VOUT falls below an undervoltage trip (as in current limit), and when the die runs over its
+over-temperature trip. It fails safe: it falls too when the 1.2 V reference or the bias current is
+lost.
 
 `.subckt ldo VIN GND VOUT VREF IBIAS FAULT` (cells/ldo.spice).
 
@@ -15,7 +17,7 @@ and when VOUT falls below an undervoltage trip (as in current limit).
 | VOUT | output | 3.3 V, 0 to 50 mA; 1 uF with 10 to 100 mohm ESR off chip |
 | VREF | input | 1.2 V reference, gates only |
 | IBIAS | input | 5 uA sunk |
-| FAULT | output | open drain through 1 kohm, active low; 100 kohm to 3.3 V off chip |
+| FAULT | output | open drain through 1 kohm, active low; 100 kohm to 3.3 V off chip; low on dropout, undervoltage, over-temperature, a lost VREF or a lost IBIAS |
 
 ## Block diagram
 
@@ -29,19 +31,22 @@ VIN ──┬───────────┬──────────�
                          │                            R0/R1, MP3, comparator, I1           │
                          │                                 │ DO (1 = dropout)              │
                  [divider]─FB                              ▼                               │
-                 (VOUT)  ─UVS─►[uv_comparator]─UV─►[fault_output] ◄─ DO, OT = GND ─────────┘
-                                                     NOR3 with release delay, inverter,
+                 (VOUT)  ─UVS─►[uv_comparator]─UV─►[fault_output] ◄─ DO, OT ◄─[ot_sensor]──┘
+                        coarse trip without VREF     NOR3 with release delay, inverter,  VREF, NB
                                                      open drain, R2 ──► FAULT
 ```
 
-Nine leaf blocks, one `.subckt` a file in cells/: bias, error_amp, pass_stage (the pass device,
+Ten leaf blocks, one `.subckt` a file in cells/: bias, error_amp, pass_stage (the pass device,
 its 1:1000 sense replica and the clamp's replica), sense_hold (the amplifier that holds the
-replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator and fault_output.
+replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator (with a coarse
+undervoltage trip that does not use VREF), fault_output and ot_sensor (a self-biased PTAT core
+against VREF, which also sets OT when the bias current is lost).
 `ldo` and the wrappers that open its loops for the AC benches (`ldo_loop`, `ldo_hold`,
 `ldo_limit`) only wire them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2,
 Ifix = 2.1 uA), so FAULT falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0
-gives the hysteresis I*R0. FAULT falls within 2 us of DO or UV, and is released about 2.5 us after
-both clear, by which time VOUT is back inside 3% of 3.3 V.
+gives the hysteresis I*R0. FAULT falls within 2 us of DO, UV or OT, and is released about 11 us
+after all three clear: longer than the loop takes to pull VOUT back after a fast VIN step, so one
+event gives one low interval, and VOUT is back inside 3% of 3.3 V by then.
 
 The FAULT logic is transistor-level (a NOR3, an inverter and the open-drain NMOS in 5 V devices),
 so the IP has no standard-cell logic and no OpenROAD flow.
@@ -59,7 +64,11 @@ model/ldo.va is a Verilog-A model of `ldo` with the same pins, for OpenVAF and n
 continuous time only: the pass resistance against temperature with a process factor, the loop's
 dominant pole, R0 and R1 from the kit's resistor unit (its sheet-resistance corner and temperature
 coefficients), and the two comparators as smooth gain stages whose hysteresis comes from internal
-positive feedback. The sign-off's `model` bench takes its parameters at each corner from
+positive feedback, and the over-temperature trip as one more such stage on the die's temperature.
+It models the flag's static thresholds only: its loop gain, pole and slew are set by hand and its
+current limit, undervoltage offset and quiescent current are the typical corner's, so it is no
+model of regulation, load steps, stability or a lost reference. The sign-off's `model` bench takes
+its parameters at each corner from
 simulations of the blocks alone (never of the assembled regulator), runs the model and the
 transistors on the flag bench's ramp at 50 mA, and prints the difference in VL (row model_vl).
 A planted wiring fault (tests/faults/replica_outputs_merged.patch) must make that row fail.
@@ -143,7 +152,7 @@ the detector; `make crossings` runs every bench at the four crossings beyond the
 | cells/ | the leaf blocks and the ldo wrappers, hand-written SPICE |
 | layout/ | the dropout detector's layout script (Magic, the kit's device generators) and its picture |
 | model/ | the Verilog-A model (ldo.va), the `model` bench's driver and its parameter extraction |
-| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; faulthold and reverse (application notes); budget (the error budget) |
+| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
 | measure/ | the benches' posts: read the raw files (spicelib), print `name = number` |
 | sizing/ | the sizing equations, with kit points from ngspice |
 | signoff/ | the sign-off configurations, the locked limits files, the pending list, the crossings configuration |
