@@ -732,3 +732,18 @@ datasheet tells the user what to add.
 - **Cause**: ngspice resolves an include relative to the file that holds it; signoff's inliner
   resolved it either way, so the sign-off benches ran.
 - **Fix**: harness.inc includes `board.inc`, its own neighbour.
+
+## Coarse undervoltage trip above the main trip at ss_cold
+- **What**: with a w=1 l=2 PMOS load against the w=2 l=8 NMOS, the uv bench read its trip at
+  97.54% of 3.3 V at ss_cold (95.15% at tt) against 94.22% before: the coarse trip, meant to sit
+  under the main one, tripped first (`signoff sim ... uv --corner tt,ss_cold`, 2026-12-24). The
+  startup bench at ss_cold, 50 mA, 10 us read a 187.9 mA input-current spike at 46.9 us, where
+  VOUT passed 3.228 V, the coarse trip's release, against 139.2 mA without the coarse trip.
+- **Cause**: the narrow PMOS carries 1.9 uA from PB, not the quarter of the unit's 5.5 uA that its
+  width suggests (scratch operating points at tt, ss_cold and ff_hot), so the NMOS balanced it
+  only some 80 mV above NB. Why the release drew a spike from VIN was not found; it went with it.
+- **Fix**: both devices a quarter of their unit by length (PMOS w=4 l=8, 1.1 uA; NMOS w=2 l=8):
+  a DC sweep of UVS puts the trip 27 mV under NB to 8 mV over it at VIN 4.4 V over the five
+  corners, VOUT 2.62 V (ff_hot) to 3.03 V (ss_cold). uv_trip 94.21 to 94.31% (`signoff sim ...
+  uv --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`); start-up at ss_cold, 50 mA, 10 us peaks at
+  138.9 mA (`signoff sim ... startup --corner ss_cold --at iload=0.05 --at trise=1e-5`).
