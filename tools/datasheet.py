@@ -589,16 +589,17 @@ def main(argv: list[str]) -> None:
             "### A lost reference or bias current", "",
             "FAULT fails safe. With VREF gone the regulator's output follows it down while the "
             "undervoltage comparator, which compares against the same reference, stays quiet; a "
-            "coarse undervoltage trip that does not use VREF (UVS against the bias diode's own "
-            "VGS: VOUT about 2.7 to 3.0 V) pulls FAULT low, and so does the over-temperature "
-            "sensor, whose PTAT voltage then stands above the missing reference. With IBIAS open "
+            "check of VREF against the bias diode's own VGS (it trips with VREF under 0.95 to "
+            "1.13 V over the corners) pulls FAULT low, and so does the over-temperature sensor, "
+            "whose PTAT voltage then stands above the missing reference. With IBIAS open "
             "the sensor, which runs from its own core, sees the bias current gone and pulls FAULT "
             "low. The lostref and lostbias benches (VIN 5 V, 10 mA resistive load) time FAULT "
             "from the loss's start to its last moment above 0.4 V (run 1): VREF falling to 0 V or "
             f"sagging to 0.9 V in 10 us, {worst_text(values, 'lost_reference', reg, 'us', lowest=False)} "
             f"at worst; IBIAS opened in 10 us, {worst_text(values, 'lost_bias', reg, 'us', lowest=False)} "
-            "at worst. A reference that sags by less (VOUT between the coarse trip and 92%) is not "
-            "caught: the IP has no second precise reference.", "",
+            "at worst. A reference that sags by less than that check's margin (VOUT between "
+            "about 3.05 V and the undervoltage trip) is not caught: the IP has no second precise "
+            "reference.", "",
             "### One flag per event", "",
             "FAULT is released about 11 us after DO, UV and OT have all cleared, longer than the "
             "loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's "

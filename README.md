@@ -32,14 +32,14 @@ VIN ──┬───────────┬──────────�
                          │                                 │ DO (1 = dropout)              │
                  [divider]─FB                              ▼                               │
                  (VOUT)  ─UVS─►[uv_comparator]─UV─►[fault_output] ◄─ DO, OT ◄─[ot_sensor]──┘
-                        coarse trip without VREF     NOR3 with release delay, inverter,  VREF, NB
+                        VREF check against NB        NOR3 with release delay, inverter,  VREF, NB
                                                      open drain, R2 ──► FAULT
 ```
 
 Ten leaf blocks, one `.subckt` a file in cells/: bias, error_amp, pass_stage (the pass device,
 its 1:1000 sense replica and the clamp's replica), sense_hold (the amplifier that holds the
-replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator (with a coarse
-undervoltage trip that does not use VREF), fault_output and ot_sensor (a self-biased PTAT core
+replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator (with a check
+that raises UV when VREF is lost or sags), fault_output and ot_sensor (a self-biased PTAT core
 against VREF, which also sets OT when the bias current is lost).
 `ldo` and the wrappers that open its loops for the AC benches (`ldo_loop`, `ldo_hold`,
 `ldo_limit`) only wire them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2,

@@ -15,7 +15,7 @@ changed plan.
 | cell | ports | change |
 |---|---|---|
 | ot_sensor (new) | VIN GND VREF NB PB OT | OT = VIN when hot or when the bias is lost; drives fault_output's OT, which was tied to GND |
-| uv_comparator | VIN GND UVS VREF NB PB UV | gains PB and a coarse undervoltage trip that does not use VREF |
+| uv_comparator | VIN GND UVS VREF NB PB UV | gains PB and a reference check: UV rises when VREF is lost or sags |
 | fault_output | VIN GND DO UV OT FAULT (as before) | release delay sized from the loop's recovery |
 | error_amp | as before | tail headroom; room for EAO and GATE towards VIN |
 | ldo and its wrappers | as before | Xot between bias and fault_output; OT no longer GND |
@@ -78,7 +78,7 @@ corners and over 30 fixed-seed mismatch samples; it draws at most 5 uA at tt. FA
   start-up 0.3 uA (off once running), inverters none static: about 2.8 uA against 5 uA.
 - A lost reference: with VREF at 0 V the comparator sees VPTAT above it and sets OT. Its trip
   scales one to one with VREF: with VREF sagged to 0.9 V, OT rises from 40 to 50 C upwards
-  (review P6), so at 27 C and -40 C that case is left to the coarse undervoltage trip below.
+  (review P6), so at 27 C and -40 C that case is left to the reference check below.
 
 **Its bench (otsense).** The sensor alone, with the bias cell for NB and PB, fault_output behind
 OT and the harness's FAULT pull-up. ngspice has one temperature for a whole run, so the bench
@@ -108,21 +108,26 @@ the otsense bench at the same corner. The threshold curve and the datasheet show
 0.43 V, but the undervoltage comparator compares UVS with the same reference and stays quiet:
 FAULT high on a dead rail.
 
-**Path.** A coarse undervoltage trip inside uv_comparator that uses no VREF: an NMOS at the bias
-diode's current density (w=2 l=8, a quarter of the w=2 l=2 unit) with its gate on UVS, against a
-quarter-unit PMOS current source from PB (about 1.3 uA). At equal density the two match when UVS
-equals NB, the bias diode's VGS at 5 uA (review P5: a unit device against a quarter load would
-trip 140 to 220 mV lower): VOUT = NB/0.386 = 2.67 V (ff_hot) to 3.02 V (ss_cold), always under the
-main trip and 70 mV of UVS under the regulation floor. Its output pulls the comparator's OUT node
-low, so UV rises and the comparator's own hysteresis switch engages. With VREF at 0 V (VOUT
-0.43 V) and with VREF sagged to 0.9 V (VOUT 2.48 V, 75%) it trips at every corner; OT also
-catches the first case, and the second at the hot corners.
+**Path.** A reference check inside uv_comparator: an NMOS with VREF on its gate (the w=2 l=2
+unit at three times its length) against a quarter-unit PMOS source from PB (w=4 l=8, about
+1.1 uA) balances where VREF stands 30 to 85 mV under NB, the bias diode's VGS at 5 uA: VREF 0.95
+to 1.13 V over the corners and VIN 3.0 to 5.5 V. Below it its output pulls the comparator's OUT
+node low, so UV rises and the comparator's own hysteresis switch engages. VREF at 1.2 V stays
+70 mV clear of it at ss_cold; VREF lost (0 V) or sagged to 0.9 V trips it at every corner within a
+few microseconds of the fall. The plan first had a coarse undervoltage trip that compared UVS
+with NB (review P5 sized it); it was replaced by this check because VOUT, with the pass device
+off, falls only as fast as the load discharges 1 uF (330 us with 10 mA at 3.3 V): a VOUT-based
+trip can flag within 50 us only above 2.84 V, and NB's spread over the corners (+-6%) does not fit
+between that and the main trip (design notes, part 2, "Lost reference flagged after 75 us"). A
+reference that sags by less than the check's margin (VOUT between about 3.05 V and the main trip)
+is not flagged: the IP has no second precise reference. OT also sets on a lost reference, and on a
+sag to 0.9 V at the hot corners.
 
 **Rows.** lost_reference (VREF 1.2 V to 0 V, and to 0.9 V, in 10 us, VIN 5 V, 10 mA resistive
 load): FAULT under 0.4 V within 50 us of the fall's start and held to the run's end; lost_bias
 (IBIAS 5 uA to 0 in 10 us, same load): the same. Both at every corner; they drive VIN themselves
-at 5 V (the rows' reason says so). Planted fault: a patch that removes the coarse trip's pull on
-OUT must fail lost_reference; it does so at the sag to 0.9 V at tt and the cold corners, where
+at 5 V (the rows' reason says so). Planted fault: a patch that removes the reference check's pull
+on OUT must fail lost_reference; it does so at the sag to 0.9 V at tt and the cold corners, where
 OT does not act.
 
 ## One flag per event: the release delay
@@ -164,7 +169,7 @@ that the rail is good.
 
 ## Quiescent budget at tt (locked row: at most 80 uA)
 
-59.5 uA today; the sensor about 2.8 uA, the coarse undervoltage trip 1.3 uA: about 63.6 uA, plus
+59.5 uA today; the sensor about 2.8 uA, the reference check 1.1 uA: about 63.4 uA, plus
 whatever the error amplifier's repair adds (at most 5 uA): 68.6 uA.
 
 # Part 2. Failures met, their causes and their fixes
@@ -747,3 +752,15 @@ datasheet tells the user what to add.
   corners, VOUT 2.62 V (ff_hot) to 3.03 V (ss_cold). uv_trip 94.21 to 94.31% (`signoff sim ...
   uv --corner tt,ss_cold,ss_hot,ff_hot,ff_cold`); start-up at ss_cold, 50 mA, 10 us peaks at
   138.9 mA (`signoff sim ... startup --corner ss_cold --at iload=0.05 --at trise=1e-5`).
+
+## Lost reference flagged after 75 us
+- **What**: with the coarse undervoltage trip at its corrected sizes (UVS against NB), row
+  lost_reference read 27.8 to 75.3 us over the corners, over its 50 us at ss_hot and ff_hot
+  (`signoff sim ... lostref --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at vref_end=0,0.9`).
+- **Cause**: with VREF gone the pass device turns off and VOUT falls only as the 10 mA load
+  discharges 1 uF, about 10 V/ms: a trip at 2.62 V (ff_hot) is reached after 75 us. A VOUT-based
+  trip must sit above 2.84 V to flag within 50 us and under the main trip (3.04 V at its lowest),
+  a window of +-3.4%, while NB spreads +-6% over the corners.
+- **Fix**: the check watches VREF itself: MCU's gate on VREF, at three times the unit's length,
+  trips at VREF 0.95 to 1.13 V (DC sweeps at VIN 3.0 and 5.5 V, five corners): lost_reference 0.8
+  to 8.2 us (same command). The first, 93 to 80% trip sizes of the previous entry are gone with it.
