@@ -72,7 +72,8 @@ XR62 n61 VOUT GND sky130_fd_pr__res_high_po_0p69 l=27.1
 
 * FB VERNIER
 * 30 units across n21 - n23: the two main units shunted by 30 are 1.875 units, and vernier node v
-* sits v/16 unit above n21. FB at node 24: (21 + 24/16)/61.875 = 4/11 = 1.2/3.3 exactly.
+* sits v/16 unit above n21. FB at node 22: (21 + 22/16)/61.875 = 0.3616, 0.56% under 1.2/3.3, which
+* takes out the OTA's standing input error of about -6.8 mV at 25 mA (sizing/equations.py, divider).
 * Move FB by renaming one vernier node (vN and FB): each node moves VOUT by 0.28%, a lower node
 * raises it; nodes 0 to 30 span VOUT +7.1% to -1.6%. UVS does not move, since the window stays
 * below it.
@@ -97,10 +98,10 @@ XRV18 v17 v18 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV19 v18 v19 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV20 v19 v20 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV21 v20 v21 GND sky130_fd_pr__res_high_po_0p69 l=27.1
-XRV22 v21 v22 GND sky130_fd_pr__res_high_po_0p69 l=27.1
-XRV23 v22 v23 GND sky130_fd_pr__res_high_po_0p69 l=27.1
-XRV24 v23 FB GND sky130_fd_pr__res_high_po_0p69 l=27.1
-XRV25 FB v25 GND sky130_fd_pr__res_high_po_0p69 l=27.1
+XRV22 v21 FB GND sky130_fd_pr__res_high_po_0p69 l=27.1
+XRV23 FB v23 GND sky130_fd_pr__res_high_po_0p69 l=27.1
+XRV24 v23 v24 GND sky130_fd_pr__res_high_po_0p69 l=27.1
+XRV25 v24 v25 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV26 v25 v26 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV27 v26 v27 GND sky130_fd_pr__res_high_po_0p69 l=27.1
 XRV28 v27 v28 GND sky130_fd_pr__res_high_po_0p69 l=27.1

@@ -1,17 +1,41 @@
 .subckt error_amp VIN GND VREF FB NB PB EAO GATE
 
 * OTA
-* Five transistors: NMOS pair, PMOS mirror from VIN, NMOS tail from NB. FB sits on the mirror's
-* diode side, so FB up moves EAO, and GATE with it, up (less pass current).
-XMT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NMOS unit, 5 uA
-* W/L 16 at 2.5 uA: weak inversion, gm about 70 uS, and a low VGS that keeps the tail near 0.3 V;
+* Five transistors: NMOS pair, PMOS mirror from VIN, NMOS tail. FB sits on the mirror's diode
+* side, so FB up moves EAO, and GATE with it, up (less pass current).
+
+* TAIL BIAS: a local diode of low VDSAT, its current copied from NB
+* An NB unit's VDSAT (0.2 to 0.3 V) left the tail in triode at ss_cold (0.22 V of VDS); a tail of
+* nine units from a two-unit local diode saturates about 0.08 V above GND. Four NB units in
+* series give about 1.05 uA without VIN on any gate; the PMOS copy is three l=4 devices in series
+* so that its current moves little with VIN.
+XNS4 TP NB S3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS3 S3 NB S2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS2 S2 NB S1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS1 S1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD1 PD1 TP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD2 PD2 TP PD1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPD3 TP TP PD2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC1 PC1 TP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC2 PC2 TP PC1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC3 TB TP PC2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD TB TB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two NMOS units, the local diode
+XMT TAIL TB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ nine units: 5 uA, VDSAT 0.08 V at ss_cold
+
+* PAIR
+* W/L 16 at 2.5 uA: weak inversion, gm about 70 uS. The tail sits at VREF less the pair's VGS
+* with body effect: 0.21 V at ss_cold, 0.29 V at tt, 0.40 V at ff_hot in regulation, which is
+* 0.13 V over the tail's VDSAT at ss_cold. In dropout it follows FB down, with EAO's floor.
 * 64 um^2 each hold the offset to about 1.5 mV.
 XM1 D1 FB TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 XM2 EAO VREF TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* Narrow and long: VSG 2.1 V at 2.5 uA, the pass and follower VSG sum at 25 mA, so the standing
-* input error that the finite gain must hold is centred near zero at mid load.
-XM3 D1 D1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4 EAO D1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* MIRROR
+* W/L 2 at 2.5 uA: VDSAT 0.2 to 0.28 V, so EAO can rise to 1.0 V under VIN with M4 saturated.
+* VSG is 1.1 to 1.4 V, under the 2.1 V that the pass and follower need at mid load: the standing
+* input error that this leaves is taken out by the divider's FB vernier.
+XM3 D1 D1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 EAO D1 VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 CEW EAO GND 0.1p $ estimated wire load until the block is drawn
 
 * GAIN STRING

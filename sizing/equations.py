@@ -45,9 +45,10 @@ WINDOW = 2 * 30 / 32     # two main units shunted by the 30-unit vernier
 STRING = 60 + WINDOW     # 61.875 units
 VERNIER_BASE = 21        # the vernier starts at main node 21
 VERNIER_STEP = 1 / 16    # units per vernier node
-# VOUT at 25 mA, tt, VIN 5.5 V, ESR 10 mohm, with FB at vernier node 24 (regulation bench,
-# signoff sim ... regulation --corner tt, schematic, 2026-12-24): the OTA's standing error there
-VOUT_25MA_AT_TAP24 = 3.29971
+# VOUT at 25 mA, tt, VIN 5.5 V, with FB at vernier node 24 (the ldo's operating point, schematic,
+# with the error amplifier's low-VDSAT mirror, whose VSG is under the pass and follower VSG sum):
+# the OTA's standing error there
+VOUT_25MA_AT_TAP24 = 3.2813
 
 # --- current limit --------------------------------------------------------------------------------
 ILIM_AIM = 0.115         # A, between 70 and 130 mA, high enough that VOUT climbs back fast
