@@ -6,7 +6,7 @@
 
 * TAIL BIAS: a local diode of low VDSAT, its current copied from NB
 * An NB unit's VDSAT (0.2 to 0.3 V) left the tail in triode at ss_cold (0.22 V of VDS); a tail of
-* nine units from a two-unit local diode saturates about 0.08 V above GND. Four NB units in
+* eight units from a two-unit local diode saturates about 0.08 V above GND. Four NB units in
 * series give about 1.05 uA without VIN on any gate; the PMOS copy is three l=4 devices in series
 * so that its current moves little with VIN.
 XNS4 TP NB S3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -20,7 +20,7 @@ XPC1 PC1 TP VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XPC2 PC2 TP PC1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC3 TB TP PC2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMD TB TB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two NMOS units, the local diode
-XMT TAIL TB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=18 l=2 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9 $ nine units: 5 uA, VDSAT 0.08 V at ss_cold
+XMT TAIL TB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=16 l=2 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 4.7 uA: the current limit's MCL must beat this sink, and nine units (5.3 uA) took the start-up inrush to 154 mA
 
 * PAIR
 * W/L 16 at 2.5 uA: weak inversion, gm about 70 uS. The tail sits at VREF less the pair's VGS
