@@ -17,9 +17,9 @@ XRD6 RD5 RD6 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRD7 RD6 RD7 GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XRD8 RD7 NR GND sky130_fd_pr__res_high_po_0p35 l=291.7
 XCD NR GND sky130_fd_pr__cap_mim_m3_1 w=59.2 l=59.2 $ 7 pF: RD*CD = 16 us, NR reaches the inverter's threshold in about 11 us
-XMNA NR DO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ each discharges CD in tens of ns
-XMNB NR UV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNC NR OT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNA NR DO GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ each discharges CD (7 pF) in tens of ns, from a third of VIN on its gate
+XMNB NR UV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNC NR OT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * INVERTER
 * From VIN, so MN4's gate swings to VIN. l=1 for low leakage hot; speed is not needed.

@@ -764,3 +764,12 @@ datasheet tells the user what to add.
 - **Fix**: the check watches VREF itself: MCU's gate on VREF, at three times the unit's length,
   trips at VREF 0.95 to 1.13 V (DC sweeps at VIN 3.0 and 5.5 V, five corners): lost_reference 0.8
   to 8.2 us (same command). The first, 93 to 80% trip sizes of the previous entry are gone with it.
+
+## FAULT delay over 2 us again at ff_hot, 10 mA (stretch row)
+- **What**: fault_delay 2.071 us at ff_hot, 10 mA, with the repaired error amplifier and the 7 pF
+  release capacitor (`signoff sim signoff/mobilerailguard.toml flag --corner ff_hot --at
+  iload=0.01`, detector extracted); it was 1.888 us, and 2.011 us with the amplifier's repair alone.
+- **Cause**: the NOR's pull-downs (w=1 l=1) now discharge 7 pF in place of 3 pF, from DO's slow edge
+  (DO to FAULT took 142 to 216 ns in the dip runs); the amplifier's share was not taken apart.
+- **Fix**: the NOR's pull-downs w=4 l=0.5: 1.945 us there (same command). The falling path only;
+  the release still runs through RD.
