@@ -1,0 +1,157 @@
+* otsense: the over-temperature sensor alone, with the bias cell and fault_output, VIN {vdd}
+
+* PARAMETERS
+* ot0: the state each run starts in (0: OT clear, 1: OT set); the control block sets it.
+.param esr=0.05 ot0=0
+
+* SOURCES
+* Vsen carries the sensor's own current from VIN; FAULT has the board's pull-up. No regulator here:
+* the board's output capacitor sits on VOUT held at 3.3 V.
+.include cells/bias.spice
+.include cells/ot_sensor.spice
+.include cells/fault_output.spice
+.include benches/board.inc
+Vin VIN 0 {vdd}
+Vout VOUT 0 3.3
+Vsen VIN VINS 0
+Vref VREF 0 1.2
+Ibias 0 IBIAS 5u
+
+* DUT
+Xbias VIN 0 IBIAS NB PB bias
+Xdut VINS 0 VREF NB PB OT ot_sensor
+Xfo VIN 0 0 0 OT FAULT fault_output
+
+* STARTING STATE
+* The comparator's output and OT, held during the operating point and released at the transient.
+* Clear: OUT at 0.6 V, its low level, a little above the pair's tail (0.1 to 0.5 V), so that the
+* operating point does not drive the pair backwards (OUT at 0 V pulled the tail down and the first
+* microseconds set OT at any temperature above the release). Set: OUT and OT at VIN.
+.ic v(xdut.out)={ot0*vdd + (1 - ot0)*0.6} v(ot)={ot0*vdd}
+
+* CONTROL
+* ngspice has one temperature a run: each run sets it, starts in the state under test and lasts
+* 100 us; OT at the run's end says on which side of the threshold the temperature lies.
+* Rising trip: started clear, bisected between 100 and 190 C, eight halvings (0.35 C). Release:
+* started set, between 60 C and the highest temperature that left OT clear, eight halvings. Then
+* iq (27 C, clear), 125 C (clear) and the delay run, 2 C above the rising bracket, started clear.
+* Each run writes its own raw file and its temperature and starting state (runNAME_meta.txt);
+* measure/otsense.py checks every run and makes the figures from them, not from this block.
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+
+* RISING TRIP
+set lo = 100
+set hi = 190
+set k = 0
+while $k < 10
+  if $k = 0
+    set tc = $lo
+  end
+  if $k = 1
+    set tc = $hi
+  end
+  if $k > 1
+    let tn = ($lo + $hi) / 2
+    set tc = "$&tn"
+  end
+  destroy all
+  alterparam ot0=0
+  reset
+  option temp=$tc
+  tran 0.05u 100u
+  write otsense_rise{$k}.raw v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+  let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
+  if $k > 1
+    if up
+      set hi = $tc
+    else
+      set lo = $tc
+    end
+  end
+  setplot new
+  let temp_c = $tc
+  let ot_start = 0
+  let tstop_s = 100u
+  wrdata otsense_rise{$k}_meta.txt temp_c ot_start tstop_s
+  let kn = $k + 1
+  set k = "$&kn"
+end
+set trip_lo = $lo
+set trip_hi = $hi
+
+* RELEASE
+set lo = 60
+set hi = $trip_lo
+set k = 0
+while $k < 10
+  if $k = 0
+    set tc = $lo
+  end
+  if $k = 1
+    set tc = $hi
+  end
+  if $k > 1
+    let tn = ($lo + $hi) / 2
+    set tc = "$&tn"
+  end
+  destroy all
+  alterparam ot0=1
+  reset
+  option temp=$tc
+  tran 0.05u 100u
+  write otsense_fall{$k}.raw v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+  let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
+  if $k > 1
+    if up
+      set hi = $tc
+    else
+      set lo = $tc
+    end
+  end
+  setplot new
+  let temp_c = $tc
+  let ot_start = 1
+  let tstop_s = 100u
+  wrdata otsense_fall{$k}_meta.txt temp_c ot_start tstop_s
+  let kn = $k + 1
+  set k = "$&kn"
+end
+
+* CURRENT, 125 C AND DELAY
+* iq at 27 C and the 125 C run start clear; the delay run starts clear 2 C above the bracket.
+let td = $trip_hi + 2
+set tdelay = "$&td"
+set k = 0
+while $k < 3
+  if $k = 0
+    set tc = 27
+    set run = iq
+  end
+  if $k = 1
+    set tc = 125
+    set run = hot
+  end
+  if $k = 2
+    set tc = $tdelay
+    set run = delay
+  end
+  destroy all
+  alterparam ot0=0
+  reset
+  option temp=$tc
+  tran 0.05u 100u
+  write otsense_{$run}.raw v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+  setplot new
+  let temp_c = $tc
+  let ot_start = 0
+  let tstop_s = 100u
+  wrdata otsense_{$run}_meta.txt temp_c ot_start tstop_s
+  let kn = $k + 1
+  set k = "$&kn"
+end
+.endc
+.end

@@ -1,0 +1,106 @@
+"""otsense bench: the over-temperature sensor alone, one run a temperature.
+
+Every run starts in a stated state (OT clear or set) and its end says on which side of the
+threshold its temperature lies. The rising trip is the middle of the bracket between the highest
+temperature that left OT clear and the lowest that set it, over the runs started clear (100 to
+190 C); the release likewise over the runs started set (60 C to the trip). The bracket is made here
+from the runs themselves, not taken from the deck's own bisection. A run that does not start in its
+stated state, a missing or damaged run, a bracket that is not ordered, wider than 0.5 C or not
+closed by its end runs is an error, never a figure."""
+from pathlib import Path
+
+import numpy as np
+
+from measure.common import MeasureError, crossings, load_tran, main, read_meta, window_mean
+
+FAULT_LEVEL = 1.65
+RUNS = 10          # per search: the two ends, then eight halvings
+BRACKET_C = 0.5    # the widest bracket that gives a figure
+TRACES = ["v(vin)", "v(ot)", "v(xdut.out)", "v(fault)", "i(vsen)"]
+
+
+def load_run(run: Path, name: str, figure: str) -> dict:
+    """One run: its traces, temperature and starting state, with the start checked."""
+    meta = read_meta(run / f"otsense_{name}_meta.txt", figure)
+    for key in ("temp_c", "ot_start", "tstop_s"):
+        if key not in meta or not np.isfinite(meta[key]):
+            raise MeasureError(f"{run}/otsense_{name}_meta.txt: no {key} (figure {figure})")
+    raw = run / f"otsense_{name}.raw"
+    data = load_tran(raw, TRACES, meta["tstop_s"], figure)
+    half = data["v(vin)"] / 2
+    want_set = meta["ot_start"] > 0.5
+    for trace in ("v(ot)", "v(xdut.out)"):
+        started_set = data[trace][0] > half[0]
+        if started_set != want_set:
+            raise MeasureError(f"{raw}: {trace} starts at {data[trace][0]:.3g} V, not "
+                               f"{'set' if want_set else 'clear'} as the run asks "
+                               f"(figure {figure})")
+    data["temp_c"] = meta["temp_c"]
+    data["started_set"] = want_set
+    data["ends_set"] = bool(data["v(ot)"][-1] > half[-1])
+    data["raw"] = raw
+    return data
+
+
+def bracket(run: Path, kind: str, started_set: bool, figure: str) -> tuple[float, float]:
+    """(highest temperature ending clear, lowest ending set) over a search's runs."""
+    runs = [load_run(run, f"{kind}{k}", figure) for k in range(RUNS)]
+    for r in runs:
+        if r["started_set"] != started_set:
+            raise MeasureError(f"{r['raw']}: a {kind} run must start "
+                               f"{'set' if started_set else 'clear'} (figure {figure})")
+    low, high = runs[0], runs[1]
+    if low["ends_set"]:
+        raise MeasureError(f"{low['raw']}: OT is set at the search's low end, "
+                           f"{low['temp_c']:g} C (figure {figure})")
+    if not high["ends_set"]:
+        raise MeasureError(f"{high['raw']}: OT is clear at the search's high end, "
+                           f"{high['temp_c']:g} C (figure {figure})")
+    clear = [r["temp_c"] for r in runs if not r["ends_set"]]
+    hot = [r["temp_c"] for r in runs if r["ends_set"]]
+    lo, hi = max(clear), min(hot)
+    if lo >= hi:
+        raise MeasureError(f"{run}: {kind} runs not ordered: clear at {lo:g} C, set at {hi:g} C "
+                           f"(figure {figure})")
+    if hi - lo > BRACKET_C:
+        raise MeasureError(f"{run}: {kind} bracket {lo:g} to {hi:g} C wider than {BRACKET_C} C "
+                           f"(figure {figure})")
+    return lo, hi
+
+
+def measure(run: Path) -> dict[str, float]:
+    t_lo, t_hi = bracket(run, "rise", False, "trip_c")
+    r_lo, r_hi = bracket(run, "fall", True, "release_c")
+    trip, release = (t_lo + t_hi) / 2, (r_lo + r_hi) / 2
+
+    iq = load_run(run, "iq", "iq_ua")
+    if iq["started_set"] or iq["ends_set"] or abs(iq["temp_c"] - 27) > 0.01:
+        raise MeasureError(f"{iq['raw']}: the current run must be at 27 C with OT clear "
+                           "throughout (figure iq_ua)")
+    t = iq["time"]
+    iq_ua = window_mean(t, iq["i(vsen)"], t[-1] / 2, t[-1], iq["raw"], "iq_ua") * 1e6
+
+    hot = load_run(run, "hot", "ot_at_125")
+    if hot["started_set"] or abs(hot["temp_c"] - 125) > 0.01:
+        raise MeasureError(f"{hot['raw']}: the 125 C run must start clear at 125 C "
+                           "(figure ot_at_125)")
+
+    dly = load_run(run, "delay", "fault_delay_us")
+    if dly["started_set"] or not dly["temp_c"] > t_hi:
+        raise MeasureError(f"{dly['raw']}: the delay run must start clear above the trip "
+                           "(figure fault_delay_us)")
+    t, vin = dly["time"], dly["v(vin)"]
+    ups = crossings(t, dly["v(ot)"] - vin / 2, 0.0, "rise")
+    if not ups:
+        raise MeasureError(f"{dly['raw']}: OT never rises above the trip (figure fault_delay_us)")
+    falls = [tc for tc in crossings(t, dly["v(fault)"], FAULT_LEVEL, "fall") if tc >= ups[0]]
+    if not falls:
+        raise MeasureError(f"{dly['raw']}: FAULT never falls after OT rises "
+                           "(figure fault_delay_us)")
+    return {"trip_c": trip, "release_c": release, "hyst_c": trip - release, "iq_ua": iq_ua,
+            "ot_at_125": 1.0 if hot["ends_set"] else 0.0,
+            "fault_delay_us": (falls[0] - ups[0]) * 1e6, "delay_temp_c": dly["temp_c"]}
+
+
+if __name__ == "__main__":
+    main(measure)
