@@ -3,7 +3,8 @@
 * BLOCKS
 * NB, PB: the 5 uA NMOS and PMOS units. EAO: the OTA's output, which the current limit pulls up.
 * Y, DR: the sense replica's cascode gate and drain, held at VOUT. K: the clamp replica's diode.
-* ISNS: ILOAD/1000 into the detector. DO, UV: dropout and undervoltage, VIN when at fault.
+* ISNS: ILOAD/1000 into the detector. DO, UV, OT: dropout, undervoltage and over-temperature (or
+* a lost bias current), VIN when at fault.
 Xbias VIN GND IBIAS NB PB bias
 Xea VIN GND VREF FB NB PB EAO GATE error_amp
 Xpass VIN GND GATE VOUT Y DR ISNS K pass_stage
@@ -12,8 +13,8 @@ Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
 Xuv VIN GND UVS VREF NB UV uv_comparator
-* OT: the over-temperature input, tied to GND until its sensor exists
-Xfo VIN GND DO UV GND FAULT fault_output
+Xot VIN GND VREF NB PB OT ot_sensor
+Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo
 
 .subckt ldo_loop VIN GND VOUT VREF IBIAS FAULT FBD FBA
@@ -29,7 +30,8 @@ Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FBD UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
 Xuv VIN GND UVS VREF NB UV uv_comparator
-Xfo VIN GND DO UV GND FAULT fault_output
+Xot VIN GND VREF NB PB OT ot_sensor
+Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_loop
 
 .subckt ldo_hold VIN GND VOUT VREF IBIAS FAULT DRD DRA ISD ISA
@@ -46,7 +48,8 @@ Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISA NB DO dropout_detector
 Xuv VIN GND UVS VREF NB UV uv_comparator
-Xfo VIN GND DO UV GND FAULT fault_output
+Xot VIN GND VREF NB PB OT ot_sensor
+Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_hold
 
 .subckt ldo_limit VIN GND VOUT VREF IBIAS FAULT KD KA
@@ -62,5 +65,6 @@ Xlim VIN GND KA VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
 Xuv VIN GND UVS VREF NB UV uv_comparator
-Xfo VIN GND DO UV GND FAULT fault_output
+Xot VIN GND VREF NB PB OT ot_sensor
+Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_limit

@@ -29,14 +29,15 @@ VIN ──┬───────────┬──────────�
                          │                            R0/R1, MP3, comparator, I1           │
                          │                                 │ DO (1 = dropout)              │
                  [divider]─FB                              ▼                               │
-                 (VOUT)  ─UVS─►[uv_comparator]─UV─►[fault_output] ◄─ DO, OT = GND ─────────┘
+                 (VOUT)  ─UVS─►[uv_comparator]─UV─►[fault_output] ◄─ DO, OT ◄─[ot_sensor]──┘
                                                      NOR3 with release delay, inverter,
                                                      open drain, R2 ──► FAULT
 ```
 
-Nine leaf blocks, one `.subckt` a file in cells/: bias, error_amp, pass_stage (the pass device,
+Ten leaf blocks, one `.subckt` a file in cells/: bias, error_amp, pass_stage (the pass device,
 its 1:1000 sense replica and the clamp's replica), sense_hold (the amplifier that holds the
-replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator and fault_output.
+replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator, fault_output
+and ot_sensor (over-temperature and lost bias current, on fault_output's OT input).
 `ldo` and the wrappers that open its loops for the AC benches (`ldo_loop`, `ldo_hold`,
 `ldo_limit`) only wire them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2,
 Ifix = 2.1 uA), so FAULT falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0
