@@ -7,7 +7,7 @@
 * coefficients cancel in RT/RP. Bodies at GND.
 XMA NG NG VP GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ one unit, 160 um^2: 0.4 mV sigma against dVS (110 mV at 155 C); weak inversion to 170 C
 XMB XB NG VS GND sky130_fd_pr__nfet_g5v0d10v5 w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ K = 8 units: dVS = 1.5*UT*ln(8) in this kit, not UT*ln(8)
-XMBC PG NC XB GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ holds MB's drain at NC less one VGS, about 0.2 V over VS at any VIN: the trip moves with VIN only through MBC's own output resistance
+XMBC PG NC XB GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ holds MB's drain at NC less one VGS, 0.16 V (27 C) to 0.23 V (170 C) over VS at VIN 5 V
 XRP1 VS RP_1 GND sky130_fd_pr__res_high_po_0p35 l=20 $ RP, 5 units of about 21 kohm: 0.75 uA a branch at 27 C
 XRP2 RP_1 RP_2 GND sky130_fd_pr__res_high_po_0p35 l=20
 XRP3 RP_2 RP_3 GND sky130_fd_pr__res_high_po_0p35 l=20
@@ -42,7 +42,7 @@ XMNH RTF X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * MIRROR AND CASCODE BIAS
 * PG: the mirror's gate (the wide-swing diode at MP1C's drain, MB's side). PC: the PMOS cascodes'
 * gate. NC: MB's cascode gate, one strong-inversion VGS over VP. NL: the local NMOS bias.
-XMP1_1 MP1S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror: three segments w=5 l=4 (L = 12, 60 um^2) in strong inversion for 0.5% sigma; no segment over l=4 (the kit's model stops at 168 C for W >= 2, L >= 8)
+XMP1_1 MP1S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror: three segments w=5 l=4 (L = 12, 60 um^2) in strong inversion, aimed at 0.5% sigma (the 30 samples give a trip sigma of 4.4 C, more than planned); no segment over l=4 (the kit's model stops at 168 C for W >= 2, L >= 8)
 XMP1_2 MP1S2 PG MP1S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP1_3 P1 PG MP1S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP1C PG PC P1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide-swing cascode: MP1 and MP2 see the same VSD at any VIN
@@ -67,14 +67,14 @@ XMNPC PC NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58
 
 * START-UP
 * The core has a zero-current state; SU high pulls PG down until the core's gate lifts MNS2.
-XMPS_1 MPSS1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 1/32 copy of the PB unit, 0.15 uA: charges SU while the core is off; six segments of l=4
+XMPS_1 MPSS1 PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a 1/48 copy of the PB unit, about 0.12 uA: charges SU while the core is off; six segments of l=4
 XMPS_2 MPSS2 PB MPSS1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPS_3 MPSS3 PB MPSS2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPS_4 MPSS4 PB MPSS3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPS_5 MPSS5 PB MPSS4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPS_6 SU PB MPSS5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNS2 SU NG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the core's gate above its threshold pulls SU low once the core runs
-XMNS3 PG SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror's gate down while SU is high; long: its leakage with SU at 2 mV is 0.1 nA at 170 C against 1 uA
+XMNS3 PG SU GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls the mirror's gate down while SU is high; long: its leakage with SU at 2 mV is 0.4 pA at 150 C against 1 uA
 
 * COMPARATOR
 * VP against VREF; OUT high (VIN) when VP > VREF. Its tail comes from the core, not from NB.
@@ -86,7 +86,7 @@ XMC4 OUT CA VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58
 
 * BIAS CHECK
 * BL rises when the bias current is lost: a copy of the core current against a long NB device.
-XMP5_1 MP5S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.667 l=4 ad=0.4833 as=0.4833 pd=3.913 ps=3.913 $ a third of a mirror device, about 0.25 uA at 27 C, 0.4 uA at 170 C
+XMP5_1 MP5S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.667 l=4 ad=0.4833 as=0.4833 pd=3.913 ps=3.913 $ a third of a mirror device: 0.31 uA at 27 C, 0.39 uA at 150 C
 XMP5_2 MP5S2 PG MP5S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.667 l=4 ad=0.4833 as=0.4833 pd=3.913 ps=3.913
 XMP5_3 BL PG MP5S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.667 l=4 ad=0.4833 as=0.4833 pd=3.913 ps=3.913
 XMNB BL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a fifth of the NB unit, about 1 uA while the bias is there (saturated); in triode it holds BL near GND. With IBIAS open NB falls and MP5 lifts BL
