@@ -1,6 +1,7 @@
-"""dip bench: VIN dips from 5.0 V and comes back. FAULT's low intervals over the whole run, and
-VOUT's error from 3.3 V after FAULT's last release (or, where FAULT never fell, from the dip's
-start: FAULT high says that the rail is good). DO's intervals and the longest time that DO stayed
+"""dip bench: after a power-up, VIN dips from 5.0 V and comes back. From t_settled (before the
+dip, where the run must be regulated): FAULT's low intervals, and VOUT's error from 3.3 V after
+FAULT's last release (or, where FAULT never fell, from the dip's start: FAULT high says that the
+rail is good). DO's intervals and the longest time that DO stayed
 clear between two of them are printed for the release delay's sizing."""
 from pathlib import Path
 
@@ -28,7 +29,9 @@ def measure(run: Path) -> dict[str, float]:
     meta = read_meta(run / "dip_meta.txt", "intervals")
     data = load_tran(raw, ["v(vin)", "v(vout)", "v(fault)", "v(xdut.do)"], meta["tstop_s"],
                      "intervals")
-    t, vout, fault = data["time"], data["v(vout)"], data["v(fault)"]
+    keep = data["time"] >= meta["t_settled"]
+    t, vout, fault = data["time"][keep], data["v(vout)"][keep], data["v(fault)"][keep]
+    vin, do = data["v(vin)"][keep], data["v(xdut.do)"][keep]
     t_dip = meta["t_dip"]
     start = t <= t_dip
     # the run counts only from a regulated start: FAULT high and VOUT inside the band
@@ -45,7 +48,7 @@ def measure(run: Path) -> dict[str, float]:
         t_from = t_dip
     after = t >= t_from
     err = float(np.max(np.abs(vout[after] - VNOM)) / VNOM * 100.0)
-    n_do, gap = do_gaps(t, data["v(xdut.do)"], data["v(vin)"])
+    n_do, gap = do_gaps(t, do, vin)
     return {"intervals": float(n), "vout_error_pct": err,
             "t_release_us": (t_from - meta["t_end"]) * 1e6 if n else 0.0,
             "do_intervals": float(n_do), "do_gap_max_us": gap * 1e6,

@@ -1,4 +1,5 @@
-"""lostref and lostbias benches: a reference or the bias current is lost while the regulator runs.
+"""lostref and lostbias benches: after a power-up, a reference or the bias current is lost while the
+regulator runs; it must be regulated from t_settled to the loss.
 low_after_us is the time from the loss's start to the last moment at which FAULT stood at or above
 0.4 V: FAULT pulled low by then and held to the run's end. Where FAULT stands at or above 0.4 V at
 the run's last point, it was never held low, and the figure is the whole time to the run's end."""
@@ -18,7 +19,8 @@ def measure(run: Path) -> dict[str, float]:
     raw = run / "lost.raw"
     meta = read_meta(run / "lost_meta.txt", "low_after_us")
     data = load_tran(raw, ["v(vout)", "v(fault)"], meta["tstop_s"], "low_after_us")
-    t, vout, fault = data["time"], data["v(vout)"], data["v(fault)"]
+    keep = data["time"] >= meta["t_settled"]
+    t, vout, fault = data["time"][keep], data["v(vout)"][keep], data["v(fault)"][keep]
     t0 = meta["t_lose"]
     before = t <= t0
     # the run counts only from a regulated start: FAULT high and VOUT inside the band

@@ -24,7 +24,8 @@ def dip_run(tmp_path, fault, do=None, cut_us=None):
                                      "v(xdut.do)": sampled(do, g)[keep]})
     write_meta(tmp_path / "dip_meta.txt", {"tstop_s": DIP["tstop_us"] * 1e-6,
                                            "t_dip": DIP["t_dip_us"] * 1e-6,
-                                           "t_end": DIP["t_end_us"] * 1e-6})
+                                           "t_end": DIP["t_end_us"] * 1e-6,
+                                           "t_settled": DIP["t_settled_us"] * 1e-6})
     return tmp_path
 
 
@@ -59,7 +60,14 @@ def test_dip_low_at_the_end_is_an_error(tmp_path):
 
 def test_dip_not_regulated_at_the_start_is_an_error(tmp_path):
     with pytest.raises(MeasureError, match="does not start regulated"):
-        dip.measure(dip_run(tmp_path, [[0, 0.05], [1, 3.3], [802, 3.3]]))
+        dip.measure(dip_run(tmp_path, [[0, 0.05], [160, 0.05], [161, 3.3], [802, 3.3]]))
+
+
+def test_dip_power_up_before_t_settled_is_not_counted(tmp_path):
+    # FAULT low through the power-up and released before t_settled: no interval of the dip's
+    c = DIP["one_interval"]
+    fault = [[0, 0.05], [100, 0.05], [101, 3.3]] + [p for p in c["fault"] if p[0] > 101]
+    assert dip.measure(dip_run(tmp_path, fault, c["do"]))["intervals"] == c["intervals"]
 
 
 def test_dip_truncated_run_fails(tmp_path):
@@ -74,7 +82,8 @@ def lost_run(tmp_path, fault, cut_us=None):
                                       "v(vout)": sampled(LOST["vout"], g)[keep],
                                       "v(fault)": sampled(fault, g)[keep]})
     write_meta(tmp_path / "lost_meta.txt", {"tstop_s": LOST["tstop_us"] * 1e-6,
-                                            "t_lose": LOST["t_lose_us"] * 1e-6})
+                                            "t_lose": LOST["t_lose_us"] * 1e-6,
+                                            "t_settled": LOST["t_settled_us"] * 1e-6})
     return tmp_path
 
 
@@ -87,7 +96,14 @@ def test_lost_low_after(tmp_path, name):
 
 def test_lost_not_regulated_at_the_start_is_an_error(tmp_path):
     with pytest.raises(MeasureError, match="does not start regulated"):
-        lost.measure(lost_run(tmp_path, [[0, 0.04], [400, 0.04]]))
+        lost.measure(lost_run(tmp_path, [[0, 0.04], [70, 0.04], [71, 3.3], [400, 3.3]]))
+
+
+def test_lost_power_up_before_t_settled_is_not_counted(tmp_path):
+    # FAULT low through the power-up and released before t_settled
+    fault = [[0, 0.04], [30, 0.04], [31, 3.3]] + [p for p in LOST["held"]["fault"] if p[0] > 31]
+    fig = lost.measure(lost_run(tmp_path, fault))
+    assert fig["low_after_us"] == pytest.approx(LOST["held"]["low_after_us"], abs=0.01)
 
 
 def test_lost_garbled_raw_fails(tmp_path):

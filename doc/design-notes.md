@@ -773,3 +773,18 @@ datasheet tells the user what to add.
   (DO to FAULT took 142 to 216 ns in the dip runs); the amplifier's share was not taken apart.
 - **Fix**: the NOR's pull-downs w=4 l=0.5: 1.945 us there (same command). The falling path only;
   the release still runs through RD.
+
+## lost_bias at ss_hot: a run that did not start regulated
+- **What**: `signoff sim ... lostbias --corner ss_hot` gave no figure: FAULT was low at t = 0, with
+  OT set at 125 C and the sensor's core 5% over its current. A copy of the same deck with more
+  nodes saved started with OT clear and FAULT high; a plain operating point of it fell back from
+  gmin and source stepping to a transient one, with FAULT low and OT clear.
+- **Cause**: the regulator holds several latches (the flag, the undervoltage comparator, OT, the
+  release capacitor); ngspice's search for the operating point, which a change of the save list
+  alone steers, lands in one of their states, not in the one a die powers up in. A power-up at
+  125 C never set OT: startup at ss_hot and ff_hot releases FAULT once with no later edge
+  (`signoff sim ... startup --corner ss_hot,ff_hot`).
+- **Fix**: the dip, lostref and lostbias benches power the regulator up from 0 V (5 V in 10 us)
+  and require it regulated from 50 us before the event; their posts count from there. lost_bias
+  6.7 to 8.7 us, lost_reference 0.66 to 4.9 us, dip one interval at every point (`signoff sim
+  ... lostbias lostref dip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`).
