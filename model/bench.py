@@ -2,7 +2,8 @@
 
 In $SIGNOFF_DIR it compiles model/ldo.va, extracts the model's corner parameters from block decks
 (the kit's unit resistor, the detector's string and trip, the pass stage's sense ratio, and its
-resistance with the error amplifier driving it as at the dropout point), then runs the flag bench's
+resistance with the error amplifier driving it as at the dropout point; the over-temperature
+sensor's trip and hysteresis from the otsense bench's deck, the sensor alone), then runs the flag bench's
 deck at 50 mA on the model and on the transistors and prints vl_error_pct with the two VLs and
 every parameter. The parameters come from the blocks, never from the assembled regulator, so that
 an assembly that does not behave as its blocks say shows as an error here.
@@ -18,7 +19,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from measure import flag
+from measure import flag, otsense
 from measure.common import MeasureError, emit
 from model import extract
 
@@ -260,8 +261,8 @@ def read_trip(folder: Path) -> tuple[float, float]:
     return flag.static(vl1, vl2, r1, r2), flag.static(vh1, vh2, r1, r2)
 
 
-def extract_corner(work: Path, header: str, netlist: str,
-                   temp_c: float) -> tuple[dict[str, float], dict[str, float]]:
+def extract_corner(work: Path, header: str, netlist: str, temp_c: float,
+                   vdd: float) -> tuple[dict[str, float], dict[str, float]]:
     """Every model parameter of this corner from the block decks; also the figures behind them."""
     unit = extract.UNIT
     ngspice(UNIT_DECK.format(header=header, cell=unit["cell"], l=unit["l"]), work, "unit")
@@ -303,15 +304,34 @@ def extract_corner(work: Path, header: str, netlist: str,
     vl_det, vh_det = read_trip(work)
     cmp = extract.comparator(vl_det, vh_det, istr, ru, st["ron_mp3"])
 
+    ngspice(otsense_deck(header, netlist, vdd), work / "otsense", "otsense")
+    ot = otsense.measure(work / "otsense")
+
     params = {"res_corner": rc, "pf": pf, "ksense": se["ksense"], "isns0": se["isns0"],
               "mirror": st["mirror"], "ifix": st["ifix"], "ron_mp3": st["ron_mp3"],
-              "vos_do": cmp["vos_do"], "vhys_do": max(cmp["own_hyst"], extract.VHYS_MIN)}
+              "vos_do": cmp["vos_do"], "vhys_do": max(cmp["own_hyst"], extract.VHYS_MIN),
+              "ot_trip": ot["trip_c"], "ot_hys": ot["hyst_c"]}
     shown = {"ru_ohm": ru, "rpass_ohm": pp["rpass"], "vgate_v": pp["vgate"],
              "rpass_floor_ohm": pfl["rpass"], "vgate_floor_v": pfl["vgate"],
              "ksense_10ma": se["ksense_10ma"], "ksense_50ma": se["ksense_50ma"],
              "istr_50ma_ua": 1e6 * istr, "det_vl_mv": 1e3 * vl_det, "det_vh_mv": 1e3 * vh_det,
              "cmp_own_hyst_mv": 1e3 * cmp["own_hyst"]}
     return params, shown
+
+
+def otsense_deck(header: str, netlist: str, vdd: float) -> str:
+    """benches/otsense.sp on the sign-off's netlist: the sensor alone, with the bias cell and
+    fault_output, its temperature stepped by the deck itself."""
+    body = (ROOT / "benches" / "otsense.sp").read_text()
+    cells = [".include cells/bias.spice", ".include cells/ot_sensor.spice",
+             ".include cells/fault_output.spice"]
+    if any(c not in body for c in cells) or ".include benches/board.inc" not in body:
+        raise BenchError("benches/otsense.sp no longer includes its cells and benches/board.inc")
+    for c in cells[1:]:
+        body = body.replace(c + "\n", "")
+    body = body.replace(cells[0], f".param vdd={vdd:g}\n.include {header}\n.include {netlist}")
+    return body.replace(".include benches/board.inc",
+                        f".include {(ROOT / 'benches' / 'board.inc').resolve()}")
 
 
 def pass_deck(header, netlist, fb: float, out: str) -> str:
@@ -347,7 +367,7 @@ def bench() -> dict[str, float]:
         if not p.is_file():
             raise BenchError(f"{p}: no such file")
     osdi = compile_model(work)
-    params, shown = extract_corner(work / "extract", str(header), str(netlist), temp_c)
+    params, shown = extract_corner(work / "extract", str(header), str(netlist), temp_c, vdd)
 
     body = (ROOT / "benches" / "flag.sp").read_text()
     card = extract.model_card("ldo_va", params)

@@ -33,7 +33,7 @@ UNIT = {"cell": "sky130_fd_pr__res_high_po_1p41", "w": 1.41, "l": 5.52, "n0": 2,
 # unity ratio, after MP3's share is taken off) is near zero, so the model takes at least this.
 VHYS_MIN = 0.2e-3
 
-PASS_TT = {"rpass": 2.1783, "ptc1": 1.570e-3, "ptc2": -2.171e-6}
+PASS_TT = {"rpass": 2.2015, "ptc1": 1.615e-3, "ptc2": -2.137e-6}
 
 
 def figures(path: Path, names: list[str], figure: str) -> dict[str, float]:

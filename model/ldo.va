@@ -30,9 +30,9 @@ parameter real g_aw = 1e-4;               // S, anti-windup: holds the drive wit
 parameter real v_aw = 10e-3;              // V
 
 // PASS ELEMENT
-parameter real rpass = 2.1783;            // ohm at 27 C, VIN 3.3 V, 50 mA, FB at dropout: model.bench --pass-tc, tt
-parameter real ptc1 = 1.570e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt
-parameter real ptc2 = -2.171e-6;          // 1/K^2: the same runs
+parameter real rpass = 2.2015;            // ohm at 27 C, VIN 3.3 V, 50 mA, FB at dropout: model.bench --pass-tc, tt
+parameter real ptc1 = 1.615e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt
+parameter real ptc2 = -2.137e-6;          // 1/K^2: the same runs
 parameter real ilim = 0.11286;            // A, output current limit: ilimit bench, tt (112.86 mA)
 
 // SENSE AND STRING CURRENT
@@ -76,8 +76,8 @@ parameter real k_uv = 1.5;                // positive feedback loop gain, as k_d
 parameter real tau_uv = 50e-9;            // s, state time constant
 
 // OVER-TEMPERATURE SENSOR
-parameter real ot_trip = 155.0;           // C, rising trip: otsense bench, tt
-parameter real ot_hys = 22.0;             // C, rising trip less release: otsense bench, tt
+parameter real ot_trip = 156.43;          // C, rising trip: `signoff sim ... model --corner tt`
+parameter real ot_hys = 13.9;             // C, rising trip less release: the same run
 parameter real k_ot = 1.5;                // positive feedback loop gain, as k_do
 parameter real tau_ot = 50e-9;            // s, state time constant
 
