@@ -7,7 +7,9 @@ The compiled model (model/ldo.va, its typical-corner defaults) runs the flag ben
 at VIN 5.0 V and ESR 50 mohm, for 20 loads from 0.1 to 50 mA, log spaced, at -40, 0, 27, 85 and
 125 C; at most 3 ngspice at once. It writes doc/threshold_curve.csv (a failed point is a row whose
 status is the error) and doc/threshold_curve.png (VIN - VOUT against load, one colour a
-temperature). The CSV holds fixed points and rounded figures only, so that a fresh clone
+temperature), on which the model's over-temperature trip and release (its ot_trip and ot_hys
+defaults, the otsense bench's figures at tt) stand as a note: above 125 C FAULT is low whatever
+the headroom. The CSV holds fixed points and rounded figures only, so that a fresh clone
 reproduces it byte for byte.
 """
 from __future__ import annotations
@@ -60,6 +62,16 @@ def write_csv(rows: list[dict], path: Path) -> None:
     path.write_text(buf.getvalue())
 
 
+def ot_defaults(va: Path = ROOT / "model" / "ldo.va") -> tuple[float, float]:
+    """The model's over-temperature trip and hysteresis, in C, from its parameter defaults."""
+    import re
+
+    found = dict(re.findall(r"^parameter real (ot_trip|ot_hys) = ([-+0-9.eE]+);", va.read_text(), re.M))
+    if set(found) != {"ot_trip", "ot_hys"}:
+        raise MeasureError(f"{va}: no ot_trip or ot_hys default")
+    return float(found["ot_trip"]), float(found["ot_hys"])
+
+
 def plot(rows: list[dict], path: Path) -> None:
     import matplotlib
     matplotlib.use("Agg")
@@ -79,6 +91,11 @@ def plot(rows: list[dict], path: Path) -> None:
     ax.set_title("Model threshold curve: VL (solid), VH (dashed), dropout (dotted)", fontsize=9)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8, loc="upper left")
+    trip, hys = ot_defaults()
+    ax.text(0.98, 0.03, f"over-temperature (model, tt): FAULT low above {trip:.1f} C,\n"
+            f"released below {trip - hys:.1f} C, whatever the headroom",
+            transform=ax.transAxes, ha="right", va="bottom", fontsize=7,
+            bbox={"facecolor": "white", "edgecolor": "0.7"})
     fig.tight_layout()
     fig.savefig(path, metadata={"Software": None})
 
