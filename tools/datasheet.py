@@ -29,6 +29,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 from measure.common import MeasureError, load_raw  # noqa: E402
 from results_table import rows_of, table_rows  # noqa: E402
+from threshold_curve import ot_defaults  # noqa: E402
 
 DOC = ROOT / "doc"
 CONFIG = "signoff/mobilerailguard.toml"
@@ -511,8 +512,12 @@ def main(argv: list[str]) -> None:
         if r["iload_ma"] == top:
             out.append(f"| {r['temp_c']:g} | {r['iload_ma']:g} | {fmt(r['vl_mv'], 4)} | "
                        f"{fmt(r['vh_mv'], 4)} | {fmt(r['dropout_mv'], 4)} | {r['status']} |")
+    ot_trip, ot_hys = ot_defaults()
     out += ["", f"The rows at {top:g} mA of the curve's {len(th)} points; doc/threshold_curve.csv "
-            "holds them all.", "",
+            "holds them all. Above them in temperature the over-temperature trip takes over: in "
+            f"the model FAULT falls at {fmt(ot_trip, 4)} C and is released at "
+            f"{fmt(ot_trip - ot_hys, 4)} C whatever the headroom (its ot_trip and ot_hys, the "
+            "otsense bench's figures at tt; application note \"Over-temperature\").", "",
             "### Load step (run 1, regulation bench, tt)", "",
             f"![load step]({step_png})", "",
             f"VOUT from {fmt(step['vout_min_v'], 4)} to {fmt(step['vout_max_v'], 4)} V over the run "
