@@ -23,15 +23,19 @@ Xdut VINS 0 VREF NB PB OT ot_sensor
 Xfo VIN 0 0 0 OT FAULT fault_output
 
 * STARTING STATE
-* The comparator's output and OT, held during the operating point and released at the transient.
-* Clear: OUT at 0.6 V, its low level, a little above the pair's tail (0.1 to 0.5 V), so that the
-* operating point does not drive the pair backwards (OUT at 0 V pulled the tail down and the first
-* microseconds set OT at any temperature above the release). Set: OUT and OT at VIN.
-.ic v(xdut.out)={ot0*vdd + (1 - ot0)*0.6} v(ot)={ot0*vdd}
+* The comparator's output, the NOR's output X (which drives the hysteresis switch) and OT, held
+* during the operating point and released at the transient. Clear: OUT at 0.6 V, its low level, a
+* little above the pair's tail (0.1 to 0.5 V), so that the operating point does not drive the pair
+* backwards (OUT at 0 V pulled the tail down and the first microseconds set OT at any temperature
+* above the release); X at VIN. Set: OUT and OT at VIN, X at 0 V. X must be held too: left free,
+* the operating point at ss and VIN 5.5 V put it low under OT held at 0 V, with RTH in the string,
+* and OT set within 0.2 us of the release at 145 C, under the trip.
+.ic v(xdut.out)={ot0*vdd + (1 - ot0)*0.6} v(ot)={ot0*vdd} v(xdut.x)={(1 - ot0)*vdd}
 
 * CONTROL
 * ngspice has one temperature a run: each run sets it, starts in the state under test and lasts
-* 100 us; OT at the run's end says on which side of the threshold the temperature lies.
+* 100 us in steps of at most 50 ns (one 50 us step once let OT and FAULT both move inside it); OT
+* at the run's end says on which side of the threshold the temperature lies.
 * Rising trip: started clear, bisected between 100 and 190 C, eight halvings (0.35 C). Release:
 * started set, between 60 C and the highest temperature that left OT clear, eight halvings. Then
 * iq (27 C, clear), 125 C (clear) and the delay run, 2 C above the rising bracket, started clear.
@@ -41,7 +45,7 @@ Xfo VIN 0 0 0 OT FAULT fault_output
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+save v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
 
 * RISING TRIP
 set lo = 100
@@ -62,8 +66,8 @@ while $k < 10
   alterparam ot0=0
   reset
   option temp=$tc
-  tran 0.05u 100u
-  write otsense_rise{$k}.raw v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+  tran 0.05u 100u 0 0.05u
+  write otsense_rise{$k}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
   if $k > 1
     if up
@@ -102,8 +106,8 @@ while $k < 10
   alterparam ot0=1
   reset
   option temp=$tc
-  tran 0.05u 100u
-  write otsense_fall{$k}.raw v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+  tran 0.05u 100u 0 0.05u
+  write otsense_fall{$k}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
   if $k > 1
     if up
@@ -143,8 +147,8 @@ while $k < 3
   alterparam ot0=0
   reset
   option temp=$tc
-  tran 0.05u 100u
-  write otsense_{$run}.raw v(vin) v(ot) v(xdut.out) v(fault) i(vsen)
+  tran 0.05u 100u 0 0.05u
+  write otsense_{$run}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   setplot new
   let temp_c = $tc
   let ot_start = 0

@@ -45,15 +45,15 @@ XMNH RTF X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 XMP1_1 MP1S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror: three segments w=5 l=4 (L = 12, 60 um^2) in strong inversion, aimed at 0.5% sigma (the 30 samples give a trip sigma of 4.4 C, more than planned); no segment over l=4 (the kit's model stops at 168 C for W >= 2, L >= 8)
 XMP1_2 MP1S2 PG MP1S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP1_3 P1 PG MP1S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP1C PG PC P1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide-swing cascode: MP1 and MP2 see the same VSD at any VIN
+XMP1C PG PC P1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide-swing cascode: MP1 and MP2 see the same VSD at any VIN. l=4: at l=2, MP2C's impact ionisation (up to 2.5 V of VSD) fed MA 78 nA more than MB (ss, 145 C, VIN 5.5 V) and tripped OT at 125 C
 XMP2_1 MP2S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MP1's twin, into MA's diode
 XMP2_2 MP2S2 PG MP2S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP2_3 P2 PG MP2S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2C NG PC P2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP2C NG PC P2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMP4_1 MP4S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ a quarter copy, cascoded, into NC's diode: its share of RT's current is part of the trip, so it is cascoded like the core
 XMP4_2 MP4S2 PG MP4S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMP4_3 P4 PG MP4S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMP4C NC PC P4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=2 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMP4C NC PC P4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMCD NC NC VP GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NC's diode, narrow and long: one VGS of strong inversion above VP, about 0.4 V over MBC's own VGS
 XMP3_1 MP3S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ a quarter copy, not cascoded (it starts the cascode bias): NL, the NMOS bias of the tail and of PC
 XMP3_2 MP3S2 PG MP3S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08

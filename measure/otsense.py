@@ -6,7 +6,8 @@ temperature that left OT clear and the lowest that set it, over the runs started
 190 C); the release likewise over the runs started set (60 C to the trip). The bracket is made here
 from the runs themselves, not taken from the deck's own bisection. A run that does not start in its
 stated state, a missing or damaged run, a bracket that is not ordered, wider than 0.5 C or not
-closed by its end runs is an error, never a figure."""
+closed by its end runs is an error, never a figure. fault_delay_us runs from OT passing a tenth of
+VIN on its way up to FAULT's fall through 1.65 V, on a run 2 C above the trip started clear."""
 from pathlib import Path
 
 import numpy as np
@@ -14,9 +15,10 @@ import numpy as np
 from measure.common import MeasureError, crossings, load_tran, main, read_meta, window_mean
 
 FAULT_LEVEL = 1.65
+OT_START = 0.1     # OT's rise: where it passes this share of VIN
 RUNS = 10          # per search: the two ends, then eight halvings
 BRACKET_C = 0.5    # the widest bracket that gives a figure
-TRACES = ["v(vin)", "v(ot)", "v(xdut.out)", "v(fault)", "i(vsen)"]
+TRACES = ["v(vin)", "v(ot)", "v(xdut.out)", "v(xdut.x)", "v(fault)", "i(vsen)"]
 
 
 def load_run(run: Path, name: str, figure: str) -> dict:
@@ -29,8 +31,9 @@ def load_run(run: Path, name: str, figure: str) -> dict:
     data = load_tran(raw, TRACES, meta["tstop_s"], figure)
     half = data["v(vin)"] / 2
     want_set = meta["ot_start"] > 0.5
-    for trace in ("v(ot)", "v(xdut.out)"):
-        started_set = data[trace][0] > half[0]
+    # OT and OUT are high when set; X, the NOR's output that drives the hysteresis switch, is low
+    for trace, high_when_set in (("v(ot)", True), ("v(xdut.out)", True), ("v(xdut.x)", False)):
+        started_set = (data[trace][0] > half[0]) == high_when_set
         if started_set != want_set:
             raise MeasureError(f"{raw}: {trace} starts at {data[trace][0]:.3g} V, not "
                                f"{'set' if want_set else 'clear'} as the run asks "
@@ -90,7 +93,9 @@ def measure(run: Path) -> dict[str, float]:
         raise MeasureError(f"{dly['raw']}: the delay run must start clear above the trip "
                            "(figure fault_delay_us)")
     t, vin = dly["time"], dly["v(vin)"]
-    ups = crossings(t, dly["v(ot)"] - vin / 2, 0.0, "rise")
+    # OT's rise is timed where it leaves its low rail (a tenth of VIN): fault_output's NOR answers
+    # at an NMOS threshold, before OT is half-way up, so FAULT may fall before OT reaches VIN/2
+    ups = crossings(t, dly["v(ot)"] - OT_START * vin, 0.0, "rise")
     if not ups:
         raise MeasureError(f"{dly['raw']}: OT never rises above the trip (figure fault_delay_us)")
     falls = [tc for tc in crossings(t, dly["v(fault)"], FAULT_LEVEL, "fall") if tc >= ups[0]]

@@ -76,8 +76,8 @@ parameter real k_uv = 1.5;                // positive feedback loop gain, as k_d
 parameter real tau_uv = 50e-9;            // s, state time constant
 
 // OVER-TEMPERATURE SENSOR
-parameter real ot_trip = 156.43;          // C, rising trip: `signoff sim ... model --corner tt`
-parameter real ot_hys = 13.9;             // C, rising trip less release: the same run
+parameter real ot_trip = 156.78;          // C, rising trip: `signoff sim ... otsense --corner tt`
+parameter real ot_hys = 13.95;            // C, rising trip less release: the same run
 parameter real k_ot = 1.5;                // positive feedback loop gain, as k_do
 parameter real tau_ot = 50e-9;            // s, state time constant
 

@@ -18,18 +18,21 @@ TSTOP = CASE["tstop_us"]
 
 
 def write_run(folder, name, temp_c, start_set, end_set=None, ot=None, out=None, fault=None,
-              iq=None, cut_us=None, nan=False):
-    """One run: OT (and OUT) from its start state to its end state at 50 us, unless given."""
+              iq=None, cut_us=None, nan=False, x=None):
+    """One run: OT (and OUT) from its start state to its end state at 50 us, unless given; X, the
+    NOR's output, is OT's complement unless given."""
     if ot is None:
         a, b = (VIN if start_set else 0.0), (VIN if end_set else 0.0)
         ot = [[0, a], [50, a], [50.5, b], [TSTOP, b]]
     out = out or ot
+    x = x or [[t, VIN - v] for t, v in ot]
     fault = fault or [[0, 3.3], [TSTOP, 3.3]]
     iq = iq or [[0, 4.0], [TSTOP, 4.0]]
-    g = grid([ot, out, fault, iq], TSTOP, 2001)
+    g = grid([ot, out, x, fault, iq], TSTOP, 2001)
     keep = g <= (cut_us or TSTOP)
     traces = {"time": g[keep] * 1e-6, "v(vin)": np.full(keep.sum(), VIN),
               "v(ot)": sampled(ot, g)[keep], "v(xdut.out)": sampled(out, g)[keep],
+              "v(xdut.x)": sampled(x, g)[keep],
               "v(fault)": sampled(fault, g)[keep], "i(vsen)": sampled(iq, g)[keep] * 1e-6}
     if nan:
         traces["v(ot)"][len(traces["v(ot)"]) // 2] = np.nan
@@ -87,6 +90,14 @@ def test_comparator_output_not_in_its_state_is_an_error(tmp_path):
         otsense.measure(bench(tmp_path, rise2=dict(ot=ot, out=[[0, VIN], [TSTOP, 0.0]])))
 
 
+def test_hysteresis_switch_not_in_its_state_is_an_error(tmp_path):
+    # a rise run held clear at OT and OUT, but with X low: RTH in the string, as the operating
+    # point left it at ss, VIN 5.5 V, before X was held too
+    ot = [[0, 0.0], [TSTOP, 0.0]]
+    with pytest.raises(MeasureError, match="xdut.x"):
+        otsense.measure(bench(tmp_path, rise2=dict(ot=ot, x=[[0, 0.0], [TSTOP, VIN]])))
+
+
 def test_missing_run_is_an_error(tmp_path):
     with pytest.raises(MeasureError, match="rise7"):
         otsense.measure(bench(tmp_path, skip=("rise7",)))
@@ -123,6 +134,14 @@ def test_unordered_runs_are_an_error(tmp_path):
 def test_iq_run_with_ot_set_is_an_error(tmp_path):
     with pytest.raises(MeasureError, match="iq_ua"):
         otsense.measure(bench(tmp_path, iq=dict(end_set=True)))
+
+
+def test_delay_from_ots_start_when_fault_falls_before_ot_is_half_way(tmp_path):
+    # OT creeps up over 100 ns; FAULT falls at 20.06 us, while OT is at 2 V, under VIN/2
+    ot = [[0, 0], [20.0, 0], [20.1, 5.0], [100, 5.0]]
+    fault = [[0, 3.3], [20.05, 3.3], [20.07, 0.0], [100, 0.0]]
+    fig = otsense.measure(bench(tmp_path, delay=dict(ot=ot, fault=fault)))
+    assert fig["fault_delay_us"] == pytest.approx(20.0597 - 20.01, abs=2e-3)
 
 
 def test_delay_without_fault_is_an_error(tmp_path):
