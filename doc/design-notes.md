@@ -784,8 +784,11 @@ datasheet tells the user what to add.
   alone steers, lands in one of their states, not in the one a die powers up in. A power-up at
   125 C never set OT: startup at ss_hot and ff_hot releases FAULT once with no later edge
   (`signoff sim ... startup --corner ss_hot,ff_hot`).
+  At ss and VIN 5 V the sensor's release then lay under 125 C (entry "OT at 125 C at ss and VIN
+  5.5 V" below), so both of its states held there and the search could pick either.
 - **Fix**: the dip, lostref and lostbias benches power the regulator up from 0 V (5 V in 10 us)
-  and require it regulated from 50 us before the event; their posts count from there. lost_bias
+  and require it regulated from 50 us before the event; their posts count from there. The
+  sensor's impact ionisation was repaired after (same entry). lost_bias
   6.7 to 8.7 us, lost_reference 0.66 to 4.9 us, dip one interval at every point (`signoff sim
   ... lostbias lostref dip --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`).
 
@@ -900,3 +903,83 @@ where the old mirror's (4 uS) did not.
 - fault_delay, a stretch row, 2.011 us at ff_hot, 10 mA: see "FAULT delay over 2 us again at
   ff_hot, 10 mA" (1.945 us after the NOR's pull-downs were widened).
 - The other benches ran in the whole sign-off after the merge (README, results table).
+
+## ot_sensor: the first cut
+Schematic; `S` stands for `signoff sim signoff/mobilerailguard.toml`, every run with `--samples 0`
+unless said, 2026-12-24. The cell is the plan's (design notes, part 1): MA one unit w=40 l=4, MB
+eight units, bodies at GND; RP 5 and RT 23 units of res_high_po_0p35 l=20 (the reviewer's 26/5
+became 23/5 because NC's quarter copy also flows in RT: VP = 2.25*I*RT), RTH one unit (4.3% of
+RT) shorted by MNH while OT = 0; a wide-swing cascoded PMOS mirror of three l=4 segments a device;
+MB's drain cascoded by MBC; comparator with its tail from the core; a NOR of the comparator and
+the bias check, and an inverter to OT.
+- **Stack segments named after their cascode**: ngspice stopped with "device already exists" for
+  XMP1C. Cause: segments XMP1a..c, and ngspice names are case-blind. Fix: segments XMP1_1..3.
+- **Bisection read every run as set**: `let up = a > b` in the control block. Cause: `>` is
+  output redirection in ngspice commands. Fix: `gt`. A string test (`if $run eq iq`) did not
+  work either, so the last three runs are a numeric loop.
+- **The trip read the release**: with `.ic v(xdut.out)=0` the first cut gave trip 148.2 C and
+  release 142.5 C at tt (6 C of hysteresis against about 18 C expected). Cause: OUT held at 0 V,
+  under the pair's tail node, drives MC2 backwards during the operating point; the tail is pulled
+  to 0.1 V, MC1 and the load conduct hard, and the first microseconds of the transient set OT,
+  which the hysteresis then holds at any temperature above the release. A DC sweep of VREF at
+  145 C showed the comparator itself sound (trip at VP = VREF - 6 mV). Fix: OUT starts at 0.6 V,
+  its own low level, above the tail (0.1 to 0.5 V).
+- **Trip 173.5 C** with RT = 21 units (scratch run of the bench at tt). Fix: RT = 23: 156.4 C.
+- **Current 4.4 uA** at 27 C with half-current copies for NC, NL and PC and a core-sized tail.
+  Fix: quarter copies and a half-current tail: 3.25 uA.
+- **VP steepens above 160 C**: 2.5 mV/K to 150 C, 3.8 mV/K from 150 to 170 C (tt, op); MB's
+  current and its cascode's differ by 23 nA at 170 C (read as the large devices' leakage, not
+  taken apart). It
+  lies in every corner's bisection; it narrows the hysteresis near 170 C.
+- **The 125 C and hot runs' current is noisy** (1 to 7 uA between steps at 0.05 us, nV on the kit's
+  internal body nodes); iq_ua is the mean over the run's second half, at 27 C, where it is clean.
+- **One otsense run stalled** under `S otsense --corner tt` (over 10 minutes in the 190 C run);
+  the same run.sp by hand took 27 s, and every later run finished. Not reproduced.
+
+## OT at 125 C at ss and VIN 5.5 V
+- **What**: the otsense bench at VIN 3.0, 4.4 and 5.5 V put the rising trip at 160.3, 149.0 and
+  125.1 C at ss (`S otsense --corner ss_hot --at vdd=3.0,4.4,5.5`): at the highest VIN the sensor
+  tripped at 125 C, where it must stay clear. At tt the trip moved 156.1 to 160.3 C.
+- **Cause**: impact ionisation in MP2C, the PMOS cascode above MA's diode, which takes the whole
+  supply less a VSG and the core's gate (2.5 V of VSD at VIN 5.5 V) while its twin MP1C above the
+  PMOS diode takes a few hundred millivolts. At l=2 its substrate current, 78 nA at ss, 145 C,
+  VIN 5.5 V (an operating point with the devices' isub printed), flowed into MA's diode on top of
+  the 0.92 uA that the mirror gives both branches: MA ran 9% over MB and the core's current rose
+  with VIN. The first hand runs missed it: without signoff's start-up file (`set ngbehavior=hsa`)
+  the kit's model gives a different figure, so hand runs of these decks now use that file.
+- **Fix**: the three PMOS cascodes l=4: trip 155.4 to 161.7 C over VIN 3.0 to 5.5 V at ss, 156.1
+  to 162.4 C at ff (`S otsense --corner ss_hot,ff_hot --at vdd=3.0,5.5`), 156.4 to 156.8 C over the
+  five corners.
+
+## otsense: the hysteresis switch's node free at the start
+- **What**: while chasing the trip at ss, VIN 5.5 V, a run started clear at 145 C set OT within
+  0.2 us; the bench held OUT and OT by `.ic` but not X, the NOR's output that drives the hysteresis
+  switch, so the operating point could leave RTH in the string under a clear OT.
+- **Cause**: that run's trip was the impact ionisation above, not the start; but a run can begin
+  with X in the other state and the post would not see it.
+- **Fix**: X is held too, and the post refuses a run whose X does not start in the stated state
+  (tests/test_otsense.py).
+
+## otsense: FAULT's delay read inside one time step
+- **What**: over 30 mismatch samples at tt, sample 12 gave no figure: "FAULT never falls after OT
+  rises" (`S otsense --corner tt --samples 30`). ngspice had taken one 49 us step across the
+  whole edge, and then, at 50 ns steps, OT and FAULT moved within one step: FAULT, which the NOR
+  pulls at an NMOS threshold, crossed 1.65 V before OT reached VIN/2.
+- **Fix**: steps of at most 50 ns, and the delay timed from OT leaving its rail (a tenth of VIN):
+  30 samples 0.034 to 0.082 us, trip 149.8 to 164.5 C (sigma 3.94 C), OT clear at 125 C in all.
+
+## ot_sensor: final figures
+| figure | value | command |
+|---|---|---|
+| ot_trip, five corners | 156.43 to 156.78 C | `S otsense --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` |
+| ot_hysteresis, five corners | 13.57 to 13.95 C | same |
+| trip over VIN 3.0 to 5.5 V | 155.4 to 161.7 C (ss), 156.4 to 162.4 C (ff) | `S otsense --corner ss_hot,ff_hot --at vdd=3.0,5.5` |
+| ot_clear_125, five corners and 30 samples | 0 | the two commands above and `S otsense --corner tt --samples 30` |
+| trip over 30 samples, tt | 149.75 to 164.51 C, sigma 3.94 C | `S otsense --corner tt --samples 30` |
+| ot_fault_delay | 0.013 to 0.018 us (corners), 0.034 to 0.082 us (samples) | the same commands |
+| ot_current, tt | 3.29 uA | `S otsense --corner tt` |
+
+Open: the trip's mismatch sigma (3.94 C) is over the plan's 2.7 C; three sigma (11.8 C) still
+leaves the trip inside 140 to 170 C, and no row judges the trip over mismatch. The start-up of the
+sensor alone at -40 C and VIN 3.0 V was not simulated apart: the start-up bench at ss_cold
+releases FAULT once, which needs the sensor clear.
