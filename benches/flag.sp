@@ -172,7 +172,7 @@ while $run <= 4
     set s_vf = "$&ve4"
     set s_vg = "$&ve4"
     set s_rs = 1000
-    set s_t1 = 50e-6
+    set s_t1 = 100e-6
     alterparam pv0 = $&v4
   end
   let run = $run + 1

@@ -26,10 +26,15 @@ def load_run(run: Path, k: int, figure: str):
     raw = run / f"flag_run{k}.raw"
     data = load_tran(raw, NAMES, meta["tstop_s"], figure)
     t, vout, fault = data["time"], data["v(vout)"], data["v(fault)"]
-    if fault[0] < FAULT_LEVEL:
-        raise MeasureError(f"{raw}: FAULT starts low (figure {figure})")
-    if abs(vout[0] - VNOM) > 0.1 * VNOM:
-        raise MeasureError(f"{raw}: VOUT starts at {vout[0]:.4g} V, not regulated (figure {figure})")
+    # the run counts only if it is regulated, FAULT high, over the 50 us before VIN starts to move;
+    # before that FAULT may still be in its release delay after the operating point
+    held = (t >= meta["reg_from"]) & (t <= meta["reg_to"])
+    if not held.any():
+        raise MeasureError(f"{raw}: no points in the regulated window (figure {figure})")
+    if np.any(fault[held] < FAULT_LEVEL):
+        raise MeasureError(f"{raw}: FAULT is low before the fall begins (figure {figure})")
+    if np.any(np.abs(vout[held] - VNOM) > 0.1 * VNOM):
+        raise MeasureError(f"{raw}: VOUT is not regulated before the fall begins (figure {figure})")
     return raw, meta, t, data["v(vin)"] - vout, vout, fault
 
 

@@ -154,7 +154,9 @@ def test_loop_refuses_a_wrong_operating_point(tmp_path, op):
 FLAG = json.loads((CASES / "flag_ramps.json").read_text())
 
 
-def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None):
+def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None, low_until=None):
+    """low_until: FAULT held low from t = 0 to this time in every run (the release delay after an
+    operating point found as a transient one)."""
     c = FLAG
     v0, vlow = c["vin_start"], c["vin_low"]
     # run 4 is the delay run, a 1 V/ms fall like run 1
@@ -175,6 +177,8 @@ def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None):
         fault = np.interp(t, [0, *edges, tstop], [3.3, 3.3, 0.0, 0.0, 3.3, 3.3])
         if drop_fall_in == k:
             fault = np.full_like(t, 3.3)
+        if low_until is not None:
+            fault = np.where(t < low_until, 0.05, fault)
         write_raw(tmp_path / f"flag_run{k}.raw", {"time": t, "v(vin)": vin, "v(vout)": vout,
                                                  "v(fault)": fault})
         write_meta(tmp_path / f"flag_meta{k}.txt",
@@ -197,6 +201,17 @@ def test_flag_extrapolates_to_the_static_thresholds(tmp_path):
     assert fig["fault_delay_us"] == pytest.approx(1e6 * c["lag_k"] * np.sqrt(r1) / r1, rel=0.01)
     # the readings at each rate are wider than the static hysteresis, as the lag makes them
     assert fig["hyst_rate2_mv"] > fig["hyst_mv"] and fig["hyst_rate3_mv"] > fig["hyst_mv"]
+
+
+def test_flag_low_while_released_after_the_operating_point_counts(tmp_path):
+    # FAULT low for its release delay after t = 0, high through the 50 us before the fall
+    fig = flag.measure(flag_runs(tmp_path, low_until=20e-6))
+    assert fig["vl_mv"] == pytest.approx(1e3 * FLAG["vl0"], abs=0.01)
+
+
+def test_flag_low_in_the_regulated_window_is_an_error(tmp_path):
+    with pytest.raises(MeasureError, match="FAULT is low before the fall begins"):
+        flag.measure(flag_runs(tmp_path, low_until=160e-6))
 
 
 def test_flag_missing_fall_is_an_error(tmp_path):
