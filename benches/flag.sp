@@ -82,10 +82,13 @@ while $run <= 4
     let tmax = 2e-5/rs
   end
   if $run = 4
-*   the run ends after the fall's hold; its rise is not simulated
+*   the run ends after the fall's hold; its rise is not simulated. Its regulated window is the
+*   hold's last 20 us, after FAULT's release (at most 16 us) from an operating point that ngspice
+*   found as a transient one.
     let tstop_s = t7
     let rate_vps = rf
     let tmax = 2e-8
+    let reg_from = t1 - 20e-6
   end
   alterparam pva = $&va
   alterparam pvb = $&vb
@@ -172,7 +175,7 @@ while $run <= 4
     set s_vf = "$&ve4"
     set s_vg = "$&ve4"
     set s_rs = 1000
-    set s_t1 = 100e-6
+    set s_t1 = 50e-6
     alterparam pv0 = $&v4
   end
   let run = $run + 1

@@ -34,8 +34,8 @@ Xfo VIN 0 0 0 OT FAULT fault_output
 
 * CONTROL
 * ngspice has one temperature a run: each run sets it, starts in the state under test and lasts
-* 100 us in steps of at most 50 ns (one 50 us step once let OT and FAULT both move inside it); OT
-* at the run's end says on which side of the threshold the temperature lies.
+* 100 us in steps of at most 0.5 us, the delay run's of 50 ns (one 50 us step once let OT and FAULT
+* both move inside it); OT at the run's end says on which side of the threshold the temperature lies.
 * Rising trip: started clear, bisected between 100 and 190 C, eight halvings (0.35 C). Release:
 * started set, between 60 C and the highest temperature that left OT clear, eight halvings. Then
 * iq (27 C, clear), 125 C (clear) and the delay run, 2 C above the rising bracket, started clear.
@@ -66,7 +66,7 @@ while $k < 10
   alterparam ot0=0
   reset
   option temp=$tc
-  tran 0.05u 100u 0 0.05u
+  tran 0.05u 100u 0 0.5u
   write otsense_rise{$k}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
   if $k > 1
@@ -106,7 +106,7 @@ while $k < 10
   alterparam ot0=1
   reset
   option temp=$tc
-  tran 0.05u 100u 0 0.05u
+  tran 0.05u 100u 0 0.5u
   write otsense_fall{$k}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
   if $k > 1
@@ -134,20 +134,23 @@ while $k < 3
   if $k = 0
     set tc = 27
     set run = iq
+    set tmx = 0.5u
   end
   if $k = 1
     set tc = 125
     set run = hot
+    set tmx = 0.5u
   end
   if $k = 2
     set tc = $tdelay
     set run = delay
+    set tmx = 0.05u
   end
   destroy all
   alterparam ot0=0
   reset
   option temp=$tc
-  tran 0.05u 100u 0 0.05u
+  tran 0.05u 100u 0 $tmx
   write otsense_{$run}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   setplot new
   let temp_c = $tc

@@ -48,6 +48,17 @@ gives the hysteresis I*R0. FAULT falls within 2 us of DO, UV or OT, and is relea
 after all three clear: longer than the loop takes to pull VOUT back after a fast VIN step, so one
 event gives one low interval, and VOUT is back inside 3% of 3.3 V by then.
 
+The over-temperature sensor (cells/ot_sensor.spice) is a beta-multiplier of two weak-inversion
+NMOS under a cascoded PMOS mirror, its PTAT voltage a ratio of one resistor unit times the core's
+source difference, compared with VREF; a switched unit of its string gives the hysteresis. It
+runs from its own core, so it also sets OT when IBIAS is lost. Its bench, otsense, sets the die's
+temperature itself between runs and bisects the rising trip and the release from runs that start
+in the state under test (rows ot_trip, ot_hysteresis, ot_clear_125, ot_fault_delay, ot_current).
+The fail-safe rows lost_reference and lost_bias power the regulator up and then take VREF to 0 V
+or 0.9 V, or open IBIAS; the dip rows drop VIN into the flag's band and back, and count FAULT's low
+intervals. The pass stage and the sensor are simulated from their schematics; drawing them stands
+in signoff/pending.
+
 The FAULT logic is transistor-level (a NOR3, an inverter and the open-drain NMOS in 5 V devices),
 so the IP has no standard-cell logic and no OpenROAD flow.
 
