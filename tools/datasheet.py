@@ -504,7 +504,11 @@ def main(argv: list[str]) -> None:
            *table, "",
            "## Typical curves", "",
            f"### Threshold curve (run 5)", "",
-           f"![threshold curve]({THRESHOLD_PNG.name})", ""]
+           f"![threshold curve]({THRESHOLD_PNG.name})", "",
+           "The curve is the behavioural model at its typical-corner defaults, over load and "
+           "temperature. The model is checked against the transistors only at 50 mA, at each "
+           "corner's own process and temperature (row model_vl, run 1); its other points, and the "
+           "temperatures between the corners', are the model's alone.", ""]
     out += ["| temp (C) | load (mA) | VL (mV) | VH (mV) | dropout (mV) | status |",
             "|---|---|---|---|---|---|"]
     top = max(r["iload_ma"] for r in th)
