@@ -606,9 +606,10 @@ def main(argv: list[str]) -> None:
             "from the loss's start to its last moment above 0.4 V (run 1): VREF falling to 0 V or "
             f"sagging to 0.9 V in 10 us, {worst_text(values, 'lost_reference', reg, 'us', lowest=False)} "
             f"at worst; IBIAS opened in 10 us, {worst_text(values, 'lost_bias', reg, 'us', lowest=False)} "
-            "at worst. A reference that sags by less than that check's margin (VOUT between "
-            "about 3.05 V and the undervoltage trip) is not caught: the IP has no second precise "
-            "reference.", "",
+            "at worst. A reference that sags by less than that check needs is not caught: VREF "
+            "between the check's trip and 1.13 V holds VOUT under the undervoltage trip with UV "
+            "quiet (VOUT 2.6 to 3.1 V at ff_hot; next to nothing at ss_cold, where the check "
+            "trips at 1.13 V). The IP has no second precise reference.", "",
             "### One flag per event", "",
             "FAULT is released about 11 us after DO, UV and OT have all cleared, longer than the "
             "loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's "

@@ -119,8 +119,9 @@ with NB (review P5 sized it); it was replaced by this check because VOUT, with t
 off, falls only as fast as the load discharges 1 uF (330 us with 10 mA at 3.3 V): a VOUT-based
 trip can flag within 50 us only above 2.84 V, and NB's spread over the corners (+-6%) does not fit
 between that and the main trip (design notes, part 2, "Lost reference flagged after 75 us"). A
-reference that sags by less than the check's margin (VOUT between about 3.05 V and the main trip)
-is not flagged: the IP has no second precise reference. OT also sets on a lost reference, and on a
+reference that sags by less than the check needs is not flagged: VREF between the check's trip and
+1.13 V holds VOUT under the main trip with UV quiet (VOUT 2.6 to 3.1 V at ff_hot, next to nothing
+at ss_cold). The IP has no second precise reference. OT also sets on a lost reference, and on a
 sag to 0.9 V at the hot corners.
 
 **Rows.** lost_reference (VREF 1.2 V to 0 V, and to 0.9 V, in 10 us, VIN 5 V, 10 mA resistive
