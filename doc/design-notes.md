@@ -984,3 +984,20 @@ Open: the trip's mismatch sigma (3.94 C) is over the plan's 2.7 C; three sigma (
 leaves the trip inside 140 to 170 C, and no row judges the trip over mismatch. The start-up of the
 sensor alone at -40 C and VIN 3.0 V was not simulated apart: the start-up bench at ss_cold
 releases FAULT once, which needs the sensor clear.
+
+## Crossings: operating points and a stalled run (open)
+- **What**: `make crossings` on the cells of this issue (2026-12-24, doc/crossings.md) met every
+  row at ss_cold_5v5, but gave no figure for 20 points elsewhere, where the previous cells met all:
+  - the loop bench at ff_hot_4v4 (0.001 to 50 mA) and ss_lowrc_hot (0.1 mA, and zero load):
+    operating points with VOUT 3.79 to 4.24 V, or a loop gain under 1 at 0.01 Hz;
+  - the regulation bench at ff_highrc_cold, VIN 5.5 V: VOUT 0.85 V at the start;
+  - the otsense bench at ss_lowrc_hot: ngspice stopped advancing in its run at 167.5 C and the
+    30-minute time-out ended it, and with it the model bench there.
+  The stretch row fault_delay reads 2.141 us at ss_lowrc_hot, 10 mA (2.093 us before).
+- **Cause**: not found in this issue. Each is an operating point or a transient that ngspice did
+  not settle, not a figure out of its limit; every one of these rows is met at the sign-off's
+  five corners (`signoff run signoff/mobilerailguard.toml`, SIGNOFF PASS).
+- **Next**: run those points from a power-up, as the dip and lost benches now do, to tell an
+  unsettled search from a second state of the circuit; and find which device of the sensor stalls
+  the run at 167.5 C (the kit's PMOS model stops near 168 C in some of its bins). Listed in
+  signoff/pending.
