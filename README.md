@@ -98,7 +98,8 @@ A planted wiring fault (tests/faults/replica_outputs_merged.patch) must make tha
 Every row of the regulator simulates the dropout detector from its extraction and the other
 blocks, not drawn, from their schematics; the detector's own row is on its extraction alone.
 The sign-off runs below were made here on the committed cells, with the commands that CI runs;
-the four crossings beyond the five corners are in doc/crossings.md (`make crossings`, outside CI).
+the four crossings beyond the five corners are in doc/crossings.md (`make crossings`, outside CI),
+where 20 points at three crossings gave no figure: they stand open in signoff/pending.
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 At tt: `make characterise, 2026-12-24`, but for rows marked *, whose tt figures are the tt samples of the
