@@ -39,7 +39,7 @@ XMNS HS UV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 * REFERENCE CHECK
 * UV rises too when VREF is lost or sags, since then the regulator and the pair above follow it
 * down together. MCU, with VREF on its gate, against MCP balances where VREF is 30 to 85 mV under
-* NB, the bias diode's VGS at 5 uA: VREF 0.96 V (ff_hot) to 1.13 V (ss_cold). Below it CU rises
+* NB, the bias diode's VGS at 5 uA: VREF 0.95 V (ff_hot) to 1.13 V (ss_cold). Below it CU rises
 * and MCO pulls OUT low.
 XMCP CU PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the PMOS unit at four times its length: 1.1 uA (a narrow w=1 gives 1.9 uA)
 XMCU CU VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the NMOS unit at three times its length: its trip 6% under VREF at ss_cold, 6% over 0.9 V at ff_hot

@@ -123,6 +123,15 @@ def first_crossing(t, y, level, direction, path, figure, after=None, before=None
     raise MeasureError(f"{path}: no {direction} of level {level:g}{span} (figure {figure})")
 
 
+def check_regulated(t, vout, fault, t_to: float, raw, figure: str, before: str) -> None:
+    """A run counts only if, up to t_to, FAULT stands high (over 1.65 V) and VOUT lies within 3% of
+    3.3 V; `before` names the event, for the message."""
+    held = t <= t_to
+    if np.any(fault[held] < 1.65) or np.any(np.abs(vout[held] - 3.3) > 0.03 * 3.3):
+        raise MeasureError(f"{raw}: the run does not start regulated (FAULT high, VOUT within 3%) "
+                           f"before {before} (figure {figure})")
+
+
 def value_at(t: np.ndarray, y: np.ndarray, tq: float) -> float:
     return float(np.interp(tq, t, y))
 

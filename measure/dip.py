@@ -1,16 +1,16 @@
 """dip bench: after a power-up, VIN dips from 5.0 V and comes back. From t_settled (before the
 dip, where the run must be regulated): FAULT's low intervals, and VOUT's error from 3.3 V after
 FAULT's last release (or, where FAULT never fell, from the dip's start: FAULT high says that the
-rail is good). DO's intervals and the longest time that DO stayed
-clear between two of them are printed for the release delay's sizing."""
+rail is good). DO's intervals and the longest time that DO stayed clear between two of them are
+printed for the release delay's sizing."""
 from pathlib import Path
 
 import numpy as np
 
-from measure.common import MeasureError, crossings, load_tran, low_intervals, main, read_meta
+from measure.common import (MeasureError, check_regulated, crossings, load_tran, low_intervals,
+                            main, read_meta)
 
 VNOM = 3.3
-BAND = 0.03
 FAULT_LEVEL = 1.65
 
 
@@ -33,11 +33,7 @@ def measure(run: Path) -> dict[str, float]:
     t, vout, fault = data["time"][keep], data["v(vout)"][keep], data["v(fault)"][keep]
     vin, do = data["v(vin)"][keep], data["v(xdut.do)"][keep]
     t_dip = meta["t_dip"]
-    start = t <= t_dip
-    # the run counts only from a regulated start: FAULT high and VOUT inside the band
-    if np.any(fault[start] < FAULT_LEVEL) or np.any(np.abs(vout[start] - VNOM) > BAND * VNOM):
-        raise MeasureError(f"{raw}: the run does not start regulated (FAULT high, VOUT within 3%) "
-                           "before the dip (figure intervals)")
+    check_regulated(t, vout, fault, t_dip, raw, "intervals", "the dip")
     n = low_intervals(t, fault, FAULT_LEVEL)
     if fault[-1] < FAULT_LEVEL:
         raise MeasureError(f"{raw}: FAULT is still low at the run's end, {t[-1] * 1e6:.1f} us "

@@ -5,14 +5,9 @@ low_after_us is the time from the loss's start to the last moment at which FAULT
 the run's last point, it was never held low, and the figure is the whole time to the run's end."""
 from pathlib import Path
 
-import numpy as np
+from measure.common import check_regulated, crossings, load_tran, main, read_meta
 
-from measure.common import MeasureError, crossings, load_tran, main, read_meta
-
-VNOM = 3.3
-BAND = 0.03
 VOL = 0.4  # FAULT's low level, a logic low for a 3.3 V input
-FAULT_LEVEL = 1.65
 
 
 def measure(run: Path) -> dict[str, float]:
@@ -22,11 +17,7 @@ def measure(run: Path) -> dict[str, float]:
     keep = data["time"] >= meta["t_settled"]
     t, vout, fault = data["time"][keep], data["v(vout)"][keep], data["v(fault)"][keep]
     t0 = meta["t_lose"]
-    before = t <= t0
-    # the run counts only from a regulated start: FAULT high and VOUT inside the band
-    if np.any(fault[before] < FAULT_LEVEL) or np.any(np.abs(vout[before] - VNOM) > BAND * VNOM):
-        raise MeasureError(f"{raw}: the run does not start regulated (FAULT high, VOUT within 3%) "
-                           "before the loss (figure low_after_us)")
+    check_regulated(t, vout, fault, t0, raw, "low_after_us", "the loss")
     if fault[-1] >= VOL:
         t_low = float(t[-1])
     else:

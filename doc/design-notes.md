@@ -1001,3 +1001,16 @@ releases FAULT once, which needs the sensor clear.
   unsettled search from a second state of the circuit; and find which device of the sensor stalls
   the run at 167.5 C (the kit's PMOS model stops near 168 C in some of its bins). Listed in
   signoff/pending.
+
+## Flag bench: FAULT low at the start of run 4 over mismatch
+- **What**: the first whole sign-off after the 11 us release (`signoff run
+  signoff/mobilerailguard.toml`, 2026-12-24) gave no figure for 3 of the 90 flag runs over
+  mismatch (tt, 50 mA, sample 13: "FAULT starts low" in run 4), and the planted fault
+  replica_outputs_merged was not caught, since the model bench's own flag run at ss_hot stopped the
+  same way.
+- **Cause**: where ngspice finds the operating point only as a transient one, the release capacitor
+  starts discharged, and FAULT stays low for its release delay (about 11 us, 3.5 us before); run 4
+  held its start only 50 us and the post required FAULT high at t = 0.
+- **Fix**: each run must be regulated, FAULT high, over a window before VIN moves (50 us; run 4's
+  last 20 us of its 50 us hold), not at t = 0 (tests/test_measure.py). The next sign-off: 36 of 36
+  rows, 3 of 3 faults, SIGNOFF PASS.
