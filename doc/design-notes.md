@@ -1,8 +1,9 @@
 # Design notes
 
-Two parts: the architecture of the blocks added after the first sign-off (the over-temperature
+Three parts: the architecture of the blocks added after the first sign-off (the over-temperature
 sensor, the fail-safe flag and the FAULT release), with their budgets and how their benches read
-them; then the failures met, their causes and their fixes.
+them; the plan of the repairs that keep the rail and the flag truthful from any start (no wind-up,
+a sagging reference, the sensor at VIN 3.0 V); then the failures met, their causes and their fixes.
 
 # Part 1. Architecture: over-temperature sensor, fail-safe flag, one flag per event
 
@@ -118,7 +119,7 @@ few microseconds of the fall. The plan first had a coarse undervoltage trip that
 with NB (review P5 sized it); it was replaced by this check because VOUT, with the pass device
 off, falls only as fast as the load discharges 1 uF (330 us with 10 mA at 3.3 V): a VOUT-based
 trip can flag within 50 us only above 2.84 V, and NB's spread over the corners (+-6%) does not fit
-between that and the main trip (design notes, part 2, "Lost reference flagged after 75 us"). A
+between that and the main trip (design notes, part 3, "Lost reference flagged after 75 us"). A
 reference that sags by less than the check needs is not flagged: VREF between the check's trip and
 1.13 V holds VOUT under the main trip with UV quiet (VOUT 2.6 to 3.1 V at ff_hot, next to nothing
 at ss_cold). The IP has no second precise reference. OT also sets on a lost reference, and on a
@@ -173,7 +174,118 @@ that the rail is good.
 59.5 uA today; the sensor about 2.8 uA, the reference check 1.1 uA: about 63.4 uA, plus
 whatever the error amplifier's repair adds (at most 5 uA): 68.6 uA.
 
-# Part 2. Failures met, their causes and their fixes
+# Part 2. Plan: the rail and the flag truthful from any start
+
+Runs beyond the sign-off's rows found three ways in which VOUT or FAULT disagrees with the truth in
+ordinary use. This part was written before the circuits, from scratch runs of each case, and
+reviewed once by a reader who had no part in it (doc/design_review.rst, rows Q1 onwards); where
+the review changed it, the text below is the changed plan. `S` stands for `signoff sim
+signoff/mobilerailguard.toml`; every figure is from the schematic (the detector extracted).
+
+## Wind-up after a zero-load power-up (error_amp)
+
+**Case** (bench loadstart, new): VIN 0 V to the corner's VIN in 10 us at zero load, then 0 to
+50 mA in 1 us at 300 us and back at 400 us, 1 uF with 10 or 100 mohm. Today 12 of 20 points at
+the five corners, VIN 4.4 and 5.5 V, leave the 3% band: 3.887% at ss_hot, 3.794% at ff_hot (VIN
+4.4 V, 10 mohm), 3.445% at tt (`S loadstart --corner C --at vdd=4.4,5.5`); FAULT stays high.
+
+**Cause.** VOUT overshoots its regulated level by 19 to 30 mV at power-up and the regulator
+cannot sink: VOUT falls back only through the divider, 3.4 to 4.8 mV/ms. The OTA's DC gain (about
+43 from VOUT) turns that excess into 0.7 to 1.1 V of EAO above its zero-load level: EAO runs to the
+mirror's triode edge and GATE to VIN. When the load steps, EAO falls at about 0.45 V/us and the pass
+device conducts only once EAO is back near its zero-load level, 1 to 2 us late, while 50 mA
+discharges 1 uF at 50 mV/us: 42 to 65 mV more dip than the same step from the operating point. A
+50 to 0 mA release winds the amplifier up in the same way, so a power-up without overshoot would
+not repair it.
+
+**Plan.** An EAO clamp keyed on a replica of the pass device, inside error_amp (no new port): MZ,
+100 fingers of the pass device on GATE and VIN (a tenth of its current), against a sink of about
+60 nA from the tail's local diode; its drain X sits at VIN while the pass device carries more than
+I_T = 10 x 60 nA, and falls when it carries less. MK, a PMOS follower from X, then pulls EAO down
+until the pass device carries I_T: the amplifier is held where the pass device just conducts, not
+at its rail. I_T (0.45 to 0.7 uA over the corners) lies 5 to 10 times under the smallest zero-load
+current (3.4 uA, ss_hot: the divider), so VOUT still falls through the divider while clamped, and
+in regulation (at least the zero-load current) MK is off. The clamp draws I_ref only (0.06 uA).
+Alternatives weighed: a sink on VOUT above the regulated level (it needs the same pass-off
+detector, since a fixed VOUT threshold cannot sit between the zero-load levels, 3.307 to 3.324 V,
+and 3.3 V; and it puts a second output device in the loop); a power-up without overshoot (leaves
+the release's wind-up).
+
+**Where it must not act**: regulation (the pass device carries at least the zero-load current);
+current limit and a short (the pass device carries 100 mA or more, X at VIN, the clamp never
+opposes the current limit's pull on EAO); start-up and leaving dropout (the pass device conducts
+until VOUT passes its level); a lost IBIAS (I_ref falls, X rises to VIN, the clamp lets go). What the
+loops see is capacitance: MZ's gate, a tenth of the pass device's, on GATE.
+
+**Rows** (project): loadstart (VOUT's largest error from 3.3 V from the step to the end, at most
+3%) and loadstart_fault (FAULT's low intervals from 50 us before the step, at most 0), at every
+corner, VIN 4.4 and 5.5 V, ESR 10 and 100 mohm. Expected 2.2 to 2.5% at the worst points.
+
+## A sagging reference (uv_comparator's reference check)
+
+**Case** (bench refsag, new): VIN at the corner's value, 10 mA resistive load, VREF from 1.2 V to
+0.9 V at 0.15 V/ms, held, then back to 1.2 V over 1 ms. VOUT follows VREF (VOUT/VREF 2.746 to
+2.750), and the undervoltage comparator compares a divider tap with the same VREF, so it never trips.
+Today's check (VREF against the bias diode's VGS) trips at VREF 0.954 to 1.136 V over the corners
+and VIN 3.0 to 5.5 V: at tt VOUT stays under 2.97 V with FAULT high for 158.8 us (`S refsag
+--corner tt`; FAULT falls at VOUT 2.922 V). At the hot corners the over-temperature sensor (VP
+against the sagging VREF) catches it first.
+
+**Window.** FAULT must be low whenever VOUT < 2.97 V (VREF under 1.080 to 1.082 V), and never at
+VREF 1.2 V: the check's falling trip must lie over about 1.093 V (with the error amplifier's offset
+over mismatch and the check's delay) and its release under 1.2 V, over process, resistors,
+-40 to 125 C, VIN and three sigma of mismatch.
+
+**Plan.** A yardstick from a PTAT and a CTAT term, compared with VREF by a small comparator that
+pulls the undervoltage comparator's OUT low (as today's check does, so UV's own hysteresis switch
+engages). PTAT: a cascoded copy of the over-temperature sensor's core current (I = dVS/RP, a new
+output port of ot_sensor) through RY, whole units of the sensor's own resistor, so that sheet,
+heads and temperature coefficients cancel in RY/RP. CTAT: a junction or gate voltage of a device of
+the specification's list. The comparator's output switches a unit of the yardstick's string for
+its own hysteresis. The sensor's core runs from itself, so the yardstick stays with IBIAS lost;
+with VREF at 0 V the comparator's VREF side is off and the check trips outright.
+(The review changed the CTAT term: see rows Q1 onwards.)
+
+**Rows** (project): refsag (time with VOUT under 2.97 V and FAULT at or above 0.4 V, at most
+10 us) and refsag_release (FAULT high and VOUT within 3% at the end, VREF back at 1.2 V), at every
+corner; no_fault_mismatch (the regulation bench's FAULT low intervals over 30 samples at tt, VREF
+1.2 V, at most 0); lost_reference stays.
+
+## The over-temperature trip at VIN 3.0 V (ot_sensor)
+
+**Case.** otsense at VIN 3.0 V: trip 161.7 C at tt against 156.8 C at VIN 5.0 V (`S otsense
+--corner tt --at vdd=3.0`); 30 samples at tt, VIN 3.0 V: 155.0 to 168.7 C.
+
+**Cause.** MP4C, the cascode of the quarter copy into NC's diode MCD, has 0.149 V of VSD against a
+VDSAT of 0.318 V (op at tt, VIN 3.0 V, 150 C), so NC's share of RT's current falls and VP with it.
+It cannot be cascoded at VIN 3.0 V: NC must sit at VS + VDS(MB) + VGS(MBC), and MBC's VGS, with its
+body at GND and its source near 1.5 V, is about 1.04 V: NC is at least VP + 1.3 V, 2.5 to 2.6 V near
+the trip. A cascoded PMOS copy needs the mirror's VDSAT (0.28 V, set by the common gate) plus its
+cascode's (0.3 V): VIN of at least 3.1 to 3.2 V. No width of MP4C helps: its saturation margin is
+PC + |VTP| - NC, whatever its width.
+
+**Plan.** NC's copy without a cascode, made long instead: nine segments of l=4 (L = 36 um, three
+times the mirror's) straight into MCD, so that its current moves little over a VSD of 0.35 V
+(VIN 3.0 V, 170 C) to 3 V (VIN 5.5 V); about a third of a branch, which also centres the trip
+(RT's current 2.31 branches). MCD w=1.4 (was 1), NC 50 to 60 mV lower, shared between MBC's VDS and
+MB's. The mirror's matched pair MP1 and MP2 in six segments w=10 l=4 (the same W/L, four times the
+area, each segment its own mismatch draw): the 30 samples showed the mirror dominating the trip's
+spread. Candidate figures (`S otsense --corner tt,ss_hot,ff_hot --at vdd=3.0,5.5`): trip 155.0 to
+155.7 C at VIN 3.0 and 5.5 V, spread over VIN at most 0.7 C (today 6 C); hysteresis 13.7 to
+14.6 C; 30 samples at tt (`--samples 30`): sigma 1.84 to 1.88 C (today 4.13 C), mean +- 3 sigma
+149.95 to 161.53 C. At VIN 3.0 V, 170 C, OT set, every cascode keeps its VDSAT (MBC has the least
+room: VDS 0.089 V against a vdsat of 0.079 V at ss).
+
+**Rows** (project): ot_trip_vin and ot_hysteresis_vin (otsense at VIN 3.0 and 5.5 V, every
+corner); ot_trip_mismatch (the trip over 30 samples at tt, VIN 3.0 and 5.5 V, mean +- 3 sigma inside
+140 to 170 C).
+
+## Quiescent current at tt (locked row: at most 80 uA)
+
+65.8 uA today; the wind-up clamp 0.06 uA, the sensor's longer third copy about 0.06 uA, the
+reference check's copy and comparator about 1.4 uA more than today's check: about 67.3 uA.
+
+# Part 3. Failures met, their causes and their fixes
 
 Each entry: what failed, why, and what was changed. Figures name the run that made them.
 
