@@ -2,18 +2,18 @@
 
 * PTAT CORE
 * MA and MB share NG; the mirror forces equal currents, so VS - VP = I*RP = n*UT*ln(K). Both branches
-* and NC's quarter copy flow in RT (+ RTH): VP = 2.25*I*RT, nearly proportional to absolute
+* and NC's copy (0.31 of a branch) flow in RT (+ RTH): VP = 2.31*I*RT, nearly proportional to absolute
 * temperature. All resistors are one res_high_po_0p35 unit (l=20), so sheet, heads and temperature
 * coefficients cancel in RT/RP. Bodies at GND.
 XMA NG NG VP GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ one unit, 160 um^2: 0.4 mV sigma against dVS (110 mV at 155 C); weak inversion to 170 C
 XMB XB NG VS GND sky130_fd_pr__nfet_g5v0d10v5 w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9 $ K = 8 units: dVS = 1.5*UT*ln(8) in this kit, not UT*ln(8)
-XMBC PG NC XB GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ holds MB's drain at NC less one VGS, 0.16 V (27 C) to 0.23 V (170 C) over VS at VIN 5 V
+XMBC PG NC XB GND sky130_fd_pr__nfet_g5v0d10v5 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ holds MB's drain at NC less one VGS, 0.17 to 0.18 V over VS at 170 C; its own VDS is the core's tightest, 0.09 V (ss, VIN 3.0 V, 170 C) against a VDSAT of 0.08 V
 XRP1 VS RP_1 GND sky130_fd_pr__res_high_po_0p35 l=20 $ RP, 5 units of about 21 kohm: 0.75 uA a branch at 27 C
 XRP2 RP_1 RP_2 GND sky130_fd_pr__res_high_po_0p35 l=20
 XRP3 RP_2 RP_3 GND sky130_fd_pr__res_high_po_0p35 l=20
 XRP4 RP_3 RP_4 GND sky130_fd_pr__res_high_po_0p35 l=20
 XRP5 RP_4 VP GND sky130_fd_pr__res_high_po_0p35 l=20
-XRT1 VP RT_1 GND sky130_fd_pr__res_high_po_0p35 l=20 $ RT, 23 units: VP = 2.25*I*RT crosses VREF at 155 C (tt); the ideal ratio would trip near 7 C
+XRT1 VP RT_1 GND sky130_fd_pr__res_high_po_0p35 l=20 $ RT, 23 units: VP = 2.31*I*RT crosses VREF at 155 C (tt); the ideal ratio would trip near 7 C
 XRT2 RT_1 RT_2 GND sky130_fd_pr__res_high_po_0p35 l=20
 XRT3 RT_2 RT_3 GND sky130_fd_pr__res_high_po_0p35 l=20
 XRT4 RT_3 RT_4 GND sky130_fd_pr__res_high_po_0p35 l=20
@@ -42,24 +42,35 @@ XMNH RTF X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 
 * MIRROR AND CASCODE BIAS
 * PG: the mirror's gate (the wide-swing diode at MP1C's drain, MB's side). PC: the PMOS cascodes'
 * gate. NC: MB's cascode gate, one strong-inversion VGS over VP. NL: the local NMOS bias.
-XMP1_1 MP1S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mirror: three segments w=5 l=4 (L = 12, 60 um^2) in strong inversion, aimed at 0.5% sigma (the 30 samples give a trip sigma of 4.4 C, more than planned); no segment over l=4 (the kit's model stops at 168 C for W >= 2, L >= 8)
-XMP1_2 MP1S2 PG MP1S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP1_3 P1 PG MP1S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP1C PG PC P1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide-swing cascode: MP1 and MP2 see the same VSD at any VIN. l=4: at l=2, MP2C's impact ionisation (up to 2.5 V of VSD) fed MA 78 nA more than MB (ss, 145 C, VIN 5.5 V) and tripped OT at 125 C
-XMP2_1 MP2S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ MP1's twin, into MA's diode
-XMP2_2 MP2S2 PG MP2S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2_3 P2 PG MP2S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP1_1 MP1S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror: six segments w=10 l=4 (W/L 10/24, 240 um^2), each its own mismatch draw: the mirror sets most of the trip's spread (1.9 C a sigma); no segment over l=4 (the kit's model stops at 168 C for W >= 2, L >= 8)
+XMP1_2 MP1S2 PG MP1S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1_3 MP1S3 PG MP1S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1_4 MP1S4 PG MP1S3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1_5 MP1S5 PG MP1S4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1_6 P1 PG MP1S5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP1C PG PC P1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ wide-swing cascode: MP1 and MP2 see the same VSD at any VIN. l=4 keeps MP2C's impact ionisation (up to 2.5 V of VSD at VIN 5.5 V) out of MA's diode
+XMP2_1 MP2S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ MP1's twin, into MA's diode
+XMP2_2 MP2S2 PG MP2S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2_3 MP2S3 PG MP2S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2_4 MP2S4 PG MP2S3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2_5 MP2S5 PG MP2S4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMP2_6 P2 PG MP2S5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP2C NG PC P2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP4_1 MP4S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ a quarter copy, cascoded, into NC's diode: its share of RT's current is part of the trip, so it is cascoded like the core
-XMP4_2 MP4S2 PG MP4S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMP4_3 P4 PG MP4S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMP4C NC PC P4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XMCD NC NC VP GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NC's diode, narrow and long: one VGS of strong inversion above VP, about 0.4 V over MBC's own VGS
+XMP4_1 MP4S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98 $ NC's copy, 0.31 of a branch (W/L 4.7/36): nine segments, not cascoded, since NC stands 1.3 V over VP and a cascode has no room at VIN 3.0 V; its length keeps its current within the trip's needs from 0.35 to 3 V of VSD (trip moves 0.7 C over VIN 3.0 to 5.5 V); its width centres the trip at 155 C
+XMP4_2 MP4S2 PG MP4S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMP4_3 MP4S3 PG MP4S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMP4_4 MP4S4 PG MP4S3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMP4_5 MP4S5 PG MP4S4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMP4_6 MP4S6 PG MP4S5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMP4_7 MP4S7 PG MP4S6 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMP4_8 MP4S8 PG MP4S7 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMP4_9 NC PG MP4S8 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
+XMCD NC NC VP GND sky130_fd_pr__nfet_g5v0d10v5 w=1.4 l=10 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ NC's diode, narrow and long: one VGS of strong inversion above VP, about 0.3 V over MBC's own VGS, which splits the room under PG between MB and MBC
 XMP3_1 MP3S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ a quarter copy, not cascoded (it starts the cascode bias): NL, the NMOS bias of the tail and of PC
 XMP3_2 MP3S2 PG MP3S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMP3_3 NL PG MP3S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=4 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMNL NL NL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NL's diode at a quarter of the core current
-XMPCB_1 MPCBS1 PC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PC's diode, W/L 1/16 against the mirror's 5/12: PC sits about 0.3 V under the mirror's gate
+XMPCB_1 MPCBS1 PC VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ PC's diode, W/L 1/16 against the mirror's 10/24: PC sits about 0.3 V under the mirror's gate
 XMPCB_2 MPCBS2 PC MPCBS1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPCB_3 MPCBS3 PC MPCBS2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPCB_4 PC PC MPCBS3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1014,3 +1014,29 @@ releases FAULT once, which needs the sensor clear.
 - **Fix**: each run must be regulated, FAULT high, over a window before VIN moves (50 us; run 4's
   last 20 us of its 50 us hold), not at t = 0 (tests/test_measure.py). The next sign-off: 36 of 36
   rows, 3 of 3 faults, SIGNOFF PASS.
+
+## ot_sensor: trip 5 C high at VIN 3.0 V, and its spread over mismatch
+- **What**: `S otsense --corner tt --at vdd=3.0` put the rising trip at 161.7 C against 156.8 C
+  at VIN 5.0 V (ss_hot 161.7 against 155.4 C, ff_hot 162.4 against 156.4 C at 5.5 V); 30 samples
+  at tt and VIN 3.0 V (`--samples 30`) spanned 155.0 to 168.7 C, and the hysteresis fell to
+  11.0 C.
+- **Cause**: MP4C, the cascode of the quarter copy into NC's diode, had 0.149 V of VSD against a
+  VDSAT of 0.318 V (op at tt, VIN 3.0 V, 150 C): NC stands about 1.3 V over VP (MBC's VGS with its
+  body at GND, plus MB's VDS), so a cascoded copy needs VIN of 3.1 to 3.2 V near the trip. NC's
+  share of RT's current fell and VP with it. The spread over mismatch was the PMOS mirror's (three
+  segments w=5 l=4 a side, 60 um^2: sigma 4.1 C).
+- **Attempts** (each `S otsense --corner tt,ss_hot,ff_hot --at vdd=3.0,5.5 --samples 0`):
+  1. the quarter copy without its cascode (three segments w=1.25): trip 152.6 to 156.1 C, 2.8 C
+     over VIN, since the short copy's current rises with its VSD;
+  2. the quarter copy as twelve segments w=5 l=4 (L = 48): 0.35 C over VIN, but the trip at
+     164.5 to 165.9 C (the narrow copy had carried more than a quarter);
+  3. ten segments (0.3 of a branch): 157.1 to 158.5 C; with MCD w=1.4 (NC 50 mV lower, MB's VDS
+     0.17 V and MBC's 0.09 to 0.13 V at 170 C, VIN 3.0 V, OT set) and nine segments: 154.0 to
+     155.4 C, 1.4 C over VIN; 30 samples: sigma 4.13 C, mean + 3 sigma 168.9 C;
+  4. the mirror pair in six segments w=10 l=4 (W/L unchanged, four times the area, each segment its
+     own draw): sigma 1.88 C; the trip moved to 152 C, and the copy's width 4.7 (not 5) put it back.
+- **Fix and figures**: attempt 4. `S otsense --corner C --at vdd=3.0,5.5 --samples 0`: trip 155.0
+  to 155.7 C at tt, ss_hot and ff_hot, 0.7 C at most over VIN; hysteresis 13.7 to 14.6 C; `S
+  otsense --corner tt --at vdd=3.0,5.5 --samples 30`: sigma 1.88 and 1.84 C, mean +- 3 sigma 149.95
+  to 161.53 C, OT clear at 125 C in all 60; iq_ua 3.17 to 3.46 uA at tt. `S lostbias --corner
+  ss_cold,tt,ff_hot`: 8.72, 7.71, 5.97 us, as before; `S iq --corner tt`: 65.83 uA.
