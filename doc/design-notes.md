@@ -198,14 +198,20 @@ discharges 1 uF at 50 mV/us: 42 to 65 mV more dip than the same step from the op
 50 to 0 mA release winds the amplifier up in the same way, so a power-up without overshoot would
 not repair it.
 
-**Plan.** An EAO clamp keyed on a replica of the pass device, inside error_amp (no new port): MZ,
-100 fingers of the pass device on GATE and VIN (a tenth of its current), against a sink of about
-60 nA from the tail's local diode; its drain X sits at VIN while the pass device carries more than
+**Plan.** An EAO clamp keyed on a replica of the pass device: MZ, 100 fingers of the pass device
+on GATE and VIN (a tenth of its current), in pass_stage beside the pass fingers (review Q7), its
+drain X a new port of pass_stage and error_amp, against a sink of about 60 nA from the tail's local
+diode in error_amp; its drain X sits at VIN while the pass device carries more than
 I_T = 10 x 60 nA, and falls when it carries less. MK, a PMOS follower from X, then pulls EAO down
 until the pass device carries I_T: the amplifier is held where the pass device just conducts, not
 at its rail. I_T (0.45 to 0.7 uA over the corners) lies 5 to 10 times under the smallest zero-load
 current (3.4 uA, ss_hot: the divider), so VOUT still falls through the divider while clamped, and
 in regulation (at least the zero-load current) MK is off. The clamp draws I_ref only (0.06 uA).
+The clamp leaves the power-up overshoot itself (VOUT 3.351 V before the step at ff_hot, 1.55% of
+the 3%), which falls only through the divider; so the same detector switches a small sink on VOUT
+(100 to 200 uA) while X is low, that is while the pass device carries under I_T and VOUT stands
+above its level, and no current otherwise (review Q6). Its figures come from `S` runs only, with
+signoff's start-up file (review Q5).
 Alternatives weighed: a sink on VOUT above the regulated level (it needs the same pass-off
 detector, since a fixed VOUT threshold cannot sit between the zero-load levels, 3.307 to 3.324 V,
 and 3.3 V; and it puts a second output device in the loop); a power-up without overshoot (leaves
@@ -240,11 +246,16 @@ over mismatch and the check's delay) and its release under 1.2 V, over process, 
 pulls the undervoltage comparator's OUT low (as today's check does, so UV's own hysteresis switch
 engages). PTAT: a cascoded copy of the over-temperature sensor's core current (I = dVS/RP, a new
 output port of ot_sensor) through RY, whole units of the sensor's own resistor, so that sheet,
-heads and temperature coefficients cancel in RY/RP. CTAT: a junction or gate voltage of a device of
-the specification's list. The comparator's output switches a unit of the yardstick's string for
+heads and temperature coefficients cancel in RY/RP. CTAT: the gate voltage of an NMOS of the specification's list (the
+review refused a vertical PNP of the kit, which the specification's device list does not hold: Q2);
+the NMOS's process spread (about +-23 mV) then takes most of the window, so the check is centred
+in it, the copy's mirror built from exactly the core's segment (Q1), and the samples run at tt and
+at the corners that bound each edge (Q4). The comparator's output switches a unit of the yardstick's string for
 its own hysteresis. The sensor's core runs from itself, so the yardstick stays with IBIAS lost;
 with VREF at 0 V the comparator's VREF side is off and the check trips outright.
-(The review changed the CTAT term: see rows Q1 onwards.)
+The copy carries one branch or less,
+so that the sensor's own current with it stays under its 5 uA row (Q3). The sensor's mirror
+geometry is so an interface of the reference check.
 
 **Rows** (project): refsag (time with VOUT under 2.97 V and FAULT at or above 0.4 V, at most
 10 us) and refsag_release (FAULT high and VOUT within 3% at the end, VREF back at 1.2 V), at every
