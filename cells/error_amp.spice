@@ -1,4 +1,4 @@
-.subckt error_amp VIN GND VREF FB NB PB EAO GATE
+.subckt error_amp VIN GND VREF FB NB PB EAO GATE X VOUT
 
 * OTA
 * Five transistors: NMOS pair, PMOS mirror from VIN, NMOS tail. FB sits on the mirror's diode
@@ -78,4 +78,30 @@ XM6 GND EAO GATE GATE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7
 * In dropout the OTA holds EAO at its floor. When VIN then steps up and EAO rises, M7 pulls GATE
 * after it faster than M5's 20 uA can; it is off (VGS near -1 V) whenever GATE follows EAO.
 XM7 VIN EAO GATE GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* WIND-UP CLAMP
+* The regulator only sources: after a power-up or a load release VOUT stands above its level for
+* milliseconds, and the OTA's DC gain would run EAO to VIN - 0.36 V and GATE to VIN, so that the
+* next load step waits 1 to 2 us for EAO. X is the drain of the pass stage's 1:10 replica (MZ).
+* I_REF: four l=4 devices in series on TB, the length of eight TB units: 44 to 70 nA, so X falls
+* when the pass device carries under I_T = 10 * I_ref, 0.44 to 0.70 uA: under a fifth of its least
+* zero-load current, the divider's 3.4 uA (ss_hot). No current when IBIAS is lost, which frees X.
+XNR4 X TB R3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR3 R3 TB R2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR2 R2 TB R1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNR1 R1 TB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MK: a PMOS follower from X onto EAO, off while X stands at VIN (VSG = EAO - VIN, -0.9 to -2 V
+* in regulation). When the pass device falls under I_T it sinks the OTA's surplus (at most the
+* tail) and holds EAO where the pass carries I_T, 0.1 to 0.2 V above EAO's zero-load level. The
+* smallest device, body on VIN: a few fF on EAO and no well of its own there.
+XMK GND X EAO VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OVERSHOOT SINK
+* While X is low VOUT stands above its regulated level: MS1 lets one PMOS unit (MSL, 5 uA) into
+* MSD, and MSS copies it 30 times from VOUT, 150 uA, which takes 30 mV off 1 uF in 200 us. It stops
+* when the loop takes over (the pass device above I_T, X back at VIN).
+XMSL SL PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one PMOS unit
+XMS1 SD X SL VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ W/L 2: X stands 4 to 28 mV under VIN in regulation, where it leaks 1 nA of sink at most (ff_hot)
+XMSD SD SD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NMOS unit
+XMSS VOUT SD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=60 l=2 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ 30 NMOS units
 .ends error_amp

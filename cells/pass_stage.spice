@@ -1,4 +1,4 @@
-.subckt pass_stage VIN GND GATE VOUT Y DR ISNS K
+.subckt pass_stage VIN GND GATE VOUT Y DR ISNS K X
 
 * PASS DEVICE
 * 1000 fingers of 6 um, written as one finger with m=1000: the kit scales a device's corner
@@ -20,4 +20,11 @@ CDRW DR GND 0.1p $ estimated wire load until the block is drawn: DR to the hold 
 XMRC DC GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMCC K Y DC DC sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XNCD K K GND GND sky130_fd_pr__nfet_g5v0d10v5 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ five NMOS units: 1.3 V at 60 uA
+
+* WIND-UP REPLICA, 1:10
+* MZ is 100 fingers of MP with its gate and source, drawn beside them: a tenth of the pass current
+* into X, where error_amp sinks I_ref (about 56 nA at tt) against it. X stands at VIN while the pass
+* device carries more than ten times I_ref (MZ in triode carries I_ref only), and falls when it
+* carries less. Its gate adds a tenth of MP's to GATE.
+XMZ X GATE VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 mult=100 m=100 ad=1.74 as=1.74 pd=12.58 ps=12.58
 .ends pass_stage

@@ -97,7 +97,7 @@ Iload VOUT 0 {iload}
 
 * DUT
 Xbias VIN 0 IBIAS NB PB bias
-Xpass VIN 0 GATE VOUT Y DR ISNS K pass_stage
+Xpass VIN 0 GATE VOUT Y DR ISNS K X pass_stage
 Xhold VIN 0 VOUT DR NB Y sense_hold
 
 """ + CONTROL.replace("{body}", """op
@@ -122,8 +122,8 @@ Iload VOUT 0 {iload}
 
 * DUT
 Xbias VIN 0 IBIAS NB PB bias
-Xea VIN 0 VREF FB NB PB EAO GATE error_amp
-Xpass VIN 0 GATE VOUT Y DR ISNS K pass_stage
+Xea VIN 0 VREF FB NB PB EAO GATE X VOUT error_amp
+Xpass VIN 0 GATE VOUT Y DR ISNS K X pass_stage
 Xhold VIN 0 VOUT DR NB Y sense_hold
 
 """ + CONTROL.replace("{body}", """op

@@ -1014,3 +1014,47 @@ releases FAULT once, which needs the sensor clear.
 - **Fix**: each run must be regulated, FAULT high, over a window before VIN moves (50 us; run 4's
   last 20 us of its 50 us hold), not at t = 0 (tests/test_measure.py). The next sign-off: 36 of 36
   rows, 3 of 3 faults, SIGNOFF PASS.
+
+## Wind-up after a zero-load power-up (loadstart)
+`S` is `signoff sim signoff/mobilerailguard.toml`, schematic with the detector extracted,
+2026-12-24; `S loadstart --corner C --at vdd=4.4,5.5 -j 2` runs both ESR limits.
+- **What**: VIN from 0 V to the corner's VIN in 10 us at zero load, then 0 to 50 mA in 1 us 300 us
+  later (new bench loadstart, rows loadstart and loadstart_fault): VOUT fell to 3.172 V at ss_hot
+  (3.887%), 3.175 V at ff_hot (3.794%), 3.186 V at tt (3.445%), all at VIN 4.4 V and 10 mohm; 12
+  of 20 points over 3%. FAULT stayed high. The same step from the operating point fell to 3.228 V
+  (2.19%, ss_hot) and 3.222 V (2.37%, ff_hot).
+- **Cause**: the power-up leaves VOUT 19 to 30 mV over its zero-load level, and the regulator only
+  sources, so VOUT falls back through the divider alone (3.4 to 4.8 uA into 1 uF: 4 mV/ms). The
+  OTA's DC gain (43 from VOUT) turns that into 0.7 to 1.1 V of EAO: EAO at M4's triode limit (4.05 V
+  at ss_hot against 3.15 V settled), GATE at VIN. On the step EAO falls at about 0.45 V/us and the
+  pass device conducts only when EAO is back near its settled level, 1 to 2 us late, while 50 mA
+  drains 1 uF at 50 mV/us (copies of the signoff runs with EAO, GATE and MID saved, run with
+  signoff's start-up file). A 50 to 0 mA
+  release winds it up the same way (EAO 3.78 V and rising 200 us after it, ss_hot).
+- **Fix**: a wind-up clamp and an overshoot sink, keyed on MZ, 100 pass fingers in pass_stage (a
+  tenth of the pass current) whose drain X works against I_ref in error_amp (four l=4 NMOS in
+  series on TB: 44 to 70 nA). X falls only when the pass device carries under I_T = 10 * I_ref
+  (0.44 to 0.70 uA), under a fifth of the least zero-load current (3.40 uA, ss_hot). Then MK, a
+  PMOS follower from X, holds EAO where the pass carries I_T, and MS1 switches a 150 uA sink (one
+  PMOS unit copied 30 times by MSD and MSS) onto VOUT until the loop takes over. X is a new port of
+  pass_stage and error_amp (error_amp also takes VOUT), wired in ldo, its three wrappers and the
+  model bench's decks. The sink and the replica's placement came from the plan's review (a clamp
+  alone left VOUT high: 2.71% at ff_hot on the review's runs).
+- **Tried**: MS1 w=4 l=0.5: loadstart 2.513% at ff_hot, but X stands 4 to 28 mV under VIN in
+  regulation and MS1 leaked 35 nA of sink at ff_hot, VIN 5.5 V, zero load (op, scratch with
+  signoff's start-up file); w=2 l=1 leaks 1 nA there, for 2.578%.
+- **Figures** (final cells): loadstart 1.092 to 2.578% over the five corners (worst ff_hot, VIN
+  4.4 V, 10 mohm), loadstart_fault 0 (`S loadstart --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --at
+  vdd=4.4,5.5 --samples 0 -j 2`). Zero-load op at five corners and VIN 3.5, 4.4, 5.5 V: sink 0.1 to
+  1 nA, MK under 1e-20 A, no "Transient op". Rows (each `S BENCH --corner C --samples 0 -j 2`):
+  regulation 1.486% (ff_hot), no_fault 0; phase_margin 53.18 deg, zero load 84.62 deg (ss_cold);
+  quiescent 65.85 uA (tt, was 65.79); startup 2.902% (ss_cold) and 2.999% (ff_hot), inrush
+  140.74 mA (ss_cold); recovery 1.766% (ff_hot), no edge; current_limit 112.13 mA, current_max
+  125.07 mA (ss_hot); dip one interval, 0.229%; sense_margin 62.44 deg, limit_margin 65.47 deg
+  (ff_cold, was 67.41: MZ's gate adds a tenth of the pass device's to GATE); model_vl 0.162%;
+  lost_reference 4.885 us, lost_bias 7.715 us (tt); dropout 135.92 mV (ss_hot).
+- **Open**: both startup figures near 3% are the first sample inside the band (3.201 to 3.204 V;
+  the post's rule, "Start-up figure near 3%" above): at those two points (ss_cold 50 mA, 100 us;
+  ff_hot 0 mA, 10 us) VOUT stays within 2.07% and 1.53% after that sample. Over mismatch (`S loadstart --corner C --at vdd=4.4 --at esr=0.01 --samples
+  30 -j 2`, not a row): tt 1.186 to 2.488%; ff_hot 2.020 to 3.324%, two samples over 3% (3.324%,
+  3.060%), where the same step from the operating point gives 3.067% and 2.839%.
