@@ -16,10 +16,14 @@ Vout VOUT 0 3.3
 Vsen VIN VINS 0
 Vref VREF 0 1.2
 Ibias 0 IBIAS 5u
+* IPT, the copy of the core's current for the reference check, into a resistor in place of the
+* check's yardstick: 1.14 V at 27 C, as in the regulator. Its current is the sensor's, through Vsen.
+* A resistor, not a source: a source on this node stalls the transient at tt, 162 C.
+Ript IPT 0 1.5meg
 
 * DUT
 Xbias VIN 0 IBIAS NB PB bias
-Xdut VINS 0 VREF NB PB OT ot_sensor
+Xdut VINS 0 VREF NB PB OT IPT ot_sensor
 Xfo VIN 0 0 0 OT FAULT fault_output
 
 * STARTING STATE

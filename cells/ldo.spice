@@ -4,7 +4,8 @@
 * NB, PB: the 5 uA NMOS and PMOS units. EAO: the OTA's output, which the current limit pulls up.
 * Y, DR: the sense replica's cascode gate and drain, held at VOUT. K: the clamp replica's diode.
 * ISNS: ILOAD/1000 into the detector. DO, UV, OT: dropout, undervoltage and over-temperature (or
-* a lost bias current), VIN when at fault.
+* a lost bias current), VIN when at fault. IPT: a copy of the sensor's PTAT current, the reference
+* check's yardstick.
 Xbias VIN GND IBIAS NB PB bias
 Xea VIN GND VREF FB NB PB EAO GATE error_amp
 Xpass VIN GND GATE VOUT Y DR ISNS K pass_stage
@@ -12,8 +13,8 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo
 
@@ -29,8 +30,8 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FBD UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_loop
 
@@ -47,8 +48,8 @@ Xhold VIN GND VOUT DRA NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISA NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_hold
 
@@ -64,7 +65,7 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND KA VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_limit

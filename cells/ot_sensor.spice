@@ -1,4 +1,4 @@
-.subckt ot_sensor VIN GND VREF NB PB OT
+.subckt ot_sensor VIN GND VREF NB PB OT IPT
 
 * PTAT CORE
 * MA and MB share NG; the mirror forces equal currents, so VS - VP = I*RP = n*UT*ln(K). Both branches
@@ -99,4 +99,13 @@ XMNN1 X OUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XMNN2 X BL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPI OT X VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ OT = not X; X itself drives the hysteresis switch
 XMNI OT X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* COPY FOR THE REFERENCE CHECK
+* IPT: one branch of the core's current into uv_comparator's yardstick, MP2's stack device for
+* device (segments, cascode, drains renamed), so that it carries what MP2 carries at any VIN and
+* corner. It loads only PG and PC; no current of the sensor's own moves.
+XMP6_1 MP6S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP6_2 MP6S2 PG MP6S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP6_3 P6 PG MP6S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP6C IPT PC P6 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends ot_sensor

@@ -1014,3 +1014,54 @@ releases FAULT once, which needs the sensor clear.
 - **Fix**: each run must be regulated, FAULT high, over a window before VIN moves (50 us; run 4's
   last 20 us of its 50 us hold), not at t = 0 (tests/test_measure.py). The next sign-off: 36 of 36
   rows, 3 of 3 faults, SIGNOFF PASS.
+
+## A sagging reference left FAULT high with VOUT under 90%
+- **What**: with VREF falling from 1.2 to 0.9 V at 0.15 V/ms (bench refsag, VIN at the corner's
+  value, 10 mA resistive load), VOUT follows VREF and the undervoltage comparator, which compares
+  UVS with the same VREF, never trips. At tt VOUT stood under 2.97 V (90%) with FAULT high for
+  158.8 us; FAULT fell only at VOUT 2.922 V, VREF 1.064 V (`signoff sim
+  signoff/mobilerailguard.toml refsag --corner tt,ff_cold`, then `--corner ss_hot,ss_cold,ff_hot`:
+  0 us elsewhere, FAULT falling at VREF 1.082 V at ff_cold, and at the hot corners from the
+  over-temperature sensor at 1.099 to 1.104 V).
+- **Cause**: the reference check compared VREF with one VGS (MCU, w=2 l=6) against the bias diode's
+  VGS: -0.8 mV/K and about +-25 mV of process, 30 to 85 mV apart. Alone (uv_comparator and the bias
+  cell, VREF ramped at 0.1 V/ms, VIN 3.0, 4.4 and 5.5 V, scratch deck) it tripped at VREF 0.954 V
+  (ff_hot, 3.0 V) to 1.136 V (ss_cold, 5.5 V), and with no hysteresis of its own UV toggled up to
+  20 times on one slow crossing (tt, 3.0 V).
+- **Fix**: the check compares VREF with a yardstick YS = VGS(MY) + I*RY: I a copy of one branch of
+  the over-temperature sensor's PTAT core (new port IPT of ot_sensor, MP2's stack device for
+  device), RY 13 units of the sensor's own resistor, MY an NMOS diode w=6 l=10 (CTAT, flat to 5 mV
+  over -40 to 125 C at tt); a comparator (pair w=20 l=2 nf=2, tail a quarter NMOS unit) whose output
+  pulls OUT low as before, and half a resistor unit switched by the check's own output for 8 to
+  13 mV of hysteresis (scratch operating points at tt, ss_cold and ff_hot). The trip must lie over
+  1.093 V (VOUT 2.97 V at VOUT/VREF 2.746 to 2.750, with the amplifier's offset) and its release
+  under 1.2 V.
+  A first cut took the CTAT term from the kit's vertical PNP (the bandgap sum scaled by a divider):
+  +-10 mV over the corners, VIN and -40 to 125 C, but that device is not in the specification's
+  list, and its copy of two branches left row ot_current little room; both were dropped. A PMOS's
+  p+/nwell junction as the CTAT term was not used: the kit's MOS junction model has no process
+  spread and reads 110 mV above the PNP at a similar area.
+- **Figures** (`signoff sim signoff/mobilerailguard.toml BENCH --corner
+  tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 2`, schematic, detector extracted):
+  refsag 0 us at all five corners, FAULT falling at VREF 1.1357 (ff_cold) to 1.1582 V (ss_cold),
+  VOUT 3.120 to 3.183 V, released at VREF 1.1447 to 1.1696 V, one low interval each
+  (refsag_release 1); lost_reference 0.551 to 2.846 us (`--at vref_end=0,0.9`); uv_trip 94.191 to
+  94.337%; regulation 0.752 to 1.484%, fault_edges 0 at every point (`--at vdd=4.4,5.5 --at
+  esr=0.01,0.1`, run without `--samples 0`: the nominal points); quiescent 66.44 uA at tt (65.79
+  before); lost_bias 8.81 us at ss_cold.
+  otsense (`--corner tt,ss_hot -j 1`): trip 156.78 C, hysteresis 13.95 and 13.57 C, OT clear at
+  125 C, ot_current 4.037 uA at tt (3.287 before: the copy's 0.75 uA). 30 samples of the regulation
+  bench at tt (`regulation --corner tt --samples 30 --at vdd=5.5 --at esr=0.01 -j 1`): fault_edges
+  0 in all, VOUT error 0.871 to 1.750%. The planted fault reference_check_removed on a patched copy
+  (`lostref --corner tt,ss_cold --at vref_end=0.9`): FAULT high, 300 us, row missed.
+  The check alone (scratch, VIN 3.0 to 5.5 V): falling trip 1.129 to 1.162 V at the five corners;
+  30 samples at tt, sigma 7.4 mV. With the sensor's mirror of six w=10 l=4 segments (the over-
+  temperature repair; the copy then takes MP2's new lines): 1.127 to 1.158 V, sigma 4.0 mV.
+- **otsense bench**: the sensor's new port IPT first went to a source holding it at 1.14 V; the
+  run at tt, 161.9 C then stalled (no progress in 20 minutes, the same run with a resistor in place
+  of the source: 0.4 s). IPT now goes to 1.5 Mohm, 1.14 V at 27 C as in the regulator.
+- **Open**: the yardstick carries one VGS's process spread. At the five corners slow devices come
+  with high resistors, whose lower core current lowers VGS, and the spread is +-15 mV; at the two
+  crossings that pair them the other way it is +-47 mV: slow devices with low resistors release at
+  up to 1.199 V, fast devices with high resistors trip at 1.095 to 1.102 V (scratch, today's
+  sensor), at the window's edges before mismatch.
