@@ -5,7 +5,8 @@
 * Y, DR: the sense replica's cascode gate and drain, held at VOUT. K: the clamp replica's diode.
 * ISNS: ILOAD/1000 into the detector. X: the 1:10 replica's drain, low while the pass device is
 * nearly off (error_amp's wind-up clamp and overshoot sink on VOUT). DO, UV, OT: dropout,
-* undervoltage and over-temperature (or a lost bias current), VIN when at fault.
+* undervoltage and over-temperature (or a lost bias current), VIN when at fault. IPT: a copy of the
+* sensor's PTAT current, the reference check's yardstick.
 Xbias VIN GND IBIAS NB PB bias
 Xea VIN GND VREF FB NB PB EAO GATE X VOUT error_amp
 Xpass VIN GND GATE VOUT Y DR ISNS K X pass_stage
@@ -13,8 +14,8 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo
 
@@ -30,8 +31,8 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FBD UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_loop
 
@@ -48,8 +49,8 @@ Xhold VIN GND VOUT DRA NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISA NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_hold
 
@@ -65,7 +66,7 @@ Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND KA VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
 Xdet VIN GND VOUT ISNS NB DO dropout_detector
-Xuv VIN GND UVS VREF NB PB UV uv_comparator
-Xot VIN GND VREF NB PB OT ot_sensor
+Xuv VIN GND UVS VREF NB IPT UV uv_comparator
+Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
 .ends ldo_limit
