@@ -19,7 +19,7 @@
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
 BENCHES := iq regulation ilimit flag dropout uv loop startup recovery sensehold limitloop model faulthold \
-	reverse dip lostref lostbias otsense
+	reverse dip lostref lostbias otsense loadstart refsag
 CHAR := build/characterise
 BENCH ?= flag
 CORNER ?= tt

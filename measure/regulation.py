@@ -1,4 +1,5 @@
-"""regulation bench: worst |VOUT - 3.3 V| in %, FAULT's low intervals, and VOUT at 0, 25 and 50 mA."""
+"""regulation bench: worst |VOUT - 3.3 V| in %, FAULT's low intervals, and VOUT at 0, 25 and 50 mA,
+all from t_settled, after the deck's power-up."""
 from pathlib import Path
 
 import numpy as np
@@ -13,10 +14,13 @@ def measure(run: Path) -> dict[str, float]:
     raw = run / "regulation.raw"
     meta = read_meta(run / "regulation_meta.txt", "vout_error_pct")
     data = load_tran(raw, ["v(vout)", "v(fault)"], meta["tstop_s"], "vout_error_pct")
-    t, vout, fault = data["time"], data["v(vout)"], data["v(fault)"]
-    # A run that did not start regulated is broken, not a figure
-    if abs(vout[0] - VNOM) > 0.1 * VNOM:
-        raise MeasureError(f"{raw}: VOUT starts at {vout[0]:.4g} V, not regulated "
+    # The deck powers the regulator up first: every figure counts from t_settled on
+    keep = data["time"] >= meta["t_settled"]
+    t, vout, fault = data["time"][keep], data["v(vout)"][keep], data["v(fault)"][keep]
+    # A run that is not regulated at t_settled is broken, not a figure
+    if len(t) < 2 or abs(vout[0] - VNOM) > 0.1 * VNOM:
+        start = f"{vout[0]:.4g} V" if len(t) else "nothing"
+        raise MeasureError(f"{raw}: VOUT at t_settled is {start}, not regulated "
                            "(figure vout_error_pct)")
     err = float(np.max(np.abs(vout - VNOM)) / VNOM * 100.0)
     plateau = {}

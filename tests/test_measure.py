@@ -49,16 +49,20 @@ def test_missing_crossing_is_an_error():
         first_crossing(t, v, 1.65, "fall", "never_low.raw", "test")
 
 
-def regulation_run(tmp_path, fault_points, tstop_us=1300.0, cut_us=None):
+def regulation_run(tmp_path, fault_points, tstop_us=1300.0, cut_us=None, settled_us=0.0,
+                   vout_before=None, ramp_us=None):
     t, vf = pwl(fault_points)
     t = t * 1e-6
     vout = 3.3 - 0.01 * np.sin(t * 2e4)
+    if vout_before is not None:  # a power-up's VOUT, until ramp_us (t_settled unless given)
+        vout = np.where(t < (ramp_us if ramp_us is not None else settled_us) * 1e-6, vout_before, vout)
     keep = t <= (cut_us if cut_us else tstop_us) * 1e-6
     write_raw(tmp_path / "regulation.raw", {"time": t[keep], "v(vout)": vout[keep],
                                            "v(fault)": vf[keep]})
     write_meta(tmp_path / "regulation_meta.txt",
-               {"tstop_s": tstop_us * 1e-6, "w0_from": 150e-6, "w0_to": 200e-6, "w25_from": 450e-6,
-                "w25_to": 500e-6, "w50_from": 850e-6, "w50_to": 900e-6})
+               {"tstop_s": tstop_us * 1e-6, "t_settled": settled_us * 1e-6, "w0_from": 150e-6,
+                "w0_to": 200e-6, "w25_from": 450e-6, "w25_to": 500e-6, "w50_from": 850e-6,
+                "w50_to": 900e-6})
     return tmp_path
 
 
@@ -73,6 +77,30 @@ def test_regulation_clean_run(tmp_path):
     fig = regulation.measure(run)
     assert fig["fault_edges"] == 0
     assert fig["vout_error_pct"] == pytest.approx(0.01 / 3.3 * 100, rel=1e-3)
+
+
+def test_regulation_counts_from_t_settled(tmp_path):
+    # the deck's power-up: VOUT at 0 V and FAULT low before t_settled count for nothing
+    run = regulation_run(tmp_path, [[0, 0.0], [99, 0.0], [100, 3.3], [1300, 3.3]], settled_us=120.0,
+                         vout_before=0.0)
+    fig = regulation.measure(run)
+    assert fig["fault_edges"] == 0
+    assert fig["vout_error_pct"] == pytest.approx(0.01 / 3.3 * 100, rel=1e-3)
+
+
+def test_regulation_fault_low_at_t_settled_counts_once(tmp_path):
+    # FAULT still low at t_settled and released later is one low interval
+    run = regulation_run(tmp_path, [[0, 0.0], [199, 0.0], [200, 3.3], [1300, 3.3]], settled_us=120.0,
+                         vout_before=0.0)
+    assert regulation.measure(run)["fault_edges"] == 1
+
+
+def test_regulation_not_regulated_at_t_settled_is_an_error(tmp_path):
+    # t_settled inside the power-up's ramp: VOUT still at 0 V there
+    run = regulation_run(tmp_path, [[0, 3.3], [1300, 3.3]], settled_us=60.0, vout_before=0.0,
+                         ramp_us=120.0)
+    with pytest.raises(MeasureError, match="not regulated"):
+        regulation.measure(run)
 
 
 def test_truncated_transient_is_an_error(tmp_path):
