@@ -15,6 +15,8 @@ def measure(run: Path) -> dict[str, float]:
     meta = read_meta(run / "regulation_meta.txt", "vout_error_pct")
     data = load_tran(raw, ["v(vout)", "v(fault)"], meta["tstop_s"], "vout_error_pct")
     # The deck powers the regulator up first: every figure counts from t_settled on
+    if "t_settled" not in meta:
+        raise MeasureError(f"{run / 'regulation_meta.txt'}: no t_settled (figure vout_error_pct)")
     keep = data["time"] >= meta["t_settled"]
     t, vout, fault = data["time"][keep], data["v(vout)"][keep], data["v(fault)"][keep]
     # A run that is not regulated at t_settled is broken, not a figure

@@ -25,8 +25,8 @@ def test_regulation_reads_the_larger_deviation_either_side(tmp_path, order):
     write_raw(tmp_path / "regulation.raw", {"time": g * 1e-6, "v(vout)": sampled(case["vout"], g),
                                            "v(fault)": sampled([[0, 3.3], [1300, 3.3]], g)})
     write_meta(tmp_path / "regulation_meta.txt",
-               {"tstop_s": 1300e-6, "w0_from": 150e-6, "w0_to": 200e-6, "w25_from": 450e-6,
-                "w25_to": 500e-6, "w50_from": 850e-6, "w50_to": 900e-6})
+               {"tstop_s": 1300e-6, "t_settled": 0.0, "w0_from": 150e-6, "w0_to": 200e-6,
+                "w25_from": 450e-6, "w25_to": 500e-6, "w50_from": 850e-6, "w50_to": 900e-6})
     fig = regulation.measure(tmp_path)
     assert fig["vout_error_pct"] == pytest.approx(case["vout_error_pct"], rel=1e-4)
     assert fig["vout_min_v"] == pytest.approx(case["vout_min_v"], abs=1e-6)

@@ -1258,3 +1258,48 @@ releases FAULT once, which needs the sensor clear.
   crossings that pair them the other way it is +-47 mV: slow devices with low resistors release at
   up to 1.199 V, fast devices with high resistors trip at 1.095 to 1.102 V (scratch, today's
   sensor), at the window's edges before mismatch.
+
+## Reference check on the merged sensor: its copy rebuilt from the new mirror's segment
+- **What**: the reference check was designed on the sensor's former mirror (three w=5 l=4 segments
+  a branch); its review (Q1) ran the PNP cut of the check on the repaired sensor (six w=10 l=4
+  segments) and found its copy carrying 5.6 to 5.9% more per branch than a branch, since three
+  narrow segments are no longer a scaled copy of six wide ones: the trip moved 26 to 38 mV up, and
+  one of 30 samples at ff_hot held FAULT low at VREF 1.2 V.
+- **Fix**: at the merge the copy (XMP6) is six w=10 l=4 segments under a w=5 l=4 cascode, MP2's
+  lines, so it carries one branch at any VIN and corner.
+- **Figures** (merged cells, `S refsag --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`):
+  refsag 0 us at all five; FAULT falls at VREF 1.1398 (tt), 1.1464 (ss_hot), 1.1551 (ss_cold),
+  1.1359 (ff_hot), 1.1327 V (ff_cold), VOUT 3.111 to 3.174 V there; released at VREF 1.1416 to
+  1.1663 V; one low interval each. Over 30 samples at each of the five corners (`S refsag --corner
+  tt,ff_cold,ss_cold,ss_hot,ff_hot --samples 30`, not a row): refsag 0 us and released in all 150;
+  the fall spans 1.1276 V (ff_cold) to 1.1624 V (ss_cold), sigma 3.6 to 4.3 mV; the release
+  1.1364 to 1.1863 V (ss_hot), sigma up to 9.8 mV (ff_hot). Against the window: 35 mV over 1.093 V
+  at the lowest sample; the highest release 14 mV under 1.2 V. `S otsense iq --corner tt`: trip
+  155.02 C, hysteresis 13.70 C, ot_current 4.07 uA (limit 5), quiescent 66.53 uA (limit 80).
+  `S loadstart lostref --corner` (five): loadstart 1.09 to 2.58%, loadstart_fault 0,
+  lost_reference 0.61 to 2.86 us. `S model --corner tt`: model_vl 0.160%.
+- **Open**: the two crossings that pair slow devices with low resistors and fast devices with high
+  resistors were not run on the merged cells (the entry above estimates them from scratch runs on
+  the former sensor: at the window's edges before mismatch).
+
+## Regulation bench: operating points from ngspice's fallback
+- **What**: on the merged cells `S regulation --corner tt --samples 30` gave no_fault 1 at the
+  nominal point tt, VIN 4.4 V (both ESR), and the new row no_fault_mismatch 1 in 16 of 120
+  samples: FAULT low at t = 0.
+- **Cause**: 18 of the 124 runs logged "Transient op started": gmin and source stepping failed and
+  ngspice kept the end of a 10 us transient as the operating point; FAULT's release capacitor
+  starts that snapshot discharged, so FAULT starts low. On one failing sample (tt, VIN 4.4 V,
+  sample 16) the operating point converged with any one of MK, the check's MCO or MCH removed: no
+  one block holds it, the regulator as a whole is hard for the DC search.
+- **Tried** (the ldo's operating point, or `S regulation --corner tt --samples 30`, fallbacks
+  counted in the run logs): `itl1=1000 itl2=500` in `[spice] options`: 4 of 124 (samples 13 and
+  15 at VIN 4.4 V); `itl1=3000 itl2=1000`: 2 of 60 (sample 16); `gminsteps=100 srcsteps=100`: 58
+  of 60, worse; `rshunt=1e12`: 6 of 124.
+- **Fix**: the regulation bench powers the regulator up (VIN from 0 V in 10 us), as the dip and
+  lost benches do, shifts its load profile by 600 us and counts every figure from 600 us on;
+  FAULT low at that time is a low interval, so the planted fault fault_low_from_start still fails
+  no_fault (`S regulation --corner tt` on a patched copy: fault_edges 1 at all four points). The
+  DC limits stay raised (`itl1=1000 itl2=500`) for the other benches. Figures: regulation 1.1471%
+  at tt, VIN 4.4 V, 10 mohm, as from the operating point; `S regulation --corner tt --samples 30`:
+  regulation_mismatch 1.795%, no_fault_mismatch 0 in all 120, no fallback; `S regulation --corner
+  tt,ss_hot,ss_cold,ff_hot,ff_cold`: 0.754 to 1.486%, no_fault 0, no fallback.
