@@ -239,15 +239,15 @@ def load_step(run: Run) -> tuple[str, dict]:
     folder = run.point(LOAD_STEP)
     d = raw(folder, "regulation.raw", ["time", "v(vout)"])
     t, v = np.real(d["time"]) * 1e6, np.real(d["v(vout)"])
-    keep = (t >= 650) & (t <= 1000)
+    keep = (t >= 1250) & (t <= 1600)
     if not keep.any():
-        raise SheetError(f"{folder}: the run holds no points from 650 to 1000 us")
+        raise SheetError(f"{folder}: the run holds no points from 1250 to 1600 us")
     plt, fig, (ax,) = new_figure(height=3.6)
     ax.plot(t[keep], (v[keep] - 3.3) * 1e3, lw=1)
     ax.axhline(0, color="0.6", lw=0.5)
     ax.set_xlabel("time (us)")
     ax.set_ylabel("VOUT - 3.3 V (mV)")
-    ax.set_title("Load step 1 to 50 mA at 700 us and back at 900 us, 1 us edges (tt, VIN "
+    ax.set_title("Load step 1 to 50 mA at 1300 us and back at 1500 us, 1 us edges (tt, VIN "
                  f"{deck_param(folder, 'vdd'):g} V, ESR {deck_param(folder, 'esr') * 1e3:g} mohm)",
                  fontsize=9)
     ax.grid(True, lw=0.3)

@@ -36,11 +36,13 @@ VIN ──┬───────────┬──────────�
                                                      open drain, R2 ──► FAULT
 ```
 
-Ten leaf blocks, one `.subckt` a file in cells/: bias, error_amp, pass_stage (the pass device,
-its 1:1000 sense replica and the clamp's replica), sense_hold (the amplifier that holds the
-replica's drain at VOUT), current_limit, divider, dropout_detector, uv_comparator (with a check
-that raises UV when VREF is lost or sags), fault_output and ot_sensor (a self-biased PTAT core
-against VREF, which also sets OT when the bias current is lost).
+Ten leaf blocks, one `.subckt` a file in cells/: bias, error_amp (with a wind-up clamp and an
+overshoot sink), pass_stage (the pass device, its 1:1000 sense replica, the clamp's replica and a
+1:10 replica for the wind-up clamp), sense_hold (the amplifier that holds the replica's drain at
+VOUT), current_limit, divider, dropout_detector, uv_comparator (with a check that raises UV when
+VREF is lost or sags), fault_output and ot_sensor (a self-biased PTAT core against VREF, which
+also sets OT when the bias current is lost, and lends a copy of its current to the reference
+check).
 `ldo` and the wrappers that open its loops for the AC benches (`ldo_loop`, `ldo_hold`,
 `ldo_limit`) only wire them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2,
 Ifix = 2.1 uA), so FAULT falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0
@@ -48,14 +50,25 @@ gives the hysteresis I*R0. FAULT falls within 2 us of DO, UV or OT, and is relea
 after all three clear: longer than the loop takes to pull VOUT back after a fast VIN step, so one
 event gives one low interval, and VOUT is back inside 3% of 3.3 V by then.
 
+The regulator only sources. After a power-up or a load release VOUT stands above its level, and
+the error amplifier would run to its rail; the 1:10 replica tells when the pass device carries
+under a fifth of its least zero-load current, and then a PMOS follower clamps EAO where the pass
+device just conducts and a 150 uA sink takes the overshoot off VOUT. In regulation both carry no
+current (row loadstart: a 0 to 50 mA step after a zero-load power-up).
+
 The over-temperature sensor (cells/ot_sensor.spice) is a beta-multiplier of two weak-inversion
 NMOS under a cascoded PMOS mirror, its PTAT voltage a ratio of one resistor unit times the core's
 source difference, compared with VREF; a switched unit of its string gives the hysteresis. It
-runs from its own core, so it also sets OT when IBIAS is lost. Its bench, otsense, sets the die's
+runs from its own core, so it also sets OT when IBIAS is lost. Its trip holds from VIN 3.0 to
+5.5 V (rows ot_trip_vin, ot_hysteresis_vin) and over mismatch (row ot_trip_mismatch). The
+undervoltage comparator's reference check compares VREF with a yardstick of its own, one branch
+of the sensor's PTAT current through units of the sensor's resistor plus an NMOS diode's VGS, so
+that FAULT falls while VOUT is still over 90% of 3.3 V when VREF sags (rows refsag,
+refsag_release), and never at VREF 1.2 V (no_fault over the corners, no_fault_mismatch). Its bench, otsense, sets the die's
 temperature itself between runs and bisects the rising trip and the release from runs that start
 in the state under test (rows ot_trip, ot_hysteresis, ot_clear_125, ot_fault_delay, ot_current).
 The fail-safe rows lost_reference and lost_bias power the regulator up and then take VREF to 0 V
-or 0.9 V, or open IBIAS; the dip rows drop VIN into the flag's band and back, and count FAULT's low
+or 0.9 V, or open IBIAS; the regulation bench powers it up too, and counts from 600 us; the dip rows drop VIN into the flag's band and back, and count FAULT's low
 intervals. The pass stage and the sensor are simulated from their schematics; drawing them stands
 in signoff/pending.
 
@@ -175,7 +188,7 @@ the detector; `make crossings` runs every bench at the four crossings beyond the
 | cells/ | the leaf blocks and the ldo wrappers, hand-written SPICE |
 | layout/ | the dropout detector's layout script (Magic, the kit's device generators) and its picture |
 | model/ | the Verilog-A model (ldo.va), the `model` bench's driver and its parameter extraction |
-| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
+| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); refsag (a sagging reference); loadstart (a load step after a zero-load power-up); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
 | measure/ | the benches' posts: read the raw files (spicelib), print `name = number` |
 | sizing/ | the sizing equations, with kit points from ngspice |
 | signoff/ | the sign-off configurations, the locked limits files, the pending list, the crossings configuration |
