@@ -21,6 +21,11 @@ Ibias 0 IBIAS 5u
 * A resistor, not a source: a source on this node stalls the transient at tt, 162 C.
 Ript IPT 0 1.5meg
 
+* STEP CONTROL
+* A tighter charge tolerance: with ngspice's default one sample's run at 167.5 C took 25 minutes of
+* rejected steps after OT set; with this line it ends in under a second, its figures unchanged.
+.option chgtol=1e-13
+
 * DUT
 Xbias VIN 0 IBIAS NB PB bias
 Xdut VINS 0 VREF NB PB OT IPT ot_sensor

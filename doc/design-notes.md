@@ -1303,3 +1303,18 @@ releases FAULT once, which needs the sensor clear.
   at tt, VIN 4.4 V, 10 mohm, as from the operating point; `S regulation --corner tt --samples 30`:
   regulation_mismatch 1.795%, no_fault_mismatch 0 in all 120, no fallback; `S regulation --corner
   tt,ss_hot,ss_cold,ff_hot,ff_cold`: 0.754 to 1.486%, no_fault 0, no fallback.
+
+## Sign-off run: a stalled otsense sample and a sense-hold point from the fallback
+- **What**: the first whole `signoff run signoff/mobilerailguard.toml` on the merged cells
+  (2026-12-25, stopped by hand after 58 minutes) had one otsense run (tt, VIN 5.5 V, sample 30)
+  stalled for 25 minutes in its bisection's run at 167.5 C, and the sensehold bench at ss_hot,
+  0.1 mA refused its operating point ("DR 4.4 V is not held at VOUT 3.308 V").
+- **Cause**: the otsense run rejected step after step once OT had set (ngspice's step control on a
+  tiny charge; the same temperature stalled a crossing before). The sensehold point was ngspice's
+  transient fallback: gmin and source stepping failed, and in the 10 us snapshot the loop break
+  (1e12 H) had carried no current.
+- **Fix**: benches/otsense.sp sets `.option chgtol=1e-13` as a netlist line: the stalled run by
+  hand ends in under a second, trip 155.72 C, release 141.92 C as with `rshunt=1e12` instead. The
+  configuration's `[spice] options` hold `itl1=1000 itl2=500 rshunt=1e12`: `S sensehold --corner`
+  (five) converges at every point, sense_margin 62.44 deg at worst as before; with
+  `itl1=3000 itl2=1000` alone ss_hot, 0.1 mA still fell back.
