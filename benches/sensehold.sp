@@ -15,6 +15,12 @@ Cinj DRA inj 1
 Vinj inj 0 DC 0 AC 1
 Visns ISD ISA 0
 
+* DC AID
+* A 1e12 ohm shunt on every node (1 pA a volt): without it the operating point at ss_hot, 0.1 mA
+* failed gmin and source stepping, and ngspice's transient fallback left DR at VIN, since the loop
+* break carries no current in its 10 us.
+.option rshunt=1e12
+
 * DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT DRD DRA ISD ISA ldo_hold
 

@@ -1314,7 +1314,12 @@ releases FAULT once, which needs the sensor clear.
   transient fallback: gmin and source stepping failed, and in the 10 us snapshot the loop break
   (1e12 H) had carried no current.
 - **Fix**: benches/otsense.sp sets `.option chgtol=1e-13` as a netlist line: the stalled run by
-  hand ends in under a second, trip 155.72 C, release 141.92 C as with `rshunt=1e12` instead. The
-  configuration's `[spice] options` hold `itl1=1000 itl2=500 rshunt=1e12`: `S sensehold --corner`
-  (five) converges at every point, sense_margin 62.44 deg at worst as before; with
-  `itl1=3000 itl2=1000` alone ss_hot, 0.1 mA still fell back.
+  hand ends in under a second, trip 155.72 C, release 141.92 C as with `rshunt=1e12` instead.
+  benches/sensehold.sp sets `.option rshunt=1e12` (a 1e12 ohm shunt on every node): `S sensehold
+  --corner` (five) converges at every point, sense_margin 62.44 deg at worst as before; with
+  `itl1=3000 itl2=1000` alone ss_hot, 0.1 mA still fell back. The shunt in the configuration's
+  `[spice] options` for every bench was tried first: `.ci/run` in a fresh clone then ended SIGNOFF
+  FAIL, the flag bench at ss_hot, 1 mA having fallen back in 8 of its runs and placed its slow
+  window off the threshold (row hysteresis not measured); without the shunt that point has no
+  fallback and reads 8.01 mV (`S flag --corner ss_hot --at iload=0.001`). The configuration keeps
+  `itl1=1000 itl2=500` only.
