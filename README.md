@@ -115,8 +115,8 @@ the four crossings beyond the five corners are in doc/crossings.md (`make crossi
 where 20 points at three crossings gave no figure: they stand open in signoff/pending.
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
-At tt: `make characterise, 2026-12-24`, but for rows marked *, whose tt figures are the tt samples of the
-sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml, 2026-12-24`; the last row: `signoff run signoff/dropout_detector.toml, 2026-12-24`.
+At tt: `make characterise, 2026-12-25`, but for rows marked *, whose tt figures are the tt samples of the
+sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml (.ci/run in a fresh clone), 2026-12-25`; the last row: `signoff run signoff/dropout_detector.toml (.ci/run in a fresh clone), 2026-12-25`.
 Status is signoff's own word, which says "on the schematic" while any block of a run is
 simulated from its schematic; the netlist column says which block is extracted.
 
@@ -125,41 +125,49 @@ simulated from its schematic; the netlist column says which block is extracted.
 | dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 108.6 mV | 135.92 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
 | dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 108.6 mV | 135.92 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
 | vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.779 to 2.973 | 1.5826 (ff_hot iload=0.05) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| vl_50ma: Falling VL at 50 mA | at most 600 mV | 193.6 mV | 230.9 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.69 to 37.97 mV | 5.4848 (ff_cold iload=0.001) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.187 to 1.556 us | 1.9481 (ff_hot iload=0.01) us | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
-| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.03 to 1.145 % | 1.4842 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| vl_50ma: Falling VL at 50 mA | at most 600 mV | 193.6 mV | 230.87 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.674 to 37.98 mV | 5.4728 (ff_cold iload=0.001) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.198 to 1.555 us | 1.9398 (ff_hot iload=0.01) us | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
+| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.031 to 1.147 % | 1.4862 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.23 % | 94.308 (ff_hot) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.95 to 94.57 * % | 94.569 (tt sample 50) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 56.87 to 77.6 deg | 53.188 (ss_cold esr=0.01 iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| quiescent: Zero-load quiescent current | at most 80 uA | 65.79 uA | 65.791 (tt) uA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.23 % | 94.337 (ff_hot) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.92 to 94.52 * % | 93.92 (tt sample 4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 56.86 to 77.32 deg | 53.177 (ss_cold esr=0.01 iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
+| quiescent: Zero-load quiescent current | at most 80 uA | 66.53 uA | 66.527 (tt) uA | dropout_detector extracted, other blocks schematic | met on the schematic |
 | current_limit: Output current limit | at least 50 mA | 112.6 mA | 112.13 (ss_hot) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 1.318 to 2.506 % | 2.9664 (ff_hot iload=0.05 trise=1e-05) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.283 to 2.984 % | 2.995 (ss_hot iload=0.0 trise=1e-05) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 to 0 | 0 (tt iload=0.0 trise=1e-05) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 64.99 to 76.3 deg | 62.443 (ff_cold iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 71.81 to 71.84 deg | 67.408 (ff_cold esr=0.1) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.1617 % | 0.17937 (ff_cold) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 87.12 to 87.13 deg | 84.618 (ss_cold esr=0.01 iload=0.0) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| inrush: Peak input current at power-up | at most 150 mA | 121.7 to 132.2 mA | 140.31 (ss_cold iload=0.05 trise=1e-05) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.06326 to 117.1 mA | 125.07 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2357 to 0.8897 % | 1.7873 (ff_hot iload=0.0) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 64.98 to 76.3 deg | 62.444 (ff_cold iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
+| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 69.95 to 69.97 deg | 65.484 (ff_cold esr=0.1) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.1727 % | 0.17271 (tt) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 87.12 to 87.13 deg | 84.617 (ss_cold esr=0.01 iload=0.0) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
+| inrush: Peak input current at power-up | at most 150 mA | 120.4 to 132.2 mA | 142.04 (ss_cold iload=0.0 trise=1e-05) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.06408 to 117.1 mA | 125.07 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2357 to 0.8701 % | 1.76 (ff_hot iload=0.0) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 to 0 | 0 (tt iload=0.0) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 0.9248 to 0.9248 V | 1.0367 (ss_cold iload=0.001) V | dropout_detector extracted, other blocks schematic | met on the schematic |
 | dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 to 1 | 1 (tt iload=0.01 vdip=3.2) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.04587 to 0.2291 % | 0.47145 (ff_cold iload=0.01 vdip=3.35) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 156.8 C | 156.78 (tt) C | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.95 C | 13.572 (ss_hot) C | dropout_detector extracted, other blocks schematic | met on the schematic |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.04588 to 0.2291 % | 0.4714 (ff_cold iload=0.01 vdip=3.35) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 155 C | 154.32 (ss_hot) C | dropout_detector extracted, other blocks schematic | met on the schematic |
+| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.7 C | 13.699 (tt) C | dropout_detector extracted, other blocks schematic | met on the schematic |
 | ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | 0 (tt) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.03774 us | 0.071173 (ff_hot) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 3.287 uA | 3.2873 (tt) uA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 1.288 to 4.888 us | 4.8876 (tt vref_end=0.9) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 7.715 us | 8.7164 (ss_cold) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.701 to 3.201 * | 1.7006 (tt iload=0.05 sample 12) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.282 to 40.41 * mV | 6.2819 (tt iload=0.001 sample 13) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.8087 to 2.185 * % | 2.1847 (tt esr=0.01 vdd=4.4 sample 21) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.03677 us | 0.036768 (tt) us | dropout_detector extracted, other blocks schematic | met on the schematic |
+| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.069 uA | 4.0686 (tt) uA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 155.4 to 155.4 C | 155.72 (ff_hot vdd=3.0) C | dropout_detector extracted, other blocks schematic | met on the schematic |
+| ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 13.75 to 14.12 C | 13.749 (tt vdd=5.5) C | dropout_detector extracted, other blocks schematic | met on the schematic |
+| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 0.694 to 2.537 us | 2.8573 (ff_cold vref_end=0.9) us | dropout_detector extracted, other blocks schematic | met on the schematic |
+| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 7.353 us | 8.7164 (ss_cold) us | dropout_detector extracted, other blocks schematic | met on the schematic |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.651 to 3.331 * | 1.6509 (tt iload=0.05 sample 22) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.215 to 42.8 * mV | 6.2152 (tt iload=0.001 sample 2) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.8605 to 1.795 * % | 1.7952 (tt esr=0.01 vdd=4.4 sample 2) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 to 0 * | 0 (tt sample 1) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 103.5 to 127.4 * mA | 103.55 (tt sample 9) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 104.5 to 122.6 * mA | 104.48 (tt sample 21) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
+| ot_trip_mismatch: Over-temperature sensor: rising trip over mismatch, mean +- 3 sigma, VIN 3.0 and 5.5 V | at least 140, at most 170 C | 150 to 161.5 * C | 161.53 (tt vdd=5.5, 3sigma of 30 samples) C | dropout_detector extracted, other blocks schematic | met on the schematic |
+| loadstart: VOUT error from 3.3 V for a 0 to 50 mA step after a zero-load power-up | at most 3 % | 1.573 to 1.756 % | 2.5779 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us | 0 (tt) us | dropout_detector extracted, other blocks schematic | met on the schematic |
+| refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 | 1 (tt) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| no_fault_mismatch: FAULT falling edges in regulation, over mismatch | at most 0 | 0 to 0 * | 0 (tt esr=0.01 vdd=4.4 sample 1) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | detector_hysteresis: Detector alone: VH - VL at the sense current of 1, 10 and 50 mA of load | at least 5, at most 50 mV | 6.977 to 38.26 mV | 5.7316 (ff_cold isns=1e-06) mV | extracted | met |
 <!-- end of results table -->
 
