@@ -39,10 +39,10 @@ about 1.1 V of VOUT, and its FAULT logic is built from transistors, with no stan
 
 ## Runs
 
-1. `signoff run signoff/mobilerailguard.toml`, 2026-12-24: the regulator's sign-off, verdict PASS.
-2. `signoff run signoff/dropout_detector.toml`, 2026-12-24: the drawn dropout detector's own sign-off, verdict PASS.
-3. `signoff sim signoff/mobilerailguard.toml faulthold --corner tt --at iload=0.05,0.001`, 2026-12-24: the faulthold application bench at the typical corner.
-4. `signoff sim signoff/mobilerailguard.toml reverse --corner tt`, 2026-12-24: the reverse application bench at the typical corner.
+1. `signoff run signoff/mobilerailguard.toml`, 2026-12-25: the regulator's sign-off, verdict PASS.
+2. `signoff run signoff/dropout_detector.toml`, 2026-12-25: the drawn dropout detector's own sign-off, verdict PASS.
+3. `signoff sim signoff/mobilerailguard.toml faulthold --corner tt --at iload=0.05,0.001`, 2026-12-25: the faulthold application bench at the typical corner.
+4. `signoff sim signoff/mobilerailguard.toml reverse --corner tt`, 2026-12-25: the reverse application bench at the typical corner.
 5. `make threshold-curve`, 2026-12-24: the threshold curve.
 
 `make datasheet` makes runs 3 and 4 itself before it writes the sheet. The faulthold bench also has a row in the sign-off (fault_hold, run 1); the reverse bench has none.
@@ -56,41 +56,49 @@ Every row of the sign-off, with its worst figure over the corners (tt, ss and ff
 | dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 135.92 mV | ss_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 135.92 mV | ss_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic (stretch) | [1] |
 | vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.5826 | ff_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| vl_50ma: Falling VL at 50 mA | at most 600 mV | 230.9 mV | ss_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 5.4848 mV | ff_cold iload=0.001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.9481 us | ff_hot iload=0.01 | schematic, dropout_detector from its extracted layout | met on the schematic (stretch) | [1] |
-| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.4842 % | ff_hot esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| vl_50ma: Falling VL at 50 mA | at most 600 mV | 230.87 mV | ss_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 5.4728 mV | ff_cold iload=0.001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.9398 us | ff_hot iload=0.01 | schematic, dropout_detector from its extracted layout | met on the schematic (stretch) | [1] |
+| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.4862 % | ff_hot esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | no_fault: FAULT falling edges in regulation | at most 0 | 0 | tt esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.308 % | ff_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 94.569 % | tt sample 50 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 53.188 deg | ss_cold esr=0.01 iload=0.0001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| quiescent: Zero-load quiescent current | at most 80 uA | 65.791 uA | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.337 % | ff_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.92 % | tt sample 4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 53.177 deg | ss_cold esr=0.01 iload=0.0001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| quiescent: Zero-load quiescent current | at most 80 uA | 66.527 uA | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | current_limit: Output current limit | at least 50 mA | 112.13 mA | ss_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.9664 % | ff_hot iload=0.05 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.995 % | ss_hot iload=0.0 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 | tt iload=0.0 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 62.443 deg | ff_cold iload=0.0001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 67.408 deg | ff_cold esr=0.1 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.17937 % | ff_cold | model against the transistors | met on the schematic | [1] |
-| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 84.618 deg | ss_cold esr=0.01 iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| inrush: Peak input current at power-up | at most 150 mA | 140.31 mA | ss_cold iload=0.05 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 62.444 deg | ff_cold iload=0.0001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 65.484 deg | ff_cold esr=0.1 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.17271 % | tt | model against the transistors | met on the schematic | [1] |
+| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 84.617 deg | ss_cold esr=0.01 iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| inrush: Peak input current at power-up | at most 150 mA | 142.04 mA | ss_cold iload=0.0 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 125.07 mA | ss_hot vdd=5.5 vhold=1.5 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7873 % | ff_hot iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.76 % | ff_hot iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 | tt iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 1.0367 V | ss_cold iload=0.001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 | tt iload=0.01 vdip=3.2 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.47145 % | ff_cold iload=0.01 vdip=3.35 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 156.78 C | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.572 C | ss_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.4714 % | ff_cold iload=0.01 vdip=3.35 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 154.32 C | ss_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.699 C | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.071173 us | ff_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 3.2873 uA | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 4.8876 us | tt vref_end=0.9 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.036768 us | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.0686 uA | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 155.72 C | ff_hot vdd=3.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 13.749 C | tt vdd=5.5 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 2.8573 us | ff_cold vref_end=0.9 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 8.7164 us | ss_cold | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.7006 | tt iload=0.05 sample 12 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.2819 mV | tt iload=0.001 sample 13 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 2.1847 % | tt esr=0.01 vdd=4.4 sample 21 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.6509 | tt iload=0.05 sample 22 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.2152 mV | tt iload=0.001 sample 2 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 1.7952 % | tt esr=0.01 vdd=4.4 sample 2 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 | tt sample 1 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 103.55 mA | tt sample 9 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 104.48 mA | tt sample 21 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| ot_trip_mismatch: Over-temperature sensor: rising trip over mismatch, mean +- 3 sigma, VIN 3.0 and 5.5 V | at least 140, at most 170 C | 161.53 C | tt vdd=5.5, 3sigma of 30 samples | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| loadstart: VOUT error from 3.3 V for a 0 to 50 mA step after a zero-load power-up | at most 3 % | 2.5779 % | ff_hot esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 | tt esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
+| no_fault_mismatch: FAULT falling edges in regulation, over mismatch | at most 0 | 0 | tt esr=0.01 vdd=4.4 sample 1 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
 | detector_hysteresis: Detector alone: VH - VL at the sense current of 1, 10 and 50 mA of load | at least 5, at most 50 mV | 5.7316 mV | ff_cold isns=1e-06 | extracted layout | met | [2] |
 
 ## Typical curves
@@ -125,7 +133,7 @@ VOUT from 3.266 to 3.321 V over the run (error 1.03 % of 3.3 V); 3.31 V at 0 mA,
 
 ![power-up](ds_power_up.png)
 
-VOUT enters the 3% band 86.82 us after VIN starts to rise and stays within 2.51 % from there; FAULT is released at 98.43 us; the peak input current is 132.2 mA.
+VOUT enters the 3% band 86.52 us after VIN starts to rise and stays within 2.91 % from there; FAULT is released at 97.68 us; the peak input current is 132.2 mA.
 
 ### Dropout detector layout (`make layout-png`, from the layout of run 2)
 
@@ -139,8 +147,8 @@ Place 1 uF of ceramic capacitance at VOUT with an ESR of 10 to 100 mohm, includi
 
 | ESR | Loop phase margin, 0.1 to 50 mA (where) | Current-limit loop margin (where) | VOUT error, DC and load step (where) |
 |---|---|---|---|
-| 10 mohm | 53.2 deg (ss_cold esr=0.01 iload=0.0001) | 67.4 deg (ff_cold esr=0.01) | 1.48 % (ff_hot esr=0.01 vdd=4.4) |
-| 100 mohm | 53.5 deg (ss_cold esr=0.1 iload=0.0001) | 67.4 deg (ff_cold esr=0.1) | 1.44 % (ff_hot esr=0.1 vdd=4.4) |
+| 10 mohm | 53.2 deg (ss_cold esr=0.01 iload=0.0001) | 65.5 deg (ff_cold esr=0.01) | 1.49 % (ff_hot esr=0.01 vdd=4.4) |
+| 100 mohm | 53.5 deg (ss_cold esr=0.1 iload=0.0001) | 65.5 deg (ff_cold esr=0.1) | 1.44 % (ff_hot esr=0.1 vdd=4.4) |
 
 ### VIN below which FAULT can no longer be held low
 
@@ -148,7 +156,7 @@ FAULT is driven from VIN, so it can hold its pin low only while VIN gives its op
 
 | load at 3.3 V | FAULT falls below 0.4 V at VIN | FAULT held below 0.4 V down to VIN |
 |---|---|---|
-| 1 mA | 3.334 V | 0.9248 V |
+| 1 mA | 3.337 V | 0.9248 V |
 | 50 mA | 3.473 V | 0.9248 V |
 
 Over the corners (row fault_hold, run 1), FAULT is held down to VIN 1.037 V (ss_cold iload=0.001) at worst. Below that VIN, FAULT follows its pull-up: a system whose FAULT reader stays powered while VIN collapses must treat FAULT high with VIN under that level as a fault, or hold its own reset from a supervisor on the reader's rail.
@@ -159,24 +167,24 @@ The output current is limited to 112.6 mA at tt, VIN 5.0 V, VOUT held at 3.0 V; 
 
 | VIN | VOUT 3.0 V | VOUT 1.5 V | VOUT 0 V |
 |---|---|---|---|
-| 3.0 V | -0.003648 | 114.7 | 96.68 |
+| 3.0 V | -0.003649 | 114.7 | 96.68 |
 | 3.3 V | 112.2 | 114.5 | 95.17 |
 | 4.4 V | 111.8 | 114.8 | 92.52 |
 | 5.5 V | 113.7 | 116.8 | 99.04 |
 
-The current drawn from VIN, which bounds the output current from above, is at most 125.1 mA (ss_hot vdd=5.5 vhold=1.5) over the corners (row current_max), and the current-limit loop keeps a phase margin of at least 67.41 deg (ff_cold esr=0.1) (row limit_margin). A short held for long heats the pass device by VIN times the current above; the IP flags that heat (FAULT falls at the over-temperature trip, below) but does not shut itself down: the system must remove the load or the supply.
+The current drawn from VIN, which bounds the output current from above, is at most 125.1 mA (ss_hot vdd=5.5 vhold=1.5) over the corners (row current_max), and the current-limit loop keeps a phase margin of at least 65.48 deg (ff_cold esr=0.1) (row limit_margin). A short held for long heats the pass device by VIN times the current above; the IP flags that heat (FAULT falls at the over-temperature trip, below) but does not shut itself down: the system must remove the load or the supply.
 
 ### Over-temperature
 
-An on-chip sensor (a self-biased PTAT core against VREF) pulls FAULT low when the die passes its rising trip, 156.8 C at tt (run 1, otsense bench), and lets it go again 13.9 C lower. Over the corners the trip lies between 156.4 C (ff_hot) and 156.8 C (tt) (row ot_trip), the hysteresis is at least 13.57 C (ss_hot) (row ot_hysteresis); the sensor never trips at 125 C at the corners or over 30 mismatch samples (rows ot_clear_125 and ot_clear_125_mismatch), and FAULT falls within 0.07117 us (ff_hot) of OT (row ot_fault_delay). The sensor draws 3.287 uA (tt) at tt (row ot_current). Its bench sets the die's temperature itself, so each corner's row is at that corner's process, supply and resistors.
+An on-chip sensor (a self-biased PTAT core against VREF) pulls FAULT low when the die passes its rising trip, 155 C at tt (run 1, otsense bench), and lets it go again 13.7 C lower. Over the corners the trip lies between 154.3 C (ss_hot) and 155.4 C (ff_hot) (row ot_trip), the hysteresis is at least 13.7 C (tt) (row ot_hysteresis); the sensor never trips at 125 C at the corners or over 30 mismatch samples (rows ot_clear_125 and ot_clear_125_mismatch), and FAULT falls within 0.03677 us (tt) of OT (row ot_fault_delay). The sensor draws 4.069 uA (tt) at tt (row ot_current). Its bench sets the die's temperature itself, so each corner's row is at that corner's process, supply and resistors.
 
 ### A lost reference or bias current
 
-FAULT fails safe. With VREF gone the regulator's output follows it down while the undervoltage comparator, which compares against the same reference, stays quiet; a check of VREF against the bias diode's own VGS (it trips with VREF under 0.95 to 1.13 V over the corners) pulls FAULT low, and so does the over-temperature sensor, whose PTAT voltage then stands above the missing reference. With IBIAS open the sensor, which runs from its own core, sees the bias current gone and pulls FAULT low. The lostref and lostbias benches (VIN 5 V, 10 mA resistive load) time FAULT from the loss's start to its last moment above 0.4 V (run 1): VREF falling to 0 V or sagging to 0.9 V in 10 us, 4.888 us (tt vref_end=0.9) at worst; IBIAS opened in 10 us, 8.716 us (ss_cold) at worst. A reference that sags by less than that check needs is not caught: VREF between the check's trip and 1.13 V holds VOUT under the undervoltage trip with UV quiet (VOUT 2.6 to 3.1 V at ff_hot; next to nothing at ss_cold, where the check trips at 1.13 V). The IP has no second precise reference.
+FAULT fails safe. With VREF gone the regulator's output follows it down while the undervoltage comparator, which compares against the same reference, stays quiet; a check of VREF against the bias diode's own VGS (it trips with VREF under 0.95 to 1.13 V over the corners) pulls FAULT low, and so does the over-temperature sensor, whose PTAT voltage then stands above the missing reference. With IBIAS open the sensor, which runs from its own core, sees the bias current gone and pulls FAULT low. The lostref and lostbias benches (VIN 5 V, 10 mA resistive load) time FAULT from the loss's start to its last moment above 0.4 V (run 1): VREF falling to 0 V or sagging to 0.9 V in 10 us, 2.857 us (ff_cold vref_end=0.9) at worst; IBIAS opened in 10 us, 8.716 us (ss_cold) at worst. A reference that sags by less than that check needs is not caught: VREF between the check's trip and 1.13 V holds VOUT under the undervoltage trip with UV quiet (VOUT 2.6 to 3.1 V at ff_hot; next to nothing at ss_cold, where the check trips at 1.13 V). The IP has no second precise reference.
 
 ### One flag per event
 
-FAULT is released about 11 us after DO, UV and OT have all cleared, longer than the loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's band gives one low interval, not two. The dip bench drops VIN from 5.0 V to 3.2 and 3.35 V in 1 us for 200 us at 10 and 50 mA (run 1): at most 1 interval (tt iload=0.01 vdip=3.2) (row dip_intervals), and VOUT within 0.4715 % (ff_cold iload=0.01 vdip=3.35) of 3.3 V after the release (row dip_recovery).
+FAULT is released about 11 us after DO, UV and OT have all cleared, longer than the loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's band gives one low interval, not two. The dip bench drops VIN from 5.0 V to 3.2 and 3.35 V in 1 us for 200 us at 10 and 50 mA (run 1): at most 1 interval (tt iload=0.01 vdip=3.2) (row dip_intervals), and VOUT within 0.4714 % (ff_cold iload=0.01 vdip=3.35) of 3.3 V after the release (row dip_recovery).
 
 ### The behavioural model
 
@@ -188,7 +196,7 @@ The pass device is a PMOS whose body sits at VIN. When VOUT is above VIN its dra
 
 | VIN | current drawn from VOUT | VIN's level |
 |---|---|---|
-| open, with 1 uF and 10 kohm on it | 0.3947 mA | 3.287 V |
+| open, with 1 uF and 10 kohm on it | 0.3955 mA | 3.287 V |
 | 0 V through 1 ohm | 2.065 A | 2.065 V |
 
 With VIN open, VOUT powers VIN's own load and the IP; with VIN pulled to 0 V the reverse current is set only by the path's resistance, 18 times the current limit, with nothing in the IP to stop it. Where VOUT can sit above VIN (a second supply or a backup cell on the 3.3 V rail, a large capacitor on VOUT when VIN is shorted), add a series Schottky diode in VIN or a reverse-blocking switch (back-to-back PMOS with a comparator), and count its drop into the headroom at the lowest VIN.
