@@ -15,43 +15,68 @@
 Vin VIN 0 PWL(0 {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve}
 + {pt7} {pve} {pt8} {pvf} {pt9} {pvg} {pt10} {pv0} {pt11} {pv0})
 Iload VOUT 0 {iload}
+* run 4's time grid: a pulse train whose edges, 20 ns apart, are breakpoints that hold the time step
+* at 20 ns through FAULT's fall (its figure within 0.005 us of a run at 20 ns throughout, tt); the
+* other runs leave it after their stop time
+.param pbd=1 pbn=1
+Vbp BP 0 PULSE(0 1 {pbd} 20n 20n 20n 80n {pbn})
+Rbp BP 0 1k
 
 * DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 
 * CONTROL
-* Four transients of one VIN profile, each from a regulated start:
-*  run 1: VIN falls from {vdd} to 3.1 V at 1 V/ms and rises back at 1 V/ms; it places the windows.
-*  runs 2 and 3: the same at 0.05 and 0.0125 V/ms through 40 mV windows around run 1's VL, dropout
-*    and VH points, in steps of 20 uV of VIN.
-*  run 4: from 0.1 V above run 1's VL, VIN falls at 1 V/ms through VL in 20 ns steps (20 uV of VIN):
-*    FAULT's delay after VIN - VOUT crosses the static VL.
+* Four transients of one VIN profile, each from the operating point at {vdd}:
+*  run 1: VIN falls at 10 V/ms to 3.9 V (VIN - VOUT 0.6 V, the 50 mA row's VL limit), at 1 V/ms to
+*    3.1 V, and rises back the same way; it places the windows.
+*  runs 2 and 3: the same at 0.05 and 0.0125 V/ms through windows around run 1's VL, dropout and VH
+*    points, 2 V/ms between them, in steps of 0.1 mV of VIN at most (s_res). Not faster: after a
+*    10 V/ms fall FAULT fell on entering a window 5.5 mV over VL (tt, 10 mA).
+*  run 4: VIN falls at 10 V/ms to 0.1 V above run 1's VL, holds 50 us, then falls at 1 V/ms to 20 mV
+*    under it, in steps of 1 us, and of 20 ns from 5 us before run 1's VL to 7 us after it: FAULT's
+*    delay after VIN - VOUT crosses the static VL. The delay depends on how VIN came near VL (at tt,
+*    50 mA: 1.41 us after this hold, 0.34 us on a 1 V/ms fall all the way from {vdd}); the start
+*    that settles nearest VL is the one judged.
 * The comparator's lag grows as the square root of the rate, so the post extrapolates VL and VH from
 * runs 2 and 3 to zero rate. Dropout is read on run 3's fall (the output capacitor carries 12.5 uA).
+* On run 1's rise FAULT lags by its release delay (about 11 mV at 1 V/ms), so the VH window reaches
+* 26 mV under run 1's point and 4 mV over it; the falling windows reach 10 mV either side. A static
+* point outside its window is read where VIN moves fast, and the post refuses it.
 .control
 set num_threads=1
 * only the nodes that the post reads
 save v(vin) v(vout) v(fault)
 set wr_vecnames
 set wr_singlescale
-op
-let v0 = v(vin)
+* VIN's level before the fall, {vdd}: the first level of Vin's PWL list
+let pwl = @vin[pwl]
+let v0 = pwl[1]
 set s_v0 = "$&v0"
-* run 1: 1 V/ms down and up; its windows are empty (all levels at v0, the rise at 3.2 V)
-set s_va = "$&v0"
-set s_vb = "$&v0"
-set s_vc = "$&v0"
-set s_vd = "$&v0"
-set s_vf = 3.2
-set s_vg = 3.2
+let vtop = 3.9
+if vtop > v0
+  let vtop = v0
+end
+* run 1: 10 V/ms to vtop, 1 V/ms through the band down to 3.1 V and up to vtop again
+set s_va = "$&vtop"
+set s_vb = 3.1
+set s_vc = 3.1
+set s_vd = 3.1
+set s_vf = 3.1
+set s_vg = "$&vtop"
 set s_rs = 1000
-set s_t1 = 200e-6
+set s_rf = 10000
+set s_tmax = 2e-6
+* runs 2 and 3: at most 0.1 mV of VIN a step
+set s_res = 1e-4
+set s_hold = 0
+set s_pbd = 1
+set s_pbn = 1
 set s_ve = 3.1
 set run = 1
 while $run <= 4
 * a fresh plot for this run's scalars, so that wrdata writes one line of them
   setplot new
-  let rf = 1000
+  let rf = $s_rf
   let rs = $s_rs
   let v0 = $s_v0
   let va = $s_va
@@ -61,10 +86,11 @@ while $run <= 4
   let ve = $s_ve
   let vf = $s_vf
   let vg = $s_vg
+  let hold = $s_hold
 * breakpoints 0.1 us apart at least, so that no two PWL times coincide
-  let t1 = $s_t1
+  let t1 = 100e-6
   let t2 = t1 + (v0 - va)/rf + 1e-7
-  let t3 = t2 + (va - vb)/rs + 1e-7
+  let t3 = t2 + hold + (va - vb)/rs + 1e-7
   let t4 = t3 + (vb - vc)/rf + 1e-7
   let t5 = t4 + (vc - vd)/rs + 1e-7
   let t6 = t5 + (vd - ve)/rf + 1e-7
@@ -77,18 +103,11 @@ while $run <= 4
   let rate_vps = rs
   let reg_from = t1 - 50e-6
   let reg_to = t1
-  let tmax = 1e-6
-  if $run > 1
-    let tmax = 2e-5/rs
-  end
+  let tmax = $s_tmax
   if $run = 4
-*   the run ends after the fall's hold; its rise is not simulated. Its regulated window is the
-*   hold's last 20 us, after FAULT's release (at most 16 us) from an operating point that ngspice
-*   found as a transient one.
+*   the run ends 10 us after the fall's end; its rise is not simulated
+    let t7 = t6 + 10e-6
     let tstop_s = t7
-    let rate_vps = rf
-    let tmax = 2e-8
-    let reg_from = t1 - 20e-6
   end
   alterparam pva = $&va
   alterparam pvb = $&vb
@@ -108,6 +127,8 @@ while $run <= 4
   alterparam pt9 = $&t9
   alterparam pt10 = $&t10
   alterparam pt11 = $&t11
+  alterparam pbd = $s_pbd
+  alterparam pbn = $s_pbn
   reset
   wrdata flag_meta{$run}.txt tstop_s rate_vps reg_from reg_to t2 t6 t7 t10
   tran 0.1u $&tstop_s 0 $&tmax
@@ -118,10 +139,10 @@ while $run <= 4
 *   windows empty and the post reports the missing crossing.
     meas tran est_vinl find v(vin) when v(fault)=1.65 fall=1
     meas tran est_vinh find v(vin) when v(fault)=1.65 rise=1
-    meas tran est_vreg avg v(vout) from=150u to=200u
+    meas tran est_vreg avg v(vout) from=50u to=100u
     let est_lvl = est_vreg - 0.1
     meas tran est_vind find v(vin) when v(vout)=$&est_lvl fall=1
-    let w = 0.02
+    let w = 0.01
 *   the two falling windows in descending order of VIN, the lower one kept below the upper
     let chi = est_vinl
     let clo = est_vind
@@ -142,11 +163,11 @@ while $run <= 4
     if wd > wc - 0.001
       let wd = wc - 0.001
     end
-    let wf = est_vinh - w
+    let wf = est_vinh - 0.026
     if wf < 3.11
       let wf = 3.11
     end
-    let wg = est_vinh + w
+    let wg = est_vinh + 0.004
     set s_va = "$&wa"
     set s_vb = "$&wb"
     set s_vc = "$&wc"
@@ -154,29 +175,38 @@ while $run <= 4
     set s_vf = "$&wf"
     set s_vg = "$&wg"
     set s_rs = 50
+    set s_rf = 2000
+    let tm = $s_res/50
+    set s_tmax = "$&tm"
     set s_vl = "$&est_vinl"
   end
   if $run = 2
     set s_rs = 12.5
+    let tm = $s_res/12.5
+    set s_tmax = "$&tm"
   end
   if $run = 3
-*   run 4 starts regulated 0.1 V above VL and falls at 1 V/ms to 0.05 V under it
+*   run 4 falls at 10 V/ms to 0.1 V above VL, holds 50 us, and falls at 1 V/ms to 20 mV under VL
     let v4 = $s_vl + 0.1
-    let ve4 = $s_vl - 0.05
+    let ve4 = $s_vl - 0.02
     if ve4 < 3.1
       let ve4 = 3.1
     end
-    set s_v0 = "$&v4"
     set s_va = "$&v4"
     set s_vb = "$&v4"
     set s_vc = "$&v4"
-    set s_vd = "$&v4"
+    set s_vd = "$&ve4"
     set s_ve = "$&ve4"
     set s_vf = "$&ve4"
     set s_vg = "$&ve4"
     set s_rs = 1000
-    set s_t1 = 50e-6
-    alterparam pv0 = $&v4
+    set s_rf = 10000
+    set s_hold = 50e-6
+    set s_tmax = 1e-6
+*   VIN reaches run 1's VL 100 us after the hold; the grid runs from 5 us before that to 7 us after
+    let tb = 100e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7 + 0.1/1000 - 5e-6
+    set s_pbd = "$&tb"
+    set s_pbn = 150
   end
   let run = $run + 1
   set run = "$&run"

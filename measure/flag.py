@@ -1,14 +1,5 @@
-"""flag bench: the tracking dropout flag's VL, VH, hysteresis, VL/dropout and FAULT delay.
-
-Runs 2 and 3 cross each threshold at two slow rates r2 > r3. The comparator's lag on a ramp of
-rate r grows as sqrt(r), so a threshold read at rate r is V(r) = V0 + k*sqrt(r), and the two
-readings give the static value
-    V0 = (V3*sqrt(r2) - V2*sqrt(r3)) / (sqrt(r2) - sqrt(r3)).
-VL and VH are VIN - VOUT where FAULT crosses 1.65 V (falling and rising). The static values give
-vl_mv, hyst_mv and vl_ratio, and are fault_delay's reference: the delay runs from VIN - VOUT
-crossing the static VL on run 4's 1 V/ms fall to FAULT's fall. Dropout is VIN - VOUT where VOUT has
-fallen 100 mV from its regulated value, on run 3's fall.
-"""
+"""Post of the flag bench: VL, VH, hysteresis, VL over dropout and FAULT's delay, from
+benches/flag.sp's four runs."""
 from pathlib import Path
 
 import numpy as np
@@ -62,7 +53,9 @@ def check_rate(t, vin, tc: float, rate: float, raw: Path, figure: str) -> None:
 
 
 def static(v_fast: float, v_slow: float, r_fast: float, r_slow: float) -> float:
-    """Extrapolate two readings to zero rate with the sqrt(rate) law."""
+    """Extrapolate two readings to zero rate. The comparator's lag on a ramp of rate r grows as
+    sqrt(r), so a threshold read at rate r is V(r) = V0 + k*sqrt(r), and readings at r2 > r3 give
+        V0 = (V3*sqrt(r2) - V2*sqrt(r3)) / (sqrt(r2) - sqrt(r3))."""
     s_f, s_s = np.sqrt(r_fast), np.sqrt(r_slow)
     if not s_f > s_s > 0:
         raise MeasureError(f"ramp rates {r_fast} and {r_slow} V/s are not two distinct slow rates")
@@ -70,6 +63,7 @@ def static(v_fast: float, v_slow: float, r_fast: float, r_slow: float) -> float:
 
 
 def dropout_on(run: Path, k: int) -> float:
+    """VIN - VOUT where VOUT has fallen 100 mV from its regulated value, on run k's fall."""
     raw, meta, t, head, vout, _ = load_run(run, k, "vl_ratio")
     fall = t <= meta["t7"]
     _, drop, tc = dropout_point(t[fall], (head + vout)[fall], vout[fall], meta["reg_from"],
@@ -79,6 +73,7 @@ def dropout_on(run: Path, k: int) -> float:
 
 
 def fault_delay(run: Path, vl0: float) -> float:
+    """From VIN - VOUT crossing the static VL on run 4's 1 V/ms fall to FAULT's fall."""
     raw, meta, t, head, _, fault = load_run(run, 4, "fault_delay_us")
     tx = first_crossing(t, head, vl0, "fall", raw, "fault_delay_us", after=meta["reg_to"],
                         before=meta["t7"])
