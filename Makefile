@@ -1,20 +1,5 @@
-# mobilerailguard: characterisation, tests and sign-off.
-#   make characterise              every bench at the typical corner (the README's first command)
-#   make test                      the measurement and sizing tests, then the whole sign-off
-#   make sim BENCH=flag CORNER=tt  one bench at one corner, while designing (AT=iload=0.05 optional)
-#   make sizing                    print the main sizes from the sizing equations
-#   make results                   rewrite the README's results table from the last three runs
-#   make crossings                 every bench at the four crossings beyond the five corners, outside
-#                                  CI (signoff/crossings.toml): writes doc/crossings.md
-#   make layout                    draw the dropout detector (build/layout/dropout_detector.gds)
-#   make layout-png                its picture, doc/dropout_detector_layout.png (KLayout's Python)
-#   make datasheet                 doc/datasheet.md and doc/ds_*.png from the last sign-off runs in
-#                                  $(DS_RUNS), after the faulthold and reverse benches at tt
-#   make error-budget              the VL/dropout error budget: five corners and 30 mismatch samples
-#                                  of the budget bench, at most 3 runs at once: writes doc/error-budget.md
-#   make model                     compile the Verilog-A model, build/model/ldo.osdi (OpenVAF)
-#   make threshold-curve           sweep the model over 20 loads and five temperatures: writes
-#                                  doc/threshold_curve.csv and doc/threshold_curve.png
+# The build of mobilerailguard: its characterisation, tests and sign-off, the detector's layout,
+# the behavioural model and the documents written from the runs.
 
 PYTHON ?= python3
 CONFIG := signoff/mobilerailguard.toml
@@ -46,20 +31,23 @@ $(LAYOUT): layout/dropout_detector.py
 
 layout: $(LAYOUT)
 
-# KLayout's Python module is in $PYTHON_EXE
+# its picture, doc/dropout_detector_layout.png, from KLayout's Python module (in $PYTHON_EXE)
 layout-png: $(LAYOUT)
 	$${PYTHON_EXE:-python3} layout/plot.py $(LAYOUT) doc/dropout_detector_layout.png 900
 
-# every bench at tt, in $(CHAR)
+# every bench at tt, in $(CHAR): the README's first command
 characterise: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(CHAR)
 
+# one bench at one corner, while designing: make sim BENCH=flag CORNER=tt [AT=iload=0.05]
 sim: $(DEPS) $(LAYOUT)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
+# the main sizes from the sizing equations
 sizing: $(DEPS)
 	$(PYTHON) -m sizing
 
+# the measurement and sizing tests
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
@@ -68,8 +56,10 @@ signoff: $(DEPS) $(LAYOUT)
 	signoff run signoff/dropout_detector.toml
 	signoff run $(CONFIG)
 
+# the tests, then the whole sign-off
 test: pytest signoff
 
+# everything generated, under build/
 clean:
 	rm -rf build
 

@@ -4,7 +4,6 @@
 * Every finger is the NMOS unit w=2 l=2; MN1, MN2 and the fixed-share stack are drawn common centroid.
 * The string carries I = ISNS/5 + Ifix: VL = I*R1 falling (MP3 shorts R0), VH = I*(R0 + R1) rising.
 XMN1 ISNS ISNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units: 5 uA a finger at 50 mA of load
-
 XMN2 INP ISNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, m = 1/5; 8 um^2 for 2.9 mV sigma
 
 * FIXED SHARE
@@ -41,7 +40,6 @@ XMP3 N1 DO VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=29 p
 * The pair's body effect lifts its VGS near VIN to 1.35 V, so its drains keep headroom with the
 * inputs up to VIN.
 XMNP A INP TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 640 um^2: 0.46 mV sigma; weak inversion
-
 XMNN B VOUT TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
 XMNT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three units, 15 uA: the delay on a 1 V/ms ramp goes as 1/sqrt(gm)
 
@@ -55,13 +53,11 @@ XMPXB B A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=
 * SECOND STAGE
 * Eighth-size copies of the load: 0.6 uA while B is low, none while A is low.
 XMOA X A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 $ A low (INP above VOUT) pulls X up
-
 XMOB D B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=2.5 nf=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XMD D D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMM X D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ B low (INP under VOUT) pulls X down
 
 * OUTPUT INVERTER
 XMPI DO X VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives MP3's gate and fault_output
-
 XMNI DO X GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dropout_detector

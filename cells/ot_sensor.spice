@@ -56,7 +56,7 @@ XMP2_4 MP2S4 PG MP2S3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd
 XMP2_5 MP2S5 PG MP2S4 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP2_6 P2 PG MP2S5 VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP2C NG PC P2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP4_1 MP4S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98 $ NC's copy, 0.31 of a branch (W/L 4.7/36): nine segments, not cascoded, since NC stands 1.3 V over VP and a cascode has no room at VIN 3.0 V; its length keeps its current within the trip's needs from 0.35 to 3 V of VSD (trip moves 0.7 C over VIN 3.0 to 5.5 V); its width centres the trip at 155 C
+XMP4_1 MP4S1 PG VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98 $ NC's copy, 0.31 of a branch (W/L 4.7/36) in nine segments; no cascode: NC stands 1.3 V over VP, which leaves a cascode no room at VIN 3.0 V; the length holds its current within the trip's needs from 0.35 to 3 V of VSD (0.7 C of trip over VIN 3.0 to 5.5 V); the width centres the trip at 155 C
 XMP4_2 MP4S2 PG MP4S1 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
 XMP4_3 MP4S3 PG MP4S2 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98
 XMP4_4 MP4S4 PG MP4S3 VIN sky130_fd_pr__pfet_g5v0d10v5 w=4.7 l=4 ad=1.363 as=1.363 pd=9.98 ps=9.98

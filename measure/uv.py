@@ -1,4 +1,5 @@
-"""uv bench: VOUT at FAULT's fall as % of 3.3 V, with DO and UV at that moment: the trip must come from UV, with DO still 0."""
+"""uv bench: VOUT at FAULT's fall as % of 3.3 V, with DO and UV at that moment. The trip must come
+from UV, with DO still 0: a fall with DO high or UV low is an error, not a trip."""
 from pathlib import Path
 
 from measure.common import MeasureError, first_crossing, load_tran, main, read_meta, value_at
@@ -29,6 +30,10 @@ def measure(run: Path) -> dict[str, float]:
     vin = value_at(t, data["v(vin)"], ts)
     logic = {name: float(value_at(t, data[f"v(xdut.{name})"], ts) > vin / 2)
              for name in ("do", "uv")}
+    if logic["do"] or not logic["uv"]:
+        raise MeasureError(f"{raw}: FAULT fell at {tc:.4g} s with DO {logic['do']:g} and UV "
+                           f"{logic['uv']:g}: the trip is not the undervoltage comparator's "
+                           "(figure trip_pct)")
     return {"trip_pct": value_at(t, data["v(vout)"], tc) / VNOM * 100.0,
             "do_at_trip": logic["do"], "uv_at_trip": logic["uv"]}
 

@@ -33,7 +33,7 @@ parameter real v_aw = 10e-3;              // V
 parameter real rpass = 2.2015;            // ohm at 27 C, VIN 3.3 V, 50 mA, FB at dropout: model.bench --pass-tc, tt
 parameter real ptc1 = 1.615e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt
 parameter real ptc2 = -2.137e-6;          // 1/K^2: the same runs
-parameter real ilim = 0.11286;            // A, output current limit: ilimit bench, tt (112.86 mA)
+parameter real ilim = 0.112594;           // A, output current limit at VIN 5 V, VOUT 3.0 V: `signoff sim ... ilimit --corner tt`
 
 // SENSE AND STRING CURRENT
 parameter real ksense = 0.994063e-3;      // ISNS/ILOAD, through 10 and 50 mA: `signoff sim ... model --corner tt`
@@ -76,8 +76,8 @@ parameter real k_uv = 1.5;                // positive feedback loop gain, as k_d
 parameter real tau_uv = 50e-9;            // s, state time constant
 
 // OVER-TEMPERATURE SENSOR
-parameter real ot_trip = 156.78;          // C, rising trip: `signoff sim ... otsense --corner tt`
-parameter real ot_hys = 13.95;            // C, rising trip less release: the same run
+parameter real ot_trip = 155.02;          // C, rising trip: `signoff sim ... model --corner tt`, its otsense run
+parameter real ot_hys = 13.70;            // C, rising trip less release: the same run
 parameter real k_ot = 1.5;                // positive feedback loop gain, as k_do
 parameter real tau_ot = 50e-9;            // s, state time constant
 
@@ -85,7 +85,7 @@ parameter real tau_ot = 50e-9;            // s, state time constant
 parameter real ron_fault = 1.3e3;         // ohm, R2 (1 kohm) plus MN4 on (0.3 kohm at VIN 3.0 V, ss_hot)
 parameter real tau_set = 20e-9;           // s, FAULT falling after DO or UV
 parameter real tau_rel = 15.9e-6;         // s, release lag: 11 us to half drive (fault_output; dip bench, tt)
-parameter real iq = 55.5e-6;              // A from VIN at zero load: iq bench, tt (59.53 uA) less the divider's 4.0 uA
+parameter real iq = 62.5e-6;              // A from VIN at zero load: `signoff sim ... iq --corner tt` (66.53 uA) less the divider's 4.0 uA
 parameter real rbias = 2.22e5;            // ohm, IBIAS pin: 1.11 V at 5 uA (bias cell, tt)
 
 real ipos, q2, tc, dt, tf, rsh, weff, ru, r0, r1, rpt;

@@ -1,7 +1,7 @@
 """Tests of the error budget's reading (measure/budget.py, run folders) and arithmetic
 (tools/error_budget.py) on the synthetic inputs of tests/cases/error_budget.json.
 
-The runs there are built so that the answer can be worked by hand. At tt the string line is
+The runs there are built so that the answer follows from their arithmetic alone. At tt the string line is
 G = 3 kohm * ISNS + 30 mV (60 mV at 10 uA, 180 mV at 50 uA), dropout 20 and 100 mV, so R = 3 and
 1.8. Three samples move ISNS by e = (-0.1, 0, 0.1) uA, G by a further c = (0, 0.6, -0.6) mV at
 both loads and Vos by v = (0.3, -0.3, 0) mV; each has a sample standard deviation of 0.1 uA,

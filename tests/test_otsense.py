@@ -1,7 +1,8 @@
 """Tests of the otsense post on synthetic runs (tests/cases/otsense.json), written as ngspice raw
-files and wrdata meta files and read back as the post reads them: the figures worked by hand, and
-the runs that must be errors (a garbled file, a wrong starting state, a missing run, a run cut
-short, a NaN, a search whose end runs do not close its bracket)."""
+files and wrdata meta files and read back as the post reads them: the figures worked out from the
+runs' temperatures and the bisection's steps, and the runs that must be errors (a garbled file, a
+wrong starting state, a missing run, a run cut short, a NaN, a search whose end runs do not close
+its bracket)."""
 import json
 from pathlib import Path
 

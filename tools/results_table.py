@@ -1,17 +1,6 @@
-"""Writes the README's results table from the sign-off runs' spec/table.md and spec/values.csv.
+"""The writer of the README's results table, from the sign-off runs' spec/table.md and values.csv.
 
     python3 tools/results_table.py RUN "RUN's command" CHAR "CHAR's command" DET "DET's command"
-
-RUN is the regulator's `signoff run` folder (build/signoff/mobilerailguard): the worst over the
-corners. CHAR is the folder of the typical characterisation (`make characterise`): the figure at
-tt, which it also gives for rows that the sign-off runs at other corners only (dropout). A row with
-no tt figure there (the mismatch rows) takes RUN's tt samples. DET is the drawn detector's own
-`signoff run` folder (build/signoff/dropout_detector), whose one row ends the table. Rows are the
-locked ones, then the project's own, in their files' order. Each row names the netlists that its
-run simulated: a block with a layout key in its configuration from its extraction, every other
-block from its schematic. The table sits in README.md between the two marker lines below and is
-replaced there; the runs' names are given by the caller, since only the caller knows which
-commands made the folders.
 """
 import csv
 import datetime
@@ -20,11 +9,13 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+# The table sits in README.md between these two marker lines and is replaced there.
 BEGIN = "<!-- results table: written by tools/results_table.py; do not edit by hand -->"
 END = "<!-- end of results table -->"
 
 
 def tt_values(spec: Path) -> dict[str, list[float]]:
+    """A run's figures at tt, row by row (the mismatch rows' tt samples among them)."""
     out: dict[str, list[float]] = {}
     with open(spec / "values.csv") as fh:
         for rec in csv.DictReader(fh):
@@ -34,8 +25,10 @@ def tt_values(spec: Path) -> dict[str, list[float]]:
 
 
 def rows_of(config: str) -> tuple[list[dict], str]:
-    """The [[spec]] rows of a configuration and its included limits file, and the netlists its
-    runs simulate, in words."""
+    """The [[spec]] rows of a configuration and its included limits file (the locked ones, then
+    the project's own, in their files' order), and the netlists its runs simulate, in words: a
+    block with a layout key in the configuration from its extraction, every other block from its
+    schematic."""
     with open(ROOT / config, "rb") as fh:
         cfg = tomllib.load(fh)
     with open(ROOT / cfg["include"], "rb") as fh:
@@ -52,6 +45,7 @@ def rows_of(config: str) -> tuple[list[dict], str]:
 
 
 def table_rows(spec: Path) -> dict[str, list[str]]:
+    """A run's spec/table.md, its cells by the row's text."""
     out = {}
     for line in (spec / "table.md").read_text().splitlines()[2:]:
         cells = [c.strip() for c in line.strip().strip("|").split("|")]
@@ -61,7 +55,18 @@ def table_rows(spec: Path) -> dict[str, list[str]]:
     return out
 
 
+def netlist_of(row: dict, netlists: str) -> str:
+    """The netlist column: a model row compares the Verilog-A model with the transistors."""
+    if row.get("figure", "").startswith("model."):
+        return f"model/ldo.va (Verilog-A model) against the transistors ({netlists})"
+    return netlists
+
+
 def lines_for(rows: list[dict], netlists: str, spec: Path, char_tt: dict, run_tt: dict) -> list[str]:
+    """One table line a row: the figure at tt from CHAR (the typical characterisation, which also
+    gives rows that the sign-off runs at other corners only, as dropout) or, where CHAR has none
+    (the mismatch rows), RUN's tt samples, marked *; the worst over the corners and the status
+    from RUN."""
     table = table_rows(spec)
     out = []
     for row in rows:
@@ -76,7 +81,7 @@ def lines_for(rows: list[dict], netlists: str, spec: Path, char_tt: dict, run_tt
         at_tt += mark
         worst_txt = f"{worst} ({where})" if worst else "none"
         out.append(f"| {row['name']}: {about} | {limit} {unit} | {at_tt} {unit if tt else ''} | "
-                   f"{worst_txt} {unit if worst else ''} | {netlists if worst else 'none'} | "
+                   f"{worst_txt} {unit if worst else ''} | {netlist_of(row, netlists) if worst else 'none'} | "
                    f"{status} |".replace("  ", " "))
     return out
 
@@ -88,6 +93,10 @@ def dated(folder: Path, name: str) -> str:
 
 
 def main(run: Path, run_name: str, char: Path, char_name: str, det: Path, det_name: str) -> None:
+    """RUN is the regulator's `signoff run` folder (build/signoff/mobilerailguard), CHAR the folder
+    of `make characterise`, DET the drawn detector's own `signoff run` folder, whose one row ends
+    the table. The runs' names come from the caller, since only it knows which commands made the
+    folders."""
     run_name, char_name, det_name = dated(run, run_name), dated(char, char_name), dated(det, det_name)
     rows, netlists = rows_of("signoff/mobilerailguard.toml")
     det_rows, det_netlists = rows_of("signoff/dropout_detector.toml")

@@ -88,7 +88,9 @@ def plot(rows: list[dict], path: Path) -> None:
     ax.set_xscale("log")
     ax.set_xlabel("load (mA)")
     ax.set_ylabel("VIN - VOUT (mV)")
-    ax.set_title("Model threshold curve: VL (solid), VH (dashed), dropout (dotted)", fontsize=9)
+    ax.set_title("Threshold curve: VL (solid), VH (dashed), dropout (dotted)\n"
+                 f"source: the model, model/ldo.va at its defaults; VIN {VIN:g} V; "
+                 "run: make threshold-curve", fontsize=8)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8, loc="upper left")
     trip, hys = ot_defaults()
@@ -97,7 +99,11 @@ def plot(rows: list[dict], path: Path) -> None:
             transform=ax.transAxes, ha="right", va="bottom", fontsize=7,
             bbox={"facecolor": "white", "edgecolor": "0.7"})
     fig.tight_layout()
-    fig.savefig(path, metadata={"Software": None})
+    # no version or date in the file, so that a fresh clone writes the same bytes
+    fig.savefig(path, metadata={
+        "Software": "tools/threshold_curve.py (make threshold-curve)",
+        "Description": f"VL, VH and dropout of the model (model/ldo.va at its defaults) over {len(LOADS_MA)} "
+                       f"loads and {len(TEMPS)} temperatures, VIN {VIN:g} V, through benches/flag.sp"})
 
 
 def main() -> int:

@@ -7,7 +7,7 @@ a sagging reference, the sensor at VIN 3.0 V); then the failures met, their caus
 
 # Part 1. Architecture: over-temperature sensor, fail-safe flag, one flag per event
 
-This part was written before the circuits and reviewed once by a reader who had no part in it
+This part was written before the circuits and reviewed once, by the review of the plan
 (doc/design_review.rst, rows P1 onwards); where the review changed it, the text below is the
 changed plan.
 
@@ -75,7 +75,7 @@ corners and over 30 fixed-seed mismatch samples; it draws at most 5 uA at tt. FA
   there). When IBIAS opens, NB falls under 0.85 V within 10 us, its device's current falls to
   nanoamperes, and the node between them rises: OT is set. OT is so the sensor's flag for
   over-temperature and for a lost bias; FAULT does not tell them apart.
-- Current budget (tt): core 1.5 uA (the reviewer's P8), comparator 0.75 uA, bias check 0.25 uA,
+- Current budget (tt): core 1.5 uA (the review's P8), comparator 0.75 uA, bias check 0.25 uA,
   start-up 0.3 uA (off once running), inverters none static: about 2.8 uA against 5 uA.
 - A lost reference: with VREF at 0 V the comparator sees VPTAT above it and sets OT. Its trip
   scales one to one with VREF: with VREF sagged to 0.9 V, OT rises from 40 to 50 C upwards
@@ -178,7 +178,7 @@ whatever the error amplifier's repair adds (at most 5 uA): 68.6 uA.
 
 Runs beyond the sign-off's rows found three ways in which VOUT or FAULT disagrees with the truth in
 ordinary use. This part was written before the circuits, from scratch runs of each case, and
-reviewed once by a reader who had no part in it (doc/design_review.rst, rows Q1 onwards); where
+reviewed once, by the review of the plan (doc/design_review.rst, rows Q1 onwards); where
 the review changed it, the text below is the changed plan. `S` stands for `signoff sim
 signoff/mobilerailguard.toml`; every figure is from the schematic (the detector extracted).
 
@@ -1031,7 +1031,7 @@ where the old mirror's (4 uS) did not.
 ## ot_sensor: the first cut
 Schematic; `S` stands for `signoff sim signoff/mobilerailguard.toml`, every run with `--samples 0`
 unless said, 2026-12-24. The cell is the plan's (design notes, part 1): MA one unit w=40 l=4, MB
-eight units, bodies at GND; RP 5 and RT 23 units of res_high_po_0p35 l=20 (the reviewer's 26/5
+eight units, bodies at GND; RP 5 and RT 23 units of res_high_po_0p35 l=20 (the review's 26/5
 became 23/5 because NC's quarter copy also flows in RT: VP = 2.25*I*RT), RTH one unit (4.3% of
 RT) shorted by MNH while OT = 0; a wide-swing cascoded PMOS mirror of three l=4 segments a device;
 MB's drain cascoded by MBC; comparator with its tail from the core; a NOR of the comparator and
@@ -1058,7 +1058,7 @@ the bias check, and an inverter to OT.
 - **The 125 C and hot runs' current is noisy** (1 to 7 uA between steps at 0.05 us, nV on the kit's
   internal body nodes); iq_ua is the mean over the run's second half, at 27 C, where it is clean.
 - **One otsense run stalled** under `S otsense --corner tt` (over 10 minutes in the 190 C run);
-  the same run.sp by hand took 27 s, and every later run finished. Not reproduced.
+  the same run.sp run alone with ngspice took 27 s, and every later run finished. Not reproduced.
 
 ## OT at 125 C at ss and VIN 5.5 V
 - **What**: the otsense bench at VIN 3.0, 4.4 and 5.5 V put the rising trip at 160.3, 149.0 and
@@ -1109,17 +1109,18 @@ sensor alone at -40 C and VIN 3.0 V was not simulated apart: the start-up bench 
 releases FAULT once, which needs the sensor clear.
 
 ## Crossings: operating points and a stalled run (open)
-- **What**: `make crossings` on the cells of this issue (2026-12-24, doc/crossings.md) met every
-  row at ss_cold_5v5, but gave no figure for 20 points elsewhere, where the previous cells met all:
+- **What**: `make crossings` on the cells with the sensor and the fail-safe flag (2026-12-24,
+  doc/crossings.md) met every row at ss_cold_5v5, but gave no figure for 20 points elsewhere,
+  where the previous cells met all:
   - the loop bench at ff_hot_4v4 (0.001 to 50 mA) and ss_lowrc_hot (0.1 mA, and zero load):
     operating points with VOUT 3.79 to 4.24 V, or a loop gain under 1 at 0.01 Hz;
   - the regulation bench at ff_highrc_cold, VIN 5.5 V: VOUT 0.85 V at the start;
   - the otsense bench at ss_lowrc_hot: ngspice stopped advancing in its run at 167.5 C and the
     30-minute time-out ended it, and with it the model bench there.
   The stretch row fault_delay reads 2.141 us at ss_lowrc_hot, 10 mA (2.093 us before).
-- **Cause**: not found in this issue. Each is an operating point or a transient that ngspice did
-  not settle, not a figure out of its limit; every one of these rows is met at the sign-off's
-  five corners (`signoff run signoff/mobilerailguard.toml`, SIGNOFF PASS).
+- **Cause**: not found in the runs behind this entry. Each is an operating point or a transient
+  that ngspice did not settle, not a figure out of its limit; every one of these rows is met at
+  the sign-off's five corners (`signoff run signoff/mobilerailguard.toml`, SIGNOFF PASS).
 - **Next**: run those points from a power-up, as the dip and lost benches now do, to tell an
   unsettled search from a second state of the circuit; and find which device of the sensor stalls
   the run at 167.5 C (the kit's PMOS model stops near 168 C in some of its bins). Listed in
@@ -1306,7 +1307,7 @@ releases FAULT once, which needs the sensor clear.
 
 ## Sign-off run: a stalled otsense sample and a sense-hold point from the fallback
 - **What**: the first whole `signoff run signoff/mobilerailguard.toml` on the merged cells
-  (2026-12-25, stopped by hand after 58 minutes) had one otsense run (tt, VIN 5.5 V, sample 30)
+  (2026-12-25, stopped after 58 minutes) had one otsense run (tt, VIN 5.5 V, sample 30)
   stalled for 25 minutes in its bisection's run at 167.5 C, and the sensehold bench at ss_hot,
   0.1 mA refused its operating point ("DR 4.4 V is not held at VOUT 3.308 V").
 - **Cause**: the otsense run rejected step after step once OT had set (ngspice's step control on a
