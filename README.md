@@ -29,7 +29,8 @@ Two commands on a fresh machine, from the project's root:
 The project needs `signoff`, the sign-off tool (`signoff run signoff/dropout_detector.toml`, then
 `signoff run signoff/mobilerailguard.toml`); it also needs ngspice, Magic, netgen, KLayout and the
 SKY130 kit under `$PDK_ROOT`, and OpenVAF for the model. The last line of a sign-off run is its
-verdict: `SIGNOFF PASS` only when every check passed, and only that is signed off.
+verdict: `SIGNOFF PASS` only when every check passed (or had nothing to judge, with its reason),
+and only that is signed off.
 signoff/pending lists the parts not built yet and the figures not yet met, under the project's own
 keys (no colon, so no check of the tool's); `signoff run` prints them, and they do not change its
 verdict.
