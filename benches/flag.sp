@@ -109,6 +109,8 @@ while $run <= 4
     let t7 = t6 + 10e-6
     let tstop_s = t7
   end
+* the stop time rounded up to 10 us, so that `tran` gets it exactly as the meta file records it
+  let tstop_s = ceil(tstop_s * 1e5) * 1e-5
   alterparam pva = $&va
   alterparam pvb = $&vb
   alterparam pvc = $&vc

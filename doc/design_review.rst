@@ -64,8 +64,9 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
      - medium
      - The flag bench crosses both thresholds at two slow rates and extrapolates to zero rate
        (below, "ramp lag"); comparator tail of 10 uA.
-     - rows hysteresis and fault_delay; the flag bench's hyst_rate_diff_mv; tests/test_measure.py
-       (flag extrapolation). TODO-lead: whether a row judges hyst_rate_diff_mv.
+     - rows hysteresis and fault_delay; tests/test_measure.py (flag extrapolation). The flag
+       bench's hyst_rate_diff_mv (the hysteresis at its two rates) is printed but judged by no row:
+       not covered.
    * - F5
      - no_fault counted only falling edges. FAULT low from t = 0 gives 0 edges: a false pass.
      - high

@@ -1324,3 +1324,39 @@ releases FAULT once, which needs the sensor clear.
   window off the threshold (row hysteresis not measured); without the shunt that point has no
   fallback and reads 8.01 mV (`S flag --corner ss_hot --at iload=0.001`). The configuration keeps
   `itl1=1000 itl2=500` only.
+
+## Flag bench: 139 of the sign-off's 194 core-minutes
+- **What**: `.ci/run` in a fresh clone took 194 core-minutes of CPU; the flag bench's 105 runs
+  took about 80 s each. Each run crossed 40 mV windows in 20 uV steps at two slow rates, moved
+  between them at 1 V/ms at the slow runs' time step, and ran its delay run in 20 ns steps from an
+  operating point 0.1 V above VL, which ngspice found only as its transient fallback at tt, 50 mA.
+- **A DC sweep, tried first**: `dc` over VIN at tt, 10 mA needs gmin stepping at nearly every point,
+  even in 1 uV steps (3.3 s a point); with the sensor and the current limit replaced by ideal
+  parts it converges in 0.07 s for 11 points. Both blocks hold nodes whose only DC path is a
+  subthreshold device carrying leakage: current_limit's FD (its foldback pair off), error_amp's SD
+  (the overshoot sink off), the detector's D (MOB off), uv_comparator's H1 to H6 (the hysteresis
+  switch off). A gmin of 1e-10 moves them by up to 0.27 V and VOUT by 0.03 mV. A `.nodeset` of every
+  node at its solution lets `op` converge in 6 iterations where it takes 9357 from scratch (2.5 s).
+  A DC sweep gives no figure this bench can use, so the bench stays on transients.
+- **Fix**: run 1 falls at 10 V/ms to VIN 3.9 V and only crosses the band at 1 V/ms; runs 2 and 3
+  cross 20 mV windows (30 mV for VH, whose 1 V/ms reading lags by FAULT's release delay) in
+  0.1 mV steps, moving at 2 V/ms between them (at 10 V/ms FAULT fell on entering a window 5.5 mV
+  over VL, tt, 10 mA); run 4 falls at 10 V/ms from the operating point at VIN to 0.1 V above VL,
+  holds 50 us and falls at 1 V/ms, in steps of 1 us except on a grid of breakpoints 20 ns apart
+  through FAULT's fall (a pulse source; its figure is within 0.005 us of a run in 20 ns steps
+  throughout). The deck reads VIN's level from its source, not from an extra `op`, and rounds its
+  stop times to 10 us (a stop time printed to 6 digits ended short of the one in the meta file in
+  2 of 18 sample runs). One run now takes 15 to 24 s (`S flag --corner tt,ss_hot,ss_cold,ff_hot,
+  ff_cold --at iload=0.001,0.01,0.05`), of which four operating points take about 10 s.
+- **Figures at tt against the previous bench** (`S flag --corner tt --at iload=0.001,0.01,0.05`):
+  VL 36.106 / 65.351 / 193.677 mV (+0.019 / +0.070 / +0.107), VH 42.534 / 77.736 / 231.621 mV
+  (-0.227 / +0.032 / +0.075), dropout unchanged; fault_delay 1.225 / 1.636 / 1.414 us against
+  1.198 / 1.555 / 1.303 (+0.027 / +0.081 / +0.111): two loads are outside the 0.05 us wanted.
+- **fault_delay depends on how VIN came near VL**: the previous figure started from ngspice's
+  transient fallback at VL + 0.1 V and a 50 us hold. From the operating point at VIN, three
+  approaches were run at tt: a 1 V/ms fall all the way from 5 V gives 1.487 / 1.567 / 0.344 us; a
+  10 V/ms fall, a 300 us hold and 1 V/ms gives 1.225 us at 1 mA, 1.413 us at 50 mA, and at 10 mA
+  FAULT falls 4 us before VIN - VOUT reaches the static VL; the 50 us hold (kept) gives the figures
+  above. The threshold moves by up to 1 mV with the path, which points to a state that settles
+  over milliseconds; the leakage-held nodes above (the detector's D among them) are the suspects,
+  not yet tested. The row judges the hold's figure, the longest of the three at 10 and 50 mA.
