@@ -12,7 +12,7 @@
 .include benches/harness.inc
 
 * SOURCES
-Vin VIN 0 PWL(0 {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve}
+Vin VIN 0 PWL(0 0 10u {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve}
 + {pt7} {pve} {pt8} {pvf} {pt9} {pvg} {pt10} {pv0} {pt11} {pv0})
 Iload VOUT 0 {iload}
 * run 4's time grid: a pulse train whose edges, 20 ns apart, are breakpoints that hold the time step
@@ -26,7 +26,8 @@ Rbp BP 0 1k
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 
 * CONTROL
-* Four transients of one VIN profile, each from the operating point at {vdd}:
+* Four transients of one VIN profile, each from a power-up (VIN from 0 V to {vdd} in 10 us) and
+* 600 us at {vdd}, so that no run needs an operating point with the regulator running:
 *  run 1: VIN falls at 10 V/ms to 3.9 V (VIN - VOUT 0.6 V, the 50 mA row's VL limit), at 1 V/ms to
 *    3.1 V, and rises back the same way; it places the windows.
 *  runs 2 and 3: the same at 0.05 and 0.0125 V/ms through windows around run 1's VL, dropout and VH
@@ -35,8 +36,8 @@ Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 *  run 4: VIN falls at 10 V/ms to 0.1 V above run 1's VL, holds 50 us, then falls at 1 V/ms to 20 mV
 *    under it, in steps of 1 us, and of 20 ns from 5 us before run 1's VL to 7 us after it: FAULT's
 *    delay after VIN - VOUT crosses the static VL. The delay depends on how VIN came near VL (at tt,
-*    50 mA: 1.41 us after this hold, 0.34 us on a 1 V/ms fall all the way from {vdd}); the start
-*    that settles nearest VL is the one judged.
+*    50 mA: 1.41 us after this hold, 0.34 us on a 1 V/ms fall all the way from 5 V); the row judges
+*    the start that settles nearest VL.
 * The comparator's lag grows as the square root of the rate, so the post extrapolates VL and VH from
 * runs 2 and 3 to zero rate. Dropout is read on run 3's fall (the output capacitor carries 12.5 uA).
 * On run 1's rise FAULT lags by its release delay (about 11 mV at 1 V/ms), so the VH window reaches
@@ -48,9 +49,9 @@ set num_threads=1
 save v(vin) v(vout) v(fault)
 set wr_vecnames
 set wr_singlescale
-* VIN's level before the fall, {vdd}: the first level of Vin's PWL list
+* VIN's level before the fall, {vdd}: the second level of Vin's PWL list
 let pwl = @vin[pwl]
-let v0 = pwl[1]
+let v0 = pwl[3]
 set s_v0 = "$&v0"
 let vtop = 3.9
 if vtop > v0
@@ -88,7 +89,7 @@ while $run <= 4
   let vg = $s_vg
   let hold = $s_hold
 * breakpoints 0.1 us apart at least, so that no two PWL times coincide
-  let t1 = 100e-6
+  let t1 = 600e-6
   let t2 = t1 + (v0 - va)/rf + 1e-7
   let t3 = t2 + hold + (va - vb)/rs + 1e-7
   let t4 = t3 + (vb - vc)/rf + 1e-7
@@ -139,11 +140,11 @@ while $run <= 4
 *   Windows for runs 2 and 3 around run 1's crossings: VIN at FAULT's fall (VL), VIN where VOUT
 *   has fallen 100 mV (dropout), VIN at FAULT's rise (VH). A crossing missing here leaves the
 *   windows empty and the post reports the missing crossing.
-    meas tran est_vinl find v(vin) when v(fault)=1.65 fall=1
-    meas tran est_vinh find v(vin) when v(fault)=1.65 rise=1
-    meas tran est_vreg avg v(vout) from=50u to=100u
+    meas tran est_vinl find v(vin) when v(fault)=1.65 fall=1 from=600u
+    meas tran est_vinh find v(vin) when v(fault)=1.65 rise=1 from=600u
+    meas tran est_vreg avg v(vout) from=550u to=600u
     let est_lvl = est_vreg - 0.1
-    meas tran est_vind find v(vin) when v(vout)=$&est_lvl fall=1
+    meas tran est_vind find v(vin) when v(vout)=$&est_lvl fall=1 from=600u
     let w = 0.01
 *   the two falling windows in descending order of VIN, the lower one kept below the upper
     let chi = est_vinl
@@ -206,7 +207,7 @@ while $run <= 4
     set s_hold = 50e-6
     set s_tmax = 1e-6
 *   VIN reaches run 1's VL 100 us after the hold; the grid runs from 5 us before that to 7 us after
-    let tb = 100e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7 + 0.1/1000 - 5e-6
+    let tb = 600e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7 + 0.1/1000 - 5e-6
     set s_pbd = "$&tb"
     set s_pbn = 150
   end

@@ -1344,19 +1344,24 @@ releases FAULT once, which needs the sensor clear.
   over VL, tt, 10 mA); run 4 falls at 10 V/ms from the operating point at VIN to 0.1 V above VL,
   holds 50 us and falls at 1 V/ms, in steps of 1 us except on a grid of breakpoints 20 ns apart
   through FAULT's fall (a pulse source; its figure is within 0.005 us of a run in 20 ns steps
-  throughout). The deck reads VIN's level from its source, not from an extra `op`, and rounds its
-  stop times to 10 us (a stop time printed to 6 digits ended short of the one in the meta file in
-  2 of 18 sample runs). One run now takes 15 to 24 s (`S flag --corner tt,ss_hot,ss_cold,ff_hot,
-  ff_cold --at iload=0.001,0.01,0.05`), of which four operating points take about 10 s.
-- **Figures at tt against the previous bench** (`S flag --corner tt --at iload=0.001,0.01,0.05`):
-  VL 36.106 / 65.351 / 193.677 mV (+0.019 / +0.070 / +0.107), VH 42.534 / 77.736 / 231.621 mV
-  (-0.227 / +0.032 / +0.075), dropout unchanged; fault_delay 1.225 / 1.636 / 1.414 us against
-  1.198 / 1.555 / 1.303 (+0.027 / +0.081 / +0.111): two loads are outside the 0.05 us wanted.
+  throughout). Every run starts from a power-up (VIN from 0 V in 10 us) and 600 us at VIN, as the
+  regulation bench does: from the operating point, each run took about 2.5 s (9357 Newton
+  iterations) to find it, and at the crossing ss_lowrc_hot, 1 mA every one of the four runs fell
+  back to ngspice's transient snapshot, started with FAULT low and read VH outside its window. The
+  deck reads VIN's level from its source and rounds its stop times to 10 us (a stop time printed
+  to 6 digits ended short of the one in the meta file in 2 of 18 sample runs). One run now takes
+  about 12 s at tt (`S flag --corner tt --at iload=0.001,0.01,0.05`, tools/bench_time.py), and no
+  run at the five corners, the four crossings or 6 samples at tt logs the fallback.
+- **Figures at tt against the previous bench** (`S flag --corner tt --at iload=0.001,0.01,0.05`,
+  1 / 10 / 50 mA): VL 36.142 / 65.350 / 193.646 mV (+0.056 / +0.070 / +0.076), VH 42.666 / 77.656
+  / 231.431 mV (-0.094 / -0.048 / -0.115), dropout unchanged; fault_delay 1.262 / 1.635 / 1.379 us
+  against 1.198 / 1.555 / 1.303 (+0.064 / +0.080 / +0.076): the delays are outside the 0.05 us
+  wanted (signoff/pending, flag_delay_shift).
 - **fault_delay depends on how VIN came near VL**: the previous figure started from ngspice's
   transient fallback at VL + 0.1 V and a 50 us hold. From the operating point at VIN, three
   approaches were run at tt: a 1 V/ms fall all the way from 5 V gives 1.487 / 1.567 / 0.344 us; a
   10 V/ms fall, a 300 us hold and 1 V/ms gives 1.225 us at 1 mA, 1.413 us at 50 mA, and at 10 mA
-  FAULT falls 4 us before VIN - VOUT reaches the static VL; the 50 us hold (kept) gives the figures
-  above. The threshold moves by up to 1 mV with the path, which points to a state that settles
+  FAULT falls 4 us before VIN - VOUT reaches the static VL; the 50 us hold (kept) gave 1.225 /
+  1.636 / 1.414 us from the operating point and gives the figures above from the power-up. The threshold moves by up to 1 mV with the path, which points to a state that settles
   over milliseconds; the leakage-held nodes above (the detector's D among them) are the suspects,
   not yet tested. The row judges the hold's figure, the longest of the three at 10 and 50 mA.
