@@ -6,10 +6,13 @@
 .param esr=0.05 vhold=3.0
 
 * SOURCES
+* The bench drives VIN itself: a power-up from 0 V to {vdd} in 10 us, so that the operating point
+* is the unpowered die's, which Newton finds directly, and every latch starts as on a real die. The
+* holding source rises with VIN, so that VOUT never stands above VIN.
 .include cells/ldo.spice
 .include benches/harness.inc
-Vin VIN 0 {vdd}
-Vhold VOUT 0 {vhold}
+Vin VIN 0 PWL(0 0 10u {vdd})
+Vhold VOUT 0 PWL(0 0 10u {vhold})
 
 * DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo

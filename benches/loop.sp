@@ -12,16 +12,19 @@ Vin VIN 0 {vdd}
 Xdut VIN 0 VOUT VREF IBIAS FAULT FBD FBA ldo_loop
 
 * LOOP BREAK AND LOAD
-* FBD reaches FBA through 1e12 H (a short at DC, open at every frequency of interest); 1 F from
-* FBA to the AC source sets v(FBA) = 1. Loop gain T = -v(FBD)/v(FBA).
-Lbrk FBD FBA 1e12
-Cinj FBA inj 1
-Vinj inj 0 DC 0 AC 1
+* A unity copy of FBD drives FBA through the AC source, so the loop is closed in every DC method
+* ngspice tries (Newton, gmin and source stepping alike), and op and ac solve one closed circuit;
+* FBD sees no load beyond the divider, and FBA a source, as at a break. With the AC source in
+* series, v(FBA) = v(FBD) + 1, and the loop gain is T = -v(FBD)/v(FBA).
+Ebrk FBX 0 FBD 0 1
+Vinj FBA FBX DC 0 AC 1
 Iload VOUT 0 {iload}
 
 * CONTROL
 * The operating point first, so that the post can refuse an AC run taken away from the regulated
-* point. The clamp's sense node L sits at VIN while the current limit is off.
+* point; ac solves the same closed circuit again, and the post refuses the run if either analysis
+* fell back to ngspice's transient snapshot. The clamp's sense node L sits at VIN while the current
+* limit is off.
 .control
 set num_threads=1
 save v(vin) v(vout) v(xdut.eao) v(xdut.xlim.l) v(fbd) v(fba)

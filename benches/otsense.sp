@@ -22,8 +22,10 @@ Ibias 0 IBIAS 5u
 Ript IPT 0 1.5meg
 
 * STEP CONTROL
-* A tighter charge tolerance: with ngspice's default one sample's run at 167.5 C took 25 minutes of
-* rejected steps after OT set; with this line it ends in under a second, its figures unchanged.
+* A charge tolerance ten times ngspice's default of 1e-14 C: at the default, once OT has set, the
+* step control rejects every step on the sensor's smallest charges and the run makes no headway
+* (slow transistors, low resistors, 167.5 C); at 1e-13 C the steps are accepted, and the trip and
+* release are those of a run with a 1e12 ohm shunt on every node instead.
 .option chgtol=1e-13
 
 * DUT
@@ -50,10 +52,14 @@ Xfo VIN 0 0 0 OT FAULT fault_output
 * iq (27 C, clear), 125 C (clear) and the delay run, 2 C above the rising bracket, started clear.
 * Each run writes its own raw file and its temperature and starting state (runNAME_meta.txt);
 * measure/otsense.py checks every run and makes the figures from them, not from this block.
+* Every run is bounded by a count of time points, maxpts, two and a half times the most that a run
+* takes at the five corners (2,020, the delay run's): a run whose steps collapse stops there, short
+* of 100 us, and the post refuses it.
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
+set maxpts = 5000
 save v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
 
 * RISING TRIP
@@ -75,7 +81,9 @@ while $k < 10
   alterparam ot0=0
   reset
   option temp=$tc
+  stop after $maxpts
   tran 0.05u 100u 0 0.5u
+  delete all
   write otsense_rise{$k}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
   if $k > 1
@@ -89,7 +97,8 @@ while $k < 10
   let temp_c = $tc
   let ot_start = 0
   let tstop_s = 100u
-  wrdata otsense_rise{$k}_meta.txt temp_c ot_start tstop_s
+  let max_points = $maxpts
+  wrdata otsense_rise{$k}_meta.txt temp_c ot_start tstop_s max_points
   let kn = $k + 1
   set k = "$&kn"
 end
@@ -115,7 +124,9 @@ while $k < 10
   alterparam ot0=1
   reset
   option temp=$tc
+  stop after $maxpts
   tran 0.05u 100u 0 0.5u
+  delete all
   write otsense_fall{$k}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   let up = v(ot)[length(v(ot)) - 1] gt v(vin)[0] / 2
   if $k > 1
@@ -129,7 +140,8 @@ while $k < 10
   let temp_c = $tc
   let ot_start = 1
   let tstop_s = 100u
-  wrdata otsense_fall{$k}_meta.txt temp_c ot_start tstop_s
+  let max_points = $maxpts
+  wrdata otsense_fall{$k}_meta.txt temp_c ot_start tstop_s max_points
   let kn = $k + 1
   set k = "$&kn"
 end
@@ -159,13 +171,16 @@ while $k < 3
   alterparam ot0=0
   reset
   option temp=$tc
+  stop after $maxpts
   tran 0.05u 100u 0 $tmx
+  delete all
   write otsense_{$run}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
   setplot new
   let temp_c = $tc
   let ot_start = 0
   let tstop_s = 100u
-  wrdata otsense_{$run}_meta.txt temp_c ot_start tstop_s
+  let max_points = $maxpts
+  wrdata otsense_{$run}_meta.txt temp_c ot_start tstop_s max_points
   let kn = $k + 1
   set k = "$&kn"
 end

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,6 +28,65 @@ def run_dir(argv: list[str] | None = None) -> Path:
     if not env:
         raise MeasureError("no run folder: give it as an argument or set SIGNOFF_DIR")
     return Path(env)
+
+
+NGSPICE_LOG = "run.log"
+FALLBACK = "Transient op started"
+ANALYSIS_START = "Doing analysis at TEMP"
+ANALYSIS_COMMANDS = ("op", "ac", "dc", "tran", "noise", "tf", "pz", "sens", "disto")
+
+
+def deck_analyses(deck: Path) -> list[str]:
+    """The analysis commands of a deck in the order they are written, dot cards and .control lines
+    alike; empty if the deck is not there. A loop in .control runs its lines more than once, so the
+    list names the log's analyses only where their counts agree."""
+    if not deck.is_file():
+        return []
+    found = []
+    for line in deck.read_text(errors="replace").splitlines():
+        words = line.strip().lower().split()
+        if words and words[0].lstrip(".") in ANALYSIS_COMMANDS:
+            found.append(words[0].lstrip("."))
+    return found
+
+
+def check_dc_points(log: Path, deck: Path | None = None) -> None:
+    """Refuse a run in which ngspice kept a transient snapshot as an operating point.
+
+    When gmin and source stepping both fail, ngspice runs a short transient and keeps its end as the
+    operating point ("Transient op started" in its log): a snapshot of the circuit on its way, not
+    a DC solution, which the analysis after it then takes as its starting point. Any figure from
+    such a run is refused, naming the log and the analysis (counted by the log's "Doing analysis"
+    lines, which ngspice prints at the start of each). A missing log, or one that records no
+    analysis, is an error too: the point can't be checked."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasureError(f"{log}: no ngspice log, so the run's operating points can't be checked")
+    lines = log.read_text(errors="replace").splitlines()
+    starts = [i for i, ln in enumerate(lines) if ANALYSIS_START in ln]
+    if not starts:
+        raise MeasureError(f"{log}: the ngspice log records no analysis")
+    kinds = deck_analyses(deck) if deck is not None else []
+    for i, line in enumerate(lines):
+        if FALLBACK not in line:
+            continue
+        before = [k for k, s in enumerate(starts) if s < i]
+        if not before:
+            raise MeasureError(f"{log}, line {i + 1}: {FALLBACK!r} before any analysis: "
+                               "an operating point is a transient snapshot, not a DC solution")
+        n = before[-1]
+        seg_end = starts[n + 1] if n + 1 < len(starts) else len(lines)
+        temp = re.search(r"TEMP\s*=\s*(\S+)", lines[starts[n]])
+        if len(kinds) == len(starts):
+            kind = kinds[n]
+        elif any("Initial Transient Solution" in ln for ln in lines[starts[n]:seg_end]):
+            kind = "tran"
+        else:
+            kind = "analysis"
+        at = f" at {float(temp.group(1)):g} C" if temp else ""
+        raise MeasureError(f"{log}, line {i + 1}: {FALLBACK!r} in analysis {n + 1} of "
+                           f"{len(starts)} ({kind}{at}): gmin and source stepping failed and its "
+                           "operating point is a transient snapshot, not a DC solution")
 
 
 def load_raw(path: Path, names: list[str], figure: str) -> dict[str, np.ndarray]:
@@ -160,9 +220,12 @@ def emit(name: str, value: float) -> None:
 
 
 def main(measure) -> None:
-    """Run measure(run_dir) and print its figures; any MeasureError exits 1."""
+    """Refuse a run whose ngspice log shows an operating point from the transient fallback, then
+    run measure(run_dir) and print its figures; any MeasureError exits 1."""
     try:
-        figures = measure(run_dir())
+        run = run_dir()
+        check_dc_points(run / NGSPICE_LOG, run / "run.sp")
+        figures = measure(run)
         for name, value in figures.items():
             emit(name, value)
     except MeasureError as exc:

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.common import MeasureError, crossings, load_tran, main, read_meta, window_mean
+from measure.common import (MeasureError, crossings, load_raw, load_tran, main, read_meta,
+                            window_mean)
 
 FAULT_LEVEL = 1.65
 OT_START = 0.1     # OT's rise: where it passes this share of VIN
@@ -28,7 +29,18 @@ def load_run(run: Path, name: str, figure: str) -> dict:
         if key not in meta or not np.isfinite(meta[key]):
             raise MeasureError(f"{run}/otsense_{name}_meta.txt: no {key} (figure {figure})")
     raw = run / f"otsense_{name}.raw"
-    data = load_tran(raw, TRACES, meta["tstop_s"], figure)
+    try:
+        data = load_tran(raw, TRACES, meta["tstop_s"], figure)
+    except MeasureError as exc:
+        # the deck stops a run at max_points time points: a stalled run, not a short one
+        bound = meta.get("max_points")
+        if bound and raw.is_file() and "short of its stop time" in str(exc):
+            points = len(load_raw(raw, ["time"], figure)["time"])
+            if points >= bound:
+                raise MeasureError(f"{raw}: the run was stopped at the deck's bound of {points} "
+                                   f"time points, at {meta['temp_c']:g} C: its steps collapsed "
+                                   f"(figure {figure})") from exc
+        raise
     half = data["v(vin)"] / 2
     want_set = meta["ot_start"] > 0.5
     # OT and OUT are high when set; X, the NOR's output that drives the hysteresis switch, is low

@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 from measure import flag, otsense
-from measure.common import MeasureError, emit
+from measure.common import FALLBACK, MeasureError, check_dc_points, emit
 from model import extract
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -217,20 +217,25 @@ def env(name: str) -> str:
 
 
 def ngspice(deck: str, folder: Path, name: str) -> None:
-    """Write and run one deck in its folder; an ngspice error or a non-zero exit is an error."""
+    """Write and run one deck in its folder; an ngspice error, a non-zero exit or an operating point
+    from ngspice's transient fallback is an error. Its output is line-buffered, so that the
+    fallback's note on stderr lands in the log beside the analysis it belongs to."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     with open(log, "w") as fh:
-        rc = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=fh,
-                            stderr=subprocess.STDOUT).returncode
+        rc = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder,
+                            stdout=fh, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
+    if FALLBACK in text:
+        check_dc_points(log, folder / f"{name}.sp")
     bad = [ln for ln in text.splitlines()
            if re.search(r"^\s*(error|fatal)\b|\berror\s*:|singular matrix|timestep too small|"
                      r"no such vector|could not find", ln, re.I)]
     if rc != 0 or bad:
         first = bad[0] if bad else f"exit status {rc}"
         raise BenchError(f"{folder / name}.sp: ngspice failed: {first.strip()} (see {log})")
+    check_dc_points(log, folder / f"{name}.sp")
 
 
 def compile_model(folder: Path) -> Path:

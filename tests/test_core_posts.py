@@ -68,7 +68,8 @@ def recovery_run(tmp_path, fault=None):
                                           "v(vout)": sampled(c["vout"], g),
                                           "v(fault)": sampled(fault, g)})
     write_meta(tmp_path / "recovery_meta.txt", {"tstop_s": c["tstop_us"] * 1e-6,
-                                                "t_step": c["t_step_us"] * 1e-6})
+                                                "t_step": c["t_step_us"] * 1e-6,
+                                                "t_settled": c["t_settled_us"] * 1e-6})
     return tmp_path
 
 
@@ -83,6 +84,13 @@ def test_recovery_figures(tmp_path):
 
 def test_recovery_not_in_dropout_before_the_step_is_an_error(tmp_path):
     run = recovery_run(tmp_path, fault=[[0, 3.3], [2300, 3.3]])
+    with pytest.raises(MeasureError, match="not held low"):
+        recovery.measure(run)
+
+
+def test_recovery_fault_released_after_the_power_up_is_an_error(tmp_path):
+    # FAULT high during the power-up is the pull-up's; a release at 200 us, in dropout, is not
+    run = recovery_run(tmp_path, fault=CASES["recovery"]["fault_blip_after_settled"])
     with pytest.raises(MeasureError, match="not held low"):
         recovery.measure(run)
 

@@ -153,7 +153,19 @@ def test_collect_stops_on_a_garbled_raw(tmp_path):
     run = tmp_path / "spec" / "budget" / "tt_iload_0.01"
     run.mkdir(parents=True)
     budget_run(run)
+    clean = Path(__file__).parent / "cases" / "ngspice_logs" / "clean.log"
+    (run / "run.log").write_text(clean.read_text())
     raw = run / "budget_run2.raw"
     raw.write_bytes(raw.read_bytes()[: 700])
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError, match="budget_run2.raw"):
+        eb.collect(tmp_path)
+
+
+def test_collect_refuses_a_run_from_the_fallback(tmp_path):
+    run = tmp_path / "spec" / "budget" / "tt_iload_0.01"
+    run.mkdir(parents=True)
+    budget_run(run)
+    fallback = Path(__file__).parent / "cases" / "ngspice_logs" / "fallback_tran.log"
+    (run / "run.log").write_text(fallback.read_text())
+    with pytest.raises(MeasureError, match="Transient op started"):
         eb.collect(tmp_path)

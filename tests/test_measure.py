@@ -140,6 +140,7 @@ def test_garbled_raw_fails(tmp_path, damage):
 
 def test_garbled_raw_fails_from_the_command_line(tmp_path):
     run = iq_run(tmp_path)
+    (run / "run.log").write_bytes((ROOT / "tests" / "cases" / "ngspice_logs" / "clean.log").read_bytes())
     (run / "iq.raw").write_bytes(b"Title: garbage\n\x00\x01\x02 not a raw file")
     proc = subprocess.run([sys.executable, "-m", "measure.iq", str(run)], cwd=ROOT,
                           capture_output=True, text=True)

@@ -15,12 +15,14 @@ from rawfile import grid, sampled, write_meta, write_raw
 CASE = json.loads((Path(__file__).parent / "cases" / "otsense.json").read_text())
 VIN = CASE["vin"]
 TSTOP = CASE["tstop_us"]
+MAX_POINTS = 5000.0
 
 
 def write_run(folder, name, temp_c, start_set, end_set=None, ot=None, out=None, fault=None,
-              iq=None, cut_us=None, nan=False, x=None):
+              iq=None, cut_us=None, nan=False, x=None, stopped=False):
     """One run: OT (and OUT) from its start state to its end state at 50 us, unless given; X, the
-    NOR's output, is OT's complement unless given."""
+    NOR's output, is OT's complement unless given. The deck's bound on time points is MAX_POINTS,
+    or, for a run that the bound stopped, the points the run holds."""
     if ot is None:
         a, b = (VIN if start_set else 0.0), (VIN if end_set else 0.0)
         ot = [[0, a], [50, a], [50.5, b], [TSTOP, b]]
@@ -38,7 +40,8 @@ def write_run(folder, name, temp_c, start_set, end_set=None, ot=None, out=None, 
         traces["v(ot)"][len(traces["v(ot)"]) // 2] = np.nan
     write_raw(folder / f"otsense_{name}.raw", traces)
     write_meta(folder / f"otsense_{name}_meta.txt",
-               {"temp_c": temp_c, "ot_start": 1.0 if start_set else 0.0, "tstop_s": TSTOP * 1e-6})
+               {"temp_c": temp_c, "ot_start": 1.0 if start_set else 0.0, "tstop_s": TSTOP * 1e-6,
+                "max_points": float(keep.sum()) if stopped else MAX_POINTS})
 
 
 def bench(folder, skip=(), **change):
@@ -112,6 +115,17 @@ def test_aborted_run_is_an_error(tmp_path):
     # a run that stopped at 168 C ("Vsat not positive") leaves a transient short of its stop time
     with pytest.raises(MeasureError, match="short of its stop time"):
         otsense.measure(bench(tmp_path, rise4=dict(cut_us=12)))
+
+
+def test_run_stopped_by_the_point_bound_is_an_error(tmp_path):
+    # a stall: the deck's bound stopped the run at 167.5 C, 4.2 us into its 100 us
+    with pytest.raises(MeasureError, match="stopped at the deck's bound of .* at 167.5 C"):
+        otsense.measure(bench(tmp_path, rise5=dict(temp_c=167.5, cut_us=4.2, stopped=True)))
+
+
+def test_short_run_under_the_point_bound_is_still_an_error(tmp_path):
+    with pytest.raises(MeasureError, match="short of its stop time"):
+        otsense.measure(bench(tmp_path, rise5=dict(cut_us=4.2)))
 
 
 def test_nan_is_an_error(tmp_path):

@@ -43,7 +43,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.common import MeasureError  # noqa: E402
+from measure.common import NGSPICE_LOG, MeasureError, check_dc_points  # noqa: E402
 
 CONFIG = "signoff/mobilerailguard.toml"
 CROSSINGS = ROOT / "signoff" / "crossings.toml"
@@ -114,6 +114,7 @@ def collect(folder: Path) -> dict[tuple[str, float, int], dict[str, float]]:
         raise MeasureError(f"{spec}: no runs of the {BENCH} bench")
     runs = {}
     for run in sorted(p for p in spec.iterdir() if p.is_dir()):
+        check_dc_points(run / NGSPICE_LOG, run / "run.sp")
         runs[parse_run_name(run.name)] = budget.measure(run)
     return runs
 

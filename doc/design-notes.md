@@ -1323,3 +1323,72 @@ releases FAULT once, which needs the sensor clear.
   window off the threshold (row hysteresis not measured); without the shunt that point has no
   fallback and reads 8.01 mV (`S flag --corner ss_hot --at iload=0.001`). The configuration keeps
   `itl1=1000 itl2=500` only.
+
+## Operating points from ngspice's fallback, and a stalled run bounded
+- **What**: fresh-clone CI runs logged "Transient op started" (gmin and source stepping failed,
+  and ngspice kept the end of a 10 us transient as the operating point) in 19 sign-off runs,
+  among them ilimit at ff_hot and ss_hot and recovery at ff_hot, 0 and 50 mA; the posts took
+  figures from those snapshots. The loop bench checked its `op` result, but `ac` solves its own
+  point, and with the 1e12 H break it could fall back alone (loop gain 0.449 and 0.751 at 0.01 Hz
+  at ff_hot_4v4 1 mA and ss_lowrc_hot 0.1 mA). An otsense run once stalled at 167.5 C until the
+  30-minute time-out.
+- **Cause**: the regulator at a powered VIN is a hard DC problem: here every ilimit and recovery
+  point at ff_hot and ss_hot converged only by gmin stepping (true gmin stepping at three ilimit
+  points), so a small change of numerics tips it into the fallback; the loop bench at
+  ss_lowrc_hot, 5 and 50 mA, fails gmin and source stepping here too, even with the loop closed in
+  DC. In the unpowered die, VREF at 1.2 V on gates whose supply is at 0 V still needs gmin stepping
+  at ss_hot (recovery at 0 and 1 mA, by hand: the same point with VREF at 0 V converges by
+  Newton alone).
+- **Fix**: measure/common.py `check_dc_points`: `main` reads the run's ngspice log (run.log) and
+  refuses a run that shows the fallback, naming the log's line and the analysis (its number, kind
+  and temperature); a missing log or one with no analysis is an error. model/bench.py refuses it
+  in each of its own runs (run line-buffered, so that the note lands by its analysis), and
+  tools/error_budget.py in each budget run. The ilimit and recovery benches start from a power-up
+  (VIN from 0 V in 10 us, the holding source with it; recovery checks FAULT low from 100 us). The
+  loop bench drives FBA from a unity copy of FBD with the AC source in series, so that the loop is
+  closed in every DC method. otsense bounds each run at 5,000 time points (`stop after`, two and a
+  half times the 2,020 points that the longest run takes at the five corners); a run stopped there
+  is refused by the post, naming the bound and the temperature. A bound of 20,000 was tried first:
+  the planted stall below reached it only after 78 s of its run.
+- **Figures** (S = `signoff sim`, with `--samples 0 -j 3` where no samples are given):
+  - ilimit (`S signoff/mobilerailguard.toml ilimit --corner ff_hot`, then `ss_hot`): every point
+    now converges by Newton alone; current_limit 112.325 and 112.126 mA, current_max 118.525 and
+    125.066 mA, as before the change to 0.0001 mA.
+  - recovery (`S ... recovery --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`): worst 1.7618% at ff_hot,
+    0 mA (1.7601% before, same command on the previous deck); recovery_fault 0 at all 15. 13 of 15
+    points converge by Newton; ss_hot 0 and 1 mA by dynamic gmin stepping, at VIN 0 V.
+  - loop at tt (`S ... loop --corner tt`): phase_margin 56.855 to 77.323 deg and
+    phase_margin_zero_load 87.115 to 87.132 deg, equal to the previous break's to 0.0001 deg.
+  - loop at the crossings (`S signoff/crossings.toml loop --corner ff_hot_4v4`, then
+    `ss_lowrc_hot`): ff_hot_4v4 every point measured, 53.508 deg at worst (10 mohm, 1 mA), zero
+    load 88.720 deg; ss_lowrc_hot 8 of 12 points, 52.677 deg at worst (10 mohm, 1 mA), 0.1 mA
+    66.191 deg, zero load 88.643 deg; at 5 and 50 mA (both ESR) the op falls back and the post
+    refuses the run.
+  - otsense (`S ... otsense --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`): the figures of the README's
+    table (ot_trip 154.317 C at ss_hot, ot_hysteresis 13.699 C, ot_fault_delay 0.0368 us, ot_trip_vin
+    155.723 C); no run reaches the bound.
+  - otsense, a planted stall (a copy of the project without chgtol, `S
+    signoff/mobilerailguard.toml otsense --corner tt --samples 30 --at vdd=5.5`): sample 30's run
+    at 167.5 C stopped at the bound 17 s after it started, and its post failed ("stopped at the
+    deck's bound of 5000 time points, at 167.5 C"); the other 29 samples gave figures. With
+    chgtol, `S signoff/crossings.toml otsense --corner ss_lowrc_hot`: ot_trip 155.019 C,
+    ot_hysteresis 14.44 C, ot_trip_vin 156.777 C, ot_fault_delay 0.0353 us.
+  - regulation (`S signoff/crossings.toml regulation --corner ff_highrc_cold --at vdd=5.5`): 0.6157
+    and 0.6873%, no_fault 0, both points by Newton alone from the power-up; `S
+    signoff/mobilerailguard.toml regulation --corner tt --samples 30 --at vdd=4.4 --at esr=0.01`:
+    regulation_mismatch 1.7952% at worst, no_fault_mismatch 0, no fallback and no stepping in any
+    of the 31 logs.
+- **Tried**: `.option itl2=2000` in the loop deck measured ss_lowrc_hot 5 and 50 mA (64.84 and
+  70.80 deg at 10 mohm, 66.97 and 77.04 deg at 100 mohm) but made 0 and 0.1 mA fall back instead,
+  at three times the CPU (298.7 s against 95.9 s for the 12 points); taken out. By hand on the
+  5 and 50 mA points' op alone: `itl1=3000 itl2=1000` leaves 50 mA falling back; `rshunt=1e12`,
+  `gmin=1e-11`, `abstol=1e-10 vntol=1e-5` converge by gmin or source stepping, and change the
+  circuit or its tolerances; `method=gear` does not converge. No DC method converged by Newton alone.
+- **Open**: the loop bench at ss_lowrc_hot, 5 and 50 mA, gives no figure (refused, not met); the
+  VREF-at-0-V-supply point of the power-up benches needs gmin stepping at ss_hot. The refusal
+  holds for every bench: the flag deck as it stands (benches/flag.sp) falls back in its fifth
+  analysis at tt, 50 mA (`S signoff/mobilerailguard.toml flag --corner tt --at iload=0.05`), so
+  rows vl_ratio, vl_50ma, hysteresis and fault_delay are not measured there, nor model_vl at tt
+  (`S ... model --corner tt`, the same deck on the transistors), until that deck converges; the
+  benches not run here (dropout, uv, iq, startup, sensehold, limitloop, dip, lostref, lostbias,
+  loadstart, refsag, faulthold, reverse, budget) have not been checked for a fallback.
