@@ -11,6 +11,12 @@ Vin VIN 0 {vdd}
 * DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT FBD FBA ldo_loop
 
+* DC AID
+* ngspice's gmin stepping in steps of 3 rather than 10: at ss_lowrc_hot, VIN 4.4 V, 5 and 50 mA the
+* default steps failed (gmin and source stepping) and both op and ac fell back to ngspice's transient
+* snapshot. The step size changes how the point is searched for, not the point.
+.option gminfactor=3
+
 * LOOP BREAK AND LOAD
 * A unity copy of FBD drives FBA through the AC source, so the loop is closed in every DC method
 * ngspice tries (Newton, gmin and source stepping alike), and op and ac solve one closed circuit;

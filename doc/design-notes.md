@@ -1434,3 +1434,19 @@ releases FAULT once, which needs the sensor clear.
   (`S ... model --corner tt`, the same deck on the transistors), until that deck converges; the
   benches not run here (dropout, uv, iq, startup, sensehold, limitloop, dip, lostref, lostbias,
   loadstart, refsag, faulthold, reverse, budget) have not been checked for a fallback.
+
+## Loop bench: op and ac fell back at the crossing ss_lowrc_hot, 5 and 50 mA
+- **What**: with the loop closed in DC (the unity copy of FBD into FBA), the loop bench at the
+  crossing ss_lowrc_hot still fell back at 5 and 50 mA: dynamic and true gmin stepping and source
+  stepping failed, in op and in ac (`signoff sim signoff/crossings.toml loop --corner
+  ss_lowrc_hot`), so 4 of its 12 points had no figure.
+- **Tries**: a second op after the first (ngspice starts it from the first's state): 50 mA's op
+  converged but its ac fell back again, and 5 mA fell back in both; `itl1=5000 itl2=2000` and
+  `srcsteps=200`: every analysis still fell back at 5 mA. A `.nodeset` of every node from the
+  fallback's snapshot let op converge in 10 iterations, so a DC point is there to be found.
+- **Fix**: benches/loop.sp sets `.option gminfactor=3`: ngspice's dynamic gmin stepping divides gmin
+  by 3 at a step instead of 10. Every point at ss_lowrc_hot and ff_hot_4v4 converges (`signoff sim
+  signoff/crossings.toml loop --corner ss_lowrc_hot,ff_hot_4v4`: 52.68 to 88.72 deg, no fallback),
+  and at the five corners (`S loop --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`) phase_margin is
+  53.18 to 78.96 deg with no fallback. The solver's KLU (`.option klu`) also converged at both
+  loads; it was not taken, since it changes the linear solver of one bench only.
