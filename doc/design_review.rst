@@ -21,6 +21,8 @@ is, the fix, and the row, test or run that covers it.
   VOUT or FAULT disagreeing with the truth in ordinary use; their repairs were planned first
   (design notes, part 2). Q1 to Q7: the review of that plan, working its cases with
   ``signoff sim`` runs of the candidate cells. The plan in the design notes is the changed one.
+- O1 to O3 and C1 to C2: the review of the operating points behind the sign-off's figures and of
+  its CPU time (design notes, part 3, from "Flag bench: 139 of the sign-off's 194 core-minutes").
 
 "Run" is the last ``signoff run signoff/mobilerailguard.toml``, whose figures the README's results
 table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
@@ -380,6 +382,52 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
      - low
      - MZ in pass_stage, its drain X a port of pass_stage and error_amp.
      - reading: cells/pass_stage.spice; the drawn pass stage (signoff/pending, pass_stage_drawn).
+   * - O1
+     - Operating points that ngspice found only as its transient fallback: 19 sign-off runs in a
+       fresh-clone CI (flag, ilimit, recovery, regulation samples) took figures from a 10 us
+       snapshot, and 20 points of the crossings had none.
+     - high
+     - Every post refuses a run whose log shows the fallback (measure.common.check_dc_points, in
+       every post's main, the model bench's own runs and the error budget's); the flag, ilimit and
+       recovery benches start from a power-up, as the regulation bench does.
+     - tests/test_dc_points.py; the last run: no post refused a run (every row measured); make
+       crossings (doc/crossings.md).
+   * - O2
+     - The loop post checked op, but ac solves its own operating point: a fallback in ac could give
+       a phase margin from a current-limited start that passes.
+     - high
+     - The loop closed in DC (a unity copy of FBD drives FBA with the AC source in series); ngspice's
+       gmin stepping in steps of 3 (``gminfactor=3``), without which ss_lowrc_hot at 5 and 50 mA
+       fell back in both analyses; the post refuses a fallback in either.
+     - tests/test_dc_points.py (a fallback in ac after a converged op); ``signoff sim
+       signoff/crossings.toml loop --corner ss_lowrc_hot,ff_hot_4v4`` (24 of 24 points, no
+       fallback); the last run, rows phase_margin and phase_margin_zero_load.
+   * - O3
+     - An otsense run stalled at 167.5 C (every 0.69 ns step rejected) ran into signoff's 30-minute
+       time-out.
+     - medium
+     - ``.option chgtol=1e-13`` in the deck; every otsense run stops after 5,000 time points (2.5
+       times the most any run takes at the five corners) and its post then fails.
+     - tests/test_otsense.py (a run stopped at the bound fails); a scratch copy without chgtol at tt,
+       VIN 5.5 V, sample 30 stopped 17 s after it started.
+   * - C1
+     - ``.ci/run`` took 194 core-minutes of CPU, 139 of them in the flag bench's 105 runs: a CI
+       machine with two cores would not finish in 120 minutes.
+     - high
+     - The flag bench in a fifth of the time steps (narrow windows placed by a 1 V/ms pass, 0.1 mV a
+       step, FAULT's delay on a 20 ns grid of breakpoints only through its fall) and from a
+       power-up instead of four operating points; tools/bench_time.py prints the minutes per bench.
+     - ``.ci/run`` prints its CPU time and the minutes per bench at its end (design notes, "Flag
+       bench: 139 of the sign-off's 194 core-minutes").
+   * - C2
+     - The faster flag bench must keep the figures at tt: VL, VH and dropout within 0.5 mV and
+       fault_delay within 0.05 us of the previous bench's.
+     - medium
+     - VL and VH within 0.12 mV and dropout equal at 1, 10 and 50 mA; fault_delay 0.064 to
+       0.080 us longer, since the previous figure started from the fallback near VL and the delay
+       depends on how VIN comes near VL.
+     - ``signoff sim signoff/mobilerailguard.toml flag --corner tt --at iload=0.001,0.01,0.05``;
+       fault_delay's shift is open (signoff/pending, flag_delay_shift).
 
 Ramp lag in the flag bench
 --------------------------
@@ -396,7 +444,7 @@ hysteresis read 7.24 mV at 50 V/s and 7.01 mV at 12.5 V/s; extrapolated to zero 
 rates was 0.23 mV at 1 mA, 0.015 mV at 10 mA and 0.04 mV at 50 mA, under 0.5 mV.
 
 **Change.** The flag bench crosses both thresholds at two slow rates (0.05 and 0.0125 V/ms,
-through 40 mV windows placed by a first 1 V/ms pass) and the post extrapolates VL and VH to zero
+through windows of 20 and 30 mV placed by a first 1 V/ms pass) and the post extrapolates VL and VH to zero
 rate. The static values give ``vl_mv``, ``hyst_mv`` and ``vl_ratio``, and the static VL is the
 reference from which ``fault_delay_us`` is timed on the 1 V/ms fall. The bench also prints the
 hysteresis at each rate and their difference, and the post refuses a crossing (VL, VH or the
