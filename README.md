@@ -98,6 +98,14 @@ or 0.9 V, or open IBIAS; the regulation bench powers it up too, and counts from 
 intervals. The pass stage and the sensor are simulated from their schematics; drawing them stands
 in signoff/pending.
 
+Every figure comes from a DC solution: when gmin and source stepping fail, ngspice keeps the end
+of a 10 us transient as its operating point, and every post refuses a run whose log shows it
+(measure/common.py). The benches that run the regulator at VIN from the start of a transient
+(flag, regulation, ilimit, recovery, the dip and lost benches, loadstart) power it up first, so
+their only operating point is the unpowered one; the loop bench keeps its loop closed in DC (a
+unity copy of FB drives the amplifier's input, the AC source in series) and sets ngspice's gmin
+steps finer; every otsense run stops after 5,000 time points, so a stalled run fails at once.
+
 The FAULT logic is transistor-level (a NOR3, an inverter and the open-drain NMOS in 5 V devices),
 so the IP has no standard-cell logic and no OpenROAD flow.
 
@@ -114,7 +122,8 @@ Every row of the regulator simulates the dropout detector from its extraction an
 blocks, not drawn, from their schematics; the detector's own row is on its extraction alone.
 The sign-off runs below were made here on the committed cells, with the commands that CI runs;
 the four crossings beyond the five corners are in doc/crossings.md (`make crossings`, outside CI),
-where 20 points at three crossings gave no figure: they stand open in signoff/pending.
+where every point has a figure and one stretch row is missed (fault_delay, 2.21 us at ss_lowrc_hot,
+10 mA).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 At tt: `make characterise, 2026-12-25`, but for rows marked *, whose tt figures are the tt samples of the
@@ -206,9 +215,9 @@ A planted wiring fault (tests/faults/replica_outputs_merged.patch) must make tha
 | layout/ | the dropout detector's layout script (Magic, the kit's device generators) and its picture |
 | model/ | the Verilog-A model (ldo.va), the `model` bench's driver and its parameter extraction |
 | benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); refsag (a sagging reference); loadstart (a load step after a zero-load power-up); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
-| measure/ | the benches' posts: read the raw files (spicelib), print `name = number` |
+| measure/ | the benches' posts: refuse a run whose ngspice log shows an operating point from the transient fallback, read the raw files (spicelib), print `name = number` |
 | sizing/ | the sizing equations, with kit points from ngspice |
 | signoff/ | the sign-off configurations, the locked limits files, the pending list, the crossings configuration |
 | tests/ | pytest: measurement code on synthetic cases (tests/cases/), sizing against the netlists, the layout's placement; planted faults (tests/faults/) |
 | doc/ | the datasheet, the design notes, the design review's findings and fixes (design_review.rst), the error budget, the threshold curve, the crossings table, the layout picture |
-| tools/ | the writers of the results table, the crossings table, the threshold curve, the error budget and the datasheet; the junction-area rule |
+| tools/ | the writers of the results table, the crossings table, the threshold curve, the error budget and the datasheet; the junction-area rule; the minutes per bench of a sign-off run (bench_time.py) |
