@@ -34,7 +34,7 @@ Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 *    points, 2 V/ms between them, in steps of 0.1 mV of VIN at most (s_res). Not faster: after a
 *    10 V/ms fall FAULT fell on entering a window 5.5 mV over VL (tt, 10 mA).
 *  run 4: VIN falls at 10 V/ms to 0.1 V above run 1's VL, holds 50 us, then falls at 1 V/ms to 20 mV
-*    under it, in steps of 1 us, and of 20 ns from 5 us before run 1's VL to 7 us after it: FAULT's
+*    under it, in steps of 1 us, and of 20 ns from 2 us before VL to 6 us after it: FAULT's
 *    delay after VIN - VOUT crosses the static VL. The delay depends on how VIN came near VL (at tt,
 *    50 mA: 1.41 us after this hold, 0.34 us on a 1 V/ms fall all the way from 5 V); the row judges
 *    the start that settles nearest VL.
@@ -133,7 +133,9 @@ while $run <= 4
   alterparam pbd = $s_pbd
   alterparam pbn = $s_pbn
   reset
-  wrdata flag_meta{$run}.txt tstop_s rate_vps reg_from reg_to t2 t6 t7 t10
+  let grid_from = $s_pbd
+  let grid_to = $s_pbd + $s_pbn * 80e-9
+  wrdata flag_meta{$run}.txt tstop_s rate_vps reg_from reg_to t2 t6 t7 t10 grid_from grid_to
   tran 0.1u $&tstop_s 0 $&tmax
   write flag_run{$run}.raw v(vin) v(vout) v(fault)
   if $run = 1
@@ -189,9 +191,12 @@ while $run <= 4
     set s_tmax = "$&tm"
   end
   if $run = 3
-*   run 4 falls at 10 V/ms to 0.1 V above VL, holds 50 us, and falls at 1 V/ms to 20 mV under VL
-    let v4 = $s_vl + 0.1
-    let ve4 = $s_vl - 0.02
+*   run 4 falls at 10 V/ms to 0.1 V above VL, holds 50 us, and falls at 1 V/ms to 20 mV under VL;
+*   VL here is VIN at FAULT's fall on this run's 0.0125 V/ms window, within 0.1 mV of the static
+*   one (run 1's 1 V/ms reading, after the 10 V/ms fall, is up to 8 mV high)
+    meas tran vl3 find v(vin) when v(fault)=1.65 fall=1 from=600u
+    let v4 = vl3 + 0.1
+    let ve4 = vl3 - 0.02
     if ve4 < 3.1
       let ve4 = 3.1
     end
@@ -206,10 +211,11 @@ while $run <= 4
     set s_rf = 10000
     set s_hold = 50e-6
     set s_tmax = 1e-6
-*   VIN reaches run 1's VL 100 us after the hold; the grid runs from 5 us before that to 7 us after
-    let tb = 600e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7 + 0.1/1000 - 5e-6
+*   VIN reaches VL 100 us after the hold; FAULT falls 0.9 to 2.2 us later (five corners, 30
+*   samples), and the grid runs from 2 us before VL to 6 us after it (100 pulses of 80 ns)
+    let tb = 600e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7 + 0.1/1000 - 2e-6
     set s_pbd = "$&tb"
-    set s_pbn = 150
+    set s_pbn = 100
   end
   let run = $run + 1
   set run = "$&run"

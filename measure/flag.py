@@ -82,6 +82,14 @@ def fault_delay(run: Path, vl0: float) -> float:
     if tf < tx:
         raise MeasureError(f"{raw}: FAULT fell {1e6 * (tx - tf):.3g} us before VIN - VOUT reached "
                            f"the static VL {1e3 * vl0:.4g} mV (figure fault_delay_us)")
+    # FAULT's fall must lie on the deck's 20 ns grid: outside it the time step is up to 1 us
+    for key in ("grid_from", "grid_to"):
+        if key not in meta:
+            raise MeasureError(f"{run / 'flag_meta4.txt'}: no {key} (figure fault_delay_us)")
+    if not meta["grid_from"] <= tf <= meta["grid_to"]:
+        raise MeasureError(f"{raw}: FAULT fell at {1e6 * tf:.4g} us, outside the 20 ns grid "
+                           f"({1e6 * meta['grid_from']:.4g} to {1e6 * meta['grid_to']:.4g} us) "
+                           "(figure fault_delay_us)")
     return tf - tx
 
 

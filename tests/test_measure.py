@@ -183,9 +183,10 @@ def test_loop_refuses_a_wrong_operating_point(tmp_path, op):
 FLAG = json.loads((CASES / "flag_ramps.json").read_text())
 
 
-def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None, low_until=None):
+def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None, low_until=None, grid_after_fall=False):
     """low_until: FAULT held low from t = 0 to this time in every run (the release delay after an
-    operating point found as a transient one)."""
+    operating point found as a transient one). The deck's 20 ns grid spans 2 us before FAULT's fall
+    to 6 us after it, or starts 1 us after the fall (grid_after_fall)."""
     c = FLAG
     v0, vlow = c["vin_start"], c["vin_low"]
     # run 4 is the delay run, a 1 V/ms fall like run 1
@@ -213,7 +214,9 @@ def flag_runs(tmp_path, drop_fall_in=None, meta_rate=None, low_until=None):
         write_meta(tmp_path / f"flag_meta{k}.txt",
                    {"tstop_s": tstop, "rate_vps": (meta_rate or {}).get(k, rate),
                     "reg_from": 150e-6, "reg_to": t1,
-                    "t2": t1, "t6": t6, "t7": t7, "t10": t10})
+                    "t2": t1, "t6": t6, "t7": t7, "t10": t10,
+                    "grid_from": fall + (1e-6 if grid_after_fall else -2e-6),
+                    "grid_to": fall + (9e-6 if grid_after_fall else 6e-6)})
     return tmp_path
 
 
@@ -246,6 +249,12 @@ def test_flag_low_in_the_regulated_window_is_an_error(tmp_path):
 def test_flag_missing_fall_is_an_error(tmp_path):
     with pytest.raises(MeasureError, match="flag_run3.raw: no fall"):
         flag.measure(flag_runs(tmp_path, drop_fall_in=3))
+
+
+def test_flag_fall_off_the_delay_grid_is_an_error(tmp_path):
+    # FAULT's fall read where the time step may be 1 us must not give a delay
+    with pytest.raises(MeasureError, match="outside the 20 ns grid"):
+        flag.measure(flag_runs(tmp_path, grid_after_fall=True))
 
 
 def test_flag_crossing_off_the_slow_window_is_an_error(tmp_path):

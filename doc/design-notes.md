@@ -1351,7 +1351,15 @@ releases FAULT once, which needs the sensor clear.
   deck reads VIN's level from its source and rounds its stop times to 10 us (a stop time printed
   to 6 digits ended short of the one in the meta file in 2 of 18 sample runs). One run now takes
   about 12 s at tt (`S flag --corner tt --at iload=0.001,0.01,0.05`, tools/bench_time.py), and no
-  run at the five corners, the four crossings or 6 samples at tt logs the fallback.
+  run at the five corners, the four crossings or 6 samples at tt logs the fallback. 600 us at VIN
+  match the operating point: at 300 us VL read 0.18 mV low and fault_delay 0.20 us short (tt,
+  10 mA), at 600 us both equal the start from the operating point within 0.001 mV and 0.001 us.
+- **Delay grid placed from run 3**: in the first fresh-clone CI with this bench, FAULT fell 4 to
+  8 us after run 1's VL point in most 10 mA runs (run 1 reads VL up to 8 mV high after its 10 V/ms
+  fall), past the grid's end in 6 mismatch samples, where the step at the fall was 35 to 350 ns
+  (sample 23 read 0.95 us). Run 4 now starts from run 3's VL point (0.0125 V/ms, within 0.1 mV of
+  the static VL), its grid spans 2 us before VL to 6 us after it, and the post refuses a fall
+  outside the grid. At tt the delays move by under 0.001 us; a run takes about 10 s.
 - **Figures at tt against the previous bench** (`S flag --corner tt --at iload=0.001,0.01,0.05`,
   1 / 10 / 50 mA): VL 36.142 / 65.350 / 193.646 mV (+0.056 / +0.070 / +0.076), VH 42.666 / 77.656
   / 231.431 mV (-0.094 / -0.048 / -0.115), dropout unchanged; fault_delay 1.262 / 1.635 / 1.379 us
