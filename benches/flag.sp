@@ -15,12 +15,16 @@
 Vin VIN 0 PWL(0 0 10u {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve}
 + {pt7} {pve} {pt8} {pvf} {pt9} {pvg} {pt10} {pv0} {pt11} {pv0})
 Iload VOUT 0 {iload}
-* run 4's time grid: a pulse train whose edges, 20 ns apart, are breakpoints that hold the time step
-* at 20 ns through FAULT's fall (its figure within 0.005 us of a run at 20 ns throughout, tt); the
-* other runs leave it after their stop time
-.param pbd=1 pbn=1
+* run 4's time grid: pulse trains whose edges are breakpoints that hold the time step at 200 ns for
+* the 20 us before the fine grid, and at 20 ns through FAULT's fall (its figure within 0.005 us of a
+* run at 20 ns throughout, tt). In 1 us steps up to 2 us before VL, FAULT fell up to 4.2 us before
+* VL in 4 of 30 samples at 10 mA (tt), and 1.40 us after it with the 200 ns grid. The other runs
+* leave both trains after their stop time.
+.param pbd=1 pbn=1 pqd=1 pqn=1
 Vbp BP 0 PULSE(0 1 {pbd} 20n 20n 20n 80n {pbn})
 Rbp BP 0 1k
+Vbq BQ 0 PULSE(0 1 {pqd} 200n 200n 200n 800n {pqn})
+Rbq BQ 0 1k
 
 * DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
@@ -34,7 +38,8 @@ Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 *    points, 2 V/ms between them, in steps of 0.1 mV of VIN at most (s_res). Not faster: after a
 *    10 V/ms fall FAULT fell on entering a window 5.5 mV over VL (tt, 10 mA).
 *  run 4: VIN falls at 10 V/ms to 0.1 V above run 1's VL, holds 50 us, then falls at 1 V/ms to 20 mV
-*    under it, in steps of 1 us, and of 20 ns from 2 us before VL to 6 us after it: FAULT's
+*    under run 3's, in steps of 1 us, of 200 ns for 20 us and of 20 ns from 2 us before run 3's VL to
+*    6 us after it: FAULT's
 *    delay after VIN - VOUT crosses the static VL. The delay depends on how VIN came near VL (at tt,
 *    50 mA: 1.41 us after this hold, 0.34 us on a 1 V/ms fall all the way from 5 V); the row judges
 *    the start that settles nearest VL.
@@ -72,6 +77,8 @@ set s_res = 1e-4
 set s_hold = 0
 set s_pbd = 1
 set s_pbn = 1
+set s_pqd = 1
+set s_pqn = 1
 set s_ve = 3.1
 set run = 1
 while $run <= 4
@@ -132,6 +139,8 @@ while $run <= 4
   alterparam pt11 = $&t11
   alterparam pbd = $s_pbd
   alterparam pbn = $s_pbn
+  alterparam pqd = $s_pqd
+  alterparam pqn = $s_pqn
   reset
   let grid_from = $s_pbd
   let grid_to = $s_pbd + $s_pbn * 80e-9
@@ -191,11 +200,11 @@ while $run <= 4
     set s_tmax = "$&tm"
   end
   if $run = 3
-*   run 4 falls at 10 V/ms to 0.1 V above VL, holds 50 us, and falls at 1 V/ms to 20 mV under VL;
-*   VL here is VIN at FAULT's fall on this run's 0.0125 V/ms window, within 0.1 mV of the static
-*   one (run 1's 1 V/ms reading, after the 10 V/ms fall, is up to 8 mV high)
+*   run 4 falls at 10 V/ms to 0.1 V above run 1's VL point, holds 50 us, and falls at 1 V/ms to
+*   20 mV under VL3, VIN at FAULT's fall on this run's 0.0125 V/ms window, within 0.1 mV of the
+*   static VL (run 1's 1 V/ms reading, after its 10 V/ms fall, is up to 8 mV high).
     meas tran vl3 find v(vin) when v(fault)=1.65 fall=1 from=600u
-    let v4 = vl3 + 0.1
+    let v4 = $s_vl + 0.1
     let ve4 = vl3 - 0.02
     if ve4 < 3.1
       let ve4 = 3.1
@@ -211,11 +220,16 @@ while $run <= 4
     set s_rf = 10000
     set s_hold = 50e-6
     set s_tmax = 1e-6
-*   VIN reaches VL 100 us after the hold; FAULT falls 0.9 to 2.2 us later (five corners, 30
-*   samples), and the grid runs from 2 us before VL to 6 us after it (100 pulses of 80 ns)
-    let tb = 600e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7 + 0.1/1000 - 2e-6
+*   the fall at 1 V/ms starts at t4; VIN reaches VL3 (v4 - VL3)/(1 V/ms) later and FAULT falls 0.9
+*   to 2.2 us after that (five corners, 30 samples): the grid runs from 2 us before VL3 to 6 us
+*   after it (100 pulses of 80 ns)
+    let t4s = 600e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7
+    let tb = t4s + (v4 - vl3)/1000 - 2e-6
     set s_pbd = "$&tb"
     set s_pbn = 100
+    let tq = tb - 20e-6
+    set s_pqd = "$&tq"
+    set s_pqn = 25
   end
   let run = $run + 1
   set run = "$&run"

@@ -1357,14 +1357,24 @@ releases FAULT once, which needs the sensor clear.
 - **Delay grid placed from run 3**: in the first fresh-clone CI with this bench, FAULT fell 4 to
   8 us after run 1's VL point in most 10 mA runs (run 1 reads VL up to 8 mV high after its 10 V/ms
   fall), past the grid's end in 6 mismatch samples, where the step at the fall was 35 to 350 ns
-  (sample 23 read 0.95 us). Run 4 now starts from run 3's VL point (0.0125 V/ms, within 0.1 mV of
-  the static VL), its grid spans 2 us before VL to 6 us after it, and the post refuses a fall
-  outside the grid. At tt the delays move by under 0.001 us; a run takes about 10 s.
+  (sample 23 read 0.95 us). The grid is now placed from run 3's VL point (0.0125 V/ms, within
+  0.1 mV of the static VL): 2 us before it to 6 us after, and the post refuses a fall outside it.
+  A second CI then failed (SIGNOFF FAIL, vl_ratio_mismatch and hysteresis_mismatch not measured):
+  in 4 of 30 samples at 10 mA FAULT fell up to 4.2 us before VIN - VOUT reached the static VL, in
+  the 1 us steps before the grid. With a 200 ns grid over the 20 us before the fine one, sample 7
+  reads 1.40 us after VL where it read 4.07 us before it; the same with 100 ns over 40 us. Every one
+  of the 93 runs at tt (30 samples at each load) is now measured (`S flag --corner tt --at
+  iload=0.001,0.01,0.05 --samples 30`), and so are the five corners and the four crossings.
+- **Reproducibility**: adding that second pulse source, which changes nothing in runs 1 to 3 but
+  the circuit's equations, moved VL at tt, 10 mA from 65.350 to 65.179 mV and fault_delay from
+  1.635 to 1.439 us; starting the power-up's hold at 300 us instead of 600 us moved them about as
+  much. The flag's figures at tt reproduce to about 0.2 mV and 0.2 us under such changes; the nodes
+  held only by leakage (above) are the suspects, not yet tested.
 - **Figures at tt against the previous bench** (`S flag --corner tt --at iload=0.001,0.01,0.05`,
-  1 / 10 / 50 mA): VL 36.142 / 65.350 / 193.646 mV (+0.056 / +0.070 / +0.076), VH 42.666 / 77.656
-  / 231.431 mV (-0.094 / -0.048 / -0.115), dropout unchanged; fault_delay 1.262 / 1.635 / 1.379 us
-  against 1.198 / 1.555 / 1.303 (+0.064 / +0.080 / +0.076): the delays are outside the 0.05 us
-  wanted (signoff/pending, flag_delay_shift).
+  1 / 10 / 50 mA): VL 36.121 / 65.179 / 193.646 mV (+0.035 / -0.102 / +0.076), VH 42.733 / 77.689
+  / 231.669 mV (-0.027 / -0.015 / +0.123), dropout unchanged; fault_delay 1.242 / 1.439 / 1.379 us
+  against 1.198 / 1.555 / 1.303 (+0.044 / -0.116 / +0.076): two of the delays are outside the
+  0.05 us wanted (signoff/pending, flag_delay_shift).
 - **fault_delay depends on how VIN came near VL**: the previous figure started from ngspice's
   transient fallback at VL + 0.1 V and a 50 us hold. From the operating point at VIN, three
   approaches were run at tt: a 1 V/ms fall all the way from 5 V gives 1.487 / 1.567 / 0.344 us; a
