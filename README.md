@@ -122,7 +122,7 @@ Every row of the regulator simulates the dropout detector from its extraction an
 blocks, not drawn, from their schematics; the detector's own row is on its extraction alone.
 The sign-off runs below were made here on the committed cells, with the commands that CI runs;
 the four crossings beyond the five corners are in doc/crossings.md (`make crossings`, outside CI),
-where every point has a figure and one stretch row is missed (fault_delay, 2.21 us at ss_lowrc_hot,
+where every point has a figure and one stretch row is missed (fault_delay, 2.04 us at ss_lowrc_hot,
 10 mA).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
