@@ -38,8 +38,8 @@ Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 *    points, 2 V/ms between them, in steps of 0.1 mV of VIN at most (s_res). Not faster: after a
 *    10 V/ms fall FAULT fell on entering a window 5.5 mV over VL (tt, 10 mA).
 *  run 4: VIN falls at 10 V/ms to 0.1 V above run 1's VL, holds 50 us, then falls at 1 V/ms to 20 mV
-*    under run 3's, in steps of 1 us, of 200 ns for 20 us and of 20 ns from 2 us before run 3's VL to
-*    6 us after it: FAULT's
+*    under run 3's, in steps of 2 us, of 200 ns for 20 us and of 20 ns from 2 us before run 3's VL
+*    to 6 us after it: FAULT's
 *    delay after VIN - VOUT crosses the static VL. The delay depends on how VIN came near VL (at tt,
 *    50 mA: 1.41 us after this hold, 0.34 us on a 1 V/ms fall all the way from 5 V); the row judges
 *    the start that settles nearest VL.
@@ -105,7 +105,8 @@ while $run <= 4
   let t7 = t6 + 50e-6
   let t8 = t7 + (vf - ve)/rf + 1e-7
   let t9 = t8 + (vg - vf)/rs + 1e-7
-  let t10 = t9 + (v0 - vg)/rf + 1e-7
+* the rise back to {vdd} after the VH window, at 10 V/ms: nothing is read there
+  let t10 = t9 + (v0 - vg)/10000 + 1e-7
   let t11 = t10 + 100e-6
   let tstop_s = t11
   let rate_vps = rs
@@ -219,10 +220,10 @@ while $run <= 4
     set s_rs = 1000
     set s_rf = 10000
     set s_hold = 50e-6
-    set s_tmax = 1e-6
+    set s_tmax = 2e-6
 *   the fall at 1 V/ms starts at t4; VIN reaches VL3 (v4 - VL3)/(1 V/ms) later and FAULT falls 0.9
 *   to 2.2 us after that (five corners, 30 samples): the grid runs from 2 us before VL3 to 6 us
-*   after it (100 pulses of 80 ns)
+*   after it (100 pulses of 80 ns), and the post refuses a fall outside it
     let t4s = 600e-6 + ($s_v0 - v4)/10000 + 1e-7 + 50e-6 + 1e-7 + 1e-7
     let tb = t4s + (v4 - vl3)/1000 - 2e-6
     set s_pbd = "$&tb"

@@ -1365,6 +1365,14 @@ releases FAULT once, which needs the sensor clear.
   reads 1.40 us after VL where it read 4.07 us before it; the same with 100 ns over 40 us. Every one
   of the 93 runs at tt (30 samples at each load) is now measured (`S flag --corner tt --at
   iload=0.001,0.01,0.05 --samples 30`), and so are the five corners and the four crossings.
+- **CPU**: a third fresh-clone CI printed 103.9 core-minutes (user 101.2, sys 2.6; SIGNOFF PASS),
+  where the second had printed 90.9 for the same benches but the flag's delay run: the same runs
+  took 10 to 30% longer (regulation 16.0 minutes against 12.1), the machine's own speed. The flag
+  bench then lost 22% of its time steps with its figures unchanged (`S flag --corner tt --at
+  iload=0.001,0.01,0.05 --samples 30`: delays within 0.0005 us, VL and VH equal): the rise back to
+  VIN after the VH window at 10 V/ms, where nothing is read, and run 4 in steps of 2 us outside
+  its grids. A grid from 0.5 us before VL to 3.5 us after it was tried and missed FAULT's fall at
+  ff_hot and three crossings.
 - **Reproducibility**: adding that second pulse source, which changes nothing in runs 1 to 3 but
   the circuit's equations, moved VL at tt, 10 mA from 65.350 to 65.179 mV and fault_delay from
   1.635 to 1.439 us; starting the power-up's hold at 300 us instead of 600 us moved them about as
