@@ -67,7 +67,7 @@ check).
 `ldo` and the wrappers that open its loops for the AC benches (`ldo_loop`, `ldo_hold`,
 `ldo_limit`) only wire them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2,
 Ifix = 2.1 uA), so FAULT falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0
-gives the hysteresis I*R0. FAULT falls at most 1.94 us after VIN - VOUT crosses VL on a 1 V/ms
+gives the hysteresis I*R0. FAULT falls at most 1.98 us after VIN - VOUT crosses VL on a 1 V/ms
 ramp (row fault_delay, worst over the corners) and 0.037 us after OT rises (row ot_fault_delay),
 both from the sign-off run named over the results table. After DO, UV and OT clear, a delay holds
 FAULT low: the dip bench at tt (VIN from 5.0 V to 3.2 or 3.35 V and back, 10 and 50 mA;
@@ -126,7 +126,7 @@ where every point has a figure and one stretch row is missed (fault_delay, 2.04 
 10 mA).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
-At tt: `make characterise, 2026-12-25`, but for rows marked *, whose tt figures are the tt samples of the
+At tt: `make characterise's signoff sim, -j 8, 2026-12-25`, but for rows marked *, whose tt figures are the tt samples of the
 sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml (.ci/run in a fresh clone), 2026-12-25`; the last row: `signoff run signoff/dropout_detector.toml (.ci/run in a fresh clone), 2026-12-25`.
 Status is signoff's own word, which says "on the schematic" while any block of a run is
 simulated from its schematic; the netlist column says which block is extracted.
@@ -135,10 +135,10 @@ simulated from its schematic; the netlist column says which block is extracted.
 |---|---|---|---|---|---|
 | dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 108.6 mV | 135.92 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
 | dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 108.6 mV | 135.92 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
-| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.779 to 2.973 | 1.5826 (ff_hot iload=0.05) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| vl_50ma: Falling VL at 50 mA | at most 600 mV | 193.6 mV | 230.87 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.674 to 37.98 mV | 5.4728 (ff_cold iload=0.001) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.198 to 1.555 us | 1.9398 (ff_hot iload=0.01) us | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
+| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.78 to 2.968 | 1.5834 (ff_hot iload=0.05) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| vl_50ma: Falling VL at 50 mA | at most 600 mV | 193.6 mV | 230.99 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.612 to 38.02 mV | 5.2779 (ff_cold iload=0.001) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.242 to 1.439 us | 1.9819 (ff_hot iload=0.01) us | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
 | regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.031 to 1.147 % | 1.4862 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.23 % | 94.337 (ff_hot) % | dropout_detector extracted, other blocks schematic | met on the schematic |
@@ -150,11 +150,11 @@ simulated from its schematic; the netlist column says which block is extracted.
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 to 0 | 0 (tt iload=0.0 trise=1e-05) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 64.98 to 76.3 deg | 62.444 (ff_cold iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
 | limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 69.95 to 69.97 deg | 65.484 (ff_cold esr=0.1) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.1727 % | 0.17271 (tt) % | model/ldo.va (Verilog-A model) against the transistors (dropout_detector extracted, other blocks schematic) | met on the schematic |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.07957 % | 0.21997 (ff_cold) % | model/ldo.va (Verilog-A model) against the transistors (dropout_detector extracted, other blocks schematic) | met on the schematic |
 | phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 87.12 to 87.13 deg | 84.617 (ss_cold esr=0.01 iload=0.0) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
 | inrush: Peak input current at power-up | at most 150 mA | 120.4 to 132.2 mA | 142.04 (ss_cold iload=0.0 trise=1e-05) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
 | current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.06408 to 117.1 mA | 125.07 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2357 to 0.8701 % | 1.76 (ff_hot iload=0.0) % | dropout_detector extracted, other blocks schematic | met on the schematic |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2357 to 0.8731 % | 1.7618 (ff_hot iload=0.0) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 to 0 | 0 (tt iload=0.0) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 0.9248 to 0.9248 V | 1.0367 (ss_cold iload=0.001) V | dropout_detector extracted, other blocks schematic | met on the schematic |
 | dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 to 1 | 1 (tt iload=0.01 vdip=3.2) | dropout_detector extracted, other blocks schematic | met on the schematic |
@@ -168,8 +168,8 @@ simulated from its schematic; the netlist column says which block is extracted.
 | ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 13.75 to 14.12 C | 13.749 (tt vdd=5.5) C | dropout_detector extracted, other blocks schematic | met on the schematic |
 | lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 0.694 to 2.537 us | 2.8573 (ff_cold vref_end=0.9) us | dropout_detector extracted, other blocks schematic | met on the schematic |
 | lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 7.353 us | 8.7164 (ss_cold) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.651 to 3.331 * | 1.6509 (tt iload=0.05 sample 22) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.215 to 42.8 * mV | 6.2152 (tt iload=0.001 sample 2) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.652 to 3.336 * | 1.6523 (tt iload=0.05 sample 22) | dropout_detector extracted, other blocks schematic | met on the schematic |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.171 to 42.54 * mV | 6.1709 (tt iload=0.001 sample 4) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
 | regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.8605 to 1.795 * % | 1.7952 (tt esr=0.01 vdd=4.4 sample 2) % | dropout_detector extracted, other blocks schematic | met on the schematic |
 | ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 to 0 * | 0 (tt sample 1) | dropout_detector extracted, other blocks schematic | met on the schematic |
 | current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 104.5 to 122.6 * mA | 104.48 (tt sample 21) mA | dropout_detector extracted, other blocks schematic | met on the schematic |

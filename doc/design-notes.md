@@ -1373,6 +1373,14 @@ releases FAULT once, which needs the sensor clear.
   VIN after the VH window at 10 V/ms, where nothing is read, and run 4 in steps of 2 us outside
   its grids. A grid from 0.5 us before VL to 3.5 us after it was tried and missed FAULT's fall at
   ff_hot and three crossings.
+- **CPU per bench, from the run**: `.ci/run` in a fresh clone at eb85f6e, empty HOME: exit 0,
+  both sign-offs SIGNOFF PASS, 233 tests, 12m53s on 8 cores, and CPU user 86.84 + sys 2.29 = 89.1
+  core-minutes. Its print of tools/bench_time.py (minutes of one-thread runs, summed per bench):
+  flag 21.0 (105 runs), otsense 16.7 (105), regulation 13.6 (140), uv 5.3 (65), loop 4.6 (60),
+  model 2.4 (5), ilimit 1.7 (95), dip 1.6, faulthold 1.6, sensehold 1.0, limitloop 0.8, recovery
+  0.8, loadstart 0.8, startup 0.7, lostref 0.4, refsag 0.3, lostbias 0.2, dropout 0.1, iq 0.1;
+  73.7 in all. The rest of the 89.1 is the planted faults' runs, the detector's own sign-off
+  and the tests. The same work has taken 10 to 30% longer on a slower day of this machine.
 - **Reproducibility**: adding that second pulse source, which changes nothing in runs 1 to 3 but
   the circuit's equations, moved VL at tt, 10 mA from 65.350 to 65.179 mV and fault_delay from
   1.635 to 1.439 us; starting the power-up's hold at 300 us instead of 600 us moved them about as
