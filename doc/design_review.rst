@@ -417,15 +417,16 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
      - The flag bench in a fifth of the time steps (narrow windows placed by a 1 V/ms pass, 0.1 mV a
        step, FAULT's delay on a 20 ns grid of breakpoints only through its fall) and from a
        power-up instead of four operating points; tools/bench_time.py prints the minutes per bench.
-     - ``.ci/run`` prints its CPU time and the minutes per bench at its end (design notes, "Flag
-       bench: 139 of the sign-off's 194 core-minutes").
+     - ``.ci/run`` prints its CPU time and the minutes per bench at its end: 89.1 core-minutes in a
+       fresh clone at eb85f6e (design notes, "Flag bench: 139 of the sign-off's 194 core-minutes").
    * - C2
      - The faster flag bench must keep the figures at tt: VL, VH and dropout within 0.5 mV and
        fault_delay within 0.05 us of the previous bench's.
      - medium
-     - VL and VH within 0.12 mV and dropout equal at 1, 10 and 50 mA; fault_delay 0.064 to
-       0.080 us longer, since the previous figure started from the fallback near VL and the delay
-       depends on how VIN comes near VL.
+     - VL and VH within 0.13 mV and dropout equal at 1, 10 and 50 mA; fault_delay +0.044,
+       -0.116 and +0.076 us, since the previous figure started from the fallback near VL, and the
+       delay depends on how VIN comes near VL and moves by 0.2 us with changes of the equations
+       alone.
      - ``signoff sim signoff/mobilerailguard.toml flag --corner tt --at iload=0.001,0.01,0.05``;
        fault_delay's shift is open (signoff/pending, flag_delay_shift).
 
