@@ -149,23 +149,23 @@ def test_truncated_run_is_an_error(tmp_path):
         post.measure(budget_run(tmp_path, cut=True))
 
 
-def test_collect_stops_on_a_garbled_raw(tmp_path):
+def collected_run(tmp_path, log: str) -> Path:
+    """One budget run in a signoff output folder, with one of tests/cases/ngspice_logs as its log."""
     run = tmp_path / "spec" / "budget" / "tt_iload_0.01"
     run.mkdir(parents=True)
     budget_run(run)
-    clean = Path(__file__).parent / "cases" / "ngspice_logs" / "clean.log"
-    (run / "run.log").write_text(clean.read_text())
-    raw = run / "budget_run2.raw"
+    (run / "run.log").write_text((Path(__file__).parent / "cases" / "ngspice_logs" / log).read_text())
+    return run
+
+
+def test_collect_stops_on_a_garbled_raw(tmp_path):
+    raw = collected_run(tmp_path, "clean.log") / "budget_run2.raw"
     raw.write_bytes(raw.read_bytes()[: 700])
     with pytest.raises(MeasureError, match="budget_run2.raw"):
         eb.collect(tmp_path)
 
 
 def test_collect_refuses_a_run_from_the_fallback(tmp_path):
-    run = tmp_path / "spec" / "budget" / "tt_iload_0.01"
-    run.mkdir(parents=True)
-    budget_run(run)
-    fallback = Path(__file__).parent / "cases" / "ngspice_logs" / "fallback_tran.log"
-    (run / "run.log").write_text(fallback.read_text())
+    collected_run(tmp_path, "fallback_tran.log")
     with pytest.raises(MeasureError, match="Transient op started"):
         eb.collect(tmp_path)

@@ -122,22 +122,24 @@ def raw(folder: Path, file: str, names: list[str]) -> dict[str, np.ndarray]:
 def deck_param(folder: Path, name: str) -> float:
     """A parameter of the deck that a run simulated (run.sp), as a number. The tool writes a run's
     own values after the deck's defaults, and the last definition is the one ngspice keeps."""
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise SheetError(f"{deck}: no such file")
     found = []
-    for line in deck.read_text().splitlines():
+    for line in deck_lines(folder):
         if line.lower().startswith(".param"):
             for tok in line.split()[1:]:
                 key, sep, val = tok.partition("=")
                 if sep and key.lower() == name:
                     found.append(val)
+    return last_number(folder, found, f"parameter {name}")
+
+
+def last_number(folder: Path, found: list[str], what: str) -> float:
+    """The last of a deck's definitions of one value, as a number: the one ngspice keeps."""
     if not found:
-        raise SheetError(f"{deck}: no parameter {name}")
+        raise SheetError(f"{folder / 'run.sp'}: no {what}")
     try:
         return spice_number(found[-1])
     except ValueError:
-        raise SheetError(f"{deck}: parameter {name} is not a number: {found[-1]}") from None
+        raise SheetError(f"{folder / 'run.sp'}: {what} is not a number: {found[-1]}") from None
 
 
 SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -204,12 +206,7 @@ def alter_param(folder: Path, name: str) -> float:
         if len(fields) == 4 and fields[0].lower() == "alterparam" and fields[1].lower() == name \
                 and fields[2] == "=":
             found.append(fields[3])
-    if not found:
-        raise SheetError(f"{folder / 'run.sp'}: no alterparam {name}")
-    try:
-        return spice_number(found[-1])
-    except ValueError:
-        raise SheetError(f"{folder / 'run.sp'}: alterparam {name} is not a number") from None
+    return last_number(folder, found, f"alterparam {name}")
 
 
 def ramps(points: list[tuple[float, float]]) -> str:
