@@ -5,7 +5,8 @@
 
 Magic runs twice in batch. The first run draws one device of each kind, so that the script can
 read where each generator puts its contacts; the second places every device and wires the cell,
-then writes build/layout/dropout_detector.mag (with its device cells) and dropout_detector.gds.
+then writes build/layout/dropout_detector/dropout_detector.mag (with its device cells) and
+build/layout/dropout_detector.gds.
 --check adds Magic's full DRC count to the second run's output.
 
 Floorplan, bottom to top: the R0/R1 string (with MP3 beside it), the sense mirror in two rows,
@@ -20,12 +21,12 @@ is a tap of the device's body net: GND for the NMOS and the string, VIN for the 
 from __future__ import annotations
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from collections import defaultdict
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from kit import NFET, PFET, RES, UM, bound, fingers, mos, protos, workdir, write_cell, Device  # noqa: E402
 
 # COUNTS: the placement follows from this table.
 N_MN1 = 10      # sense mirror MN1, unit fingers (w=2 l=2)
@@ -39,10 +40,6 @@ N_RDUMMY = 1    # dummy resistors at each end of the string, both ends at GND
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "dropout_detector"
 PORTS = ["VIN", "GND", "VOUT", "ISNS", "NB", "DO"]
-UM = 200                      # Magic internal units (5 nm) in a micron
-NFET = "sky130::sky130_fd_pr__nfet_g5v0d10v5"
-PFET = "sky130::sky130_fd_pr__pfet_g5v0d10v5"
-RES = "sky130::sky130_fd_pr__res_high_po_1p41"
 MOS_OPTS = "botc 0 viagb 100"           # gate contacts on top only; metal1 on the ring's bottom
 NX = N_R0 + N_R1 + 2 * N_RDUMMY
 # generator parameters of each device kind; a generator's w is the width of one finger
@@ -71,84 +68,6 @@ V3 = 32               # half size of a via3 tile (0.32 um)
 M4 = 40               # half width of a metal4 trunk
 M4_PITCH = 200
 PAD = 32              # half size of a metal1 landing pad
-
-
-def magic(script: Path, cwd: Path) -> str:
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
-                         cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-    (cwd / (script.stem + ".log")).write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        sys.exit(f"magic failed on {script} (log in {cwd})")
-    return run.stdout
-
-
-def read_mag(path: Path) -> tuple[dict, tuple]:
-    layers, layer, fixed = defaultdict(list), None, None
-    for line in path.read_text().splitlines():
-        if line.startswith("<< "):
-            layer = line[3:-3].strip()
-        elif line.startswith("rect ") and layer not in (None, "checkpaint"):
-            layers[layer].append(tuple(int(v) for v in line.split()[1:5]))
-        elif "FIXED_BBOX" in line:
-            fixed = tuple(int(v) for v in line.split()[2:6])
-    if fixed is None:
-        sys.exit(f"{path}: no FIXED_BBOX")
-    return layers, fixed
-
-
-def bound(rects):
-    return (min(r[0] for r in rects), min(r[1] for r in rects),
-            max(r[2] for r in rects), max(r[3] for r in rects))
-
-
-def near(a, b, d=20):
-    return a[0] - d <= b[2] and b[0] - d <= a[2] and a[1] - d <= b[3] and b[1] - d <= a[3]
-
-
-def geometry(path: Path) -> dict:
-    """Where a generator cell's contacts fall, in the cell's own coordinates."""
-    layers, fixed = read_mag(path)
-    m1 = layers["metal1"] + layers["viali"]
-    outline = bound([r for rects in layers.values() for r in rects])
-
-    def metal_on(r):
-        return bound([m for m in m1 if near(m, r)])
-
-    geo = {"fixed": fixed, "outline": outline}
-    if layers.get("xpolycontact"):      # the string: a contact head at each end of each unit
-        heads = layers["xpolycontact"]
-        geo["tops"] = sorted((metal_on(r) for r in heads if r[1] > 0), key=lambda r: r[0])
-        geo["bottoms"] = sorted((metal_on(r) for r in heads if r[3] < 0), key=lambda r: r[0])
-        low = min(r[1] for r in heads)
-    else:                                # a MOS: source/drain strips and gate contacts
-        diffc = layers.get("mvndiffc") or layers.get("mvpdiffc")
-        geo["strips"] = sorted((metal_on(r) for r in diffc), key=lambda r: r[0])
-        geo["gates"] = [metal_on(r) for r in layers["polycont"]]
-        low = min(r[1] for r in diffc)
-    # the guard ring's metal1 runs along its bottom side, under everything else
-    geo["ring"] = bound([m for m in m1 if m[3] < low - 20])
-    return geo
-
-
-class Device:
-    """One generator cell and the nets on its terminals.
-    MOS: strips (source/drain contacts, left to right), gate, ring (body).
-    String: (top, bottom) net of each resistor, left to right; ring (body)."""
-
-    def __init__(self, name, kind, strips=None, gate=None, ring=None, ends=None):
-        self.name, self.kind = name, kind
-        self.strips, self.gate, self.ring, self.ends = strips, gate, ring, ends
-        self.x = self.y = 0
-
-
-def mos(name, kind, nets, gate, body):
-    """nets: source/drain strip nets, left to right (nf+1 of them)."""
-    return Device(name, kind, strips=nets, gate=gate, ring=body)
-
-
-def fingers(nf, outer, inner):
-    return [outer if i % 2 == 0 else inner for i in range(nf + 1)]
 
 
 def centroid_rows():
@@ -240,24 +159,9 @@ def tcl_box(r):
 
 
 def draw(out: Path, check: bool) -> None:
-    proto = out / "proto"
-    proto.mkdir(parents=True, exist_ok=True)
-    # Magic would load a cell left from an earlier run and draw over it
-    for f in [*out.glob("*.mag"), *out.glob("*.gds"), *proto.glob("*.mag")]:
-        f.unlink()
+    work = workdir(out, CELL)
     # 1. one device of each kind, to read its contacts
-    lines = ["snap internal", "load protos"]
-    for i, (kind, (gen, params)) in enumerate(KINDS.items()):
-        lines += [f"box {i * 20000} 0 {i * 20000} 0", f"magic::gencell {gen} {kind} {params}"]
-    lines += ["writeall force", "quit -noprompt"]
-    (proto / "protos.tcl").write_text("\n".join(lines) + "\n")
-    magic(proto / "protos.tcl", proto)
-    uses = dict(re.findall(r"^use (\S+)\s+(\S+)", (proto / "protos.mag").read_text(), re.M))
-    cells = {inst: cell for cell, inst in uses.items()}
-    missing = set(KINDS) - set(cells)
-    if missing:
-        sys.exit(f"protos.mag lacks {sorted(missing)}")
-    geo = {k: geometry(proto / f"{cells[k]}.mag") for k in KINDS}
+    geo = protos(work, KINDS)
 
     rows = floorplan()
     # 2. rows left to right; every terminal a pin whose stub goes to a channel
@@ -419,26 +323,8 @@ def draw(out: Path, check: bool) -> None:
             t += [tcl_box(r), f"paint {layer}"]
     for k, (net, r) in enumerate(labels, 1):
         t += [tcl_box(r), f"label {net} c metal2", f"port make {k}"]
-    t += [f"save {CELL}", "writeall force", f"gds write {CELL}.gds"]
-    if check:
-        t += ["drc style drc(full)", "drc on", "select top cell", "drc check", "drc catchup",
-              "puts \"DRC count: [drc list count total]\"", "puts [drc listall why]"]
-    t += ["quit -noprompt"]
-    (out / f"{CELL}.tcl").write_text("\n".join(t) + "\n")
-    log = magic(out / f"{CELL}.tcl", out)
-    placed = re.findall(r"^use \S+\s+(\S+)", (out / f"{CELL}.mag").read_text(), re.M)
     want = [d.name for row in rows for d in row]
-    if sorted(placed) != sorted(want):
-        sys.exit(f"{CELL}.mag holds {len(placed)} devices, not the {len(want)} drawn: "
-                 f"missing {sorted(set(want) - set(placed))}")
-    if check:
-        count = re.search(r"^DRC count: (\d+)", log, re.M)
-        if not count:
-            sys.exit(f"no DRC count in {out / (CELL + '.log')}")
-        print(f"Magic DRC (full rules): {count.group(1)} errors")
-        if int(count.group(1)):
-            print(log[count.end():count.end() + 4000])
-            sys.exit(1)
+    write_cell(out, CELL, t, want, check)
     width = (max(d.x + geo[d.kind]["outline"][2] for row in rows for d in row)
              - min(trunk_x.values()) + STUB) / UM
     print(f"{CELL}: {len(want)} device cells, {width:.1f} x {height / UM:.1f} um, "
