@@ -65,13 +65,13 @@ test: pytest signoff
 clean:
 	rm -rf build
 
-# The README's results table, from the last `make test` (both signoff runs) and `make characterise`
+# The README's results table, from the last `make test` (every signoff run) and `make characterise`
 results:
 	$(PYTHON) tools/results_table.py build/signoff/mobilerailguard \
 	  "signoff run signoff/mobilerailguard.toml" \
 	  $(CHAR) \
 	  "make characterise" \
-	  build/signoff/dropout_detector "signoff run signoff/dropout_detector.toml"
+	  $(foreach c,$(LAYOUT_CELLS),build/signoff/$(c) "signoff run signoff/$(c).toml")
 
 # Every bench of the sign-off at the crossings of signoff/crossings.toml, one crossing at a time and at
 # most 3 runs at once; doc/crossings.md is the table, misses and errors included
