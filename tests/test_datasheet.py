@@ -156,9 +156,31 @@ def test_figures_name_their_generator_and_run(monkeypatch, tmp_path):
 def test_results_table_names_the_model():
     import results_table
 
-    rows, netlists = results_table.rows_of("signoff/mobilerailguard.toml")
+    config = "signoff/mobilerailguard.toml"
+    rows, _ = results_table.rows_of(config)
     model = next(r for r in rows if r["name"] == "model_vl")
     plain = next(r for r in rows if r["name"] == "dropout")
-    assert results_table.netlist_of(model, netlists).startswith("model/ldo.va (Verilog-A model) "
-                                                                "against the transistors")
-    assert results_table.netlist_of(plain, netlists) == netlists
+    assert results_table.netlist_of(config, model).startswith("model/ldo.va (Verilog-A model) "
+                                                              "against the transistors")
+    assert results_table.netlist_of(config, plain) == results_table.row_netlist(config, plain)
+
+
+def test_results_table_names_the_blocks_a_bench_simulates():
+    import results_table
+
+    config = "signoff/mobilerailguard.toml"
+    cfg, _ = results_table.load_config(config)
+    cells = cfg["library"]["cells"]
+    drawn = results_table.drawn_cells(cfg)
+    assert "dropout_detector" in drawn
+    # the sensor's bench holds the sensor, the bias cell and fault_output, no regulator
+    assert results_table.deck_blocks(results_table.ROOT / "benches/otsense.sp", cells) == {"bias", "ot_sensor",
+                                                                            "fault_output"}
+    # the flag bench holds the whole regulator (through cells/ldo.spice): every drawn block
+    assert results_table.deck_blocks(results_table.ROOT / "benches/flag.sp", cells) == set(cells)
+    rows, _ = results_table.rows_of(config)
+    flag = next(r for r in rows if r["name"] == "vl_ratio")
+    words = results_table.row_netlist(config, flag)
+    assert all(c in words for c in drawn) and words.split(" extracted")[0].count(",") == len(drawn) - 1
+    ot = next(r for r in rows if r["name"] == "ot_trip")
+    assert "dropout_detector" not in results_table.row_netlist(config, ot)
