@@ -28,16 +28,14 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
 from measure.common import MeasureError, load_raw  # noqa: E402
-from results_table import rows_of, table_rows  # noqa: E402
+from results_table import row_netlist, rows_of, table_rows  # noqa: E402
 from threshold_curve import ot_defaults  # noqa: E402
 
 DOC = ROOT / "doc"
 CONFIG = "signoff/mobilerailguard.toml"
-DET_CONFIG = "signoff/dropout_detector.toml"
 THRESHOLD_CSV = DOC / "threshold_curve.csv"
 THRESHOLD_PNG = DOC / "threshold_curve.png"
 THRESHOLD_COLUMNS = ["temp_c", "iload_ma", "vl_mv", "vh_mv", "dropout_mv", "status"]
-LAYOUT_PNG = DOC / "dropout_detector_layout.png"
 STAGE = ROOT / "build" / "datasheet"
 
 # The typical curves: the run folders (points at tt) of the regulator's sign-off that they show.
@@ -256,7 +254,7 @@ def fmt(x: float, digits: int = 3) -> str:
 def drawn_cells(config: str) -> list[str]:
     with open(ROOT / config, "rb") as fh:
         cfg = tomllib.load(fh)
-    return [c["name"] for c in cfg.get("cell", []) if c.get("layout")]
+    return [c["name"] for c in cfg.get("cell", []) if c.get("layout") or c.get("extracted")]
 
 
 def netlist_words(kinds: list[str], drawn: list[str]) -> str:
@@ -265,17 +263,23 @@ def netlist_words(kinds: list[str], drawn: list[str]) -> str:
         if kind == "layout":
             words.append("extracted layout")
         elif kind == "schematic" and drawn:
-            words.append(f"schematic, {', '.join(drawn)} from its extracted layout")
+            words.append(f"schematic, {', '.join(drawn)} from {'its' if len(drawn) == 1 else 'their'} extracted layout")
         else:
             words.append(kind)
     return "; ".join(words) if words else "none"
 
 
-def source(row: dict, recs: list[dict], drawn: list[str]) -> str:
-    """Model, schematic or extracted layout, from the values file's netlist column."""
+def source(row: dict, recs: list[dict], config: str) -> str:
+    """Model, schematic or extracted layout, from the values file's netlist column; where that
+    says schematic while blocks are drawn, the drawn blocks that the row's bench simulates from
+    their extraction (results_table.row_netlist)."""
     if row["figure"].startswith("model."):
         return "the model (model/ldo.va) against the transistors"
-    return netlist_words([r["netlist"] for r in recs], drawn)
+    kinds = {r["netlist"] for r in recs}
+    if kinds == {"schematic"} and drawn_cells(config):
+        words = row_netlist(config, row)
+        return words if words == "schematic" else words.replace(" extracted", " from the extracted layout", 1)
+    return netlist_words([r["netlist"] for r in recs], drawn_cells(config))
 
 
 def run_source(run: Run, config: str, row: str | None = None) -> str:
@@ -289,7 +293,7 @@ def run_source(run: Run, config: str, row: str | None = None) -> str:
                        if f.name.endswith(".schematic.spice"))
         extracted = sorted(f.stem for f in files if not f.name.endswith(".schematic.spice"))
         if schem and extracted:
-            return f"schematic, {', '.join(extracted)} from its extracted layout"
+            return f"schematic, {', '.join(extracted)} from {'its' if len(extracted) == 1 else 'their'} extracted layout"
         return "extracted layout" if extracted else "schematic"
     values = values_of(run)
     recs = values.get(row, []) if row else [r for rs in values.values() for r in rs]
@@ -306,7 +310,6 @@ def spec_table(runs: list[tuple[Run, str, str]]) -> list[str]:
         rows, _ = rows_of(config)
         table = table_rows(run.folder / "spec")
         values = values_of(run)
-        drawn = drawn_cells(config)
         for row in rows:
             if row["about"] not in table:
                 raise SheetError(f"row {row['name']} is not in {run.folder / 'spec' / 'table.md'}: "
@@ -314,7 +317,7 @@ def spec_table(runs: list[tuple[Run, str, str]]) -> list[str]:
             _, limit, worst, unit, where, _, _, status = table[row["about"]]
             recs = values.get(row["name"], [])
             worst_txt = f"{worst} {unit}".strip() if worst else "none"
-            src = source(row, recs, drawn) if (recs or row["figure"].startswith("model.")) else "none"
+            src = source(row, recs, config) if (recs or row["figure"].startswith("model.")) else "none"
             out.append(f"| {row['name']}: {row['about']} | {limit} {unit} | {worst_txt} | "
                        f"{where or 'none'} | {src} | {status} | [{n}] |".replace("  ", " "))
     return out
@@ -458,10 +461,11 @@ def threshold_curve() -> tuple[str, list[dict]]:
     return when.date().isoformat(), recs
 
 
-def layout_picture() -> str:
-    if not LAYOUT_PNG.is_file():
-        raise SheetError(f"{LAYOUT_PNG}: no such file: run `make layout-png` first")
-    return LAYOUT_PNG.name
+def layout_picture(cell: str) -> str:
+    png = DOC / f"{cell}_layout.png"
+    if not png.is_file():
+        raise SheetError(f"{png}: no such file: run `make layout-png` first")
+    return png.name
 
 
 # ---------------------------------------------------------------------------------------------
@@ -671,7 +675,9 @@ def main(argv: list[str]) -> None:
     runs_dir, fh_dir, fh_cmd, rev_dir, rev_cmd = argv
     runs_dir = Path(runs_dir)
     reg = Run(runs_dir / "mobilerailguard", f"signoff run {CONFIG}", "report.json")
-    det = Run(runs_dir / "dropout_detector", f"signoff run {DET_CONFIG}", "report.json")
+    # every drawn block's own sign-off, signoff/NAME.toml in build/signoff/NAME
+    blocks = [(Run(runs_dir / cell, f"signoff run signoff/{cell}.toml", "report.json"),
+               f"signoff/{cell}.toml", cell) for cell in drawn_cells(CONFIG)]
     fh = Run(Path(fh_dir), fh_cmd, "spec/values.csv")
     rev = Run(Path(rev_dir), rev_cmd, "spec/values.csv")
 
@@ -688,11 +694,10 @@ def main(argv: list[str]) -> None:
 
     rows, _ = rows_of(CONFIG)
     ABOUT.update({r["name"]: r["about"] for r in rows})
-    table = spec_table([(reg, CONFIG, "regulator"), (det, DET_CONFIG, "detector")])
+    table = spec_table([(reg, CONFIG, "regulator"), *blocks])
     reg_table = table_rows(reg.folder / "spec")
     values = values_of(reg)
-    src = {name: source(next(r for r in rows if r["name"] == name), values.get(name, []),
-                        drawn_cells(CONFIG))
+    src = {name: source(next(r for r in rows if r["name"] == name), values.get(name, []), CONFIG)
            for name in ("regulation", "phase_margin", "startup", "current_limit", "lost_reference",
                         "dip_intervals", "ot_trip", "refsag")}
     fh_src, rev_src = run_source(fh, CONFIG, "fault_hold"), run_source(rev, CONFIG)
@@ -700,7 +705,7 @@ def main(argv: list[str]) -> None:
     step_png, step, steps = load_step(reg, src["regulation"])
     loop_png, pms = loop_gain(reg, src["phase_margin"])
     up_png, up = power_up(reg, src["startup"])
-    layout_png = layout_picture()
+    layouts = [(n, cell, layout_picture(cell)) for n, (_, _, cell) in enumerate(blocks, start=2)]
     cap = capacitor_note(values, reg)
     hold = faulthold_note(fh)
     fh_vin = ramps(pwl_points(fh.point(f"faulthold/{FAULTHOLD_POINTS[0]}"), "Vin"))
@@ -732,11 +737,13 @@ def main(argv: list[str]) -> None:
            "## Pins", "", *pins, "",
            "## Runs", "",
            f"1. {reg.name}: the regulator's sign-off, verdict {verdict(reg)}.",
-           f"2. {det.name}: the drawn dropout detector's own sign-off, verdict {verdict(det)}.",
-           f"3. {fh.name}: the faulthold application bench at the typical corner ({fh_src}).",
-           f"4. {rev.name}: the reverse application bench at the typical corner ({rev_src}).",
-           f"5. {th_run}: the threshold curve ({model_src}).", "",
-           "`make datasheet` makes runs 3 and 4 itself before it writes the sheet. The faulthold "
+           *[f"{n}. {run.name}: the drawn {cell}'s own sign-off, verdict {verdict(run)}."
+             for n, (run, _, cell) in enumerate(blocks, start=2)],
+           f"{len(blocks) + 2}. {fh.name}: the faulthold application bench at the typical corner ({fh_src}).",
+           f"{len(blocks) + 3}. {rev.name}: the reverse application bench at the typical corner ({rev_src}).",
+           f"{len(blocks) + 4}. {th_run}: the threshold curve ({model_src}).", "",
+           f"`make datasheet` makes runs {len(blocks) + 2} and {len(blocks) + 3} itself before it "
+           "writes the sheet. The faulthold "
            "bench also has a row in the sign-off (fault_hold, run 1); the reverse bench has none.",
            "",
            "## Specification", "",
@@ -753,14 +760,14 @@ def main(argv: list[str]) -> None:
            "measured to mean anything.", "",
            *trust, "",
            "## Typical curves", "",
-           f"### Threshold curve (run 5; {model_src})", "",
+           f"### Threshold curve (run {len(blocks) + 4}; {model_src})", "",
            f"![threshold curve]({THRESHOLD_PNG.name})", "",
            "The curve is the behavioural model at its typical-corner defaults, over load and "
            "temperature. The model is checked against the transistors only at 50 mA, at each "
            "corner's own process and temperature (row model_vl, run 1); its other points, and the "
            "temperatures between the corners', are the model's alone.", ""]
     top = max(r["iload_ma"] for r in th)
-    out += [f"The curve's rows at {top:g} mA (run 5; {model_src}):", "",
+    out += [f"The curve's rows at {top:g} mA (run {len(blocks) + 4}; {model_src}):", "",
             "| temp (C) | load (mA) | VL (mV) | VH (mV) | dropout (mV) | status |",
             "|---|---|---|---|---|---|"]
     for r in th:
@@ -787,9 +794,9 @@ def main(argv: list[str]) -> None:
             f"stays within {fmt(up['vout_error_pct'])} % from there; FAULT is released at "
             f"{fmt(up['t_release_us'], 4)} us; the peak input current is "
             f"{fmt(up['iin_peak_ma'], 4)} mA.", "",
-            "### Dropout detector layout (`make layout-png`, from the layout of run 2; extracted "
-            "and checked there)", "",
-            f"![dropout detector layout]({layout_png})", "",
+            *[line for n, cell, png in layouts for line in
+              (f"### {cell} layout (`make layout-png`, from the layout of run {n}; extracted and "
+               "checked there)", "", f"![{cell} layout]({png})", "")],
             "## Application notes", "",
             "### Output capacitor", "",
             "Place the output capacitor of the pins table at VOUT, its ESR including the traces. "
@@ -801,7 +808,7 @@ def main(argv: list[str]) -> None:
             "### VIN below which FAULT can no longer be held low", "",
             "FAULT is driven from VIN, so it can hold its pin low only while VIN gives its "
             f"open-drain device gate drive. The faulthold bench takes VIN {fh_vin}, with FAULT's "
-            f"pull-up on a rail of its own (run 3, tt, {fh_src}):", "",
+            f"pull-up on a rail of its own (run {len(blocks) + 2}, tt, {fh_src}):", "",
             "| load at 3.3 V | FAULT falls below 0.4 V at VIN | FAULT held below 0.4 V down to VIN |",
             "|---|---|---|"]
     for p in FAULTHOLD_POINTS:
@@ -904,7 +911,7 @@ def main(argv: list[str]) -> None:
             "junction to the body is forward biased, and its channel conducts backwards as well: "
             f"with VIN open, VIN sits {fmt((rv['vhold_v'] - rv['vin_open_v']) * 1e3)} mV under VOUT, "
             "far less than a junction's forward drop. The reverse bench holds VOUT at "
-            f"{rv['vhold_v']:g} V (run 4, tt, {rev_src}):", "",
+            f"{rv['vhold_v']:g} V (run {len(blocks) + 3}, tt, {rev_src}):", "",
             "| VIN | current drawn from VOUT | VIN's level |", "|---|---|---|",
             f"| open ({fmt(rv['rsrc_open'])} ohm to 0 V), with {fmt(rv['cvin'] * 1e6)} uF and "
             f"{fmt(rv['rvin'] * 1e-3)} kohm on it | {fmt(rv['irev_open_ma'], 4)} mA | "
