@@ -25,7 +25,7 @@ deps: $(DEPS)
 
 # The drawn blocks: Magic in batch from the kit's device generators (layout/NAME.py, with
 # layout/kit.py); each has its own sign-off, and the regulator's rows simulate its extraction.
-LAYOUT_CELLS := dropout_detector
+LAYOUT_CELLS := dropout_detector ot_sensor
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) layout/$*.py --out build/layout
