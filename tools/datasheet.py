@@ -259,13 +259,17 @@ def drawn_cells(config: str) -> list[str]:
     return [c["name"] for c in cfg.get("cell", []) if c.get("layout")]
 
 
+def their(cells: list[str]) -> str:
+    return "its" if len(cells) == 1 else "their"
+
+
 def netlist_words(kinds: list[str], drawn: list[str]) -> str:
     words = []
     for kind in sorted(set(kinds)):
         if kind == "layout":
             words.append("extracted layout")
         elif kind == "schematic" and drawn:
-            words.append(f"schematic, {', '.join(drawn)} from its extracted layout")
+            words.append(f"schematic, {', '.join(drawn)} from {their(drawn)} extracted layout")
         else:
             words.append(kind)
     return "; ".join(words) if words else "none"
@@ -289,7 +293,7 @@ def run_source(run: Run, config: str, row: str | None = None) -> str:
                        if f.name.endswith(".schematic.spice"))
         extracted = sorted(f.stem for f in files if not f.name.endswith(".schematic.spice"))
         if schem and extracted:
-            return f"schematic, {', '.join(extracted)} from its extracted layout"
+            return f"schematic, {', '.join(extracted)} from {their(extracted)} extracted layout"
         return "extracted layout" if extracted else "schematic"
     values = values_of(run)
     recs = values.get(row, []) if row else [r for rs in values.values() for r in rs]

@@ -37,7 +37,7 @@ verdict.
 
 While designing: `make sim BENCH=flag CORNER=tt` (add `AT=iload=0.05` for one load) runs one bench
 at one corner; `make sizing` prints the main sizes from the sizing equations; `make layout` draws
-the detector; `make crossings` runs every bench at the four crossings beyond the five corners
+the detector and the sensor; `make crossings` runs every bench at the four crossings beyond the five corners
 (outside CI) and writes doc/crossings.md.
 
 ## Block diagram
@@ -115,6 +115,14 @@ interdigitated from one unit with dummies. Its own sign-off (`signoff/dropout_de
 DRC, LVS and its extraction, and the regulator's flag rows simulate that extraction.
 
 ![dropout_detector layout](doc/dropout_detector_layout.png)
+
+The over-temperature sensor is drawn the same way (layout/ot_sensor.py): MA in the middle of a
+3x3 of MB's units, the 18 segments of the mirror devices MP1, MP2 and MP6 in two rows on one
+centroid, RP, RT and RTH as one interdigitated string from one unit with a dummy at each end. Its
+own sign-off (`signoff/ot_sensor.toml`) checks DRC, LVS, its extraction and the row ot_trip on
+that extraction; the regulator's rows simulate the extraction too.
+
+![ot_sensor layout](doc/ot_sensor_layout.png)
 
 ## Results
 
@@ -212,12 +220,12 @@ A planted wiring fault (tests/faults/replica_outputs_merged.patch) must make tha
 | folder | what |
 |---|---|
 | cells/ | the leaf blocks and the ldo wrappers, hand-written SPICE |
-| layout/ | the dropout detector's layout script (Magic, the kit's device generators) and its picture |
+| layout/ | the layout scripts of the dropout detector and the over-temperature sensor (Magic, the kit's device generators), their shared runner (kit.py) and the picture writer |
 | model/ | the Verilog-A model (ldo.va), the `model` bench's driver and its parameter extraction |
 | benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); refsag (a sagging reference); loadstart (a load step after a zero-load power-up); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
 | measure/ | the benches' posts: refuse a run whose ngspice log shows an operating point from the transient fallback, read the raw files (spicelib), print `name = number` |
 | sizing/ | the sizing equations, with kit points from ngspice |
 | signoff/ | the sign-off configurations, the locked limits files, the pending list, the crossings configuration |
 | tests/ | pytest: measurement code on synthetic cases (tests/cases/), sizing against the netlists, the layout's placement; planted faults (tests/faults/) |
-| doc/ | the datasheet, the design notes, the design review's findings and fixes (design_review.rst), the error budget, the threshold curve, the crossings table, the layout picture |
+| doc/ | the datasheet, the design notes, the design review's findings and fixes (design_review.rst), the error budget, the threshold curve, the crossings table, the layout pictures |
 | tools/ | the writers of the results table, the crossings table, the threshold curve, the error budget and the datasheet; the junction-area rule; the minutes per bench of a sign-off run (bench_time.py) |

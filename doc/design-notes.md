@@ -1484,3 +1484,54 @@ releases FAULT once, which needs the sensor clear.
   and at the five corners (`S loop --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`) phase_margin is
   53.18 to 78.96 deg with no fallback. The solver's KLU (`.option klu`) also converged at both
   loads; it was not taken, since it changes the linear solver of one bench only.
+
+## ot_sensor drawn: layout, its own sign-off and the rows on its extraction
+`S` is `signoff sim signoff/mobilerailguard.toml`; each run with `--samples 0 -j 2`, 2026-12-25.
+layout/ot_sensor.py draws the sensor from the kit's generators as layout/dropout_detector.py does
+the detector (layout/kit.py), with its own placement and wiring: MA in the middle of a 3x3 of MB's
+units (each w=10 l=4 nf=4), the 18 segments of MP1, MP2 and MP6 in two rows of columns A B C C A
+B B C A, the string VS - RP - VP - RT - RTF - RTH - GND from one res_high_po_0p35 l=20 unit, RP's
+five units at places 2, 8, 14, 20 and 26 of 29, RTH at 13, a dummy at each end. Rows face wiring
+channels, two rows to a channel, the upper row's devices drawn mirrored; each channel's metal3
+tracks are listed by hand (LANES), and the ports and every net met in two channels have metal2
+trunks in the left margin. 75 device cells, 138.2 x 164.3 um (`python3 layout/ot_sensor.py`).
+- **Mirror rows reversed**: with the lower row A B C C B A A B C and the upper row its reverse
+  (one centroid by point symmetry), the stubs of the two rows met in their shared channel in six
+  of the nine columns: where MP1 lies under MP6 the order of their series nodes' tracks must be
+  the reverse of where MP6 lies under MP1. Fix: one column pattern in both rows (each device's
+  three columns average the middle one), the two segments of a column consecutive, the nodes'
+  tracks in series order from VIN.
+- **String under the core**: the string's heads met MB_1's stubs (VS and GND) in its channel.
+  Fix: the core's columns start at one x in its three rows, MNS3, MCD and MNH over the string.
+- **Magic DRC 498 errors** (`python3 layout/ot_sensor.py --check`): via1 on the resistor heads,
+  whose metal1 is 0.25 um wide, under a via1. Fix: a metal1 landing pad on each head. Then 2:
+  two stubs of GND 0.30 um apart, their via2s overlapping. Fix: one via2 and a metal2 bridge.
+  DRC 0.
+- **Own sign-off** (`signoff run signoff/ot_sensor.toml`): SIGNOFF PASS; DRC (Magic's full rules
+  and the KLayout deck) and LVS clean, area 22602 um^2, wiring 1509 fF (GND 742, VIN 597, PG 218,
+  NG 209, BL 117, VS 115 fF); ot_trip 153.97 C (ss_hot, ss_cold) to 154.32 C (tt, ff_hot,
+  ff_cold); the planted fault mb_drain_on_ma (one MB unit's drains on NG) refused by LVS.
+- **Rows on the extraction** against the sensor's schematic (the configuration before its layout
+  key, detector extracted in both): `S otsense --corner tt,ss_hot`: ot_trip 153.97 to 154.32 C
+  (154.32 to 155.02), ot_hysteresis 13.55 to 13.60 C (13.70 to 13.97), ot_trip_vin 154.32 to
+  154.67 C (155.02 to 155.37), ot_hysteresis_vin 12.91 to 13.60 C (13.75 to 14.12), ot_clear_125
+  0, ot_current 4.069 uA (4.069), ot_fault_delay 0.140 to 0.175 us (0.036 to 0.037). `S lostref
+  --corner tt`: 0.757 and 2.333 us (0.694 and 2.537); `S lostbias --corner tt`: 9.21 us (7.35);
+  `S refsag --corner tt`: 0 us, released, FAULT at VREF 1.1398 V (the same). At the worst
+  corners of the README's table, extraction only: `S otsense --corner ff_hot`: ot_trip 154.32 C,
+  ot_trip_vin 154.32 C, ot_hysteresis_vin 13.60 to 13.97 C, ot_fault_delay 0.195 us; `S lostbias
+  --corner ss_cold`: 10.27 us (8.72 on the schematic in the table); `S lostref --corner ff_cold`:
+  0.768 and 2.857 us (2.857 in the table).
+- **CPU** (user + sys of the whole `signoff sim`, one command at a time): otsense at tt and ss_hot
+  (six runs with the VIN points) 108.1 s against 67.0 s, 18.0 s a run against 11.2; lostref 10.2
+  against 7.2 s, lostbias 7.0 against 5.2 s, refsag 10.1 against 6.3 s. The run.sp of `S otsense
+  --corner tt` by hand (ngspice -b, hsa, one thread): 12.89 s extracted, 8.28 s schematic, 10.01 s
+  extracted with its 621 capacitors removed. Cause: the same 87 nodes and nearly the same time
+  points (6998 against 6753 over the 23 runs), but Magic extracts each finger as a device (67 MOS
+  become 106: MB 32, MA 4, MBC 4, MC1 and MC2 2 each), about 1.7 s of the 4.6 s, and the
+  capacitors, about 2.9 s. The most capacitance on the core's slow nodes is the wiring out to
+  the margin trunks (PG 218, NG 209 fF). No bench was changed.
+- **Open**: the trip moved 0.35 to 0.7 C down and the hysteresis 0.1 to 0.8 C; mismatch on the
+  extraction (each finger its own draw) and the crossings were not run; lost_bias moved 1.9 us
+  later at tt: BL (117 fF, lifted by MP5's 0.3 uA) and X (76 fF) are on its path, not taken
+  apart.
