@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
 """Draws ot_sensor (cells/ot_sensor.spice) in Magic from the kit's device generators.
 
-    python3 layout/ot_sensor.py [--out build/layout] [--check]
+    python3 layout/ot_sensor.py [--out build/layout] [--check] [--nets]
 
 Magic runs twice in batch: once for one device of each kind (layout/kit.py reads where each
 generator puts its contacts), once to place and wire the cell. It writes
 build/layout/ot_sensor/ot_sensor.mag (with its device cells) and build/layout/ot_sensor.gds;
---check adds Magic's full DRC count to the second run's output.
+--check adds Magic's full DRC count to the second run's output; --nets prints each channel's nets
+and their spans, from which LANES is written, and stops before Magic's second run.
 
 Floorplan, bottom to top: the resistor string (RP, RT and RTH from one unit, interdigitated, a
-dummy at each end); the PTAT core MA/MB as a 3x3 of units, MA in the middle, in three rows, with
-the cascode, the comparator and the small NMOS beside them; the PMOS mirror's 18 segments (MP1,
-MP2, MP6) in two rows, point-symmetric, with the cascodes, the comparator's load and the logic's
-PMOS beside them; the PMOS stacks (MP4, MP3, MPCB, MPS, MP5) in two rows.
+dummy at each end), with MNS3, MCD and MNH over it; the PTAT core MA/MB as a 3x3 of units, MA in
+the middle, in three rows whose columns start at one x, with the cascode, the comparator and the
+small NMOS beside them; the PMOS mirror's 18 segments (MP1, MP2, MP6) in two rows of one column
+pattern on one centroid, with the cascodes, the comparator's load and the logic's PMOS beside
+them; the PMOS stacks (MP4, MP3, MPCB, MPS, MP5) in two rows.
 
 Wiring: the rows face wiring channels, two rows to a channel where they can (the lower row's
 contacts go up to it, the upper row's down, its devices drawn with their gate contacts and ring
@@ -172,36 +174,35 @@ def floorplan():
     (the channel above it) or down."""
     core = core_rows()
     mirror = mirror_rows()
-    n = lambda *a: mos(*a)  # noqa: E731
     # each NMOS row: its own devices left of the core, the marker CORE (where the 3x3's columns
     # start, the same x in the three rows), the core's row, its own devices right of the core
-    row_a = [n("MNS3", "npull", ["GND", "PG"], "SU", "GND"),
-             n("MCD", "ndiode", ["VP", "NC"], "NC", "GND"),
-             n("MNH", "nswitch", ["GND", "RTF"], "X", "GND"),
+    row_a = [mos("MNS3", "npull", ["GND", "PG"], "SU", "GND"),
+             mos("MCD", "ndiode", ["VP", "NC"], "NC", "GND"),
+             mos("MNH", "nswitch", ["GND", "RTF"], "X", "GND"),
              CORE, *core[0],
-             n("MNB", "ncheck", ["GND", "BL"], "NB", "GND"),
-             n("MNS2", "nsense", ["GND", "SU"], "NG", "GND")]
-    row_b = [n("MC1", "npair", fingers(2, "CT", "CA"), "VP", "GND"),
-             n("MC2", "npair", fingers(2, "CT", "OUT"), "VREF", "GND"),
-             n("MBC", "ncas", fingers(4, "XB", "PG"), "NC", "GND"),
+             mos("MNB", "ncheck", ["GND", "BL"], "NB", "GND"),
+             mos("MNS2", "nsense", ["GND", "SU"], "NG", "GND")]
+    row_b = [mos("MC1", "npair", fingers(2, "CT", "CA"), "VP", "GND"),
+             mos("MC2", "npair", fingers(2, "CT", "OUT"), "VREF", "GND"),
+             mos("MBC", "ncas", fingers(4, "XB", "PG"), "NC", "GND"),
              CORE, *core[1],
-             n("MNN1", "nlogic", ["GND", "X"], "OUT", "GND"),
-             n("MNN2", "nlogic", ["GND", "X"], "BL", "GND"),
-             n("MNI", "nlogic", ["GND", "OT"], "X", "GND")]
-    row_c = [n("MCT", "ntail", ["GND", "CT"], "NL", "GND"),
-             n("MNL", "nbias", ["GND", "NL"], "NL", "GND"),
-             n("MNPC", "nbias", ["GND", "PC"], "NL", "GND"),
+             mos("MNN1", "nlogic", ["GND", "X"], "OUT", "GND"),
+             mos("MNN2", "nlogic", ["GND", "X"], "BL", "GND"),
+             mos("MNI", "nlogic", ["GND", "OT"], "X", "GND")]
+    row_c = [mos("MCT", "ntail", ["GND", "CT"], "NL", "GND"),
+             mos("MNL", "nbias", ["GND", "NL"], "NL", "GND"),
+             mos("MNPC", "nbias", ["GND", "PC"], "NL", "GND"),
              CORE, *core[2]]
     row_m0 = mirror[0] + [
-        n("MC3", "pload", ["VIN", "CA"], "CA", "VIN"),
-        n("MC4", "pload", ["VIN", "OUT"], "CA", "VIN"),
-        n("MPN1", "plogic", ["VIN", "N1"], "OUT", "VIN"),
-        n("MPN2", "plogic", ["N1", "X"], "BL", "VIN"),
-        n("MPI", "plogic", ["VIN", "OT"], "X", "VIN")]
+        mos("MC3", "pload", ["VIN", "CA"], "CA", "VIN"),
+        mos("MC4", "pload", ["VIN", "OUT"], "CA", "VIN"),
+        mos("MPN1", "plogic", ["VIN", "N1"], "OUT", "VIN"),
+        mos("MPN2", "plogic", ["N1", "X"], "BL", "VIN"),
+        mos("MPI", "plogic", ["VIN", "OT"], "X", "VIN")]
     row_m1 = mirror[1] + [
-        n("MP1C", "pcas", ["P1", "PG"], "PC", "VIN"),
-        n("MP2C", "pcas", ["P2", "NG"], "PC", "VIN"),
-        n("MP6C", "pcas", ["P6", "IPT"], "PC", "VIN")]
+        mos("MP1C", "pcas", ["P1", "PG"], "PC", "VIN"),
+        mos("MP2C", "pcas", ["P2", "NG"], "PC", "VIN"),
+        mos("MP6C", "pcas", ["P6", "IPT"], "PC", "VIN")]
     row_p0 = (stack("MP4", "pnc", N_MP4, "VIN", "NC", "PG", "VIN")
               + stack("MP3", "pnl", N_MP3, "VIN", "NL", "PG", "VIN"))
     row_p1 = (stack("MPCB", "punit", N_MPCB, "VIN", "PC", "PC", "VIN")
