@@ -25,23 +25,30 @@ deps: $(DEPS)
 
 # The drawn blocks: Magic in batch from the kit's device generators (layout/NAME.py, with
 # layout/kit.py); each has its own sign-off, and the regulator's rows simulate its extraction.
-LAYOUT_CELLS := dropout_detector
+LAYOUT_CELLS := dropout_detector pass_stage
 LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) layout/$*.py --out build/layout
 
-layout: $(LAYOUTS)
+# Blocks simulated from the project's own netlist of their extraction (layout/extract.py: Magic's
+# extraction with parallel fingers merged, so the pass array's 2265 fingers are 8 instances)
+MERGED_CELLS := pass_stage
+MERGED := $(MERGED_CELLS:%=build/layout/%.merged.spice)
+build/layout/%.merged.spice: build/layout/%.gds layout/extract.py layout/kit.py
+	$(PYTHON) layout/extract.py $* --out build/layout
+
+layout: $(LAYOUTS) $(MERGED)
 
 # their pictures, doc/NAME_layout.png, from KLayout's Python module (in $PYTHON_EXE)
 layout-png: $(LAYOUTS)
 	for c in $(LAYOUT_CELLS); do $${PYTHON_EXE:-python3} layout/plot.py build/layout/$$c.gds doc/$${c}_layout.png 900 || exit 1; done
 
 # every bench at tt, in $(CHAR): the README's first command
-characterise: $(DEPS) $(LAYOUTS)
+characterise: $(DEPS) $(LAYOUTS) $(MERGED)
 	signoff sim $(CONFIG) $(BENCHES) --corner tt --samples 0 --out $(CHAR)
 
 # one bench at one corner, while designing: make sim BENCH=flag CORNER=tt [AT=iload=0.05]
-sim: $(DEPS) $(LAYOUTS)
+sim: $(DEPS) $(LAYOUTS) $(MERGED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(AT),--at $(AT))
 
 # the main sizes from the sizing equations
@@ -55,7 +62,7 @@ pytest: $(DEPS)
 # each drawn block's own sign-off (DRC, LVS, extraction, its row), then the regulator's; every
 # configuration runs, and the target fails if any of them failed
 SIGNOFF_CONFIGS := $(LAYOUT_CELLS:%=signoff/%.toml) $(CONFIG)
-signoff: $(DEPS) $(LAYOUTS)
+signoff: $(DEPS) $(LAYOUTS) $(MERGED)
 	@status=0; for c in $(SIGNOFF_CONFIGS); do signoff run $$c || status=1; done; exit $$status
 
 # the tests, then the whole sign-off
@@ -75,7 +82,7 @@ results:
 
 # Every bench of the sign-off at the crossings of signoff/crossings.toml, one crossing at a time and at
 # most 3 runs at once; doc/crossings.md is the table, misses and errors included
-crossings: $(DEPS) $(LAYOUTS)
+crossings: $(DEPS) $(LAYOUTS) $(MERGED)
 	$(PYTHON) tools/crossings.py
 
 # The datasheet. DS_RUNS holds the last `make test` (both sign-off runs); point it at another
@@ -84,7 +91,7 @@ crossings: $(DEPS) $(LAYOUTS)
 DS_RUNS ?= build/signoff
 FAULTHOLD_SIM := faulthold --corner tt --at iload=0.05,0.001
 REVERSE_SIM := reverse --corner tt
-datasheet: $(DEPS) $(LAYOUTS)
+datasheet: $(DEPS) $(LAYOUTS) $(MERGED)
 	signoff sim $(CONFIG) $(FAULTHOLD_SIM)
 	signoff sim $(CONFIG) $(REVERSE_SIM)
 	$(PYTHON) tools/datasheet.py $(DS_RUNS) \
@@ -94,7 +101,7 @@ datasheet: $(DEPS) $(LAYOUTS)
 # The error budget of the flag's VL/dropout ratio: the budget bench (benches/budget.sp) through
 # `signoff sim` at the five corners and over 30 fixed-seed mismatch samples at tt, 10 and 50 mA;
 # doc/error-budget.md is generated, with no date, and reproduces byte for byte
-error-budget: $(DEPS) $(LAYOUTS)
+error-budget: $(DEPS) $(LAYOUTS) $(MERGED)
 	$(PYTHON) tools/error_budget.py
 
 # The behavioural model: OpenVAF compiles it for ngspice (pre_osdi). The `model` bench compiles its

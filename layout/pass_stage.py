@@ -370,8 +370,7 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
         lo, hi = min(ys_of[net]) - PAD, max(ys_of[net]) + PAD
         rect = (xt - TRUNK, lo, xt + TRUNK, max(hi, lo + 400))
         paint["metal2"].append(rect)
-        if net in PORTS:
-            labels.append((net, "metal2", rect))
+        labels.append((net, "metal2", rect))
 
     # VIN and VOUT straps (metal3, across the array), the metal4 combs and their bars
     x0 = min(d.x + geo[d.kind]["outline"][0] for row in array for d in row)
@@ -432,6 +431,9 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
         layer, rect = by_port[net]
         t += [f"box {rect[0]} {rect[1]} {rect[2]} {rect[3]}", f"label {net} c {layer}",
               f"port make {k}"]
+    # the clamp replica's drain, named (no port) so that the extraction keeps the schematic's name
+    layer, rect = by_port["DC"]
+    t += [f"box {rect[0]} {rect[1]} {rect[2]} {rect[3]}", f"label DC c {layer}"]
     want = [d.name for row in array for d in row] + [d.name for d in side]
     write_cell(out, CELL, t, want, check)
     print(f"{CELL}: {len(want)} device cells, finger pitch {pitch / UM:.2f} um, "

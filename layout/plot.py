@@ -44,7 +44,7 @@ def main() -> None:
     height = max(1, int(width * box.height() / box.width()))
     view.save_image(str(png), width, height)
     add_text(png, {"Software": "layout/plot.py (make layout-png)",
-                   "Description": f"{gds.name}: the layout drawn by layout/dropout_detector.py "
+                   "Description": f"{gds.name}: the layout drawn by layout/{gds.stem}.py "
                                   "(make layout), in the kit's KLayout layer colours"})
     print(f"{png}: {width} x {height} px, {box.width():.1f} x {box.height():.1f} um")
 
