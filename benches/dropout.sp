@@ -5,6 +5,9 @@
 .param t1=200u
 .param t2={t1 + (vdd - 3.9)/1000}
 .param t3={t2 + (3.9 - 3.0)/100}
+* the pass stage's metal from its VIN and from its VOUT pin to its fingers, at the kit's high sheet
+* resistance (layout/pass_stage.py --straps prints them); metal3/metal4's temperature coefficient
+.param rvin=0.0439 rvout=0.0475 tcstrap=3.424e-3
 
 * SOURCES
 * VIN held at {vdd}, then 1 V/ms to 3.9 V and 0.1 V/ms to 3.0 V, so that the output capacitor
@@ -15,7 +18,11 @@ Vin VIN 0 PWL(0 {vdd} {t1} {vdd} {t2} 3.9 {t3} 3.0)
 Iload VOUT 0 {iload}
 
 * DUT
-Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
+* The extraction is capacitance only: the straps' resistance stands at the pins, so the dropout
+* read between VIN and VOUT holds the drop across both.
+Rvin VIN VINP {rvin} tc1={tcstrap}
+Rvout VOUTP VOUT {rvout} tc1={tcstrap}
+Xdut VINP 0 VOUTP VREF IBIAS FAULT ldo
 
 * CONTROL
 * VOUT's regulated value is read at the end of the hold; dropout_mv = VIN - VOUT where VOUT has

@@ -37,7 +37,7 @@ CELL = "pass_stage"
 PORTS = ["VIN", "GND", "GATE", "VOUT", "Y", "DR", "ISNS", "K", "X"]
 
 # COUNTS: the placement follows from this table (every finger w=3 l=0.5).
-N_MP = 2000       # pass fingers: 6 mm of channel, as 1000 fingers of 6 um
+N_MP = 2000       # pass fingers: 6 mm of channel
 N_REP = 2         # fingers of each of MR and MRC: 6 um, 1:1000 of MP
 N_MZ = 200        # wind-up replica MZ: 1:10 of MP
 ROWS = 10         # rows of the pass array
@@ -49,10 +49,12 @@ I_PATH = 0.050    # the rated load, A: the dropout row's current
 # The kit's metal (sky130_fd_sc_hd technology LEF, sky130_fd_sc_hd__nom.tlef and __max.tlef):
 # DC current density (average, Tj 90 C) in mA per um of width, and sheet resistance in ohm/sq.
 J_MA_UM = {"metal1": 2.8, "metal2": 2.8, "metal3": 6.8, "metal4": 6.8}
-RSQ_NOM = {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047}
-RSQ_MAX = {"metal1": 0.145, "metal2": 0.145, "metal3": 0.056, "metal4": 0.056}
+# Sheet resistance (ohm/sq) and via resistance (ohm per cut), nominal and the kit's high corner.
+RSQ = {"nom": {"metal1": 0.125, "metal2": 0.125, "metal3": 0.047, "metal4": 0.047},
+       "max": {"metal1": 0.145, "metal2": 0.145, "metal3": 0.056, "metal4": 0.056}}
+R_VIA = {"nom": {"via1": 4.5, "via2": 3.41, "via3": 3.41},
+         "max": {"via1": 15.0, "via2": 8.0, "via3": 8.0}}
 J_VIA_MA = {"via1": 0.29, "via2": 0.48, "via3": 0.48}     # mA per cut
-R_VIA = {"via1": 4.5, "via2": 3.41, "via3": 3.41}          # ohm per cut (nominal)
 # cut size, spacing and metal enclosure of Magic's via arrays (um), sky130A.tech
 CUT = {"via1": (0.15, 0.17, 0.055), "via2": (0.2, 0.2, 0.04), "via3": (0.2, 0.2, 0.065)}
 
@@ -141,12 +143,13 @@ def square(x, y, h):
     return (x - h, y - h, x + h, y + h)
 
 
-def strap_resistance(geo_rows, height_um, rsq):
+def strap_resistance(geo_rows, height_um, corner):
     """The metal resistance (ohm) of VIN and of VOUT from its bar to the fingers, with the load
     current spread evenly over the fingers. Each piece is a line fed from its ends and tapped
     evenly along it, whose resistance to its taps is a third of its end-to-end value; parallel
     pieces divide it. Returns {piece: ohm} for one net (VIN and VOUT are drawn alike)."""
     n_rows, n_fingers_row, comb = geo_rows
+    rsq, rvia = RSQ[corner], R_VIA[corner]
     r = {}
     # bar: the port is the whole bar (the level above joins it along its length); a finger of the
     # comb takes its share from the bar's width directly above it: no length along the bar
@@ -165,8 +168,8 @@ def strap_resistance(geo_rows, height_um, rsq):
     # comb finger crosses a strap of its net
     n1 = cuts("via1", 2 * STRIP / UM, 2.88)
     n3 = cuts("via3", (W_COMB - 40) / UM, (W_STRAP - 40) / UM)
-    r["via"] = (R_VIA["via2"] / cuts("via2", 2 * V2 / UM, 2 * V2 / UM) / strips
-                + R_VIA["via1"] / n1 / strips + R_VIA["via3"] / n3 / pieces)
+    r["via"] = (rvia["via2"] / cuts("via2", 2 * V2 / UM, 2 * V2 / UM) / strips
+                + rvia["via1"] / n1 / strips + rvia["via3"] / n3 / pieces)
     return r
 
 
@@ -405,9 +408,10 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
 
     # the metal resistance of VIN's and VOUT's paths at the rated load
     n_fing = (N_MP + N_MZ + 2 * N_REP) / len(array)
-    r_nom = strap_resistance((len(array), n_fing, len(combs["VIN"])),
-                             (straps[(len(array) - 1, "VIN")] - straps[(0, "VIN")]) / UM, RSQ_NOM)
-    em = current_density(len(array), n_fing, len(combs["VIN"]))
+    span = (straps[(len(array) - 1, "VIN")] - straps[(0, "VIN")]) / UM
+    r_nom = {(net, c): strap_resistance((len(array), n_fing, len(combs[net])), span, c)
+             for net in ("VIN", "VOUT") for c in ("nom", "max")}
+    em = current_density(len(array), n_fing, min(len(combs["VIN"]), len(combs["VOUT"])))
     over = {k: v for k, v in em.items() if v[0] > v[1]}
     if over:
         sys.exit(f"over the kit's current density at {I_MAX * 1e3:.0f} mA: {over}")
@@ -448,9 +452,11 @@ def main() -> None:
     ap.add_argument("--check", action="store_true", help="print Magic's full DRC count")
     ap.add_argument("--straps", action="store_true", help="print the straps' resistance only")
     args = ap.parse_args()
-    r = draw(Path(args.out).resolve(), args.check, args.straps)
-    print("metal resistance of each of VIN and VOUT, ohm: "
-          + ", ".join(f"{k} {v * 1e3:.2f}m" for k, v in r.items()) + f"; total {sum(r.values()) * 1e3:.2f} mohm")
+    rs = draw(Path(args.out).resolve(), args.check, args.straps)
+    for (net, corner), r in rs.items():
+        print(f"metal resistance of {net} ({corner}), mohm: "
+              + ", ".join(f"{k} {v * 1e3:.2f}" for k, v in r.items())
+              + f"; total {sum(r.values()) * 1e3:.1f}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,8 @@
 
 ratio = 1000 * ISNS / I(pass), at one operating point with VOUT held at 3.3 V by an ideal loop on
 GATE and DR held at VOUT by the project's hold amplifier. The point is refused unless VOUT is
-within 1 mV of 3.3 V and DR within 20 mV of VOUT (the hold amplifier's offset is a few mV; a loop that does not hold is volts away), and unless both currents flow out of the block.
+within 1 mV of 3.3 V and DR within 20 mV of VOUT (the hold amplifier's offset is a few mV; a loop
+that does not hold is volts away), and unless both currents flow out of the block.
 """
 from pathlib import Path
 

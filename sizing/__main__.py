@@ -5,8 +5,9 @@ from sizing import equations as eq
 def main() -> None:
     p = eq.pass_device()
     print("pass device (Ron <= 4 ohm at ss_hot, GATE at its 1.8 V budget, VIN 3.4 V)")
-    print(f"  one 6 um finger: {p['ron_finger_ohm']:.0f} ohm; fingers needed {p['fingers_needed']:.0f}"
-          f" -> nf = {p['nf']}, w = {p['w']:.0f} um, l = {p['l']}; replica w = {p['replica_w']:g} um")
+    print(f"  one {p['finger_w']:g} um finger: {p['ron_finger_ohm']:.0f} ohm; fingers needed {p['fingers_needed']:.0f}"
+          f" -> nf = {p['nf']}, w = {p['w']:.0f} um, l = {p['l']}; replica w = {p['replica_w']:g} um"
+          f" in {p['replica_fingers']} fingers")
     d = eq.detector()
     print("dropout detector")
     print(f"  m = {d['m']} (MN1 {d['mn1_units']} units, MN2 {d['mn2_units']}); Ifix = {d['ifix_a'] * 1e6:.2f} uA")

@@ -17,7 +17,9 @@ DROPOUT_AIM = 0.200      # V at 50 mA, ss_hot: the stretch row, aimed at
 RON_MAX = DROPOUT_AIM / ILOAD_MAX   # 4 ohm
 GATE_LOW = 1.8           # V, GATE's lowest level in the headroom budget (EAO low + follower VSG)
 VIN_AT_DROPOUT = 3.4     # V, VIN where a 50 mA load reaches 200 mV of dropout (3.2 V + 0.2 V)
-FINGER_W = 6.0           # um: the replica is one finger, so every pass finger is the same
+FINGER_W = 3.0           # um: each replica is two fingers, one in each middle row of the array
+                         # (point-symmetric about its centre), and every pass finger is the same
+REPLICA_FINGERS = 2
 PASS_L = 0.5             # um, the shortest 5 V PMOS: lowest Ron
 SENSE_RATIO = 1000       # ISNS = ILOAD / 1000
 
@@ -61,7 +63,7 @@ STACK_GAIN = 93 / 80
 
 
 def ron_finger(corner: str, vsg: float) -> float:
-    """On-resistance of one 6 um pass finger at VDS = -0.1 V."""
+    """On-resistance of one pass finger at VDS = -0.1 V."""
     ckt = (f"Vs s 0 {VIN_AT_DROPOUT}\nVg g 0 {VIN_AT_DROPOUT - vsg}\nVd d 0 {VIN_AT_DROPOUT - 0.1}\n"
            f"XM d g s s sky130_fd_pr__pfet_g5v0d10v5 w={FINGER_W} l={PASS_L}")
     return 0.1 / abs(kit.op(corner, ckt, {"id": "i(vd)"})["id"])
@@ -75,9 +77,12 @@ def unit_resistor(corner: str) -> float:
 def pass_device() -> dict:
     rf = ron_finger("ss_hot", VIN_AT_DROPOUT - GATE_LOW)
     need = rf / RON_MAX
-    fingers = math.ceil(need / 100) * 100
+    step = 100 * REPLICA_FINGERS         # keeps the fingers a multiple of the sense ratio's
+    fingers = math.ceil(need / step) * step
     return {"ron_finger_ohm": rf, "fingers_needed": need, "nf": fingers,
-            "w": fingers * FINGER_W, "l": PASS_L, "replica_w": FINGER_W * fingers / SENSE_RATIO}
+            "w": fingers * FINGER_W, "l": PASS_L, "finger_w": FINGER_W,
+            "replica_w": FINGER_W * fingers / SENSE_RATIO,
+            "replica_fingers": fingers // SENSE_RATIO}
 
 
 def detector(ru: dict[str, float] | None = None) -> dict:

@@ -16,12 +16,14 @@ def test_pass_device():
     p = eq.pass_device()
     cell = instances("pass_stage")
     mp, mr = cell["XMP"], cell["XMR"]
-    # the pass device is written as one finger of the replica's width, m = fingers
-    mpp = mp["params"]
+    # the pass device is written as one finger of the replica's finger width, m = fingers
+    mpp, mrp = mp["params"], mr["params"]
     assert mpp["w"] * mpp["m"] == p["w"] and mpp["m"] == p["nf"] and mpp["mult"] == mpp["m"]
-    assert mpp["w"] == p["replica_w"] and mpp["l"] == p["l"]
-    assert mr["params"]["w"] == p["replica_w"] and mr["params"]["l"] == p["l"]
-    assert mr["params"].get("nf", 1) == 1
+    assert mpp["w"] == p["finger_w"] and mpp["l"] == p["l"]
+    # the replica: fingers of the same width, 1:1000 of the pass device
+    assert mrp["w"] == p["finger_w"] and mrp["l"] == p["l"] and mrp.get("nf", 1) == 1
+    assert mrp["m"] == p["replica_fingers"] and mrp["mult"] == mrp["m"]
+    assert mrp["w"] * mrp["m"] == p["replica_w"]
     # replica and pass share gate and source
     assert mp["nets"][1:3] == mr["nets"][1:3]
 

@@ -116,6 +116,14 @@ DRC, LVS and its extraction, and the regulator's flag rows simulate that extract
 
 ![dropout_detector layout](doc/dropout_detector_layout.png)
 
+The pass stage is drawn too (layout/pass_stage.py): 2000 pass fingers of 3 um in ten rows, the
+sense and clamp replicas' two fingers each and the wind-up replica's two halves at positions
+point-symmetric about the array's centre, dummies at the rows' ends, metal3 straps and metal4 combs
+sized for 150 mA. layout/extract.py merges the parallel fingers of Magic's extraction into the
+netlist that the benches simulate; its own sign-off (`signoff/pass_stage.toml`) adds the replica's
+ratio on the block alone. doc/pass_stage_layout.md gives the placement and the output path's metal
+resistance, which the dropout deck carries at the pins.
+
 ## Results
 
 Every row of the regulator simulates the dropout detector from its extraction and the other

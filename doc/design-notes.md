@@ -1484,3 +1484,58 @@ releases FAULT once, which needs the sensor clear.
   and at the five corners (`S loop --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`) phase_margin is
   53.18 to 78.96 deg with no fallback. The solver's KLU (`.option klu`) also converged at both
   loads; it was not taken, since it changes the linear solver of one bench only.
+
+## Pass stage drawn (layout/pass_stage.py)
+The layout, its straps and the replica placement are described in doc/pass_stage_layout.md. `S`
+below is `signoff sim signoff/mobilerailguard.toml`; "main" is the same command on a scratch copy
+of that configuration with main's pass_stage schematic (36b285f: 1000 fingers of 6 um, the 0.5 pF
+and 0.1 pF wire loads) and no pass-stage layout. CPU is the run's own seconds (one ngspice thread:
+the time from signoff's deck to the post's log, as tools/bench_time.py reads it).
+- **Finger width**: the kit bins pfet_g5v0d10v5 by width and scales its corner shift with 1/w, so
+  the two halves of a 6 um replica need pass fingers of their width: 2000 of 3 um. At tt, VSG 3 V
+  and VSD 50 mV, 2000 x 3 um carries 24.32 mA against 25.06 mA for 1000 x 6 um (Ron 2.06 against
+  2.00 ohm), with the same gate capacitance, 6.96 pF (scratch ngspice deck, op and dc sweep).
+- **DRC, first cut**: 28432 errors in Magic's full rules: via1 and via2 without the extra 0.03 um
+  of metal on two sides (via.5a, via2.4a), and the dummies' gate vias narrower than a via1. Pads of
+  metal round every via, and a dummy's gate bar widened to take its vias: 0 errors
+  (`python3 layout/pass_stage.py --check`), and signoff's DRC passes.
+- **LVS, first cut**: each replica finger was drawn as a three-finger cell whose outer fingers were
+  dummies (source and drain on one net) on the replica's gate. LVS counted them as devices (9
+  against 6): a dummy is dropped only with every terminal on one net, as the row ends' dummies are.
+  The replica cells are single fingers now; LVS passes (`signoff run signoff/pass_stage.toml`).
+- **Run time, fingers against nodes**: Magic writes the array as 2265 devices. With that netlist
+  the regulation run at tt (vdd 5.5 V, ESR 10 mohm) took 128 s against 9.0 s with the project's
+  merged netlist (layout/extract.py: parallel fingers as one instance, mult=N m=N), both 1.1418%
+  (`signoff sim` of the scratch configuration and of signoff/mobilerailguard.toml, `regulation
+  --corner tt --at vdd=5.5 --at esr=0.01`); main's schematic took 8.6 s. Both netlists have the same
+  11 nets and 36 capacitors, so the devices cost the time, not the nodes. The merged netlist is
+  what both configurations simulate (`extracted`); signoff's pex accepts it.
+- **Wiring on GATE and DR**: the extraction puts 1.40 pF on GATE (0.97 pF to VIN, 0.35 pF to VOUT,
+  39 fF to GND, 33 fF to X) against the 0.5 pF estimate, and 98 fF on DR against 0.1 pF.
+- **Replica ratio, block alone** (`signoff run signoff/pass_stage.toml`, five corners): 0.9969
+  (ff_cold, 1 mA) to 0.9993 (ss_cold, 50 mA); at tt the schematic gives the same to 1e-5 (`signoff
+  sim signoff/pass_stage.toml replica --schematic --corner tt`). DR sits 4.8 to 5.9 mV over VOUT at
+  tt on both: the hold amplifier's offset at VIN 5 V.
+- **Rows the extraction can move**, main against the drawn block:
+
+| row, run | main | drawn | CPU main, s | CPU drawn, s |
+|---|---|---|---|---|
+| phase_margin, `S loop --corner ss_cold --at iload=0.05,0.0001 --at esr=0.01`, 50 mA | 56.48 deg | 57.53 deg | 7.7 | 7.1 |
+| phase_margin, same run, 0.1 mA | 53.18 deg | 53.21 deg | 6.2 | 8.7 |
+| regulation, `S regulation --corner ff_hot --at vdd=4.4 --at esr=0.01` | 1.486% | 1.532% | 3.9 | 4.3 |
+| dropout, `S dropout --corner ss_hot --at iload=0.05` | 136.47 mV | 143.44 mV | 3.4 | 5.8 |
+| vl_ratio, `S flag --corner tt --at iload=0.05` | 1.7801 | 1.7437 | 10.3 | 9.3 |
+| vl_50ma, same run | 193.65 mV | 193.58 mV | | |
+| hysteresis, same run | 38.02 mV | 37.91 mV | | |
+| fault_delay, same run | 1.380 us | 1.343 us | | |
+
+  The dropout row on main ran with the straps' resistors at zero (`--at rvin=0 --at rvout=0`).
+  Of the 7.0 mV, 6.1 mV is the straps'
+  metal at 125 C. Each `signoff sim` on the models configuration now also extracts the pass stage
+  in Magic first: about 10 s of CPU for each command, not for each run.
+- **Open**: (1) the replica fingers are single-finger cells, so each is an edge finger with no poly
+  beside it, where most pass fingers sit inside a 226-finger cell; Magic writes no sa or sb and the
+  kit's model gets no such term, so no run here shows what that costs in silicon. (2) The flag
+  bench reads the regulator's own dropout without the straps' resistance, so vl_ratio's divisor is
+  about 6 mV short at 125 C and 50 mA. (3) The cascodes sit under the array, not beside their
+  replicas: their place does not enter the ratio, and DR's wire is within its estimate.
