@@ -37,7 +37,7 @@ verdict.
 
 While designing: `make sim BENCH=flag CORNER=tt` (add `AT=iload=0.05` for one load) runs one bench
 at one corner; `make sizing` prints the main sizes from the sizing equations; `make layout` draws
-the detector and the sensor; `make crossings` runs every bench at the four crossings beyond the five corners
+the detector, the pass stage and the sensor; `make crossings` runs every bench at the four crossings beyond the five corners
 (outside CI) and writes doc/crossings.md.
 
 ## Block diagram
@@ -115,6 +115,16 @@ interdigitated from one unit with dummies. Its own sign-off (`signoff/dropout_de
 DRC, LVS and its extraction, and the regulator's flag rows simulate that extraction.
 
 ![dropout_detector layout](doc/dropout_detector_layout.png)
+
+The pass stage is drawn too (layout/pass_stage.py): 2000 pass fingers of 3 um in ten rows, the
+sense and clamp replicas' two fingers each and the wind-up replica's two halves at positions
+point-symmetric about the array's centre, dummies at the rows' ends, metal3 straps and metal4 combs
+sized for 150 mA. layout/extract.py merges the parallel fingers of Magic's extraction into the
+netlist that the benches simulate; its own sign-off (`signoff/pass_stage.toml`) adds the replica's
+ratio on the block alone. doc/pass_stage_layout.md gives the placement and the output path's metal
+resistance, which the dropout deck carries at the pins.
+
+![pass_stage layout](doc/pass_stage_layout.png)
 
 The over-temperature sensor is drawn the same way (layout/ot_sensor.py): MA in the middle of a
 3x3 of MB's units, the 18 segments of the mirror devices MP1, MP2 and MP6 in two rows on one
@@ -220,7 +230,7 @@ A planted wiring fault (tests/faults/replica_outputs_merged.patch) must make tha
 | folder | what |
 |---|---|
 | cells/ | the leaf blocks and the ldo wrappers, hand-written SPICE |
-| layout/ | the layout scripts of the dropout detector and the over-temperature sensor (Magic, the kit's device generators), their shared runner (kit.py) and the picture writer |
+| layout/ | the layout scripts of the dropout detector, the pass stage and the over-temperature sensor (Magic, the kit's device generators), their shared runner (kit.py), the pass stage's merged extraction (extract.py) and the picture writer |
 | model/ | the Verilog-A model (ldo.va), the `model` bench's driver and its parameter extraction |
 | benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); refsag (a sagging reference); loadstart (a load step after a zero-load power-up); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
 | measure/ | the benches' posts: refuse a run whose ngspice log shows an operating point from the transient fallback, read the raw files (spicelib), print `name = number` |
