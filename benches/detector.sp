@@ -17,10 +17,10 @@ Rsrc VOUT ISNS {rsrc}
 Csrc VOUT ISNS {csrc}
 
 * DUT
-* NB from the project's bias cell, as in the regulator
+* PB from the project's bias cell, as in the regulator
 .include cells/bias.spice
 Xbias VIN 0 IBIAS NB PB bias
-Xdut VIN 0 VOUT ISNS NB DO dropout_detector
+Xdut VIN 0 VOUT ISNS PB DO dropout_detector
 
 * CONTROL
 * VOUT is held at 3.3 V. Two transients of one VIN profile: 1 V/ms to VOUT + 0.4 V, then a slow

@@ -1,13 +1,24 @@
-.subckt dropout_detector VIN GND VOUT ISNS NB DO
+.subckt dropout_detector VIN GND VOUT ISNS PB DO
 
-* SENSE MIRROR
-* Every finger is the NMOS unit w=2 l=2; MN1, MN2 and the fixed-share stack are drawn common centroid.
+* SENSE MIRROR, CASCODED
+* Every finger is the NMOS unit w=2 l=2; MN1, MN2, their cascodes, the local diode and the
+* fixed-share stack are drawn common centroid in one array.
 * The string carries I = ISNS/5 + Ifix: VL = I*R1 falling (MP3 shorts R0), VH = I*(R0 + R1) rising.
-XMN1 ISNS ISNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units: 5 uA a finger at 50 mA of load
-XMN2 INP ISNS GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, m = 1/5; 8 um^2 for 2.9 mV sigma
+XMNC1 ISNS ISNS M1 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units, diode: ISNS 2.4 to 2.7 V at 50 mA, 0.6 V under DR
+XMN1 M1 M1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units: 5 uA a finger at 50 mA of load
+XMN2 M2 M1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, m = 1/5; 8 um^2 for 2.9 mV sigma
+XMNC2 INP ISNS M2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units at MNC1's density: M2 sits at M1, so MN2's VDS is MN1's at every VIN
+
+* LOCAL BIAS
+* The tail and the fixed share mirror a diode in the array, not the bias cell's NB diode outside
+* the block: 1 mV between them moves the hysteresis by 0.8%.
+XMPB1 PBM PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PMOS units in series: 2.5 uA from PB, half the unit's current
+XMPB2 NB PB PBM VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD2 NB NB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NMOS units in series: NB at the unit's VGS for 5 uA, from 2.5 uA
+XMD1 D1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIXED SHARE
-* Six stages of three units in series: Ifix = 2.1 uA at tt, the sensed share at 10 mA of load.
+* Six stages of three units in series: Ifix = 2.2 uA at tt, the sensed share at 11 mA of load.
 * The stack's lower devices run in triode, so it carries less than its 3/6 ratio of the unit.
 XMF6 INP NB F5 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
 XMF5 F5 NB F4 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
@@ -41,7 +52,7 @@ XMP3 N1 DO VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=160 l=0.5 nf=8 ad=23.2 as=29 p
 * inputs up to VIN.
 XMNP A INP TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ 640 um^2: 0.46 mV sigma; weak inversion
 XMNN B VOUT TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-XMNT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three units, 15 uA: the delay on a 1 V/ms ramp goes as 1/sqrt(gm)
+XMNT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three units, 16 uA: the delay on a 1 V/ms ramp goes as 1/sqrt(gm)
 
 * LOAD, CROSS-COUPLED AT UNITY RATIO
 * W/L of 4 keeps the pair out of triode with the inputs 70 mV under VIN.

@@ -13,7 +13,7 @@ Xpass VIN GND GATE VOUT Y DR ISNS K X pass_stage
 Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
-Xdet VIN GND VOUT ISNS NB DO dropout_detector
+Xdet VIN GND VOUT ISNS PB DO dropout_detector
 Xuv VIN GND UVS VREF NB IPT UV uv_comparator
 Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
@@ -30,7 +30,7 @@ Xpass VIN GND GATE VOUT Y DR ISNS K X pass_stage
 Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FBD UVS divider
-Xdet VIN GND VOUT ISNS NB DO dropout_detector
+Xdet VIN GND VOUT ISNS PB DO dropout_detector
 Xuv VIN GND UVS VREF NB IPT UV uv_comparator
 Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
@@ -48,7 +48,7 @@ Xpass VIN GND GATE VOUT Y DRD ISD K X pass_stage
 Xhold VIN GND VOUT DRA NB Y sense_hold
 Xlim VIN GND K VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
-Xdet VIN GND VOUT ISA NB DO dropout_detector
+Xdet VIN GND VOUT ISA PB DO dropout_detector
 Xuv VIN GND UVS VREF NB IPT UV uv_comparator
 Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output
@@ -65,7 +65,7 @@ Xpass VIN GND GATE VOUT Y DR ISNS KD X pass_stage
 Xhold VIN GND VOUT DR NB Y sense_hold
 Xlim VIN GND KA VOUT NB PB EAO current_limit
 Xdiv VOUT GND FB UVS divider
-Xdet VIN GND VOUT ISNS NB DO dropout_detector
+Xdet VIN GND VOUT ISNS PB DO dropout_detector
 Xuv VIN GND UVS VREF NB IPT UV uv_comparator
 Xot VIN GND VREF NB PB OT IPT ot_sensor
 Xfo VIN GND DO UV OT FAULT fault_output

@@ -66,7 +66,7 @@ Isns VIN ISNS 0
 
 * DUT
 Xbias VIN 0 IBIAS NB PB bias
-Xdet VIN 0 VOUT ISNS NB DO dropout_detector
+Xdet VIN 0 VOUT ISNS PB DO dropout_detector
 
 """ + CONTROL.replace("{body}", """op
 let dn1 = v(vin) - v(xdet.n1)
@@ -154,7 +154,7 @@ Csrc VOUT ISNS {{csrc}}
 
 * DUT
 Xbias VIN 0 IBIAS NB PB bias
-Xdet VIN 0 VOUT ISNS NB DO dropout_detector
+Xdet VIN 0 VOUT ISNS PB DO dropout_detector
 
 """ + CONTROL.replace("{body}", """save v(vin) v(vout) v(do)
 set s_rs = 50
