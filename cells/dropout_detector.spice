@@ -55,11 +55,12 @@ XMNN B VOUT TAIL GND sky130_fd_pr__nfet_g5v0d10v5 w=160 l=4 nf=16 ad=23.2 as=26.
 XMNT TAIL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ three units, 16 uA: the delay on a 1 V/ms ramp goes as 1/sqrt(gm)
 
 * LOAD, CROSS-COUPLED AT UNITY RATIO
-* W/L of 4 keeps the pair out of triode with the inputs 70 mV under VIN.
-XMPA A A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPB B B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPXA A B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMPXB B A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* W/L of 4 keeps the pair out of triode with the inputs 70 mV under VIN. Each is two fingers of
+* 5 um, drawn apart and interleaved XA A B XB XB B A XA, so that the four share one centroid.
+XMPA A A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMPB B B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMPXA A B VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMPXB B A VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=10 l=2.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * SECOND STAGE
 * Eighth-size copies of the load: 0.6 uA while B is low, none while A is low.
