@@ -35,7 +35,7 @@ from kit import NFET, PFET, RES, UM, bound, fingers, mos, protos, workdir, write
 # COUNTS: the placement follows from this table.
 N_MN1 = 10      # sense mirror MN1, unit fingers (w=2 l=2), and its cascode MNC1
 N_MN2 = 2       # MN2 and its cascode MNC2: the string carries N_MN2/N_MN1 of ISNS
-N_MD = 2        # the local NB diode, two units in series
+N_MNB = 2       # the local NB diode MNB1, MNB2: two units in series
 N_STAGES = 6    # fixed-share stack MF1..MF6, in series
 N_MF = 3        # unit fingers of each stack stage
 N_R0 = 2        # R0 units (hysteresis)
@@ -104,10 +104,10 @@ def array_labels():
     half its point reflection (row r, column c to row R-1-r, column C-1-c), so that every group
     shares the array's centre. MN2 sits in the middle column of the inner row; MN1 and the diode
     interleave with the stack there, the cascodes with the stack in the outer row."""
-    inner = {"MN1": N_MN1 // 2, "MD": N_MD // 2}
+    inner = {"MN1": N_MN1 // 2, "MNB": N_MNB // 2}
     outer = {"MNC1": N_MN1 // 2, "MNC2": N_MN2 // 2}
-    units = 2 * (N_MN1 + N_MN2) + N_MD + N_STAGES * N_MF
-    for g, n in {"MN1": N_MN1, "MN2": N_MN2, "MD": N_MD, "MF": N_STAGES * N_MF}.items():
+    units = 2 * (N_MN1 + N_MN2) + N_MNB + N_STAGES * N_MF
+    for g, n in {"MN1": N_MN1, "MN2": N_MN2, "MNB": N_MNB, "MF": N_STAGES * N_MF}.items():
         if n % 2:
             sys.exit(f"{g} has {n} units: the point-symmetric array needs an even count")
     if ARRAY_ROWS != 4 or units % ARRAY_ROWS:
@@ -133,12 +133,12 @@ def centroid_rows():
     for r in range(ARRAY_ROWS // 2):
         for c in range(cols):
             g = labels[r][c]
-            if g in ("MF", "MD"):
+            if g in ("MF", "MNB"):
                 order[g] += [(r, c), (ARRAY_ROWS - 1 - r, cols - 1 - c)]
     stage = {pos: 1 + i // N_MF for i, pos in enumerate(order["MF"])}
-    diode = {pos: 1 + i for i, pos in enumerate(order["MD"])}
+    diode = {pos: 1 + i for i, pos in enumerate(order["MNB"])}
     node = ["GND"] + [f"F{k}" for k in range(1, N_STAGES)] + ["INP"]
-    dnode = ["GND"] + [f"D{k}" for k in range(1, N_MD)] + ["NB"]
+    dnode = ["GND"] + [f"D{k}" for k in range(1, N_MNB)] + ["NB"]
     rows = []
     for r, labs in enumerate(labels):
         row = []
@@ -152,9 +152,9 @@ def centroid_rows():
                 row.append(mos(name, "nunit", ["M1", "ISNS"], "ISNS", "GND"))
             elif g == "MNC2":
                 row.append(mos(name, "nunit", ["M2", "INP"], "ISNS", "GND"))
-            elif g == "MD":
+            elif g == "MNB":
                 k = diode[(r, c)]
-                row.append(mos(f"MD{k}_{r}_{c}", "nunit", [dnode[k - 1], dnode[k]], "NB", "GND"))
+                row.append(mos(f"MNB{k}_{r}_{c}", "nunit", [dnode[k - 1], dnode[k]], "NB", "GND"))
             else:
                 s = stage[(r, c)]
                 row.append(mos(f"MF{s}_{r}_{c}", "nunit", [node[s - 1], node[s]], "NB", "GND"))
