@@ -48,8 +48,8 @@ sim: $(DEPS) $(LAYOUTS)
 sizing: $(DEPS)
 	$(PYTHON) -m sizing
 
-# the measurement and sizing tests
-pytest: $(DEPS)
+# the measurement, sizing and layout tests (the layout's on the drawn GDS)
+pytest: $(DEPS) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 
 # each drawn block's own sign-off (DRC, LVS, extraction, its row), then the regulator's; every
