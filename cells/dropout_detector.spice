@@ -14,7 +14,7 @@ XMNC2 INP ISNS M2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 
 * the block: 1 mV between them moves the hysteresis by 0.8%.
 XMPB1 PBM PB VIN VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two PMOS units in series: 2.5 uA from PB, half the unit's current
 XMPB2 NB PB PBM VIN sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB2 NB NB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NMOS units in series: NB at the unit's VGS for 5 uA, from 2.5 uA
+XMNB2 NB NB D1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two NMOS units in series: from 2.5 uA, NB 10 to 20 mV over one unit's VGS at 5 uA
 XMNB1 D1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FIXED SHARE

@@ -48,7 +48,7 @@ VIN ──┬───────────┬──────────�
    [bias]──NB,PB─►[error_amp]──GATE─►[pass_stage]─────────────┼──► VOUT       │            │
    IBIAS        VREF, FB ▲   EAO ◄─┐   │ DR,Y  │ K  │ ISNS = ILOAD/1000       │            │
                          │         │ [sense_hold]  ▼  ▼                       │            │
-                         │         └──[current_limit] [dropout_detector] ◄── VIN, VOUT     │
+                         │         └──[current_limit] [dropout_detector] ◄── VIN, VOUT, PB │
                          │                            R0/R1, MP3, comparator, I1           │
                          │                                 │ DO (1 = dropout)              │
                  [divider]─FB                              ▼                               │
@@ -66,7 +66,7 @@ also sets OT when the bias current is lost, and lends a copy of its current to t
 check).
 `ldo` and the wrappers that open its loops for the AC benches (`ldo_loop`, `ldo_hold`,
 `ldo_limit`) only wire them. The flag: the string VIN - R0 - R1 carries m*ISNS + Ifix (m = 0.2,
-Ifix = 2.1 uA), so FAULT falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0
+Ifix = 2.2 uA), so FAULT falls where VIN - VOUT = I*R1 and rises at I*(R0 + R1); MP3 across R0
 gives the hysteresis I*R0. FAULT falls at most 1.98 us after VIN - VOUT crosses VL on a 1 V/ms
 ramp (row fault_delay, worst over the corners) and 0.037 us after OT rises (row ot_fault_delay),
 both from the sign-off run named over the results table. After DO, UV and OT clear, a delay holds
@@ -110,8 +110,12 @@ The FAULT logic is transistor-level (a NOR3, an inverter and the open-drain NMOS
 so the IP has no standard-cell logic and no OpenROAD flow.
 
 The dropout detector is drawn (layout/dropout_detector.py writes the Magic script that places the
-kit's device generators): sense mirror common centroid, comparator pair as a cross-quad, R0 and R1
-interdigitated from one unit with dummies. Its own sign-off (`signoff/dropout_detector.toml`) checks
+kit's device generators): the sense array (the cascoded mirror, the local NB diode fed from PB and
+the fixed-share stack) point-symmetric in four rows, the comparator pair as a cross-quad, its
+cross-coupled load split and interleaved XA A B XB XB B A XA, R0 and R1 interdigitated from one
+unit with dummies; each row's nets run on tracks in a fixed order above it and on trunks that the
+floorplan places, A and B mirrored (no channel router). tests/test_layout.py holds the matched
+groups' centroids equal on the drawn GDS. Its own sign-off (`signoff/dropout_detector.toml`) checks
 DRC, LVS and its extraction, and the regulator's flag rows simulate that extraction.
 
 ![dropout_detector layout](doc/dropout_detector_layout.png)

@@ -1484,3 +1484,76 @@ releases FAULT once, which needs the sensor clear.
   and at the five corners (`S loop --corner tt,ss_hot,ss_cold,ff_hot,ff_cold`) phase_margin is
   53.18 to 78.96 deg with no fallback. The solver's KLU (`.option klu`) also converged at both
   loads; it was not taken, since it changes the linear solver of one bench only.
+
+## Detector repairs: MN2's drain matched, a local NB diode, the layout without a router
+The review of the detector's cell and layout (2026-12-25). Runs: `S flag --corner C --at
+iload=0.001,0.01,0.05 --samples 0 -j 2` with S = `signoff sim signoff/mobilerailguard.toml`,
+detector extracted from the new layout, other blocks schematic; the crossings with `signoff sim
+signoff/crossings.toml flag --corner C --at iload=... --samples 0`.
+- **What**: MN2's drain (INP, near VOUT at the trip) sat 2.2 V above MN1's (its VGS, 1.1 V at
+  50 mA), so the string carried 4.0 to 7.5% more than ISNS/5 (7% at 1 mA, 4% at 50 mA: operating
+  points in ngspice of the mirror and the local bias alone, with the bias cell, the units as drawn
+  (w=2 l=2 nf=1 each), INP held at 3.3 V, VIN 3.5 V, the five corners; the "operating points" below). The tail and the fixed
+  share mirrored the bias cell's NB diode outside the drawn block: 1 mV between them moves the
+  hysteresis at 1 mA by 0.8%. The layout's cross-coupled load lay MPXA MPA MPB MPXB in one row, not
+  common centroid, and about 150 of its script's 457 lines were a general channel router.
+- **Fix, cell**: a cascode on each side of the mirror, MNC1 (ten units, a diode over MN1) and MNC2
+  (two units over MN2) with their gates on ISNS: at equal density M2 sits at M1, and the string
+  carries ISNS/5 within 0.04% from 1 to 50 mA at the five corners (operating points). ISNS
+  rises to 2.4 to 2.7 V at 50 mA, 0.6 V under DR (VOUT), where the replica's cascode MC still
+  holds. The detector takes PB in place of NB: two PMOS units in series (2.5 uA) feed a diode of two
+  NMOS units in series in the sense array, and the tail and the stack mirror it. Its NB stands 10
+  to 20 mV above the bias cell's (the upper unit's body effect), so Ifix is 2.22 to 2.33 uA at VIN
+  3.4 V against 2.03 to 2.16 uA before, and the tail 16 uA (operating points). Through PB the
+  fixed share now follows VIN (the bias cell's NB-to-PB unit): +7.5% from VIN 3.4 to 5.5 V at tt,
+  +36% at ff_cold; the flag's thresholds lie at VIN 3.33 to 3.58 V (flag runs below), where it
+  moves Ifix by at most 4% (ff_cold), and by at most 1.2% between one load's VL and VH. Quiescent current 70.97 uA at tt
+  (`S iq --corner tt --samples 0`), 4.4 uA more than the 66.53 uA before: the copy 2.5 uA, the tail
+  1 uA, the stack 0.1 uA; the row allows 80 uA.
+- **R1**: the string current I = k*ISNS/5 + Ifix went from k = 1.04 to 1.075 to k = 1.000, and Ifix
+  up by 4 to 16%: at 50 mA (ISNS/5 = 10 uA) I falls by 2 to 4%, at 10 mA (2 uA) it rises by about
+  1%, at 1 mA by 6 to 13%. VL = I*R1 and VL/dropout scale with R1's units n. The room rule of "Flag
+  margins over corners, crossings and mismatch" (the lowest ratio at 50 mA times 1 - 6.2%
+  against 1.1, the highest at 10 mA times 1 + 10.1% against 5.0):
+
+| corner | dropout 10 mA | VL 10 mA | ratio 10 mA | dropout 50 mA | VL 50 mA | ratio 50 mA |
+|---|---|---|---|---|---|---|
+| tt | 21.96 mV | 65.45 mV | 2.980 | 108.79 mV | 189.05 mV | 1.738 |
+| ss_hot | 27.56 mV | 79.56 mV | 2.886 | 136.16 mV | 226.40 mV | 1.663 |
+| ss_cold | 22.47 mV | 72.44 mV | 3.224 | 110.54 mV | 208.85 mV | 1.889 |
+| ff_hot | 22.49 mV | 60.03 mV | 2.669 | 111.79 mV | 171.78 mV | 1.537 |
+| ff_cold | 17.21 mV | 54.77 mV | 3.183 | 85.62 mV | 158.60 mV | 1.853 |
+| ss_lowrc_hot (crossing) | | | | 137.17 mV | 170.05 mV | 1.240 |
+| ff_highrc_cold (crossing) | 17.11 mV | 72.71 mV | 4.250 | | | |
+
+  Before the repair the same points read 1.265 (ss_lowrc_hot, 50 mA) and 4.194 (ff_highrc_cold,
+  10 mA) (doc/crossings.md), 1.583 at ff_hot, 50 mA and 2.968 at tt, 10 mA. With n = 10: 1.240 *
+  0.938 = 1.163 against 1.1 (5.7% of room) and 4.250 * 1.101 = 4.679 against 5.0 (6.9%). With n = 9
+  the low end gives 1.047, with n = 11 the high end 5.15: both fail. R1 stays at 10 units, the
+  room at the two ends within 1.2% of each other; the lower Ifix share at 50 mA and the higher at
+  10 mA moved both ends by 1 to 2% the same way as the mirror's repair, so no finer step (a unit of
+  another length, which would break the string's interdigitation) is needed.
+- **Hysteresis and delay**: 6.89 / 12.56 / 36.96 mV at 1 / 10 / 50 mA, tt; 5.80 mV at ff_cold,
+  1 mA (5.28 before); 44.37 mV at ss_hot, 50 mA. fault_delay 1.905 us at ff_hot, 10 mA (1.982
+  before), 1.925 us at the crossing ss_lowrc_hot, 50 mA. Detector alone (`signoff sim
+  signoff/dropout_detector.toml detector --corner ff_cold,tt --at isns=1e-6 -j 2`): 6.073 and
+  7.306 mV (5.73 mV at ff_cold before).
+- **Fix, layout**: the sense array holds 44 units in four rows of eleven, point-symmetric about
+  its centre: MN1, MN2 and the local diode interleaved with the stack in the inner rows (MN2's two
+  units in the middle column), the cascodes with the rest of the stack in the outer rows. The load
+  is eight half devices (w=5 l=2.5) in one row, XA A B XB XB B A XA. Each row's nets run on metal3
+  tracks in a fixed order in the channel above it (the pair's two channels mirror each other);
+  ports on metal2 trunks in the left margin; every other net of several channels on one metal4
+  trunk placed by the floorplan (A and B 2 um either side of the pair's centre line, TAIL on it,
+  the array's nets about the array's centre), and the script stops if two trunks would meet. The
+  cell is 100.1 x 158.9 um (15752 um^2, was 11217), DRC 0 in Magic's full rules and KLayout's deck,
+  LVS clean (67 device cells; `signoff run signoff/dropout_detector.toml`). Extracted wiring: A
+  65.2 fF and B 65.1 fF (59 and 62 before), X and D 12.2 and 12.4 fF (17), INP 97.5 fF against
+  VOUT's 65.9 fF (INP also joins the string and the array). tests/test_layout.py reads the GDS's
+  instances (layout/instances.py, KLayout in $PYTHON_EXE) and holds the centroids of MN1 and MN2,
+  MNC1 and MNC2, the diode and the stack, MNP and MNN, and the four loads equal within 5 nm.
+- **Schematic against extraction**: the kit's model gives a finger of an nf=2 device 11% less
+  current than one of an nf=10 device at the same bias, and an nf=1 device 9% less (operating
+  points, tt and ff_cold, 1 to 50 uA), so the schematic's MN2 (w=4 nf=2) against MN1 (w=20 nf=10)
+  reads the mirror 10% low once the drains match, while the drawn units are all nf=1 and read 1:5. The regulator's rows simulate the extraction; a run with
+  `--schematic` reads VL low by about that share.
