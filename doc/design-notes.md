@@ -1552,6 +1552,24 @@ signoff/crossings.toml flag --corner C --at iload=... --samples 0`.
   VOUT's 65.9 fF (INP also joins the string and the array). tests/test_layout.py reads the GDS's
   instances (layout/instances.py, KLayout in $PYTHON_EXE) and holds the centroids of MN1 and MN2,
   MNC1 and MNC2, the diode and the stack, MNP and MNN, and the four loads equal within 5 nm.
+- **Sign-off of the block**: `signoff run signoff/dropout_detector.toml -j 2`: SIGNOFF PASS; row
+  detector_hysteresis 6.073 mV (ff_cold, 1 uA) to 44.917 mV (ss_hot, 50 uA); the planted fault
+  mn2_drawn_as_mn1 (rewritten for the new script) is caught by LVS.
+- **Over mismatch** (`S flag --corner tt --samples 30 --at iload=0.001 -j 2`): hysteresis at 1 mA
+  6.138 to 7.934 mV (6.171 mV at least before), mean 7.025 mV, 3 sigma 18.0% of the nominal
+  6.890 mV, against 10.2% in "Flag margins over corners, crossings and mismatch". The fixed share now also carries the bias cell's NB-to-PB unit
+  and PB diode: in the operating points with the kit's mismatch on (30 seeds, tt, VIN 3.4 V) Ifix
+  spreads 9.9% (3 sigma) from NB and 16.9% from the local diode; a copy and diode of twice the
+  area give 15.6%, so the spread is the bias cell's, and the copy stays at two units. The room at
+  the corner: 5.80 mV (ff_cold) * (1 - 18.0%) = 4.76 mV, against 5.28 * (1 - 10.2%) = 4.74 mV
+  before; the sign-off draws mismatch at tt only, where the lowest sample is 6.14 mV. The gradient
+  between the bias cell and the block, which the review named, is not in the kit's mismatch model.
+- **Model and error budget** (not regenerated here): the model bench (`S model --corner tt,ff_cold
+  --samples 0 -j 2`) takes mirror = 0.19996 (default 0.208481), ifix = 2.2296 uA (2.09726),
+  isns0 = 15.56 nA (13.67), vos_do = 0.159 mV (0.318) at tt; model_vl 0.092% (tt) and 0.205%
+  (ff_cold). In doc/error-budget.md the transresistance a = m*R1 (3.229 kohm), the nominal
+  ratios (2.9692 at 10 mA, 1.7789 at 50 mA), the corner and crossing tables and terms 3, 3a, 3b
+  (3b is now the local diode, the PB copy and the bias cell's PB) and 4 move.
 - **Schematic against extraction**: the kit's model gives a finger of an nf=2 device 11% less
   current than one of an nf=10 device at the same bias, and an nf=1 device 9% less (operating
   points, tt and ff_cold, 1 to 50 uA), so the schematic's MN2 (w=4 nf=2) against MN1 (w=20 nf=10)
