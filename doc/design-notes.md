@@ -1529,10 +1529,14 @@ signoff/crossings.toml flag --corner C --at iload=... --samples 0`.
   Before the repair the same points read 1.265 (ss_lowrc_hot, 50 mA) and 4.194 (ff_highrc_cold,
   10 mA) (doc/crossings.md), 1.583 at ff_hot, 50 mA and 2.968 at tt, 10 mA. With n = 10: 1.240 *
   0.938 = 1.163 against 1.1 (5.7% of room) and 4.250 * 1.101 = 4.679 against 5.0 (6.9%). With n = 9
-  the low end gives 1.047, with n = 11 the high end 5.15: both fail. R1 stays at 10 units, the
-  room at the two ends within 1.2% of each other; the lower Ifix share at 50 mA and the higher at
-  10 mA moved both ends by 1 to 2% the same way as the mirror's repair, so no finer step (a unit of
-  another length, which would break the string's interdigitation) is needed.
+  the low end gives 1.047, with n = 11 the high end 5.15: both fail. With the new spreads over
+  mismatch (`S flag --corner tt --samples 30 --at iload=0.01,0.05 -j 2`: VL/dropout 2.711 to 3.222
+  at 10 mA, 3 sigma 12.0%; 1.675 to 1.867 at 50 mA, 3 sigma 7.4%) n = 10 gives 1.240 * 0.926 =
+  1.148 (4.4% of room) and 4.250 * 1.120 = 4.760 (4.8%). R1 stays at 10 units, the room at the two
+  ends within 1.2% of each other either way; no finer step (a unit of another length, which would
+  break the string's interdigitation) is needed. The same runs: hysteresis over mismatch 11.77 to
+  13.67 mV at 10 mA and 35.76 to 41.09 mV at 50 mA; FAULT's delay reaches 2.157 us in one sample
+  at 50 mA (sample 14; the stretch row fault_delay is judged at the corners; 2.08 us before).
 - **Hysteresis and delay**: 6.89 / 12.56 / 36.96 mV at 1 / 10 / 50 mA, tt; 5.80 mV at ff_cold,
   1 mA (5.28 before); 44.37 mV at ss_hot, 50 mA. fault_delay 1.905 us at ff_hot, 10 mA (1.982
   before), 1.925 us at the crossing ss_lowrc_hot, 50 mA. Detector alone (`signoff sim
