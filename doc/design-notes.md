@@ -1556,6 +1556,19 @@ signoff/crossings.toml flag --corner C --at iload=... --samples 0`.
   VOUT's 65.9 fF (INP also joins the string and the array). tests/test_layout.py reads the GDS's
   instances (layout/instances.py, KLayout in $PYTHON_EXE) and holds the centroids of MN1 and MN2,
   MNC1 and MNC2, the diode and the stack, MNP and MNN, and the four loads equal within 5 nm.
+- **Through ISNS's new level**: the replica's cascode MC hands its current to ISNS, now two VGS
+  up; held at VOUT 3.0 V in current limit (110 uA) MC is near triode, the hold loop drives Y lower,
+  and Y also drives the clamp replica's cascode MCC, whose replica then reads high: the current
+  limit at ss_hot falls from 112.13 to 109.37 mA (`S ilimit --corner ss_hot --samples 0`; the
+  same run of the project before the repair, from a copy of its commit 36b285f, gave 112.13), and
+  the start-up inrush at ss_cold, 0 mA, 10 us from 142.04 to 131.62 mA (`S startup --corner
+  ss_cold --samples 0 --at iload=0.0,0.05 --at trise=1e-5 -j 2`; 135.72 mA at 50 mA). The other
+  rows this reaches, at their worst points: current_max 125.03 mA (ss_hot, VIN 5.5 V, VOUT 1.5 V;
+  125.07 before), startup 2.402% (ss_hot, 0 mA, 10 us; 2.995% before) and 2.732% (ss_cold),
+  fault_hold 1.0367 V (ss_cold, 1 mA, unchanged), recovery 1.764% (ff_hot, 0 mA; 1.762%),
+  sense_margin 62.39 deg (ff_cold, 0.1 mA; 62.44), limit_margin 66.30 deg (ff_cold; 65.48), uv_trip
+  94.233 / 94.341 / 94.223% at tt / ff_hot / ss_cold with DO 0 at the trip, dropout 108.79 mV (tt)
+  and 136.16 mV (ss_hot) on the flag runs above.
 - **Sign-off of the block**: `signoff run signoff/dropout_detector.toml -j 2`: SIGNOFF PASS; row
   detector_hysteresis 6.073 mV (ff_cold, 1 uA) to 44.917 mV (ss_hot, 50 uA); the planted fault
   mn2_drawn_as_mn1 (rewritten for the new script) is caught by LVS.
