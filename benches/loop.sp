@@ -14,8 +14,11 @@ Xdut VIN 0 VOUT VREF IBIAS FAULT FBD FBA ldo_loop
 * DC AID
 * ngspice's gmin stepping in steps of 3 rather than 10: at ss_lowrc_hot, VIN 4.4 V, 5 and 50 mA the
 * default steps failed (gmin and source stepping) and both op and ac fell back to ngspice's transient
-* snapshot. The step size changes how the point is searched for, not the point.
+* snapshot. The step size changes how the point is searched for, not the point. A 1e13 ohm shunt on
+* every node (0.1 pA a volt, against the divider's 4 uA): with the drawn blocks, op at ss_hot, 0 mA,
+* 10 mohm failed gmin and source stepping without it.
 .option gminfactor=3
+.option rshunt=1e13
 
 * LOOP BREAK AND LOAD
 * A unity copy of FBD drives FBA through the AC source, so the loop is closed in every DC method

@@ -218,7 +218,7 @@ regulation, load steps, stability or a lost reference. The sign-off's `model` be
 parameters at each corner from simulations of the blocks alone (never of the assembled regulator),
 runs the model and the transistors on the flag bench's ramp at 50 mA, and prints the difference in
 VL (row model_vl).
-A planted wiring fault (tests/faults/replica_outputs_merged.patch) must make that row fail.
+A planted wiring fault (tests/faults/replica_drain_on_isns.patch: the sense replica's drain tied to ISNS, past its cascode) must make that row fail.
 
 - `make threshold-curve`: the model over 20 loads (0.1 to 50 mA) and five temperatures,
   doc/threshold_curve.csv and .png.
