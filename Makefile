@@ -30,12 +30,21 @@ LAYOUTS := $(LAYOUT_CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.py layout/kit.py
 	$(PYTHON) layout/$*.py --out build/layout
 
-# Blocks simulated from the project's own netlist of their extraction (layout/extract.py: Magic's
-# extraction with parallel fingers merged, so the pass array's 2265 fingers are 8 instances)
-MERGED_CELLS := pass_stage
-MERGED := $(MERGED_CELLS:%=build/layout/%.merged.spice)
-build/layout/%.merged.spice: build/layout/%.gds layout/extract.py layout/kit.py
-	$(PYTHON) layout/extract.py $* --out build/layout
+# The regulator's benches simulate each drawn block from its extraction with the parallel fingers
+# merged (layout/extract.py): finger by finger, the pass array's 2265 fingers made every run ten
+# times as long, and the detector's and the sensor's made the flag bench half as long again. The
+# pass stage is extracted by layout/extract.py (Magic, flattened first), since its own sign-off
+# simulates that netlist too; the detector and the sensor are merged from the sign-off's own
+# extraction (`signoff extract` of their configurations, with the schematic's net names, which
+# the benches probe), and their own sign-offs simulate it finger by finger.
+MERGED := build/layout/pass_stage.merged.spice build/layout/dropout_detector.merged.spice \
+	build/layout/ot_sensor.merged.spice
+build/layout/pass_stage.merged.spice: build/layout/pass_stage.gds layout/extract.py layout/kit.py
+	$(PYTHON) layout/extract.py pass_stage --out build/layout
+build/layout/dropout_detector.merged.spice build/layout/ot_sensor.merged.spice: \
+  build/layout/%.merged.spice: build/layout/%.gds layout/extract.py signoff/%.toml cells/%.spice
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/extract.py $* --out build/layout --from build/extracted/$*.spice
 
 layout: $(LAYOUTS) $(MERGED)
 

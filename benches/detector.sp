@@ -27,8 +27,9 @@ Xdut VIN 0 VOUT ISNS PB DO dropout_detector
 * ramp (50 V/s in run 1, 12.5 V/s in run 2) down to VOUT and back up to VOUT + 0.4 V, then 1 V/ms
 * back to {vdd}. DO is read where it crosses VIN/2: rising on the fall (VL), falling on the rise
 * (VH). The comparator's lag grows as the square root of the rate, so the post extrapolates VL and
-* VH to zero rate as the flag bench does. Steps of at most 10 uV of VIN keep the 50 V/s readings
-* steady from run to run.
+* VH to zero rate as the flag bench does. Steps of at most 30 uV of VIN: against 10 uV the
+* hysteresis moves by at most 0.05 mV (ff_cold and tt, 1 to 50 uA) for a third of the time steps;
+* at 100 uV it moved by 0.16 mV.
 .control
 set num_threads=1
 save v(vin) v(vout) v(do)
@@ -64,7 +65,7 @@ while $run <= 2
   alterparam pt7 = $&t7
   reset
   wrdata detector_meta{$run}.txt tstop_s rate_vps t2 t3 t4 t5
-  let tmax = 1e-5/rs
+  let tmax = 3e-5/rs
   tran 1u $&t7 0 $&tmax
   write detector_run{$run}.raw v(vin) v(vout) v(do)
   set s_rs = 12.5

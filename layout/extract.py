@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Extracts a drawn block with Magic (capacitance only) and merges its fingers.
 
-    python3 layout/extract.py CELL [--out build/layout]
+    python3 layout/extract.py CELL [--out build/layout] [--from NETLIST]
+
+With --from, the extraction is not run here: NETLIST is one already made, such as the sign-off's
+own (`signoff extract signoff/CELL.toml CELL` writes build/extracted/CELL.spice), and only the
+merge is done.
 
 Magic writes one device per finger: the pass array comes out as 2265 devices on ten nets. Each set
 of fingers in parallel (same model, w, l and nets) becomes one instance with mult=N m=N, as the
@@ -22,6 +26,7 @@ from kit import magic  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MOS = re.compile(r"^X\S+ (\S+) (\S+) (\S+) (\S+) (sky130_fd_pr__[np]fet\S*) (.*)$")
+RES = re.compile(r"^X\S+ \S+ \S+ \S+ sky130_fd_pr__res_\S+ .*$")
 
 
 def extract(gds: Path, cell: str, work: Path) -> Path:
@@ -29,8 +34,11 @@ def extract(gds: Path, cell: str, work: Path) -> Path:
     work.mkdir(parents=True, exist_ok=True)
     for f in work.glob("*.ext"):
         f.unlink()
+    # the cell is flattened first, so that coupling between the devices' cells and the wiring
+    # above them is extracted as in one flat layout
     t = ["crashbackups stop", "drc off", f"gds read {gds}", f"load {cell}", "select top cell",
-         "expand", "extract do local", "extract no resistance", "extract all",
+         "expand", f"flatten {cell}_flat", f"load {cell}_flat", "select top cell",
+         "extract do local", "extract no resistance", "extract all",
          "ext2spice lvs", "ext2spice hierarchy off", "ext2spice subcircuit top on",
          "ext2spice cthresh 0", f"ext2spice -o {cell}.spice", "quit -noprompt"]
     (work / "extract.tcl").write_text("\n".join(t) + "\n")
@@ -56,9 +64,9 @@ def params(text: str) -> dict[str, float]:
     return {k: number(v) for k, v in re.findall(r"(\w+)=(\S+)", text)}
 
 
-def merge(lines: list[str], cell: str) -> tuple[list[str], int, int]:
+def merge(lines: list[str], cell: str, origin: str) -> tuple[list[str], int, int]:
     """The netlist with parallel fingers merged; returns (lines, fingers read, instances written)."""
-    head, caps, groups = None, [], defaultdict(list)
+    head, caps, others, groups = None, [], [], defaultdict(list)
     n_read = 0
     joined = []
     for line in lines:                       # join continuation lines
@@ -68,11 +76,15 @@ def merge(lines: list[str], cell: str) -> tuple[list[str], int, int]:
             joined.append(line.rstrip())
     for line in joined:
         if line.lower().startswith(".subckt"):
-            head = line
+            words = line.split()
+            head = " ".join([words[0], cell] + words[2:])   # the flattened copy's name back to the cell's
         elif line.startswith("X"):
             m = MOS.match(line)
             if not m:
-                sys.exit(f"not a MOS finger: {line}")
+                if RES.match(line):          # a resistor unit stays as drawn: none are in parallel
+                    others.append(line)
+                    continue
+                sys.exit(f"neither a MOS finger nor a resistor: {line}")
             d, g, s, b, model, rest = m.groups()
             p = params(rest)
             # the source is the terminal on the body's net where there is one (the kit's model is
@@ -89,15 +101,15 @@ def merge(lines: list[str], cell: str) -> tuple[list[str], int, int]:
             caps.append(line)
     if head is None:
         sys.exit("no .subckt line in the extraction")
-    out = [f"* {cell}: written by layout/extract.py (make layout) from Magic's extraction of "
-           f"build/layout/{cell}.gds; parallel fingers merged (mult=N m=N), capacitors as extracted",
+    out = [f"* {cell}: written by layout/extract.py (make layout) from {origin}; parallel "
+           "fingers merged (mult=N m=N), resistors and capacitors as extracted",
            head]
     for k, ((model, d, g, s, b, w, l), ps) in enumerate(sorted(groups.items())):
         n = len(ps)
         mean = {q: sum(p.get(q, 0.0) for p in ps) / n for q in ("ad", "as", "pd", "ps")}
         out.append(f"XM{k} {d} {g} {s} {b} {model} w={w:g} l={l:g} mult={n} m={n} "
                    + " ".join(f"{q}={mean[q]:.6g}" for q in ("ad", "as", "pd", "ps")))
-    out += caps + [f".ends {cell}"]
+    out += others + caps + [f".ends {cell}"]
     return out, n_read, len(groups)
 
 
@@ -105,13 +117,20 @@ def main() -> None:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cell")
     ap.add_argument("--out", default=str(ROOT / "build" / "layout"))
+    ap.add_argument("--from", dest="source", help="merge this extraction instead of running Magic")
     args = ap.parse_args()
     out = Path(args.out).resolve()
-    gds = out / f"{args.cell}.gds"
-    if not gds.is_file():
-        sys.exit(f"{gds}: no layout (make layout)")
-    spice = extract(gds, args.cell, out / args.cell / "extract")
-    merged, n_read, n_out = merge(spice.read_text().splitlines(), args.cell)
+    if args.source:
+        spice, origin = Path(args.source), f"{args.source} (the sign-off's extraction)"
+        if not spice.is_file():
+            sys.exit(f"{spice}: no such extraction")
+    else:
+        gds = out / f"{args.cell}.gds"
+        if not gds.is_file():
+            sys.exit(f"{gds}: no layout (make layout)")
+        spice = extract(gds, args.cell, out / args.cell / "extract")
+        origin = f"Magic's extraction of build/layout/{args.cell}.gds"
+    merged, n_read, n_out = merge(spice.read_text().splitlines(), args.cell, origin)
     target = out / f"{args.cell}.merged.spice"
     target.write_text("\n".join(merged) + "\n")
     print(f"{target}: {n_read} fingers as {n_out} instances, "

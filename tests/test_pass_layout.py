@@ -76,7 +76,7 @@ def test_rows_end_in_dummies():
 
 def test_merge_groups_parallel_fingers():
     lines = (ROOT / "tests" / "cases" / "layout" / "fingers.spice").read_text().splitlines()
-    out, n_read, n_out = ext.merge(lines, "blk")
+    out, n_read, n_out = ext.merge(lines, "blk", "a test case")
     assert (n_read, n_out) == (6, 3)
     assert out[0].startswith("* blk: written by layout/extract.py")
     mp = [ln for ln in out if ln.startswith("XM") and " VOUT GATE VIN VIN " in ln]
@@ -93,9 +93,13 @@ def test_merge_groups_parallel_fingers():
     assert out[-1] == ".ends blk"
 
 
-def test_merge_refuses_a_device_it_does_not_know():
-    with pytest.raises(SystemExit, match="not a MOS finger"):
-        ext.merge([".subckt blk A B", "X0 A B sky130_fd_pr__res_high_po_1p41 l=5", ".ends"], "blk")
+def test_merge_keeps_resistors_and_refuses_a_device_it_does_not_know():
+    out, n_read, n_out = ext.merge([".subckt blk A B", "X0 A B GND sky130_fd_pr__res_high_po_1p41 l=5",
+                                    "C0 A B 1f", ".ends"], "blk", "a test case")
+    assert out[2:] == ["X0 A B GND sky130_fd_pr__res_high_po_1p41 l=5", "C0 A B 1f", ".ends blk"]
+    assert (n_read, n_out) == (0, 0)
+    with pytest.raises(SystemExit, match="neither a MOS finger nor a resistor"):
+        ext.merge([".subckt blk A B", "X0 A B sky130_fd_pr__cap_mim_m3_1 w=5 l=5", ".ends"], "blk", "x")
 
 
 def test_numbers_with_scale_suffixes():
