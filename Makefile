@@ -11,7 +11,7 @@ CORNER ?= tt
 AT ?=
 DEPS := build/deps.stamp
 
-.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-png \
+.PHONY: all characterise test pytest signoff sim sizing deps results crossings clean layout layout-gds layout-png \
 	datasheet error-budget model threshold-curve
 
 all: characterise
@@ -47,6 +47,10 @@ build/layout/dropout_detector.merged.spice build/layout/ot_sensor.merged.spice: 
 	$(PYTHON) layout/extract.py $* --out build/layout --from build/extracted/$*.spice
 
 layout: $(LAYOUTS) $(MERGED)
+
+# the drawn blocks' GDS alone: what a planted layout fault rebuilds, since the merged netlists
+# need a layout that matches its schematic
+layout-gds: $(LAYOUTS)
 
 # their pictures, doc/NAME_layout.png, from KLayout's Python module (in $PYTHON_EXE)
 layout-png: $(LAYOUTS)
