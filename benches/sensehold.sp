@@ -18,10 +18,11 @@ Visns ISD ISA 0
 * DC AID
 * A 1e12 ohm shunt on every node (1 pA a volt): without it the operating point at ss_hot, 0.1 mA
 * failed gmin and source stepping, and ngspice's transient fallback left DR at VIN, since the loop
-* break carries no current in its 10 us. gmin stepping in steps of 3 rather than 10: with the drawn
-* blocks, ac's operating point at ss_hot, 50 mA failed gmin and source stepping at the default.
+* break carries no current in its 10 us. gmin stepping in steps of 2 rather than 10: with the drawn
+* blocks, ac's operating point at ss_hot, 50 mA failed gmin and source stepping at the default, and
+* in steps of 3 the point at tt, 0.1 mA failed; steps of 2 find all ten.
 .option rshunt=1e12
-.option gminfactor=3
+.option gminfactor=2
 
 * DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT DRD DRA ISD ISA ldo_hold

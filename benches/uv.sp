@@ -11,6 +11,12 @@ Vin VIN 0 {vdd}
 * DUT
 Xdut VIN 0 VOUT VREF IBIAS FAULT ldo
 
+* DC AID
+* ngspice's gmin stepping in steps of 3 rather than 10: with the drawn blocks, the operating point
+* of one mismatch sample at tt (55 of 60) failed gmin and source stepping at the default; steps of
+* 3 find every point of the bench, and the trips they give agree within 0.005% of 3.3 V.
+.option gminfactor=3
+
 * DRAG
 * A 5 ohm resistor from VOUT to a source falling from 3.2 V: the load grows until the current
 * limit holds it, and from there VOUT = Vdrag + 5 ohm * Ilim follows the source down at 0.1 V/ms.
