@@ -1,13 +1,16 @@
 .subckt dropout_detector VIN GND VOUT ISNS PB DO
 
 * SENSE MIRROR, CASCODED
-* Every finger is the NMOS unit w=2 l=2; MN1, MN2, their cascodes, the local diode and the
-* fixed-share stack are drawn common centroid in one array.
+* Every finger is the NMOS unit w=2 l=2, drawn as a device of its own and written here as the unit
+* with mult=m=N (the kit takes the mismatch area from mult): the kit's model gives a finger of an
+* nf=10 device 9 to 11% more current than a lone unit, so nf would misstate the drawn 1:5.
+* MN1, MN2, their cascodes, the local diode and the fixed-share stack are drawn common centroid
+* in one array.
 * The string carries I = ISNS/5 + Ifix: VL = I*R1 falling (MP3 shorts R0), VH = I*(R0 + R1) rising.
-XMNC1 ISNS ISNS M1 GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units, diode: ISNS 2.4 to 2.7 V at 50 mA, 0.6 V under DR
-XMN1 M1 M1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 nf=10 ad=2.9 as=3.48 pd=22.9 ps=27.48 $ ten units: 5 uA a finger at 50 mA of load
-XMN2 M2 M1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units, m = 1/5; 8 um^2 for 2.9 mV sigma
-XMNC2 INP ISNS M2 GND sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ two units at MNC1's density: M2 sits at M1, so MN2's VDS is MN1's at every VIN
+XMNC1 ISNS ISNS M1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten units, diode: ISNS 2.4 to 2.7 V at 50 mA, 0.6 V under DR
+XMN1 M1 M1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ten units: 5 uA a finger at 50 mA of load
+XMN2 M2 M1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units, m = 1/5; 8 um^2 for 2.9 mV sigma
+XMNC2 INP ISNS M2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=2 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two units at MNC1's density: M2 sits at M1, so MN2's VDS is MN1's at every VIN
 
 * LOCAL BIAS
 * The tail and the fixed share mirror a diode in the array, not the bias cell's NB diode outside
@@ -20,16 +23,16 @@ XMNB1 D1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * FIXED SHARE
 * Six stages of three units in series: Ifix = 2.2 uA at tt, the sensed share at 11 mA of load.
 * The stack's lower devices run in triode, so it carries less than its 3/6 ratio of the unit.
-XMF6 INP NB F5 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMF5 F5 NB F4 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMF4 F4 NB F3 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMF3 F3 NB F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMF2 F2 NB F1 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-XMF1 F1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=2 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+XMF6 INP NB F5 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF5 F5 NB F4 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF4 F4 NB F3 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF3 F3 NB F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF2 F2 NB F1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMF1 F1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * THRESHOLD STRING
 * One unit Ru = res_high_po_1p41 l=5.52 (1.55 kohm at tt, 0.7% sigma), interdigitated with dummies.
-* R0 = 2 Ru sets the hysteresis (m*R0 = 620 ohm); R1 = 10 Ru sets VL/dropout near 1.28 at 50 mA at
+* R0 = 2 Ru sets the hysteresis (m*R0 = 620 ohm); R1 = 10 Ru sets VL/dropout near 1.24 at 50 mA at
 * the lowest of the corners and crossings (slow transistors, low resistors, 125 C).
 XR0_1 VIN RA1 GND sky130_fd_pr__res_high_po_1p41 l=5.52
 XR0_2 RA1 N1 GND sky130_fd_pr__res_high_po_1p41 l=5.52

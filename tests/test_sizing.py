@@ -32,8 +32,10 @@ def test_detector_mirror_and_string(detector_sizes):
     d = detector_sizes
     cell = instances("dropout_detector")
     mn1, mn2 = cell["XMN1"]["params"], cell["XMN2"]["params"]
-    assert mn1["nf"] == d["mn1_units"] and mn1["w"] == 2 * d["mn1_units"] and mn1["l"] == 2
-    assert mn2.get("nf", 1) == d["mn2_units"] and mn2["w"] == 2 * d["mn2_units"] and mn2["l"] == 2
+    # each written as the drawn unit (w=2 l=2) with mult = m = its count of units
+    for p, units in ((mn1, d["mn1_units"]), (mn2, d["mn2_units"])):
+        assert p["w"] == 2 and p["l"] == 2 and p["mult"] == units and p["m"] == units
+        assert p.get("nf", 1) == 1
     r0 = [n for n in cell if re.fullmatch(r"XR0_\d+", n)]
     r1 = [n for n in cell if re.fullmatch(r"XR1_\d+", n)]
     assert len(r0) == d["r0_units"]
