@@ -4,14 +4,18 @@
 .param esr=0.05 iload=0.01
 * the VIN profile's levels and times, set before each run by alterparam
 .param pv0={vdd} pva=4.3 pvb=4.2 pvc=4.1 pvd=4.0 pve=3.1
-.param pt1=200u pt2=300u pt3=400u pt4=500u pt5=600u pt6=700u
+.param pt1=600u pt2=700u pt3=800u pt4=900u pt5=1000u pt6=1100u
 
 * BENCH
 .include cells/ldo.spice
 .include benches/harness.inc
 
 * SOURCES
-Vin VIN 0 PWL(0 {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve})
+* VIN powers the regulator up from 0 V in 10 us and holds {vdd} to 600 us, as in the flag bench, so
+* that the only operating point is the unpowered one: over mismatch, the powered operating point
+* failed gmin and source stepping in 2 of 60 samples, and gmin steps of 3 moved the failure to a
+* third.
+Vin VIN 0 PWL(0 0 10u {pv0} {pt1} {pv0} {pt2} {pva} {pt3} {pvb} {pt4} {pvc} {pt5} {pvd} {pt6} {pve})
 Iload VOUT 0 {iload}
 * DRD and DRA joined: the hold loop stays closed; Visns reads the sensed current
 Vdr DRD DRA 0
@@ -32,8 +36,9 @@ set num_threads=1
 save v(vin) v(vout) v(xdut.do) v(xdut.xdet.inp) i(visns)
 set wr_vecnames
 set wr_singlescale
-op
-let v0 = v(vin)
+* VIN's level, the fourth entry of Vin's PWL list
+let pwl = @vin[pwl]
+let v0 = pwl[3]
 set s_v0 = "$&v0"
 * run 1: 1 V/ms all the way; its windows are empty (all levels at v0)
 set s_va = "$&v0"
@@ -54,7 +59,7 @@ while $run <= 2
   let vd = $s_vd
   let ve = 3.1
 * breakpoints 0.1 us apart at least, so that no two PWL times coincide
-  let t1 = 200e-6
+  let t1 = 600e-6
   let t2 = t1 + (v0 - va)/rf + 1e-7
   let t3 = t2 + (va - vb)/rs + 1e-7
   let t4 = t3 + (vb - vc)/rf + 1e-7
@@ -86,10 +91,10 @@ while $run <= 2
 *   Windows around run 1's VIN at DO's rise and where VOUT has fallen 100 mV. DO rises late on
 *   the fast ramp (about 2 mV of VIN), so the upper window reaches further above its point.
 *   A crossing missing here leaves the windows empty and the post reports it.
-    meas tran b1_vinl find v(vin) when v(xdut.do)=1.65 rise=1
-    meas tran b1_vreg avg v(vout) from=150u to=200u
+    meas tran b1_vinl find v(vin) when v(xdut.do)=1.65 rise=1 from=600u
+    meas tran b1_vreg avg v(vout) from=550u to=600u
     let b1_lvl = b1_vreg - 0.1
-    meas tran b1_vind find v(vin) when v(vout)=$&b1_lvl fall=1
+    meas tran b1_vind find v(vin) when v(vout)=$&b1_lvl fall=1 from=600u
     let wa = b1_vinl + 0.02
     let wb = b1_vinl - 0.01
     let wc = b1_vind + 0.015

@@ -14,8 +14,8 @@ is, the fix, and the row, test or run that covers it.
   the lostbias bench, run before any circuit. The plan in the design notes is the changed one.
 - S1 to S12: the review of the signed-off regulator (its cells, model, tests and documents, and
   runs where no row looked). S5 to S8 are the dropout detector's own repairs (its mirror's drains,
-  its layout's matching and script), which go with the drawing of the pass stage and are not made
-  yet. Their runs are ``signoff sim signoff/mobilerailguard.toml BENCH`` at the five corners,
+  its layout's matching and script), made with the drawing of the pass stage and the sensor
+  (design notes, part 3, "Detector repairs"). The other rows' runs are ``signoff sim signoff/mobilerailguard.toml BENCH`` at the five corners,
   schematic but for the detector's extraction, 2026-12-24, unless the row names another.
 - T1 to T3: runs beyond the sign-off's rows, at the five corners and four crossings, that found
   VOUT or FAULT disagreeing with the truth in ordinary use; their repairs were planned first
@@ -88,8 +88,10 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
      - high
      - The model's R0 and R1 take the kit's sheet-resistance corner and temperature coefficients.
      - row model_vl: 0.14 to 0.18% over the five corners (`signoff run
-       signoff/mobilerailguard.toml`, 2026-12-24); in the same run the planted wiring fault
-       replica_outputs_merged makes it fail at every corner (21.2 to 22.0%).
+       signoff/mobilerailguard.toml`, 2026-12-24); the planted wiring fault now is
+       replica_drain_on_isns (the sense replica's drain on ISNS, past its cascode), which makes
+       it fail at every corner of Run (design notes, "Three drawn blocks in the regulator's
+       sign-off").
    * - F8
      - The dropout flag can fire in current limit before the undervoltage trip. VIN 4.4 V, current
        limit at 150 mA: VL near 1.0 V against 1.1 V of headroom.
@@ -271,6 +273,42 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
        currents, not its headroom; the operating-point table in the design notes ("error_amp: tail
        headroom and room for EAO towards VIN") is from a scratch deck that is not in the project,
        and no bench of the project reads the tail's VDS.
+   * - S5
+     - The detector's mirror reads high: MN2's drain (INP, near VIN - VL) sat 2.2 V above MN1's
+       (its VGS), so the string carried 4.0 to 7.5% more than ISNS/5 with the corner and VIN.
+     - medium
+     - A cascode on each side, MNC1 (a diode over MN1) and MNC2, at equal density: MN2's drain
+       sits at MN1's, and the string carries ISNS/5 within 0.04% from 1 to 50 mA at the five
+       corners. R1 recentred by the arithmetic in the design notes: ten units stay (nine and
+       eleven each fail one end of the VL/dropout window over corners, crossings and mismatch).
+     - rows vl_ratio, vl_50ma, hysteresis and vl_ratio_mismatch, Run, on the detector's
+       extraction; the 0.04% is from operating points of a scratch deck not in the project.
+   * - S6
+     - The comparator's cross-coupled load lay MPXA MPA MPB MPXB in one row: not common centroid,
+       and a swapped pair passed every test.
+     - medium
+     - Each load split in halves and drawn XA A B XB XB B A XA.
+     - tests/test_layout.py reads the drawn GDS's instances and holds the centroids of the four
+       loads equal (and of MN1/MN2, MNC1/MNC2, the local diode and the stack, MNP/MNN); a unit
+       moved breaks it. LVS of ``signoff run signoff/dropout_detector.toml``.
+   * - S7
+     - The fixed share and the tail mirrored the bias cell's NB diode outside the drawn block:
+       1 mV between them moves the hysteresis by 0.8%.
+     - medium
+     - A local diode of two units in the sense array, fed by a copy from PB; the detector takes PB
+       in place of NB. Through PB the share follows VIN by at most 4% across the flag's band
+       (ff_cold), and its spread over mismatch grew (3 sigma 18.0% of the hysteresis at 1 mA,
+       from 10.2%), which the margin at the corner absorbs (design notes).
+     - rows hysteresis, hysteresis_mismatch and quiescent, Run; detector_hysteresis,
+       ``signoff run signoff/dropout_detector.toml`` (the detector fed by the bias cell's PB).
+   * - S8
+     - About 150 of layout/dropout_detector.py's 457 lines were a general channel router.
+     - low
+     - Routes drawn by the block's own placement: each row's nets on tracks in a fixed order above
+       it, trunks placed by the floorplan with A and B, INP and VOUT mirrored about the pair's
+       centre.
+     - reading layout/dropout_detector.py; DRC and LVS of ``signoff run
+       signoff/dropout_detector.toml``.
    * - S9
      - One-sided worst picks pass every test. measure/regulation.py and measure/startup.py counting
        only overshoot, and the datasheet's worst_by and worst_text keeping the first record or

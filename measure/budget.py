@@ -27,8 +27,12 @@ def measure(run: Path) -> dict[str, float]:
     data = load_tran(raw, NAMES, meta["tstop_s"], figure)
     t, vin, vout = data["time"], data["v(vin)"], data["v(vout)"]
     do, inp, isns = data["v(xdut.do)"], data["v(xdut.xdet.inp)"], data["i(visns)"]
-    if do[0] > DO_LEVEL:
-        raise MeasureError(f"{raw}: DO starts high (figure {figure})")
+    # the run powers up first: DO must be low while VIN is held, before the ramp
+    hold = (t >= meta["reg_from"]) & (t <= meta["reg_to"])
+    if not hold.any():
+        raise MeasureError(f"{raw}: no points in the hold before the ramp (figure {figure})")
+    if do[hold].max() > DO_LEVEL:
+        raise MeasureError(f"{raw}: DO high before the ramp (figure {figure})")
     rate = meta["rate_vps"]
     # the trip and the dropout point must each lie in their own slow window
     t_trip = first_crossing(t, do, DO_LEVEL, "rise", raw, "vl_mv", after=meta["reg_to"])

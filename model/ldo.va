@@ -30,16 +30,17 @@ parameter real g_aw = 1e-4;               // S, anti-windup: holds the drive wit
 parameter real v_aw = 10e-3;              // V
 
 // PASS ELEMENT
-parameter real rpass = 2.2015;            // ohm at 27 C, VIN 3.3 V, 50 mA, FB at dropout: model.bench --pass-tc, tt
-parameter real ptc1 = 1.615e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt
+parameter real rpass = 2.2584;            // ohm at 27 C, VIN 3.3 V, 50 mA, FB at dropout: `signoff sim ... model --corner tt` (rpass_ohm)
+parameter real ptc1 = 1.615e-3;           // 1/K: model.bench --pass-tc at -40, 27, 125 C, tt, on the pass stage's
+                                          // schematic of 6 um fingers, before it was drawn (not rerun)
 parameter real ptc2 = -2.137e-6;          // 1/K^2: the same runs
-parameter real ilim = 0.112594;           // A, output current limit at VIN 5 V, VOUT 3.0 V: `signoff sim ... ilimit --corner tt`
+parameter real ilim = 0.110993;           // A, output current limit at VIN 5 V, VOUT 3.0 V: `signoff sim ... ilimit --corner tt`
 
 // SENSE AND STRING CURRENT
-parameter real ksense = 0.994063e-3;      // ISNS/ILOAD, through 10 and 50 mA: `signoff sim ... model --corner tt`
-parameter real isns0 = 13.67e-9;          // A, its offset at zero load: `signoff sim ... model --corner tt`
-parameter real mirror = 0.208481;         // string share of ISNS: `signoff sim ... model --corner tt`
-parameter real ifix = 2.09726e-6;         // A, fixed share: `signoff sim ... model --corner tt`
+parameter real ksense = 0.993766e-3;      // ISNS/ILOAD, through 10 and 50 mA: `signoff sim ... model --corner tt`
+parameter real isns0 = 16.36e-9;          // A, its offset at zero load: `signoff sim ... model --corner tt`
+parameter real mirror = 0.199962;         // string share of ISNS: `signoff sim ... model --corner tt`
+parameter real ifix = 2.22961e-6;         // A, fixed share: `signoff sim ... model --corner tt`
 
 // THRESHOLD STRING: res_high_po UNITS, AS THE KIT MODELS THEM (models_resistors.spice,
 // parameters_res_*.spice)
@@ -61,8 +62,8 @@ parameter real ron_mp3 = 39.70;           // ohm, MP3 on across R0: `signoff sim
 parameter real rdiv = 8.24e5;             // ohm, divider at tt, 27 C: 61.875 units of 13.3 kohm (cells/divider.spice)
 
 // DROPOUT COMPARATOR
-parameter real vos_do = 0.3179e-3;        // V, falling trip of INP - VOUT: `signoff sim ... model --corner tt`
-parameter real vhys_do = 0.2e-3;          // V, own hysteresis; the detector's, -0.06 mV (same run), is
+parameter real vos_do = 0.1579e-3;        // V, falling trip of INP - VOUT: `signoff sim ... model --corner tt`
+parameter real vhys_do = 0.2e-3;          // V, own hysteresis; the detector's, -0.03 mV (same run), is
                                           // under the least a latch needs
 parameter real k_do = 1.5;                // positive feedback loop gain, > 1 for a latch
 parameter real tau_do = 50e-9;            // s, state time constant
@@ -76,8 +77,8 @@ parameter real k_uv = 1.5;                // positive feedback loop gain, as k_d
 parameter real tau_uv = 50e-9;            // s, state time constant
 
 // OVER-TEMPERATURE SENSOR
-parameter real ot_trip = 155.02;          // C, rising trip: `signoff sim ... model --corner tt`, its otsense run
-parameter real ot_hys = 13.70;            // C, rising trip less release: the same run
+parameter real ot_trip = 154.32;          // C, rising trip: `signoff sim ... model --corner tt`, its otsense run
+parameter real ot_hys = 13.60;            // C, rising trip less release: the same run
 parameter real k_ot = 1.5;                // positive feedback loop gain, as k_do
 parameter real tau_ot = 50e-9;            // s, state time constant
 
@@ -85,7 +86,7 @@ parameter real tau_ot = 50e-9;            // s, state time constant
 parameter real ron_fault = 1.3e3;         // ohm, R2 (1 kohm) plus MN4 on (0.3 kohm at VIN 3.0 V, ss_hot)
 parameter real tau_set = 20e-9;           // s, FAULT falling after DO or UV
 parameter real tau_rel = 15.9e-6;         // s, release lag: 11 us to half drive (fault_output; dip bench, tt)
-parameter real iq = 62.5e-6;              // A from VIN at zero load: `signoff sim ... iq --corner tt` (66.53 uA) less the divider's 4.0 uA
+parameter real iq = 66.9e-6;              // A from VIN at zero load: `signoff sim ... iq --corner tt` (70.95 uA) less the divider's 4.0 uA
 parameter real rbias = 2.22e5;            // ohm, IBIAS pin: 1.11 V at 5 uA (bias cell, tt)
 
 real ipos, q2, tc, dt, tf, rsh, weff, ru, r0, r1, rpt;

@@ -169,3 +169,19 @@ def test_collect_refuses_a_run_from_the_fallback(tmp_path):
     collected_run(tmp_path, "fallback_tran.log")
     with pytest.raises(MeasureError, match="Transient op started"):
         eb.collect(tmp_path)
+
+
+def test_do_high_in_the_hold_is_an_error(tmp_path):
+    run = budget_run(tmp_path)
+    c = CASE["budget_raw"]
+    t, vin = pwl(c["vin"], extra=6001)
+    vout = np.interp(t, *np.array(c["vout"]).T)
+    do = np.interp(t, *np.array(c["do"]).T)
+    hold = (t >= c["meta"]["reg_from"]) & (t <= c["meta"]["reg_to"])
+    assert hold.any()
+    do[np.flatnonzero(hold)[len(np.flatnonzero(hold)) // 2]] = 5.0   # one point of DO high
+    write_raw(run / "budget_run2.raw", {
+        "time": t, "v(vin)": vin, "v(vout)": vout, "v(xdut.do)": do,
+        "v(xdut.xdet.inp)": vin - c["g_v"], "i(visns)": np.full(len(t), c["isns_a"])})
+    with pytest.raises(MeasureError, match="DO high before the ramp"):
+        post.measure(run)

@@ -103,8 +103,9 @@ of a 10 us transient as its operating point, and every post refuses a run whose 
 (measure/common.py). The benches that run the regulator at VIN from the start of a transient
 (flag, regulation, ilimit, recovery, the dip and lost benches, loadstart) power it up first, so
 their only operating point is the unpowered one; the loop bench keeps its loop closed in DC (a
-unity copy of FB drives the amplifier's input, the AC source in series) and sets ngspice's gmin
-steps finer; every otsense run stops after 5,000 time points, so a stalled run fails at once.
+unity copy of FB drives the amplifier's input, the AC source in series); the loop, sense-hold and
+uv benches set ngspice's gmin steps finer, and the loop and sense-hold benches a shunt of 1e13 and
+1e12 ohm on every node, each where a point fell back without it; every otsense run stops after 5,000 time points, so a stalled run fails at once.
 
 The FAULT logic is transistor-level (a NOR3, an inverter and the open-drain NMOS in 5 V devices),
 so the IP has no standard-cell logic and no OpenROAD flow.
@@ -123,10 +124,16 @@ DRC, LVS and its extraction, and the regulator's flag rows simulate that extract
 The pass stage is drawn too (layout/pass_stage.py): 2000 pass fingers of 3 um in ten rows, the
 sense and clamp replicas' two fingers each and the wind-up replica's two halves at positions
 point-symmetric about the array's centre, dummies at the rows' ends, metal3 straps and metal4 combs
-sized for 150 mA. layout/extract.py merges the parallel fingers of Magic's extraction into the
-netlist that the benches simulate; its own sign-off (`signoff/pass_stage.toml`) adds the replica's
-ratio on the block alone. doc/pass_stage_layout.md gives the placement and the output path's metal
-resistance, which the dropout deck carries at the pins.
+sized for 150 mA. Its own sign-off (`signoff/pass_stage.toml`) adds the replica's ratio on the
+block alone. doc/pass_stage_layout.md gives the placement and the output path's metal resistance,
+which the dropout deck carries at the pins (extraction is capacitance only); the flag bench's
+dropout, the divisor of VL/dropout, does not carry it (about 6 mV at 50 mA and 125 C).
+
+The regulator's benches simulate each drawn block from its extraction with the parallel fingers
+merged into one instance each (layout/extract.py; `make layout` builds them): finger by finger the
+pass array's 2265 fingers made every run ten times as long, and the detector's and the sensor's
+fingers made the flag bench half as long again (design notes, "Three drawn blocks in the
+regulator's sign-off"). The blocks' own sign-offs simulate Magic's extraction finger by finger.
 
 ![pass_stage layout](doc/pass_stage_layout.png)
 
@@ -140,12 +147,13 @@ that extraction; the regulator's rows simulate the extraction too.
 
 ## Results
 
-Every row of the regulator simulates the dropout detector from its extraction and the other
-blocks, not drawn, from their schematics; the detector's own row is on its extraction alone.
-The sign-off runs below were made here on the committed cells, with the commands that CI runs;
-the four crossings beyond the five corners are in doc/crossings.md (`make crossings`, outside CI),
-where every point has a figure and one stretch row is missed (fault_delay, 2.04 us at ss_lowrc_hot,
-10 mA).
+The regulator's rows simulate the dropout detector, the pass stage and the over-temperature
+sensor from their extractions and the other seven blocks from their schematics; the netlist column
+says which drawn blocks each row's bench holds. The drawn blocks' own rows are on their extraction
+alone. The sign-off runs below were made here on the committed cells, with the commands that CI
+runs. The four crossings beyond the five corners in doc/crossings.md (`make crossings`, outside CI)
+were run before the pass stage and the sensor were drawn and the detector repaired, and not since;
+the detector's repair reran the flag bench at two of them (design notes, "Detector repairs").
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 At tt: `make characterise's signoff sim, -j 8, 2026-12-25`, but for rows marked *, whose tt figures are the tt samples of the
