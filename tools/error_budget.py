@@ -306,7 +306,7 @@ def render(b: dict, cmds: dict[str, list[str]]) -> str:
                "samples |",
                f"| 3a. of which the sensed share (MN1/MN2 with R1) | {100 * d['term3a']:.2f}% | "
                "3 sigma of the die's own G/ISNS slope |",
-               f"| 3b. of which the fixed share (bias diode, stack, with R1) | "
+               f"| 3b. of which the fixed share (the bias cell's PB, the local copy, diode and stack, with R1) | "
                f"{100 * d['term3b']:.2f}% | 3 sigma of the die's own G at ISNS = 0 |",
                f"| 4. comparator offset | {100 * d['term4']:.2f}% | 3 sigma, {samples} samples |",
                f"| root-sum-square of 1 to 4 | -{100 * d['rss_lo']:.2f}% / "

@@ -1698,3 +1698,79 @@ signoff/crossings.toml flag --corner C --at iload=... --samples 0`.
   points, tt and ff_cold, 1 to 50 uA), so the schematic's MN2 (w=4 nf=2) against MN1 (w=20 nf=10)
   reads the mirror 10% low once the drains match, while the drawn units are all nf=1 and read 1:5. The regulator's rows simulate the extraction; a run with
   `--schematic` reads VL low by about that share.
+
+## Three drawn blocks in the regulator's sign-off: CPU, operating points and a planted fault
+The first `make signoff` with the pass stage, the repaired detector and the sensor drawn (commit
+37cf709, 8 cores): the three block sign-offs SIGNOFF PASS, the regulator's SIGNOFF FAIL, and
+133.9 core-minutes of CPU (user 131.0, sys 2.9) against 89.1 for the whole `.ci/run` before.
+- **Operating points**: three runs fell back to ngspice's transient snapshot and their posts
+  refused them: sensehold at ss_hot, 50 mA (ac's point), loop at ss_hot, 0 mA, both ESRs (op).
+  The sense-hold bench now steps gmin by 3 as the loop bench does (all ten points measured at the
+  five corners, `S loop sensehold --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0`). In the
+  loop bench a 1e12 ohm shunt on every node cleared 0 mA but made ss_hot, 1 mA fall back at both
+  ESRs; 1e13 ohm cleared all four points, as gmin steps of 2 did, and the five corners' 60 points
+  are all measured with it (phase margin 53.20 to 78.64 deg, zero load 84.53 to 89.20 deg, the
+  same figures as before at the points that had one).
+- **Planted fault replica_outputs_merged**: it tied the clamp replica's output K to ISNS. The
+  model bench's transistor run found no FAULT fall on its ramp and failed ("est_vinl out of
+  interval"), so the fault check counted no row going from pass to fail. Cause: the detector's
+  cascoded mirror now holds ISNS at 2.4 to 2.7 V, and the clamp's diode NCD (1.3 V) on the merged
+  node takes the whole sensed current; the string carries only its fixed share and the flag no
+  longer fires in dropout at 50 mA. A fault that leaves no crossing cannot fail a row, only stop
+  it. It is replaced by replica_drain_on_isns: the sense replica's drain and the hold amplifier's
+  input tied to ISNS, past the cascode MC. The replica's drain then sits at the mirror's 2.4 V, not
+  at VOUT, and reads high near dropout: model_vl 27.4% at tt (VL 260.6 mV against the model's
+  189.3 mV; `S model --corner tt` on a patched copy).
+- **CPU**: per bench, from that run (tools/bench_time.py): otsense 31.9 min, flag 29.4, regulation
+  15.2, the detector's own bench 15.0, uv 7.9, loop 7.1, model 4.1. What it costs, one flag run at
+  tt, 10 mA, with blocks taken out of the configuration's drawn list one at a time (scratch copies
+  of the configuration, the run's own seconds): all schematic 7.8 s; the pass stage merged 8.6 s;
+  with the detector's extraction 12.2 s; with the sensor's too 14.8 s. The detector as redrawn has
+  103 fingers and the sensor 106 (67 and 67 devices in their schematics): each finger is a device
+  to evaluate. The sensor's 621 capacitors cost the rest (its own sign-off's note: 10.0 s of 12.9 s
+  on the otsense deck without them).
+- **Fix**: the regulator's benches take the detector and the sensor from the sign-off's own
+  extraction (`signoff extract` of their configurations, which gives the schematic's net names
+  that the benches probe) with parallel fingers merged by layout/extract.py: 103 fingers as 28
+  instances, 106 as 67, every resistor and capacitor kept. The same flag run: 9.2 s; VL/dropout
+  2.91493 against 2.91457 finger by finger, VL 65.572 against 65.564 mV, hysteresis 12.280 against
+  12.445 mV, FAULT's delay 1.6305 against 1.6208 us: within the 0.2 mV and 0.2 us to which the
+  flag bench reproduces under changes of its equations ("Flag bench: 139 of the sign-off's 194
+  core-minutes"). otsense at tt: 0.7 against 0.9 minutes for its three runs, the same trip and
+  hysteresis. The blocks' own sign-offs still simulate Magic's extraction finger by finger.
+  layout/extract.py now flattens the pass stage before extracting it: the detector's capacitance
+  came to 764 fF unflattened and 815.0 fF flattened, which equals the sign-off's own extraction.
+- **Detector bench**: 60 s a run, from its steps of 10 uV of VIN on the slow ramps over the
+  larger netlist. At 30 uV the hysteresis moves by at most 0.05 mV (ff_cold and tt, 1 to 50 uA)
+  and a run takes about 22 s; at 100 uV it moved by 0.16 mV (tt, 1 uA).
+- **More operating points**: the second `make signoff` (7916f82, 97.7 core-minutes: user 95.3,
+  sys 2.4; the regulator's benches 85.1 bench-minutes), with the merged netlists, found two more
+  fallbacks: sensehold at tt, 0.1 mA (gmin steps of 3 there; steps of 2 find all ten points) and
+  uv at tt, mismatch sample 55 of 60 (the uv bench now steps gmin by 3: all 65 runs of the bench
+  find their point, and the trips agree with the default's within 0.005% of 3.3 V; steps of 2
+  failed sample 40). Each was checked by rerunning every run folder of the bench's last sign-off
+  with the option changed. The two planted layout faults of the detector and the sensor stopped at
+  their build: `make layout` now also builds the merged netlists through `signoff extract`, which
+  refuses a layout that does not match; their faults rebuild the GDS alone (`make layout-gds`).
+- **Detector schematic**: its mirror, cascodes and stack are written as the drawn unit with
+  mult=m=N instead of nf=N, since the kit's model gives a finger of an nf=10 device 9 to 11% more
+  current than a lone unit: VL at 50 mA, tt, on the schematic is now 188.913 mV against 188.914 mV
+  on the extraction (`S flag --corner tt --at iload=0.05 --schematic`; the sign-off run's value).
+- **The straps in VL/dropout**: the dropout deck carries the pass stage's strap resistance at the
+  pins; the flag bench does not, so its VL/dropout divides by a dropout about 6 mV short at 50 mA
+  and 125 C (0.0914 ohm at the high sheet resistance, 1.34 times that at 125 C). At the row's
+  worst point, 1.5601 at ff_hot, 50 mA, with a dropout of about 112 mV, that would read about
+  1.48 against the row's 1.1.
+- **Error budget**: `make error-budget` on the drawn blocks stopped at two of its 60 mismatch runs
+  (tt, sample 15 at 10 mA and 16 at 50 mA), whose powered operating point fell back; gmin steps of
+  3 cleared those two and failed sample 28. The budget bench now powers up from 0 V in 10 us and
+  holds VIN for 600 us, as the flag bench does, and its post refuses DO high in that hold (a test
+  with one such point): all 60 samples measured (`S budget --corner tt --at iload=0.01,0.05
+  --samples 30`). doc/error-budget.md is rewritten from that bench.
+- **Model**: the model's defaults (model/ldo.va) are the model bench's block extraction at tt on
+  the drawn blocks (its tt run in `make signoff` at 7916f82; the detector's schematic change after
+  it does not reach the extraction that the model bench reads): mirror 0.19996, ifix 2.2296 uA, isns0 16.36 nA, ksense 0.99377e-3,
+  vos_do 0.158 mV, rpass 2.2584 ohm, ot_trip 154.32 C, ot_hys 13.60 C; ilim 110.99 mA and iq 66.9
+  uA from the same run's ilimit and iq. ptc1 and ptc2 are still from the 6 um schematic (`python3
+  -m model.bench --pass-tc` needs the sign-off's environment and was not rerun).
+  doc/threshold_curve.* are rewritten (`make threshold-curve`).

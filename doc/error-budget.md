@@ -12,96 +12,96 @@ The ratio is R = VL/dropout at the same load, with VL = Istring*R1 + Vos (MP3 on
 - Crossings beyond the corners (signoff/crossings.toml): ss_cold_5v5, ff_hot_4v4, ss_lowrc_hot, ff_highrc_cold, no mismatch, for the room only: `signoff sim signoff/crossings.toml budget -j 3 --at iload=0.01,0.05 --corner ss_cold_5v5,ff_hot_4v4,ss_lowrc_hot,ff_highrc_cold --samples 0 --out build/error-budget/crossings`.
 - Mismatch: tt, 30 samples at each load, signoff's fixed draw (`.option seed=k` for sample k, k = 1 to 30, the same dies at both loads): `signoff sim signoff/mobilerailguard.toml budget -j 3 --at iload=0.01,0.05 --corner tt --samples 30 --out build/error-budget/mismatch`.
 - Resistor corner: one unit (sky130_fd_pr__res_high_po_1p41 l=5.52) alone, 20 mV across it, an operating point at each corner (sizing/kit.py).
-- The string's transresistance a = m*R1 = 3.229 kohm, from the tt runs at the two loads (G against ISNS); term 2 moves G by a*(ISNS_k - ISNS_0), term 3 is the rest of G's move, term 4 the move of Vos; the dropout is held at its nominal value in terms 2 to 4. Each die's own line through its two loads, G = a_k*ISNS + b_k, splits term 3 into the sensed share (a_k) and the fixed share (b_k); the two parts are correlated through R1 and are not added again.
+- The string's transresistance a = m*R1 = 3.11 kohm, from the tt runs at the two loads (G against ISNS); term 2 moves G by a*(ISNS_k - ISNS_0), term 3 is the rest of G's move, term 4 the move of Vos; the dropout is held at its nominal value in terms 2 to 4. Each die's own line through its two loads, G = a_k*ISNS + b_k, splits term 3 into the sensed share (a_k) and the fixed share (b_k); the two parts are correlated through R1 and are not added again.
 
 ## 10 mA
 
-Nominal at tt: R = 2.9692 (VL 65.21 mV = G 65.11 mV + Vos 0.093 mV; ISNS 9.960 uA; dropout 21.96 mV).
+Nominal at tt: R = 2.9070 (VL 65.39 mV = G 65.30 mV + Vos 0.090 mV; ISNS 9.943 uA; dropout 22.50 mV).
 
 Term 1, the corners: the whole ratio's move, with the pass device's and the resistor's own shares beside it:
 
 | corner | dropout | VL | R | R against tt | pass device alone | unit resistor | VL against tt |
 |---|---|---|---|---|---|---|---|
-| tt | 21.96 mV | 65.21 mV | 2.9692 | +0.00% | +0.00% | +0.00% | +0.00% |
-| ss_hot | 27.56 mV | 78.62 mV | 2.8524 | -3.93% | -20.32% | +18.74% | +20.57% |
-| ss_cold | 22.47 mV | 70.63 mV | 3.1438 | +5.88% | -2.26% | +10.02% | +8.32% |
-| ff_hot | 22.49 mV | 60.24 mV | 2.6782 | -9.80% | -2.35% | -9.26% | -7.62% |
-| ff_cold | 17.20 mV | 54.06 mV | 3.1422 | +5.83% | +27.65% | -15.88% | -17.09% |
+| tt | 22.50 mV | 65.39 mV | 2.9070 | +0.00% | +0.00% | +0.00% | +0.00% |
+| ss_hot | 27.93 mV | 79.57 mV | 2.8487 | -2.01% | -19.47% | +18.74% | +21.68% |
+| ss_cold | 23.62 mV | 72.39 mV | 3.0654 | +5.45% | -4.75% | +10.02% | +10.70% |
+| ff_hot | 22.20 mV | 59.93 mV | 2.6991 | -7.15% | +1.31% | -9.26% | -8.35% |
+| ff_cold | 17.83 mV | 54.61 mV | 3.0637 | +5.39% | +26.19% | -15.88% | -16.49% |
 
 'pass device alone' is DO(tt)/DO(corner) - 1, the ratio's move if VL stayed at its tt value; 'unit resistor' is R1's own move at that corner (sheet-resistance corner and temperature), which VL follows, together with the sensed and fixed currents' own moves ('VL against tt').
 
 | term | spread, share of R | how |
 |---|---|---|
-| 1. process and temperature: the whole ratio at the corners | -9.80% / +5.88% | corner spread, 5 corners |
-| 1a. of which the pass device alone, DO(tt)/DO(corner) - 1 | -20.32% / +27.65% | the same runs; not added, since VL follows the resistor and partly cancels it |
-| 2. sense ratio (ISNS/ILOAD) | 4.40% | 3 sigma, 30 samples |
-| 3. mirror and resistor mismatch | 7.31% | 3 sigma, 30 samples |
-| 3a. of which the sensed share (MN1/MN2 with R1) | 2.09% | 3 sigma of the die's own G/ISNS slope |
-| 3b. of which the fixed share (bias diode, stack, with R1) | 5.81% | 3 sigma of the die's own G at ISNS = 0 |
-| 4. comparator offset | 6.35% | 3 sigma, 30 samples |
-| root-sum-square of 1 to 4 | -14.46% / +12.15% | |
-| root-sum-square of 2 to 4 | 10.64% | |
+| 1. process and temperature: the whole ratio at the corners | -7.15% / +5.45% | corner spread, 5 corners |
+| 1a. of which the pass device alone, DO(tt)/DO(corner) - 1 | -19.47% / +26.19% | the same runs; not added, since VL follows the resistor and partly cancels it |
+| 2. sense ratio (ISNS/ILOAD) | 2.98% | 3 sigma, 30 samples |
+| 3. mirror and resistor mismatch | 11.38% | 3 sigma, 30 samples |
+| 3a. of which the sensed share (MN1/MN2 with R1) | 2.17% | 3 sigma of the die's own G/ISNS slope |
+| 3b. of which the fixed share (the bias cell's PB, the local copy, diode and stack, with R1) | 9.60% | 3 sigma of the die's own G at ISNS = 0 |
+| 4. comparator offset | 5.17% | 3 sigma, 30 samples |
+| root-sum-square of 1 to 4 | -14.70% / +13.95% | |
+| root-sum-square of 2 to 4 | 12.85% | |
 
-Check: the dropout's own mismatch is 2.29% (3 sigma); with it, terms 2 to 4 give 10.88% by root-sum-square, against 10.24% for the samples' whole ratio VL_k/DO_k.
+Check: the dropout's own mismatch is 1.88% (3 sigma); with it, terms 2 to 4 give 12.98% by root-sum-square, against 12.76% for the samples' whole ratio VL_k/DO_k.
 
-Worst: R = 2.540 to 3.330 with the root-sum-square of 1 to 4; 2.393 to 3.478 with the lowest and highest corner and the mismatch terms' root-sum-square on top; 1.908 (ss_lowrc_hot) to 4.639 (ff_highrc_cold) with the lowest and highest of the corners and crossings and that root-sum-square on top.
+Worst: R = 2.480 to 3.313 with the root-sum-square of 1 to 4; 2.352 to 3.459 with the lowest and highest corner and the mismatch terms' root-sum-square on top; 1.856 (ss_lowrc_hot) to 4.616 (ff_highrc_cold) with the lowest and highest of the corners and crossings and that root-sum-square on top.
 
 At the crossings:
 
 | crossing | dropout | VL | R |
 |---|---|---|---|
-| ss_cold_5v5 | 22.47 mV | 70.63 mV | 3.1440 |
-| ff_hot_4v4 | 22.49 mV | 60.23 mV | 2.6778 |
-| ss_lowrc_hot | 27.77 mV | 59.29 mV | 2.1353 |
-| ff_highrc_cold | 17.11 mV | 71.74 mV | 4.1928 |
+| ss_cold_5v5 | 23.61 mV | 72.40 mV | 3.0660 |
+| ff_hot_4v4 | 22.21 mV | 59.93 mV | 2.6987 |
+| ss_lowrc_hot | 28.14 mV | 59.91 mV | 2.1294 |
+| ff_highrc_cold | 17.73 mV | 72.52 mV | 4.0903 |
 
 ## 50 mA
 
-Nominal at tt: R = 1.7789 (VL 193.52 mV = G 193.51 mV + Vos 0.015 mV; ISNS 49.718 uA; dropout 108.79 mV).
+Nominal at tt: R = 1.7011 (VL 188.85 mV = G 188.80 mV + Vos 0.044 mV; ISNS 49.656 uA; dropout 111.01 mV).
 
 Term 1, the corners: the whole ratio's move, with the pass device's and the resistor's own shares beside it:
 
 | corner | dropout | VL | R | R against tt | pass device alone | unit resistor | VL against tt |
 |---|---|---|---|---|---|---|---|
-| tt | 108.79 mV | 193.52 mV | 1.7789 | +0.00% | +0.00% | +0.00% | +0.00% |
-| ss_hot | 136.16 mV | 230.81 mV | 1.6951 | -4.71% | -20.10% | +18.74% | +19.27% |
-| ss_cold | 110.54 mV | 211.63 mV | 1.9144 | +7.62% | -1.59% | +10.02% | +9.36% |
-| ff_hot | 111.79 mV | 176.84 mV | 1.5819 | -11.08% | -2.69% | -9.26% | -8.62% |
-| ff_cold | 85.61 mV | 162.10 mV | 1.8934 | +6.44% | +27.07% | -15.88% | -16.23% |
+| tt | 111.01 mV | 188.85 mV | 1.7011 | +0.00% | +0.00% | +0.00% | +0.00% |
+| ss_hot | 137.58 mV | 226.33 mV | 1.6451 | -3.29% | -19.31% | +18.74% | +19.85% |
+| ss_cold | 115.48 mV | 208.67 mV | 1.8070 | +6.23% | -3.86% | +10.02% | +10.50% |
+| ff_hot | 110.15 mV | 171.79 mV | 1.5597 | -8.31% | +0.79% | -9.26% | -9.03% |
+| ff_cold | 88.29 mV | 158.53 mV | 1.7955 | +5.55% | +25.73% | -15.88% | -16.05% |
 
 'pass device alone' is DO(tt)/DO(corner) - 1, the ratio's move if VL stayed at its tt value; 'unit resistor' is R1's own move at that corner (sheet-resistance corner and temperature), which VL follows, together with the sensed and fixed currents' own moves ('VL against tt').
 
 | term | spread, share of R | how |
 |---|---|---|
-| 1. process and temperature: the whole ratio at the corners | -11.08% / +7.62% | corner spread, 5 corners |
-| 1a. of which the pass device alone, DO(tt)/DO(corner) - 1 | -20.10% / +27.07% | the same runs; not added, since VL follows the resistor and partly cancels it |
-| 2. sense ratio (ISNS/ILOAD) | 3.31% | 3 sigma, 30 samples |
-| 3. mirror and resistor mismatch | 4.99% | 3 sigma, 30 samples |
-| 3a. of which the sensed share (MN1/MN2 with R1) | 3.51% | 3 sigma of the die's own G/ISNS slope |
-| 3b. of which the fixed share (bias diode, stack, with R1) | 1.96% | 3 sigma of the die's own G at ISNS = 0 |
-| 4. comparator offset | 2.05% | 3 sigma, 30 samples |
-| root-sum-square of 1 to 4 | -12.76% / +9.91% | |
-| root-sum-square of 2 to 4 | 6.33% | |
+| 1. process and temperature: the whole ratio at the corners | -8.31% / +6.23% | corner spread, 5 corners |
+| 1a. of which the pass device alone, DO(tt)/DO(corner) - 1 | -19.31% / +25.73% | the same runs; not added, since VL follows the resistor and partly cancels it |
+| 2. sense ratio (ISNS/ILOAD) | 2.76% | 3 sigma, 30 samples |
+| 3. mirror and resistor mismatch | 6.68% | 3 sigma, 30 samples |
+| 3a. of which the sensed share (MN1/MN2 with R1) | 3.75% | 3 sigma of the die's own G/ISNS slope |
+| 3b. of which the fixed share (the bias cell's PB, the local copy, diode and stack, with R1) | 3.33% | 3 sigma of the die's own G at ISNS = 0 |
+| 4. comparator offset | 1.74% | 3 sigma, 30 samples |
+| root-sum-square of 1 to 4 | -11.15% / +9.69% | |
+| root-sum-square of 2 to 4 | 7.43% | |
 
-Check: the dropout's own mismatch is 2.19% (3 sigma); with it, terms 2 to 4 give 6.70% by root-sum-square, against 6.00% for the samples' whole ratio VL_k/DO_k.
+Check: the dropout's own mismatch is 1.79% (3 sigma); with it, terms 2 to 4 give 7.64% by root-sum-square, against 8.22% for the samples' whole ratio VL_k/DO_k.
 
-Worst: R = 1.552 to 1.955 with the root-sum-square of 1 to 4; 1.482 to 2.036 with the lowest and highest corner and the mismatch terms' root-sum-square on top; 1.185 (ss_lowrc_hot) to 2.691 (ff_highrc_cold) with the lowest and highest of the corners and crossings and that root-sum-square on top.
+Worst: R = 1.511 to 1.866 with the root-sum-square of 1 to 4; 1.444 to 1.941 with the lowest and highest corner and the mismatch terms' root-sum-square on top; 1.135 (ss_lowrc_hot) to 2.580 (ff_highrc_cold) with the lowest and highest of the corners and crossings and that root-sum-square on top.
 
 At the crossings:
 
 | crossing | dropout | VL | R |
 |---|---|---|---|
-| ss_cold_5v5 | 110.52 mV | 211.64 mV | 1.9150 |
-| ff_hot_4v4 | 111.80 mV | 176.83 mV | 1.5816 |
-| ss_lowrc_hot | 137.17 mV | 173.54 mV | 1.2652 |
-| ff_highrc_cold | 85.12 mV | 215.46 mV | 2.5312 |
+| ss_cold_5v5 | 115.45 mV | 208.67 mV | 1.8075 |
+| ff_hot_4v4 | 110.16 mV | 171.79 mV | 1.5595 |
+| ss_lowrc_hot | 138.58 mV | 169.93 mV | 1.2262 |
+| ff_highrc_cold | 87.80 mV | 210.83 mV | 2.4012 |
 
 ## Room
 
 | | lowest R | room above 1.1 | highest R | room under 5.0 |
 |---|---|---|---|---|
-| root-sum-square of terms 1 to 4 | 1.552 | +41.09% | 3.330 | +33.40% |
-| corner extremes with terms 2 to 4 | 1.482 | +34.70% | 3.478 | +30.44% |
-| corner and crossing extremes with terms 2 to 4 | 1.185 | +7.74% | 4.639 | +7.22% |
+| root-sum-square of terms 1 to 4 | 1.511 | +37.40% | 3.313 | +33.75% |
+| corner extremes with terms 2 to 4 | 1.444 | +31.25% | 3.459 | +30.82% |
+| corner and crossing extremes with terms 2 to 4 | 1.135 | +3.19% | 4.616 | +7.69% |
 
 The first two rows are over the sign-off's five corners; the last takes the four crossings beyond them too, and is the room that the flag has.
