@@ -27,13 +27,16 @@ KIT = {"rsh0": 325.0, "drsh": 45.0, "rtc1": 0.514e-3, "rtc2": 0.122e-5, "rtnom":
        "dl": 0.247, "dw": -0.001, "rhead0": 345.8312, "dhead": 0.125, "dwh": 0.1558}
 UNIT = {"cell": "sky130_fd_pr__res_high_po_1p41", "w": 1.41, "l": 5.52, "n0": 2, "n1": 10}
 
-# The pass resistance at tt, 27 C, and its temperature coefficients: the defaults of model/ldo.va
-# (rpass, ptc1, ptc2), from `python3 -m model.bench --pass-tc` at tt.
 # The model's latch needs a hysteresis above zero; the detector's own (its positive-feedback load at
 # unity ratio, after MP3's share is taken off) is near zero, so the model takes at least this.
 VHYS_MIN = 0.2e-3
 
-PASS_TT = {"rpass": 2.2015, "ptc1": 1.615e-3, "ptc2": -2.137e-6}
+# The pass resistance at tt, 27 C, and its temperature coefficients: the defaults of model/ldo.va
+# (rpass, ptc1, ptc2). rpass is the model bench's own at tt on the drawn pass stage; ptc1 and ptc2
+# are from `python3 -m model.bench --pass-tc` at tt on the pass stage's earlier schematic of 6 um
+# fingers. The bench divides each corner's rpass by these, so rpass here sets pf = 1 at tt and
+# leaves the model's resistance at every corner as the bench extracts it.
+PASS_TT = {"rpass": 2.2584, "ptc1": 1.615e-3, "ptc2": -2.137e-6}
 
 
 def figures(path: Path, names: list[str], figure: str) -> dict[str, float]:
