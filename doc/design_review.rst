@@ -87,11 +87,11 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
        follows the resistor corner by +13.8/-14.8%.
      - high
      - The model's R0 and R1 take the kit's sheet-resistance corner and temperature coefficients.
-     - row model_vl: 0.14 to 0.18% over the five corners (`signoff run
-       signoff/mobilerailguard.toml`, 2026-12-24); the planted wiring fault now is
-       replica_drain_on_isns (the sense replica's drain on ISNS, past its cascode), which makes
-       it fail at every corner of Run (design notes, "Three drawn blocks in the regulator's
-       sign-off").
+     - row model_vl: 0.17 to 0.21% over the five corners (Run, with the three drawn blocks
+       extracted); the planted wiring fault replica_drain_on_isns (the sense replica's drain on
+       ISNS, past its cascode) makes it fail at every corner of Run (21.5 to 33.7%; design notes,
+       "Three drawn blocks in the regulator's sign-off"). It replaced replica_outputs_merged,
+       which stopped the model bench instead once the detector's mirror was cascoded.
    * - F8
      - The dropout flag can fire in current limit before the undervoltage trip. VIN 4.4 V, current
        limit at 150 mA: VL near 1.0 V against 1.1 V of headroom.

@@ -752,8 +752,9 @@ def main(argv: list[str]) -> None:
            "",
            "## Specification", "",
            "Every row of the sign-off, with its worst figure over the corners and the points of "
-           "its bench. Source is the netlist that the figure was simulated on, as the run's "
-           "values file records it; the Run column names the run above. Status is the sign-off "
+           "its bench. Source is the netlist that the figure was simulated on: the drawn blocks "
+           "that the row's bench holds, from their extraction, and the other blocks from their "
+           "schematics; the Run column names the run above. Status is the sign-off "
            "tool's own word, which says \"on the schematic\" while any block of a run is "
            "simulated from its schematic.", "",
            *table, "",

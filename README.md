@@ -26,8 +26,9 @@ Two commands on a fresh machine, from the project's root:
     make characterise     # installs the Python packages, then every bench at the typical corner
     make test             # the measurement and sizing tests (pytest), then the whole sign-off
 
-The project needs `signoff`, the sign-off tool (`signoff run signoff/dropout_detector.toml`, then
-`signoff run signoff/mobilerailguard.toml`); it also needs ngspice, Magic, netgen, KLayout and the
+The project needs `signoff`, the sign-off tool (`signoff run` of each drawn block's configuration,
+signoff/dropout_detector.toml, signoff/pass_stage.toml and signoff/ot_sensor.toml, then of
+signoff/mobilerailguard.toml); it also needs ngspice, Magic, netgen, KLayout and the
 SKY130 kit under `$PDK_ROOT`, and OpenVAF for the model. The last line of a sign-off run is its
 verdict: `SIGNOFF PASS` only when every check passed (or had nothing to judge, with its reason),
 and only that is signed off.
@@ -154,62 +155,68 @@ alone. The sign-off runs below were made here on the committed cells, with the c
 runs. The four crossings beyond the five corners in doc/crossings.md (`make crossings`, outside CI)
 were run before the pass stage and the sensor were drawn and the detector repaired, and not since;
 the detector's repair reran the flag bench at two of them (design notes, "Detector repairs").
+`.ci/run` in a fresh clone at 756bd36 (empty HOME, 8 cores): every configuration SIGNOFF PASS,
+16 min 11 s, 99.8 core-minutes of CPU (user 97.28, sys 2.48).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 At tt: `make characterise's signoff sim, -j 8, 2026-12-25`, but for rows marked *, whose tt figures are the tt samples of the
-sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml (.ci/run in a fresh clone), 2026-12-25`; the last row: `signoff run signoff/dropout_detector.toml (.ci/run in a fresh clone), 2026-12-25`.
+sign-off run. Worst over the corners and status: `signoff run signoff/mobilerailguard.toml (.ci/run in a fresh clone), 2026-12-25`; the drawn blocks' own
+rows, last: `signoff run signoff/dropout_detector.toml (.ci/run in a fresh clone), 2026-12-25`; `signoff run signoff/pass_stage.toml (.ci/run in a fresh clone), 2026-12-25`; `signoff run signoff/ot_sensor.toml (.ci/run in a fresh clone), 2026-12-25`.
 Status is signoff's own word, which says "on the schematic" while any block of a run is
-simulated from its schematic; the netlist column says which block is extracted.
+simulated from its schematic; the netlist column names the drawn blocks that the row's
+bench simulates from their extraction.
 
 | row | limit | at tt | worst over the corners (where) | netlist | status |
 |---|---|---|---|---|---|
-| dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 108.6 mV | 135.92 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 108.6 mV | 135.92 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
-| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.78 to 2.968 | 1.5834 (ff_hot iload=0.05) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| vl_50ma: Falling VL at 50 mA | at most 600 mV | 193.6 mV | 230.99 (ss_hot iload=0.05) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.612 to 38.02 mV | 5.2779 (ff_cold iload=0.001) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.242 to 1.439 us | 1.9819 (ff_hot iload=0.01) us | dropout_detector extracted, other blocks schematic | met on the schematic (stretch) |
-| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.031 to 1.147 % | 1.4862 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.23 % | 94.337 (ff_hot) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.92 to 94.52 * % | 93.92 (tt sample 4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 56.86 to 77.32 deg | 53.177 (ss_cold esr=0.01 iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| quiescent: Zero-load quiescent current | at most 80 uA | 66.53 uA | 66.527 (tt) uA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| current_limit: Output current limit | at least 50 mA | 112.6 mA | 112.13 (ss_hot) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.283 to 2.984 % | 2.995 (ss_hot iload=0.0 trise=1e-05) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 to 0 | 0 (tt iload=0.0 trise=1e-05) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 64.98 to 76.3 deg | 62.444 (ff_cold iload=0.0001) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 69.95 to 69.97 deg | 65.484 (ff_cold esr=0.1) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.07957 % | 0.21997 (ff_cold) % | model/ldo.va (Verilog-A model) against the transistors (dropout_detector extracted, other blocks schematic) | met on the schematic |
-| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 87.12 to 87.13 deg | 84.617 (ss_cold esr=0.01 iload=0.0) deg | dropout_detector extracted, other blocks schematic | met on the schematic |
-| inrush: Peak input current at power-up | at most 150 mA | 120.4 to 132.2 mA | 142.04 (ss_cold iload=0.0 trise=1e-05) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.06408 to 117.1 mA | 125.07 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2357 to 0.8731 % | 1.7618 (ff_hot iload=0.0) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 to 0 | 0 (tt iload=0.0) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 0.9248 to 0.9248 V | 1.0367 (ss_cold iload=0.001) V | dropout_detector extracted, other blocks schematic | met on the schematic |
-| dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 to 1 | 1 (tt iload=0.01 vdip=3.2) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.04588 to 0.2291 % | 0.4714 (ff_cold iload=0.01 vdip=3.35) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 155 C | 154.32 (ss_hot) C | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.7 C | 13.699 (tt) C | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | 0 (tt) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.03677 us | 0.036768 (tt) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.069 uA | 4.0686 (tt) uA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 155.4 to 155.4 C | 155.72 (ff_hot vdd=3.0) C | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 13.75 to 14.12 C | 13.749 (tt vdd=5.5) C | dropout_detector extracted, other blocks schematic | met on the schematic |
-| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 0.694 to 2.537 us | 2.8573 (ff_cold vref_end=0.9) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 7.353 us | 8.7164 (ss_cold) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.652 to 3.336 * | 1.6523 (tt iload=0.05 sample 22) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.171 to 42.54 * mV | 6.1709 (tt iload=0.001 sample 4) mV | dropout_detector extracted, other blocks schematic | met on the schematic |
-| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.8605 to 1.795 * % | 1.7952 (tt esr=0.01 vdd=4.4 sample 2) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 to 0 * | 0 (tt sample 1) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 104.5 to 122.6 * mA | 104.48 (tt sample 21) mA | dropout_detector extracted, other blocks schematic | met on the schematic |
-| ot_trip_mismatch: Over-temperature sensor: rising trip over mismatch, mean +- 3 sigma, VIN 3.0 and 5.5 V | at least 140, at most 170 C | 150 to 161.5 * C | 161.53 (tt vdd=5.5, 3sigma of 30 samples) C | dropout_detector extracted, other blocks schematic | met on the schematic |
-| loadstart: VOUT error from 3.3 V for a 0 to 50 mA step after a zero-load power-up | at most 3 % | 1.573 to 1.756 % | 2.5779 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector extracted, other blocks schematic | met on the schematic |
-| loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us | 0 (tt) us | dropout_detector extracted, other blocks schematic | met on the schematic |
-| refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 | 1 (tt) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| no_fault_mismatch: FAULT falling edges in regulation, over mismatch | at most 0 | 0 to 0 * | 0 (tt esr=0.01 vdd=4.4 sample 1) | dropout_detector extracted, other blocks schematic | met on the schematic |
-| detector_hysteresis: Detector alone: VH - VL at the sense current of 1, 10 and 50 mA of load | at least 5, at most 50 mV | 6.977 to 38.26 mV | 5.7316 (ff_cold isns=1e-06) mV | extracted | met |
+| dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 115.4 mV | 143.44 (ss_hot iload=0.05) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 115.4 mV | 143.44 (ss_hot iload=0.05) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic (stretch) |
+| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.702 to 2.915 | 1.5602 (ff_hot iload=0.05) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| vl_50ma: Falling VL at 50 mA | at most 600 mV | 188.9 mV | 226.35 (ss_hot iload=0.05) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.96 to 37.01 mV | 6.0473 (ff_cold iload=0.001) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.197 to 1.621 us | 1.9029 (ff_hot iload=0.01) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic (stretch) |
+| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.088 to 1.197 % | 1.5337 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.22 % | 94.345 (ff_hot) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.84 to 94.62 * % | 93.836 (tt sample 22) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 56.82 to 77.2 deg | 53.202 (ss_cold esr=0.01 iload=0.0001) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| quiescent: Zero-load quiescent current | at most 80 uA | 70.95 uA | 70.947 (tt) uA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| current_limit: Output current limit | at least 50 mA | 111 mA | 109.14 (ss_hot) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.187 to 2.93 % | 2.9394 (ff_hot iload=0.05 trise=1e-05) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 to 0 | 0 (tt iload=0.0 trise=1e-05) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 67.4 to 76.32 deg | 64.962 (ff_cold iload=0.0001) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 70.86 to 70.87 deg | 66.564 (ff_cold esr=0.1) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.1864 % | 0.2139 (ff_cold) % | model/ldo.va (Verilog-A model) against the transistors (dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic) | met on the schematic |
+| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 87.05 to 87.07 deg | 84.534 (ss_cold esr=0.01 iload=0.0) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| inrush: Peak input current at power-up | at most 150 mA | 116.1 to 126.7 mA | 137.2 (ss_cold iload=0.0 trise=1e-05) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.06725 to 117 mA | 125.19 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2423 to 0.8974 % | 1.7885 (ff_hot iload=0.0) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 to 0 | 0 (tt iload=0.0) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 0.9248 to 0.9248 V | 1.0367 (ss_cold iload=0.001) V | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 to 1 | 1 (tt iload=0.01 vdip=3.2) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.03613 to 0.2357 % | 0.46639 (ff_cold iload=0.01 vdip=3.35) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 154.3 C | 153.97 (ss_hot) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.6 C | 13.549 (ss_hot) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | 0 (tt) | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.1752 us | 0.19519 (ff_hot) us | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.069 uA | 4.0693 (tt) uA | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 154.3 to 154.3 C | 154.32 (tt vdd=3.0) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 13.23 to 13.6 C | 12.911 (ss_hot vdd=5.5) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 0.7286 to 2.358 us | 2.7168 (ff_cold vref_end=0.9) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 9.215 us | 10.175 (ss_cold) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.609 to 3.087 * | 1.6093 (tt iload=0.05 sample 22) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.226 to 39.56 * mV | 6.2256 (tt iload=0.001 sample 11) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.8512 to 1.763 * % | 1.7632 (tt esr=0.01 vdd=4.4 sample 22) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 to 0 * | 0 (tt sample 1) | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 100.8 to 125.8 * mA | 100.8 (tt sample 21) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| ot_trip_mismatch: Over-temperature sensor: rising trip over mismatch, mean +- 3 sigma, VIN 3.0 and 5.5 V | at least 140, at most 170 C | 146.7 to 161.4 * C | 146.71 (tt vdd=3.0, 3sigma of 30 samples) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
+| loadstart: VOUT error from 3.3 V for a 0 to 50 mA step after a zero-load power-up | at most 3 % | 1.606 to 1.797 % | 2.5926 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us | 0 (tt) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 | 1 (tt) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| no_fault_mismatch: FAULT falling edges in regulation, over mismatch | at most 0 | 0 to 0 * | 0 (tt esr=0.01 vdd=4.4 sample 1) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| detector_hysteresis: Detector alone: VH - VL at the sense current of 1, 10 and 50 mA of load | at least 5, at most 50 mV | 7.286 to 37.39 mV | 6.0548 (ff_cold isns=1e-06) mV | dropout_detector extracted | met |
+| replica_ratio: Pass stage alone: 1000 * ISNS over the pass current at 1, 10 and 50 mA of load | at least 0.97, at most 1.03 | 0.9979 to 0.9991 | 0.99691 (ff_cold iload=0.001) | pass_stage extracted | met |
+| ot_trip: Over-temperature sensor alone: rising trip temperature | at least 140, at most 170 C | 154.3 C | 153.97 (ss_hot) C | ot_sensor extracted | met |
 <!-- end of results table -->
 
 ## Model, threshold curve, error budget and datasheet
@@ -242,9 +249,9 @@ A planted wiring fault (tests/faults/replica_drain_on_isns.patch: the sense repl
 | folder | what |
 |---|---|
 | cells/ | the leaf blocks and the ldo wrappers, hand-written SPICE |
-| layout/ | the layout scripts of the dropout detector, the pass stage and the over-temperature sensor (Magic, the kit's device generators), their shared runner (kit.py), the pass stage's merged extraction (extract.py) and the picture writer |
+| layout/ | the layout scripts of the dropout detector, the pass stage and the over-temperature sensor (Magic, the kit's device generators), their shared runner (kit.py), the extraction with parallel fingers merged (extract.py), the GDS instance reader for the centroid test (instances.py) and the picture writer |
 | model/ | the Verilog-A model (ldo.va), the `model` bench's driver and its parameter extraction |
-| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector; otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); refsag (a sagging reference); loadstart (a load step after a zero-load power-up); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
+| benches/ | one ngspice deck per bench: dropout, flag, regulation, uv, loop, iq, ilimit, startup, recovery, sensehold, limitloop, detector, replica (the pass stage alone); otsense (the over-temperature sensor, temperature stepped by the deck); dip (one flag per event), lostref and lostbias (the fail-safe flag); refsag (a sagging reference); loadstart (a load step after a zero-load power-up); faulthold and reverse (application notes); budget (the error budget); harness.inc and board.inc (the board around the IP) |
 | measure/ | the benches' posts: refuse a run whose ngspice log shows an operating point from the transient fallback, read the raw files (spicelib), print `name = number` |
 | sizing/ | the sizing equations, with kit points from ngspice |
 | signoff/ | the sign-off configurations, the locked limits files, the pending list, the crossings configuration |

@@ -14,10 +14,10 @@ Its point is the FAULT flag, an open-drain output that is active low. FAULT fall
 regulator is still in regulation: when the headroom VIN - VOUT drops below a threshold VL that
 tracks the load current. VL grows with the load as the pass device's own drop does, so the
 warning comes ahead of dropout at light load as at 50 mA. FAULT falls too when VOUT drops below
-an undervoltage trip (94.2 to 94.34 % of 3.3 V over the corners, row uv_trip, run 1), as it does in
+an undervoltage trip (94.21 to 94.34 % of 3.3 V over the corners, row uv_trip, run 1), as it does in
 current limit or in a short. It falls as well when the die runs over its over-temperature trip,
 and it fails safe: it falls when the reference or the bias current is lost. It is released, with
-hysteresis, once the headroom is back and VOUT is within 3% of 3.3 V, and 10.84 to 11.23 us after VIN
+hysteresis, once the headroom is back and VOUT is within 3% of 3.3 V, and 12.07 to 12.12 us after VIN
 comes back from a dip into the flag's band (dip bench at tt, run 1), so one event gives one low
 interval. Firmware that sees FAULT high may trust its supply as far as the 10 rows in
 "What FAULT high stands for" below measure it (ff_cold, ff_hot, ss_cold, ss_hot, tt; 120 mismatch samples; run 1), and no further.
@@ -42,66 +42,70 @@ VOUT, and its FAULT logic is built from transistors, with no standard cells.
 ## Runs
 
 1. `signoff run signoff/mobilerailguard.toml`, 2026-12-25: the regulator's sign-off, verdict PASS.
-2. `signoff run signoff/dropout_detector.toml`, 2026-12-25: the drawn dropout detector's own sign-off, verdict PASS.
-3. `signoff sim signoff/mobilerailguard.toml faulthold --corner tt --at iload=0.05,0.001`, 2026-12-25: the faulthold application bench at the typical corner (schematic, dropout_detector from its extracted layout).
-4. `signoff sim signoff/mobilerailguard.toml reverse --corner tt`, 2026-12-25: the reverse application bench at the typical corner (schematic, dropout_detector from its extracted layout).
-5. `make threshold-curve`, 2026-12-25: the threshold curve (source: the model, model/ldo.va, at its defaults).
+2. `signoff run signoff/dropout_detector.toml`, 2026-12-25: the drawn dropout_detector's own sign-off, verdict PASS.
+3. `signoff run signoff/pass_stage.toml`, 2026-12-25: the drawn pass_stage's own sign-off, verdict PASS.
+4. `signoff run signoff/ot_sensor.toml`, 2026-12-25: the drawn ot_sensor's own sign-off, verdict PASS.
+5. `signoff sim signoff/mobilerailguard.toml faulthold --corner tt --at iload=0.05,0.001`, 2026-12-25: the faulthold application bench at the typical corner (schematic, dropout_detector, ot_sensor, pass_stage from their extracted layout).
+6. `signoff sim signoff/mobilerailguard.toml reverse --corner tt`, 2026-12-25: the reverse application bench at the typical corner (schematic, dropout_detector, ot_sensor, pass_stage from their extracted layout).
+7. `make threshold-curve`, 2026-12-25: the threshold curve (source: the model, model/ldo.va, at its defaults).
 
-`make datasheet` makes runs 3 and 4 itself before it writes the sheet. The faulthold bench also has a row in the sign-off (fault_hold, run 1); the reverse bench has none.
+`make datasheet` makes runs 5 and 6 itself before it writes the sheet. The faulthold bench also has a row in the sign-off (fault_hold, run 1); the reverse bench has none.
 
 ## Specification
 
-Every row of the sign-off, with its worst figure over the corners and the points of its bench. Source is the netlist that the figure was simulated on, as the run's values file records it; the Run column names the run above. Status is the sign-off tool's own word, which says "on the schematic" while any block of a run is simulated from its schematic.
+Every row of the sign-off, with its worst figure over the corners and the points of its bench. Source is the netlist that the figure was simulated on: the drawn blocks that the row's bench holds, from their extraction, and the other blocks from their schematics; the Run column names the run above. Status is the sign-off tool's own word, which says "on the schematic" while any block of a run is simulated from its schematic.
 
 | Row | Limit | Worst over corners and points | Where | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 135.92 mV | ss_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 135.92 mV | ss_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic (stretch) | [1] |
-| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.5834 | ff_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| vl_50ma: Falling VL at 50 mA | at most 600 mV | 230.99 mV | ss_hot iload=0.05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 5.2779 mV | ff_cold iload=0.001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.9819 us | ff_hot iload=0.01 | schematic, dropout_detector from its extracted layout | met on the schematic (stretch) | [1] |
-| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.4862 % | ff_hot esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| no_fault: FAULT falling edges in regulation | at most 0 | 0 | tt esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.337 % | ff_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.92 % | tt sample 4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 53.177 deg | ss_cold esr=0.01 iload=0.0001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| quiescent: Zero-load quiescent current | at most 80 uA | 66.527 uA | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| current_limit: Output current limit | at least 50 mA | 112.13 mA | ss_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.995 % | ss_hot iload=0.0 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 | tt iload=0.0 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 62.444 deg | ff_cold iload=0.0001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 65.484 deg | ff_cold esr=0.1 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.21997 % | ff_cold | the model (model/ldo.va) against the transistors | met on the schematic | [1] |
-| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 84.617 deg | ss_cold esr=0.01 iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| inrush: Peak input current at power-up | at most 150 mA | 142.04 mA | ss_cold iload=0.0 trise=1e-05 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 125.07 mA | ss_hot vdd=5.5 vhold=1.5 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7618 % | ff_hot iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 | tt iload=0.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 1.0367 V | ss_cold iload=0.001 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 | tt iload=0.01 vdip=3.2 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.4714 % | ff_cold iload=0.01 vdip=3.35 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 154.32 C | ss_hot | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.699 C | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.036768 us | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.0686 uA | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 155.72 C | ff_hot vdd=3.0 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 13.749 C | tt vdd=5.5 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 2.8573 us | ff_cold vref_end=0.9 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 8.7164 us | ss_cold | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.6523 | tt iload=0.05 sample 22 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.1709 mV | tt iload=0.001 sample 4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 1.7952 % | tt esr=0.01 vdd=4.4 sample 2 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 | tt sample 1 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 104.48 mA | tt sample 21 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| ot_trip_mismatch: Over-temperature sensor: rising trip over mismatch, mean +- 3 sigma, VIN 3.0 and 5.5 V | at least 140, at most 170 C | 161.53 C | tt vdd=5.5, 3sigma of 30 samples | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| loadstart: VOUT error from 3.3 V for a 0 to 50 mA step after a zero-load power-up | at most 3 % | 2.5779 % | ff_hot esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 | tt esr=0.01 vdd=4.4 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 | tt | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| no_fault_mismatch: FAULT falling edges in regulation, over mismatch | at most 0 | 0 | tt esr=0.01 vdd=4.4 sample 1 | schematic, dropout_detector from its extracted layout | met on the schematic | [1] |
-| detector_hysteresis: Detector alone: VH - VL at the sense current of 1, 10 and 50 mA of load | at least 5, at most 50 mV | 5.7316 mV | ff_cold isns=1e-06 | extracted layout | met | [2] |
+| dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 143.44 mV | ss_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 143.44 mV | ss_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic (stretch) | [1] |
+| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.5602 | ff_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| vl_50ma: Falling VL at 50 mA | at most 600 mV | 226.35 mV | ss_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 6.0473 mV | ff_cold iload=0.001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.9029 us | ff_hot iload=0.01 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic (stretch) | [1] |
+| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.5337 % | ff_hot esr=0.01 vdd=4.4 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| no_fault: FAULT falling edges in regulation | at most 0 | 0 | tt esr=0.01 vdd=4.4 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.345 % | ff_hot | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.836 % | tt sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 53.202 deg | ss_cold esr=0.01 iload=0.0001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| quiescent: Zero-load quiescent current | at most 80 uA | 70.947 uA | tt | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| current_limit: Output current limit | at least 50 mA | 109.14 mA | ss_hot | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.9394 % | ff_hot iload=0.05 trise=1e-05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 | tt iload=0.0 trise=1e-05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 64.962 deg | ff_cold iload=0.0001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 66.564 deg | ff_cold esr=0.1 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| model_vl: Model VL at 50 mA against the transistors | at most 10 % | 0.2139 % | ff_cold | the model (model/ldo.va) against the transistors | met on the schematic | [1] |
+| phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 84.534 deg | ss_cold esr=0.01 iload=0.0 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| inrush: Peak input current at power-up | at most 150 mA | 137.2 mA | ss_cold iload=0.0 trise=1e-05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 125.19 mA | ss_hot vdd=5.5 vhold=1.5 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7885 % | ff_hot iload=0.0 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 | tt iload=0.0 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 1.0367 V | ss_cold iload=0.001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 | tt iload=0.01 vdip=3.2 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.46639 % | ff_cold iload=0.01 vdip=3.35 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 153.97 C | ss_hot | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.549 C | ss_hot | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | tt | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| ot_fault_delay: FAULT falling after OT rises, 2 C above the trip | at most 10 us | 0.19519 us | ff_hot | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.0693 uA | tt | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 154.32 C | tt vdd=3.0 | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 12.911 C | ss_hot vdd=5.5 | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 2.7168 us | ff_cold vref_end=0.9 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 10.175 us | ss_cold | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.6093 | tt iload=0.05 sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.2256 mV | tt iload=0.001 sample 11 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 1.7632 % | tt esr=0.01 vdd=4.4 sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 | tt sample 1 | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 100.8 mA | tt sample 21 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| ot_trip_mismatch: Over-temperature sensor: rising trip over mismatch, mean +- 3 sigma, VIN 3.0 and 5.5 V | at least 140, at most 170 C | 146.71 C | tt vdd=3.0, 3sigma of 30 samples | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
+| loadstart: VOUT error from 3.3 V for a 0 to 50 mA step after a zero-load power-up | at most 3 % | 2.5926 % | ff_hot esr=0.01 vdd=4.4 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 | tt esr=0.01 vdd=4.4 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us | tt | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 | tt | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| no_fault_mismatch: FAULT falling edges in regulation, over mismatch | at most 0 | 0 | tt esr=0.01 vdd=4.4 sample 1 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| detector_hysteresis: Detector alone: VH - VL at the sense current of 1, 10 and 50 mA of load | at least 5, at most 50 mV | 6.0548 mV | ff_cold isns=1e-06 | extracted layout | met | [2] |
+| replica_ratio: Pass stage alone: 1000 * ISNS over the pass current at 1, 10 and 50 mA of load | at least 0.97, at most 1.03 | 0.99691 | ff_cold iload=0.001 | extracted layout | met | [3] |
+| ot_trip: Over-temperature sensor alone: rising trip temperature | at least 140, at most 170 C | 153.97 C | ss_hot | extracted layout | met | [4] |
 
 ## What FAULT high stands for
 
@@ -110,11 +114,11 @@ The rows of run 1 that see VOUT or FAULT where FAULT should say whether the rail
 | Row | Limit | Worst (where) | Corners and samples |
 |---|---|---|---|
 | no_fault: FAULT falling edges in regulation | at most 0 | 0 (tt esr=0.01 vdd=4.4) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
-| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.4862 % (ff_hot esr=0.01 vdd=4.4) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
+| regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.5337 % (ff_hot esr=0.01 vdd=4.4) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 (tt iload=0.0 trise=1e-05) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7618 % (ff_hot iload=0.0) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7885 % (ff_hot iload=0.0) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 (tt iload=0.0) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.4714 % (ff_cold iload=0.01 vdip=3.35) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.46639 % (ff_cold iload=0.01 vdip=3.35) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 (tt esr=0.01 vdd=4.4) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us (tt) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 (tt) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
@@ -122,90 +126,98 @@ The rows of run 1 that see VOUT or FAULT where FAULT should say whether the rail
 
 ## Typical curves
 
-### Threshold curve (run 5; source: the model, model/ldo.va, at its defaults)
+### Threshold curve (run 7; source: the model, model/ldo.va, at its defaults)
 
 ![threshold curve](threshold_curve.png)
 
 The curve is the behavioural model at its typical-corner defaults, over load and temperature. The model is checked against the transistors only at 50 mA, at each corner's own process and temperature (row model_vl, run 1); its other points, and the temperatures between the corners', are the model's alone.
 
-The curve's rows at 50 mA (run 5; source: the model, model/ldo.va, at its defaults):
+The curve's rows at 50 mA (run 7; source: the model, model/ldo.va, at its defaults):
 
 | temp (C) | load (mA) | VL (mV) | VH (mV) | dropout (mV) | status |
 |---|---|---|---|---|---|
-| -40 | 50 | 189.3 | 226.2 | 97.1 | ok |
-| 0 | 50 | 191.8 | 229.3 | 105.1 | ok |
-| 27 | 50 | 194 | 231.8 | 110.1 | ok |
-| 85 | 50 | 199.4 | 238.6 | 119.6 | ok |
-| 125 | 50 | 204.1 | 244 | 125.2 | ok |
+| -40 | 50 | 184.5 | 220.7 | 99.6 | ok |
+| 0 | 50 | 187.1 | 223.7 | 107.8 | ok |
+| 27 | 50 | 189.3 | 226.2 | 112.9 | ok |
+| 85 | 50 | 194.5 | 232.7 | 122.7 | ok |
+| 125 | 50 | 199.1 | 238.1 | 128.5 | ok |
 
-100 points in all; doc/threshold_curve.csv holds them. Above them in temperature the over-temperature trip takes over: in the model FAULT falls at 155 C and is released at 141.3 C whatever the headroom (its ot_trip and ot_hys defaults, model/ldo.va; the sensor itself: application note "Over-temperature").
+100 points in all; doc/threshold_curve.csv holds them. Above them in temperature the over-temperature trip takes over: in the model FAULT falls at 154.3 C and is released at 140.7 C whatever the headroom (its ot_trip and ot_hys defaults, model/ldo.va; the sensor itself: application note "Over-temperature").
 
-### Load step (run 1, regulation bench, tt; schematic, dropout_detector from its extracted layout)
+### Load step (run 1, regulation bench, tt; dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic)
 
 ![load step](ds_load_step.png)
 
-Load steps 1 to 50 mA at 1300 us (1 us edge), 50 to 1 mA at 1500 us (1 us edge). VOUT from 3.266 to 3.321 V over the run (error 1.03 % of 3.3 V); 3.31 V at 0 mA, 3.292 V at 50 mA.
+Load steps 1 to 50 mA at 1300 us (1 us edge), 50 to 1 mA at 1500 us (1 us edge). VOUT from 3.264 to 3.323 V over the run (error 1.09 % of 3.3 V); 3.311 V at 0 mA, 3.292 V at 50 mA.
 
-### Loop gain (run 1, loop bench, tt; schematic, dropout_detector from its extracted layout)
+### Loop gain (run 1, loop bench, tt; dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic)
 
 ![loop gain](ds_loop_gain.png)
 
-### Power-up (run 1, startup bench, tt; schematic, dropout_detector from its extracted layout)
+### Power-up (run 1, startup bench, tt; dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic)
 
 ![power-up](ds_power_up.png)
 
-VOUT enters the 3% band 86.52 us after VIN starts to rise and stays within 2.91 % from there; FAULT is released at 97.68 us; the peak input current is 132.2 mA.
+VOUT enters the 3% band 87.9 us after VIN starts to rise and stays within 2.19 % from there; FAULT is released at 98.41 us; the peak input current is 126.7 mA.
 
-### Dropout detector layout (`make layout-png`, from the layout of run 2; extracted and checked there)
+### dropout_detector layout (`make layout-png`, from the layout of run 2; extracted and checked there)
 
-![dropout detector layout](dropout_detector_layout.png)
+![dropout_detector layout](dropout_detector_layout.png)
+
+### pass_stage layout (`make layout-png`, from the layout of run 3; extracted and checked there)
+
+![pass_stage layout](pass_stage_layout.png)
+
+### ot_sensor layout (`make layout-png`, from the layout of run 4; extracted and checked there)
+
+![ot_sensor layout](ot_sensor_layout.png)
 
 ## Application notes
 
 ### Output capacitor
 
-Place the output capacitor of the pins table at VOUT, its ESR including the traces. The loops are signed off at both ends of the ESR's range; outside it their margins are not known. The loop bench breaks the feedback at the error amplifier's input at 0.1, 1, 5, 20, 50 mA of load (run 1, schematic, dropout_detector from its extracted layout), worst over the corners and loads:
+Place the output capacitor of the pins table at VOUT, its ESR including the traces. The loops are signed off at both ends of the ESR's range; outside it their margins are not known. The loop bench breaks the feedback at the error amplifier's input at 0.1, 1, 5, 20, 50 mA of load (run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic), worst over the corners and loads:
 
 | ESR | Loop phase margin, 0.1 to 50 mA (where) | Current-limit loop margin (where) | VOUT error, DC and load step (where) |
 |---|---|---|---|
-| 10 mohm | 53.2 deg (ss_cold esr=0.01 iload=0.0001) | 65.5 deg (ff_cold esr=0.01) | 1.49 % (ff_hot esr=0.01 vdd=4.4) |
-| 100 mohm | 53.5 deg (ss_cold esr=0.1 iload=0.0001) | 65.5 deg (ff_cold esr=0.1) | 1.44 % (ff_hot esr=0.1 vdd=4.4) |
+| 10 mohm | 53.2 deg (ss_cold esr=0.01 iload=0.0001) | 66.6 deg (ff_cold esr=0.01) | 1.53 % (ff_hot esr=0.01 vdd=4.4) |
+| 100 mohm | 53.5 deg (ss_cold esr=0.1 iload=0.0001) | 66.6 deg (ff_cold esr=0.1) | 1.48 % (ff_hot esr=0.1 vdd=4.4) |
 
 ### VIN below which FAULT can no longer be held low
 
-FAULT is driven from VIN, so it can hold its pin low only while VIN gives its open-drain device gate drive. The faulthold bench takes VIN from 5 V to 3 V at 1 V/ms, then to 0 V at 0.1 V/ms, with FAULT's pull-up on a rail of its own (run 3, tt, schematic, dropout_detector from its extracted layout):
+FAULT is driven from VIN, so it can hold its pin low only while VIN gives its open-drain device gate drive. The faulthold bench takes VIN from 5 V to 3 V at 1 V/ms, then to 0 V at 0.1 V/ms, with FAULT's pull-up on a rail of its own (run 5, tt, schematic, dropout_detector, ot_sensor, pass_stage from their extracted layout):
 
 | load at 3.3 V | FAULT falls below 0.4 V at VIN | FAULT held below 0.4 V down to VIN |
 |---|---|---|
-| 1 mA | 3.337 V | 0.9248 V |
-| 50 mA | 3.473 V | 0.9248 V |
+| 1 mA | 3.343 V | 0.9248 V |
+| 50 mA | 3.468 V | 0.9248 V |
 
 Over the corners (row fault_hold, run 1), FAULT is held down to VIN 1.037 V (ss_cold iload=0.001) at worst. Below that VIN, FAULT follows its pull-up: a system whose FAULT reader stays powered while VIN collapses must treat FAULT high with VIN under that level as a fault, or hold its own reset from a supervisor on the reader's rail.
 
 ### Current limit and short circuit
 
-The output current is limited to 112.6 mA at tt, VIN 5 V, VOUT held at 3 V; over the corners at least 112.1 mA (ss_hot) (row current_limit, run 1, schematic, dropout_detector from its extracted layout). At low VOUT a foldback lowers the limit: there the sense replica's drain can no longer follow VOUT, the pass device carries more than the replica reads, and without the foldback a short would draw more than the limit. The ilimit bench holds VOUT with a source (run 1, tt, schematic, dropout_detector from its extracted layout; output current, mA); where VIN is no higher than the held VOUT the pass device has no headroom and carries next to nothing:
+The output current is limited to 111 mA at tt, VIN 5 V, VOUT held at 3 V; over the corners at least 109.1 mA (ss_hot) (row current_limit, run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic). At low VOUT a foldback lowers the limit: there the sense replica's drain can no longer follow VOUT, the pass device carries more than the replica reads, and without the foldback a short would draw more than the limit. The ilimit bench holds VOUT with a source (run 1, tt, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic; output current, mA); where VIN is no higher than the held VOUT the pass device has no headroom and carries next to nothing:
 
 | VIN | VOUT 3 V | VOUT 1.5 V | VOUT 0 V |
 |---|---|---|---|
-| 3.0 V | -0.003649 | 114.7 | 96.68 |
-| 3.3 V | 112.2 | 114.5 | 95.17 |
-| 4.4 V | 111.8 | 114.8 | 92.52 |
-| 5.5 V | 113.7 | 116.8 | 99.04 |
+| 3.0 V | -0.003649 | 113.8 | 95.02 |
+| 3.3 V | 97.98 | 113.9 | 94.03 |
+| 4.4 V | 109.9 | 114.6 | 91.96 |
+| 5.5 V | 112.2 | 116.7 | 91.55 |
 
-The current drawn from VIN, which bounds the output current from above, is at most 125.1 mA (ss_hot vdd=5.5 vhold=1.5) over the corners (row current_max), and the current-limit loop keeps a phase margin of at least 65.48 deg (ff_cold esr=0.1) (row limit_margin). A short held for long heats the pass device by VIN times the current above; the IP flags that heat (FAULT falls at the over-temperature trip, below) but does not shut itself down: the system must remove the load or the supply.
+The current drawn from VIN, which bounds the output current from above, is at most 125.2 mA (ss_hot vdd=5.5 vhold=1.5) over the corners (row current_max), and the current-limit loop keeps a phase margin of at least 66.56 deg (ff_cold esr=0.1) (row limit_margin). A short held for long heats the pass device by VIN times the current above; the IP flags that heat (FAULT falls at the over-temperature trip, below) but does not shut itself down: the system must remove the load or the supply.
 
 ### Over-temperature
 
-An on-chip sensor (a self-biased PTAT core against VREF) pulls FAULT low when the die passes its rising trip, 155 C at tt (run 1, otsense bench, schematic, dropout_detector from its extracted layout), and lets it go again 13.7 C lower. Over the corners the trip lies between 154.3 C (ss_hot) and 155.4 C (ff_hot) (row ot_trip), the hysteresis is at least 13.7 C (tt) (row ot_hysteresis). At 125 C OT reads 0 (1 = set) (tt) at worst over the corners (ff_cold, ff_hot, ss_cold, ss_hot, tt; row ot_clear_125) and 0 (1 = set) (tt sample 1) at worst over tt; 30 mismatch samples (row ot_clear_125_mismatch); FAULT falls within 0.03677 us (tt) of OT (row ot_fault_delay). The sensor draws 4.069 uA (tt) (row ot_current). Its bench sets the die's temperature itself, so each corner's row is at that corner's process, supply and resistors.
+An on-chip sensor (a self-biased PTAT core against VREF) pulls FAULT low when the die passes its rising trip, 154.3 C at tt (run 1, otsense bench, ot_sensor from the extracted layout, 2 other blocks schematic), and lets it go again 13.6 C lower. Over the corners the trip lies between 154 C (ss_hot) and 154.3 C (tt) (row ot_trip), the hysteresis is at least 13.55 C (ss_hot) (row ot_hysteresis). At 125 C OT reads 0 (1 = set) (tt) at worst over the corners (ff_cold, ff_hot, ss_cold, ss_hot, tt; row ot_clear_125) and 0 (1 = set) (tt sample 1) at worst over tt; 30 mismatch samples (row ot_clear_125_mismatch); FAULT falls within 0.1952 us (ff_hot) of OT (row ot_fault_delay). The sensor draws 4.069 uA (tt) (row ot_current). Its bench sets the die's temperature itself, so each corner's row is at that corner's process, supply and resistors.
 
 ### A lost or sagging reference, a lost bias current
 
-FAULT fails safe. With VREF gone the regulator's output follows it down while the undervoltage comparator, which compares against the same reference, stays quiet; a check of VREF against a yardstick of its own (a branch of the over-temperature sensor's PTAT current through units of its resistor, plus an NMOS diode's VGS) pulls FAULT low, and so does the over-temperature sensor, whose PTAT voltage then stands above the missing reference. With IBIAS open the sensor, which runs from its own core, sees the bias current gone and pulls FAULT low. The lostref and lostbias benches (VIN 5 V, 10 mA resistive load) time FAULT from the loss's start to its last moment above 0.4 V (run 1, schematic, dropout_detector from its extracted layout): FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start, 2.857 us (ff_cold vref_end=0.9) at worst; FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start, 8.716 us (ss_cold) at worst. The refsag bench lets VREF sag (VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms; run 1, ff_cold, ff_hot, ss_cold, ss_hot, tt, schematic, dropout_detector from its extracted layout): FAULT falls with VREF at 1.133 to 1.155 V (ff_cold; ss_cold) and VOUT at 3.111 to 3.174 V (ff_cold; ss_cold), and row refsag reads 0 us (tt) at worst. A reference that sags by less than the check needs is not caught: VOUT follows it down with UV and FAULT quiet. The IP has no second precise reference.
+FAULT fails safe. With VREF gone the regulator's output follows it down while the undervoltage comparator, which compares against the same reference, stays quiet; a check of VREF against a yardstick of its own (a branch of the over-temperature sensor's PTAT current through units of its resistor, plus an NMOS diode's VGS) pulls FAULT low, and so does the over-temperature sensor, whose PTAT voltage then stands above the missing reference. With IBIAS open the sensor, which runs from its own core, sees the bias current gone and pulls FAULT low. The lostref and lostbias benches (VIN 5 V, 10 mA resistive load) time FAULT from the loss's start to its last moment above 0.4 V (run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic): FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start, 2.717 us (ff_cold vref_end=0.9) at worst; FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start, 10.17 us (ss_cold) at worst. The refsag bench lets VREF sag (VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms; run 1, ff_cold, ff_hot, ss_cold, ss_hot, tt, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic): FAULT falls with VREF at 1.133 to 1.155 V (ff_cold; ss_cold) and VOUT at 3.113 to 3.173 V (ff_cold; ss_cold), and row refsag reads 0 us (tt) at worst. A reference that sags by less than the check needs is not caught: VOUT follows it down with UV and FAULT quiet. The IP has no second precise reference.
 
 ### One flag per event
 
-FAULT is released 10.84 to 11.23 us (tt_iload_0.01_vdip_3.35; tt_iload_0.01_vdip_3.2) after VIN comes back from a dip (dip bench at tt, run 1, schematic, dropout_detector from its extracted layout), longer than the loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's band gives one low interval, not two. The dip bench drops VIN from 5 V to 3.2 and 3.35 V for 200 us at 10 and 50 mA (run 1): at most 1 interval (tt iload=0.01 vdip=3.2) (row dip_intervals), and VOUT within 0.4714 % (ff_cold iload=0.01 vdip=3.35) of 3.3 V after the release (row dip_recovery).
+FAULT is released 12.07 to 12.12 us (tt_iload_0.01_vdip_3.35; tt_iload_0.05_vdip_3.2) after VIN comes back from a dip (dip bench at tt, run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic), longer than the loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's band gives one low interval, not two. The dip bench drops VIN from 5 V to 3.2 and 3.35 V for 200 us at 10 and 50 mA (run 1): at most 1 interval (tt iload=0.01 vdip=3.2) (row dip_intervals), and VOUT within 0.4664 % (ff_cold iload=0.01 vdip=3.35) of 3.3 V after the release (row dip_recovery).
 
 ### The behavioural model
 
@@ -213,11 +225,11 @@ model/ldo.va models the flag's static thresholds: VL, VH and the dropout against
 
 ### Reverse current from VOUT to VIN
 
-The pass device is a PMOS whose body sits at VIN. When VOUT is above VIN its drain junction to the body is forward biased, and its channel conducts backwards as well: with VIN open, VIN sits 12.6 mV under VOUT, far less than a junction's forward drop. The reverse bench holds VOUT at 3.3 V (run 4, tt, schematic, dropout_detector from its extracted layout):
+The pass device is a PMOS whose body sits at VIN. When VOUT is above VIN its drain junction to the body is forward biased, and its channel conducts backwards as well: with VIN open, VIN sits 10.5 mV under VOUT, far less than a junction's forward drop. The reverse bench holds VOUT at 3.3 V (run 6, tt, schematic, dropout_detector, ot_sensor, pass_stage from their extracted layout):
 
 | VIN | current drawn from VOUT | VIN's level |
 |---|---|---|
-| open (1e+12 ohm to 0 V), with 1 uF and 10 kohm on it | 0.3955 mA | 3.287 V |
-| 0 V through 1 ohm | 2.065 A | 2.065 V |
+| open (1e+12 ohm to 0 V), with 1 uF and 10 kohm on it | 0.399 mA | 3.29 V |
+| 0 V through 1 ohm | 2.049 A | 2.049 V |
 
 With VIN open, VOUT powers VIN's own load and the IP; with VIN pulled to 0 V the reverse current is set only by the path's resistance, 18 times the current limit at tt, with nothing in the IP to stop it. Where VOUT can sit above VIN (a second supply or a backup cell on the 3.3 V rail, a large capacitor on VOUT when VIN is shorted), add a series Schottky diode in VIN or a reverse-blocking switch (back-to-back PMOS with a comparator), and count its drop into the headroom at the lowest VIN.

@@ -1774,3 +1774,10 @@ The first `make signoff` with the pass stage, the repaired detector and the sens
   uA from the same run's ilimit and iq. ptc1 and ptc2 are still from the 6 um schematic (`python3
   -m model.bench --pass-tc` needs the sign-off's environment and was not rerun).
   doc/threshold_curve.* are rewritten (`make threshold-curve`).
+- **Sign-off**: `.ci/run` in a fresh clone at 756bd36, empty HOME, 8 cores: all four
+  configurations SIGNOFF PASS (the regulator's 44 of 44 rows and 3 of 3 faults; the detector's,
+  the pass stage's and the sensor's DRC, LVS, extraction, row and planted fault), 16 min 11 s,
+  CPU user 97.28 + sys 2.48 = 99.8 core-minutes. The regulator's benches 90.2 bench-minutes
+  (otsense 28.0, flag 22.1, regulation 14.4, loop 5.7, uv 5.1, model 3.4), the detector's own 6.0,
+  the sensor's 1.1, the pass stage's 0.2. The faults: replica_drain_on_isns model_vl 21.5 to
+  33.7% at the five corners.
