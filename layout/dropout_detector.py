@@ -30,7 +30,9 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import NFET, PFET, RES, UM, bound, fingers, mos, protos, workdir, write_cell, Device  # noqa: E402
+from kit import (NFET, PFET, RES, UM, Device, bound, devices_tcl, fingers, mos,  # noqa: E402
+                 paint_tcl, place_row, ports_tcl, protos, square, trunk_rect, workdir,
+                 write_cell)
 
 # COUNTS: the placement follows from this table.
 N_MN1 = 10      # sense mirror MN1, unit fingers (w=2 l=2), and its cascode MNC1
@@ -212,18 +214,10 @@ def floorplan():
     return rows, tracks
 
 
-def tcl_box(r):
-    return f"box {r[0]} {r[1]} {r[2]} {r[3]}"
-
-
 def place(rows, geo):
     """Each row's devices left to right from x = 0, GAP apart."""
     for row in rows:
-        x = 0
-        for d in row:
-            o = geo[d.kind]["outline"]
-            d.x = x - o[0]
-            x = d.x + o[2] + GAP
+        place_row(row, geo, GAP)
 
 
 def pins_of(rows, geo):
@@ -231,9 +225,6 @@ def pins_of(rows, geo):
     device): a via1 at (x, y) whose metal2 stub goes up (or, for the string's lower ends, down)
     to channel ch. Channel 0 lies under the string, channel r+1 over row r."""
     pins = []
-
-    def square(x, y, h):
-        return (x - h, y - h, x + h, y + h)
 
     for r, row in enumerate(rows):
         for d in row:
@@ -355,14 +346,7 @@ def draw(out: Path, check: bool) -> None:
         return ch_base[ch] + slot[(ch, net)] * PITCH
 
     # 2. the Tcl
-    t = ["snap internal", f"load {CELL}", "drc off"]
-    for row in rows:
-        for d in row:
-            gen, params = KINDS[d.kind]
-            f = geo[d.kind]["fixed"]
-            t += [f"box {d.x + f[0]} {d.y + f[1]} {d.x + f[0]} {d.y + f[1]}",
-                  f"magic::gencell {gen} {d.name} {params}"]
-    t += [f"load {CELL}"]
+    t = devices_tcl(CELL, [d for row in rows for d in row], KINDS, geo)
     paint = defaultdict(list)
     for ch, net, d, x, y0, up, m1 in pins:
         for r in m1:
@@ -389,16 +373,11 @@ def draw(out: Path, check: bool) -> None:
     labels = []
     for net, xt in trunk_x.items():
         ys = [track_y(ch, n) for (ch, n) in spans if n == net]
-        lo, hi = min(ys) - TRACK, max(ys) + TRACK
-        if hi - lo < 400:
-            hi = lo + 400
-        paint["metal2"].append((xt - STUB, lo, xt + STUB, hi))
-        labels.append((net, (xt - STUB, lo, xt + STUB, hi)))
-    for layer in ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"):
-        for r in paint[layer]:
-            t += [tcl_box(r), f"paint {layer}"]
-    for k, (net, r) in enumerate(labels, 1):
-        t += [tcl_box(r), f"label {net} c metal2", f"port make {k}"]
+        rect = trunk_rect(xt, ys, STUB, TRACK)
+        paint["metal2"].append(rect)
+        labels.append((net, rect))
+    t += paint_tcl(paint, ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"))
+    t += ports_tcl([(net, "metal2", r) for net, r in labels])
     want = [d.name for row in rows for d in row]
     write_cell(out, CELL, t, want, check)
     width = (max(d.x + geo[d.kind]["outline"][2] for row in rows for d in row)

@@ -158,3 +158,51 @@ def mos(name, kind, nets, gate, body):
 def fingers(nf, outer, inner):
     """Strip nets of an nf-finger device whose outer strips are on net outer."""
     return [outer if i % 2 == 0 else inner for i in range(nf + 1)]
+
+
+def tcl_box(r):
+    return f"box {r[0]} {r[1]} {r[2]} {r[3]}"
+
+
+def square(x, y, h):
+    """A square of half size h about (x, y)."""
+    return (x - h, y - h, x + h, y + h)
+
+
+def place_row(row, geo, gap, x=0):
+    """The row's devices left to right from x, gap apart between outlines; returns the right
+    edge of the last outline."""
+    for d in row:
+        o = geo[d.kind]["outline"]
+        d.x = x - o[0]
+        x = d.x + o[2] + gap
+    return x - gap
+
+
+def devices_tcl(cell, devices, kinds, geo):
+    """The Tcl that opens cell and places each device's generator cell at (d.x, d.y)."""
+    t = ["snap internal", f"load {cell}", "drc off"]
+    for d in devices:
+        gen, params = kinds[d.kind]
+        f = geo[d.kind]["fixed"]
+        t += [f"box {d.x + f[0]} {d.y + f[1]} {d.x + f[0]} {d.y + f[1]}",
+              f"magic::gencell {gen} {d.name} {params}"]
+    return t + [f"load {cell}"]
+
+
+def paint_tcl(paint, layers):
+    """The Tcl that paints each layer's rectangles, in the order of layers."""
+    return [line for layer in layers for r in paint[layer] for line in (tcl_box(r), f"paint {layer}")]
+
+
+def ports_tcl(labels):
+    """The Tcl that labels each (net, layer, rectangle) and makes it a port, numbered in order."""
+    return [line for k, (net, layer, r) in enumerate(labels, 1)
+            for line in (tcl_box(r), f"label {net} c {layer}", f"port make {k}")]
+
+
+def trunk_rect(x, ys, half, end, least=400):
+    """A vertical trunk of half width half at x, reaching end beyond the outermost of the track
+    centres ys, and at least least long."""
+    lo, hi = min(ys) - end, max(ys) + end
+    return (x - half, lo, x + half, max(hi, lo + least))

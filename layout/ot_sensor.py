@@ -34,7 +34,8 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import NFET, PFET, UM, Device, bound, fingers, mos, protos, workdir, write_cell  # noqa: E402
+from kit import (NFET, PFET, UM, Device, bound, devices_tcl, fingers, mos, paint_tcl,  # noqa: E402
+                 ports_tcl, protos, square, trunk_rect, workdir, write_cell)
 
 # COUNTS: the placement follows from these.
 N_MB = 8        # MB's units (w=10 l=4 nf=4 each, MA's own size): K = 8
@@ -233,14 +234,6 @@ def oriented(g, up):
     return out
 
 
-def tcl_box(r):
-    return f"box {r[0]} {r[1]} {r[2]} {r[3]}"
-
-
-def square(x, y, h):
-    return (x - h, y - h, x + h, y + h)
-
-
 def lane_of(ch, net):
     hits = [i for i, lane in enumerate(LANES.get(ch, []))
             if any(fnmatch.fnmatchcase(net, p) for p in lane.split())]
@@ -398,14 +391,7 @@ def draw(out: Path, check: bool, nets: bool = False) -> None:
                              f"{a[0] / UM:.2f} and {b[0] / UM:.2f} um meet")
 
     # the Tcl
-    t = ["snap internal", f"load {CELL}", "drc off"]
-    for devs, _c, _u in rows:
-        for d in devs:
-            gen, params = kinds[d.kind]
-            f = geo[d.kind]["fixed"]
-            t += [f"box {d.x + f[0]} {d.y + f[1]} {d.x + f[0]} {d.y + f[1]}",
-                  f"magic::gencell {gen} {d.name} {params}"]
-    t += [f"load {CELL}"]
+    t = devices_tcl(CELL, [d for devs, _c, _u in rows for d in devs], kinds, geo)
     paint = defaultdict(list)
     vias2 = []
     for ch, net, d, x, y0, up, m1 in pins:
@@ -434,18 +420,12 @@ def draw(out: Path, check: bool, nets: bool = False) -> None:
     labels = []
     for net, xt in trunk_x.items():
         ys = [lane_y(ch, n) for (ch, n) in spans if n == net]
-        lo, hi = min(ys) - TRACK, max(ys) + TRACK
-        if hi - lo < 400:
-            hi = lo + 400
-        paint["metal2"].append((xt - STUB, lo, xt + STUB, hi))
+        rect = trunk_rect(xt, ys, STUB, TRACK)
+        paint["metal2"].append(rect)
         if net in PORTS:
-            labels.append((net, (xt - STUB, lo, xt + STUB, hi)))
-    for layer in ("metal1", "metal2", "metal3", "via1", "via2"):
-        for r in paint[layer]:
-            t += [tcl_box(r), f"paint {layer}"]
-    for k, net in enumerate(PORTS, 1):
-        r = dict(labels)[net]
-        t += [tcl_box(r), f"label {net} c metal2", f"port make {k}"]
+            labels.append((net, rect))
+    t += paint_tcl(paint, ("metal1", "metal2", "metal3", "via1", "via2"))
+    t += ports_tcl([(net, "metal2", dict(labels)[net]) for net in PORTS])
     want = [d.name for devs, _c, _u in rows for d in devs]
     write_cell(out, CELL, t, want, check)
     width = (max(d.x + geo[d.kind]["outline"][2] for devs, _c, _u in rows for d in devs)

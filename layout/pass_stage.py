@@ -30,7 +30,8 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kit import NFET, PFET, UM, bound, fingers, mos, protos, workdir, write_cell  # noqa: E402
+from kit import (NFET, PFET, UM, bound, devices_tcl, fingers, mos, paint_tcl,  # noqa: E402
+                 place_row, ports_tcl, protos, square, tcl_box, workdir, write_cell)
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL = "pass_stage"
@@ -139,10 +140,6 @@ def side_row():
             mos("NCD", "ncd", fingers(5, "GND", "K"), "K", "GND")]
 
 
-def square(x, y, h):
-    return (x - h, y - h, x + h, y + h)
-
-
 def strap_resistance(geo_rows, height_um, corner):
     """The metal resistance (ohm) of VIN and of VOUT from its bar to the fingers, with the load
     current spread evenly over the fingers. Each piece is a line fed from its ends and tapped
@@ -198,21 +195,13 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
     pitch = geo["pass"]["strips"][1][0] - geo["pass"]["strips"][0][0]
 
     # 1. x: rows left to right, each row centred on the widest
-    def place_row(row, gap):
-        x = 0
-        for d in row:
-            o = geo[d.kind]["outline"]
-            d.x = x - o[0]
-            x = d.x + o[2] + gap
-        return x - gap
-
-    widths = [place_row(row, GAP) for row in array]
+    widths = [place_row(row, geo, GAP) for row in array]
     width = max(widths)
     for row, w in zip(array, widths):
         shift = (width - w) // 2
         for d in row:
             d.x += shift
-    side_w = place_row(side, WELL_GAP)
+    side_w = place_row(side, geo, WELL_GAP)
     for d in side:
         d.x += (width - side_w) // 2
 
@@ -420,24 +409,13 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
     if report_straps:
         return r_nom
 
-    t = ["snap internal", f"load {CELL}", "drc off"]
-    for d in [d for row in array for d in row] + side:
-        gen, params = KINDS[d.kind]
-        f = geo[d.kind]["fixed"]
-        t += [f"box {d.x + f[0]} {d.y + f[1]} {d.x + f[0]} {d.y + f[1]}",
-              f"magic::gencell {gen} {d.name} {params}"]
-    t += [f"load {CELL}"]
-    for layer in ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"):
-        for rect in paint[layer]:
-            t += [f"box {rect[0]} {rect[1]} {rect[2]} {rect[3]}", f"paint {layer}"]
+    t = devices_tcl(CELL, [d for row in array for d in row] + side, KINDS, geo)
+    t += paint_tcl(paint, ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"))
     by_port = {n: (layer, rect) for n, layer, rect in labels}
-    for k, net in enumerate(PORTS, 1):
-        layer, rect = by_port[net]
-        t += [f"box {rect[0]} {rect[1]} {rect[2]} {rect[3]}", f"label {net} c {layer}",
-              f"port make {k}"]
+    t += ports_tcl([(net, *by_port[net]) for net in PORTS])
     # the clamp replica's drain, named (no port) so that the extraction keeps the schematic's name
     layer, rect = by_port["DC"]
-    t += [f"box {rect[0]} {rect[1]} {rect[2]} {rect[3]}", f"label DC c {layer}"]
+    t += [tcl_box(rect), f"label DC c {layer}"]
     want = [d.name for row in array for d in row] + [d.name for d in side]
     write_cell(out, CELL, t, want, check)
     print(f"{CELL}: {len(want)} device cells, finger pitch {pitch / UM:.2f} um, "
