@@ -70,6 +70,7 @@ class Config:
     benches: list[str]
     rows: list[Row]
     files: list[str] = field(default_factory=list)
+    drawn: list[str] = field(default_factory=list)
 
 
 def points(at: dict) -> list[dict[str, float]]:
@@ -101,10 +102,11 @@ def load_config(path: Path, root: Path = ROOT) -> Config:
         seen.add(nxt)
         data = read(nxt)
         chain.append((nxt, data))
-    benches, rows = [], []
+    benches, rows, drawn = [], [], []
     # The innermost file (the locked limits) first, so its rows lead the table.
     for p, d in reversed(chain):
         benches += [b["name"] for b in d.get("bench", [])]
+        drawn += [c["name"] for c in d.get("cell", []) if c.get("layout")]
         locked = p.name.endswith(".limits.toml")
         for r in d.get("spec", []):
             if r.get("samples"):
@@ -113,7 +115,7 @@ def load_config(path: Path, root: Path = ROOT) -> Config:
                             locked, bool(r.get("stretch")), list(r.get("corners", [])),
                             points(r.get("at", {}))))
     return Config(crossings, benches, rows, [str(p.relative_to(root)) if p.is_relative_to(root)
-                                            else str(p) for p, _ in chain])
+                                            else str(p) for p, _ in chain], drawn)
 
 
 def parse_where(where: str, source) -> tuple[str, dict[str, float]]:
@@ -234,8 +236,8 @@ def table(cfg: Config, runs: dict[str, Path], logs: dict[str, Path], header: lis
               "marked * is read from its run's line in the log (5 digits): signoff leaves a row out of "
               "its values file when another run of that row gave no value.",
               f"Netlists, as signoff's values file names them: {', '.join(netlists) or 'none'}. A block "
-              "with a layout key (the dropout detector) is simulated from its extraction; signoff names "
-              "a run 'schematic' while any of its blocks is one.", ""]
+              f"with a layout key ({', '.join(cfg.drawn) or 'none'}) is simulated from its extraction; "
+              "signoff names a run 'schematic' while any of its blocks is one.", ""]
     lines += ["| row | bench | at | limit | " + " | ".join(names) + " |",
               "|---|---|---|---|" + "---|" * len(names)]
     problems, errors, absent = [], 0, []
