@@ -7,7 +7,7 @@
 .param t3={t2 + (3.9 - 3.0)/100}
 * the pass stage's metal from its VIN and from its VOUT pin to its fingers, at the kit's high sheet
 * resistance (layout/pass_stage.py --straps prints them); metal3/metal4's temperature coefficient
-.param rvin=0.0439 rvout=0.0475 tcstrap=3.424e-3
+.param rvin=0.0463 rvout=0.0502 tcstrap=3.424e-3
 
 * SOURCES
 * VIN held at {vdd}, then 1 V/ms to 3.9 V and 0.1 V/ms to 3.0 V, so that the output capacitor

@@ -13,14 +13,16 @@ MP, MR, MRC and MZ falls in one model bin and shifts alike at the corners). The 
 hold the replicas: each of MR and MRC is two fingers, one in each middle row, at positions that are
 point-symmetric about the array's centre, and MZ is two halves placed the same way, so all four
 devices share the array's centroid. Each row ends in a dummy cell (gate, source and drain on VIN).
-The cascodes MC and MCC and the clamp's diode NCD sit in a row under the array.
+The cascodes MC and MCC lie in a band between the two middle rows, at the centre, between the
+replica fingers; each replica's drain strip runs straight to its lane in the band. The clamp's
+diode NCD, an NMOS, sits under the array, out of its n-wells.
 
 Straps. Every source strip rises on metal2 to its row's VIN strap (metal3) above the row; every
-drain strip falls to its row's VOUT strap (metal3) below it; a replica's drain strip passes under
-the VOUT strap to its own line (DR, DC, X). The straps join metal4 combs: VIN's fingers hang from a
-bar above the array, VOUT's rise from a bar below it, interleaved. Gates join a GATE line (metal3)
-over each row. Every other net reaches a metal2 trunk in the left margin; the ports are labelled
-on the bars (VIN, VOUT) and on the trunks.
+drain strip falls to its row's VOUT strap (metal3) below it; MZ's drain strips pass under the VOUT
+strap to their own line (X), and MR's and MRC's run to their lanes in the band. The straps join
+metal4 combs: VIN's fingers hang from a bar above the array, VOUT's rise from a bar below it,
+interleaved. Gates join a GATE line (metal3) over each row. Every other net reaches a metal2
+trunk in the left margin; the ports are labelled on the bars (VIN, VOUT) and on the trunks.
 """
 from __future__ import annotations
 
@@ -133,26 +135,50 @@ def rows():
     return out
 
 
-def side_row():
-    """Under the array: the cascodes (own n-wells, on their sources) and the clamp's diode."""
+def band_row():
+    """Between the two middle rows, centred between the replicas' fingers: the cascodes, each in
+    an n-well of its own on its source."""
     return [mos("MC", "casc", fingers(8, "DR", "ISNS"), "Y", "DR"),
-            mos("MCC", "casc", fingers(8, "DC", "K"), "Y", "DC"),
-            mos("NCD", "ncd", fingers(5, "GND", "K"), "K", "GND")]
+            mos("MCC", "casc", fingers(8, "DC", "K"), "Y", "DC")]
 
 
-def strap_resistance(geo_rows, height_um, corner):
+def side_row():
+    """Under the array: the clamp's diode (an NMOS, kept out of the PMOS array's n-wells)."""
+    return [mos("NCD", "ncd", fingers(5, "GND", "K"), "K", "GND")]
+
+
+BAND_NETS = ("DR", "DC")    # the replicas' drains: straight to the band's lanes, not to a row's lines
+
+
+def comb_drop(taps_um):
+    """A comb finger fed from its bar and tapped by the rows' straps at taps_um (um from the bar),
+    each tap taking an equal share of the current: the mean drop over the taps per ampere and per
+    ohm/um of the finger's metal (um). Evenly spaced taps from the bar give about a third of the
+    finger's length; the cascodes' band, a stretch with no tap, counts in full for the rows beyond it."""
+    d = sorted(taps_um)
+    n = len(d)
+    drop, at, prev = 0.0, 0.0, 0.0
+    for k, x in enumerate(d):
+        at += (x - prev) * (n - k) / n       # the segment before tap k carries the n - k taps beyond
+        drop += at
+        prev = x
+    return drop / n
+
+
+def strap_resistance(geo_rows, taps_um, corner):
     """The metal resistance (ohm) of VIN and of VOUT from its bar to the fingers, with the load
-    current spread evenly over the fingers. Each piece is a line fed from its ends and tapped
-    evenly along it, whose resistance to its taps is a third of its end-to-end value; parallel
-    pieces divide it. Returns {piece: ohm} for one net (VIN and VOUT are drawn alike)."""
+    current spread evenly over the fingers: the mean drop over the fingers per ampere. A comb
+    finger is counted tap by tap (comb_drop); each other piece is a line fed from its ends and
+    tapped evenly along it, whose resistance to its taps is a third of its end-to-end value;
+    parallel pieces divide it. Returns {piece: ohm} for one net."""
     n_rows, n_fingers_row, comb = geo_rows
     rsq, rvia = RSQ[corner], R_VIA[corner]
     r = {}
     # bar: the port is the whole bar (the level above joins it along its length); a finger of the
     # comb takes its share from the bar's width directly above it: no length along the bar
     r["bar"] = 0.0
-    # comb fingers: length of the array, tapped by every row's strap
-    r["comb"] = rsq["metal4"] * height_um / (W_COMB / UM) / 3 / comb
+    # comb fingers: from the bar, tapped by every row's strap
+    r["comb"] = rsq["metal4"] / (W_COMB / UM) * comb_drop(taps_um) / comb
     # straps: each strap piece between two comb fingers of its net is fed from both ends
     seg = COMB_PITCH / UM
     pieces = n_rows * comb
@@ -189,6 +215,7 @@ def current_density(n_rows, n_fingers_row, comb):
 
 def draw(out: Path, check: bool, report_straps: bool) -> None:
     array = rows()
+    band = band_row()
     side = side_row()
     work = workdir(out, CELL)
     geo = protos(work, KINDS)
@@ -204,6 +231,16 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
     side_w = place_row(side, geo, WELL_GAP)
     for d in side:
         d.x += (width - side_w) // 2
+    band_w = place_row(band, geo, WELL_GAP)
+    for d in band:
+        d.x += (width - band_w) // 2
+    lo_mid = ROWS // 2 - 1       # the lower middle row; the band lies above it
+    reps = [d for r in (lo_mid, lo_mid + 1) for d in array[r] if d.kind == "rep"]
+    b0 = min(d.x + geo[d.kind]["outline"][0] for d in band)
+    b1 = max(d.x + geo[d.kind]["outline"][2] for d in band)
+    if any(b0 - WELL_GAP < d.x + geo[d.kind]["outline"][2] and d.x + geo[d.kind]["outline"][0]
+           < b1 + WELL_GAP for d in reps):
+        sys.exit("the cascodes' band overlaps a replica finger's strips in x")
 
     # 2. y: bottom to top. Below each array row: its VOUT strap and its replica lines; above it:
     # its GATE line, then its VIN strap.
@@ -213,12 +250,12 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
         nets = []
         for d in row:
             for n in d.strips:
-                if n not in ("VIN", "VOUT") and n not in nets:
+                if n not in ("VIN", "VOUT") + BAND_NETS and n not in nets:
                     nets.append(n)
         lines_of.append(nets)
     y = 0
     side_ch = []        # the side channel's lanes (y), under the side row
-    side_nets = ["GND", "K", "DC", "Y", "ISNS", "DR"]
+    side_nets = ["GND", "K"]
     for k, n in enumerate(side_nets):
         side_ch.append((n, y + UM + k * LINE_PITCH))
     y = side_ch[-1][1] + 2 * UM
@@ -229,6 +266,8 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
     vout_bar = (y, y + W_BAR)
     y += W_BAR + UM
     straps = {}          # (row, net) -> y centre of its strap or line
+    band_ch = []         # the band's lanes (y), under the cascodes
+    band_nets = ["DC", "DR", "K", "Y", "ISNS"]   # the replicas' drains lowest: row 4's rise to them
     for r, row in enumerate(array):
         straps[(r, "VOUT")] = y + W_STRAP // 2
         y += W_STRAP + UM
@@ -244,10 +283,21 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
         y += 2 * LINE + UM
         straps[(r, "VIN")] = y + W_STRAP // 2
         y += W_STRAP + UM
+        if r == lo_mid:
+            # the band: its lanes (metal3), then the cascodes, each terminal down to its lane
+            y += WELL_GAP // 2
+            for k, n in enumerate(band_nets):
+                band_ch.append((n, y + k * LINE_PITCH))
+            y = band_ch[-1][1] + 2 * UM
+            band_h = max(geo[d.kind]["outline"][3] - geo[d.kind]["outline"][1] for d in band)
+            for d in band:
+                d.y = y - geo[d.kind]["outline"][1]
+            y += band_h + WELL_GAP
     vin_bar = (y, y + W_BAR)
     height = y + W_BAR
 
     # 3. paint
+    band_lane = dict(band_ch)
     paint = defaultdict(list)
     spans = defaultdict(lambda: [10 ** 9, -10 ** 9])    # (row, net) -> x extent of its strap/line
 
@@ -287,17 +337,20 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
                 lo, hi = oy + s[1], oy + s[3]
                 paint["metal1"].append((xc - STRIP, lo, xc + STRIP, hi))
                 paint["via1"].append((xc - STRIP, lo + 6, xc + STRIP, hi - 6))
-                ys = straps[(r, net)]
+                ys = band_lane[net] if net in BAND_NETS else straps[(r, net)]
                 if net == "VIN":
                     paint["metal2"].append((xc - STRIP, lo, xc + STRIP, ys + V2))
                     # the ring's top side (metal1) joins the source strip
                     via1(xc, oy + top_ring_y)
                     if d.gate == "VIN" and 0 < i < len(strips) - 1:
                         paint["via1"].append(square(xc, yb, V1))   # the dummy's gate on VIN
+                elif ys > hi:
+                    # a lower middle row's replica drain, up to the band over it
+                    paint["metal2"].append((xc - STRIP, lo, xc + STRIP, ys + V2))
                 else:
                     paint["metal2"].append((xc - STRIP, ys - V2, xc + STRIP, hi))
                 via2(xc, ys)
-                reach((r, net), xc)
+                reach(("band", net) if net in BAND_NETS else (r, net), xc)
             if d.gate != "VIN":
                 # the gate bar out past the cell's left side, up on metal2 to the GATE line
                 xg = ox + g["outline"][0] - 80
@@ -310,48 +363,49 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
                 via2(xg, yl)
                 reach((r, "GATE"), xg)
 
-    # the side row: every terminal down on metal2 to its lane of the side channel
+    # the side row and the band: every terminal down on metal2 to its lane under the row
     lane = dict(side_ch)
-    for d in side:
-        g = geo[d.kind]
-        ox, oy = d.x, d.y
-        for net, s in zip(d.strips, g["strips"]):
-            xc = ox + (s[0] + s[2]) // 2
-            lo, hi = oy + s[1], oy + s[3]
-            paint["metal1"].append((xc - STRIP, lo, xc + STRIP, hi))
-            paint["via1"].append((xc - STRIP, lo + 6, xc + STRIP, hi - 6))
-            paint["metal2"].append((xc - STRIP, lane[net] - V2, xc + STRIP, hi))
-            via2(xc, lane[net])
-            reach(("side", net), xc)
-        bar = bound(g["gates"])
-        paint["metal1"].append((ox + bar[0], oy + bar[1], ox + bar[2], oy + bar[3]))
-        xg = ox + g["outline"][0] - 80
-        yc = oy + (bar[1] + bar[3]) // 2
-        paint["metal1"].append((xg - PAD, oy + bar[1], ox + bar[0], oy + bar[3]))
-        paint["metal1"].append(square(xg, yc, PAD))
-        via1(xg, yc)
-        paint["metal2"].append((xg - TRUNK, lane[d.gate] - PAD, xg + TRUNK, yc + PAD))
-        via2(xg, lane[d.gate])
-        reach(("side", d.gate), xg)
-        # the body: the ring's bottom side, out past its right end and down
-        ring = g["ring"]
-        xr = ox + g["outline"][2] + 80
-        yr = oy + (ring[1] + ring[3]) // 2
-        paint["metal1"].append((ox + ring[2] - 10, yr - PAD, xr + PAD, yr + PAD))
-        via1(xr, yr)
-        paint["metal2"].append((xr - TRUNK, lane[d.ring] - PAD, xr + TRUNK, yr + PAD))
-        via2(xr, lane[d.ring])
-        reach(("side", d.ring), xr)
+    for group, lanes, devs in (("side", lane, side), ("band", band_lane, band)):
+        for d in devs:
+            g = geo[d.kind]
+            ox, oy = d.x, d.y
+            for net, s in zip(d.strips, g["strips"]):
+                xc = ox + (s[0] + s[2]) // 2
+                lo, hi = oy + s[1], oy + s[3]
+                paint["metal1"].append((xc - STRIP, lo, xc + STRIP, hi))
+                paint["via1"].append((xc - STRIP, lo + 6, xc + STRIP, hi - 6))
+                paint["metal2"].append((xc - STRIP, lanes[net] - V2, xc + STRIP, hi))
+                via2(xc, lanes[net])
+                reach((group, net), xc)
+            bar = bound(g["gates"])
+            paint["metal1"].append((ox + bar[0], oy + bar[1], ox + bar[2], oy + bar[3]))
+            xg = ox + g["outline"][0] - 80
+            yc = oy + (bar[1] + bar[3]) // 2
+            paint["metal1"].append((xg - PAD, oy + bar[1], ox + bar[0], oy + bar[3]))
+            paint["metal1"].append(square(xg, yc, PAD))
+            via1(xg, yc)
+            paint["metal2"].append((xg - TRUNK, lanes[d.gate] - PAD, xg + TRUNK, yc + PAD))
+            via2(xg, lanes[d.gate])
+            reach((group, d.gate), xg)
+            # the body: the ring's bottom side, out past its right end and down
+            ring = g["ring"]
+            xr = ox + g["outline"][2] + 80
+            yr = oy + (ring[1] + ring[3]) // 2
+            paint["metal1"].append((ox + ring[2] - 10, yr - PAD, xr + PAD, yr + PAD))
+            via1(xr, yr)
+            paint["metal2"].append((xr - TRUNK, lanes[d.ring] - PAD, xr + TRUNK, yr + PAD))
+            via2(xr, lanes[d.ring])
+            reach((group, d.ring), xr)
 
     # margin trunks (metal2), left of everything; every signal line and lane runs to its trunk
-    left = min(d.x + geo[d.kind]["outline"][0] for row in array + [side] for d in row) - 80 - PAD
+    left = min(d.x + geo[d.kind]["outline"][0] for row in array + [side, band] for d in row) - 80 - PAD
     trunk_nets = ["GATE", "DR", "DC", "X", "Y", "ISNS", "K", "GND"]
     trunk_x = {n: left - 3 * UM - k * TRUNK_PITCH for k, n in enumerate(trunk_nets)}
     ys_of = defaultdict(list)
     for (r, net), s in spans.items():
         if net in ("VIN", "VOUT"):
             continue
-        yl = lane[net] if r == "side" else straps[(r, net)]
+        yl = {"side": lane, "band": band_lane}[r][net] if r in ("side", "band") else straps[(r, net)]
         s[0] = min(s[0], trunk_x[net]) - LINE
         s[1] += LINE
         paint["metal3"].append((s[0], yl - LINE, s[1], yl + LINE))
@@ -397,8 +451,9 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
 
     # the metal resistance of VIN's and VOUT's paths at the rated load
     n_fing = (N_MP + N_MZ + 2 * N_REP) / len(array)
-    span = (straps[(len(array) - 1, "VIN")] - straps[(0, "VIN")]) / UM
-    r_nom = {(net, c): strap_resistance((len(array), n_fing, len(combs[net])), span, c)
+    taps = {"VIN": [(vin_bar[0] - straps[(r, "VIN")]) / UM for r in range(len(array))],
+            "VOUT": [(straps[(r, "VOUT")] - vout_bar[1]) / UM for r in range(len(array))]}
+    r_nom = {(net, c): strap_resistance((len(array), n_fing, len(combs[net])), taps[net], c)
              for net in ("VIN", "VOUT") for c in ("nom", "max")}
     em = current_density(len(array), n_fing, min(len(combs["VIN"]), len(combs["VOUT"])))
     over = {k: v for k, v in em.items() if v[0] > v[1]}
@@ -409,14 +464,14 @@ def draw(out: Path, check: bool, report_straps: bool) -> None:
     if report_straps:
         return r_nom
 
-    t = devices_tcl(CELL, [d for row in array for d in row] + side, KINDS, geo)
+    t = devices_tcl(CELL, [d for row in array for d in row] + band + side, KINDS, geo)
     t += paint_tcl(paint, ("metal1", "metal2", "metal3", "metal4", "via1", "via2", "via3"))
     by_port = {n: (layer, rect) for n, layer, rect in labels}
     t += ports_tcl([(net, *by_port[net]) for net in PORTS])
     # the clamp replica's drain, named (no port) so that the extraction keeps the schematic's name
     layer, rect = by_port["DC"]
     t += [tcl_box(rect), f"label DC c {layer}"]
-    want = [d.name for row in array for d in row] + [d.name for d in side]
+    want = [d.name for row in array for d in row] + [d.name for d in band + side]
     write_cell(out, CELL, t, want, check)
     print(f"{CELL}: {len(want)} device cells, finger pitch {pitch / UM:.2f} um, "
           f"{(x1 - min(trunk_x.values()) + TRUNK) / UM:.1f} x {height / UM:.1f} um, "

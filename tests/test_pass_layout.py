@@ -121,3 +121,26 @@ def test_dropout_deck_strap_resistance_is_the_layouts(tmp_path):
         r = re.search(rf"^\.param .*\br{net.lower()}=(\S+)", deck, re.M)
         assert r, f"no r{net.lower()} in the dropout deck"
         assert 1e3 * float(r.group(1)) == pytest.approx(float(m.group(1)), abs=0.05), net
+
+
+def test_gds_cascodes_lie_between_their_replicas():
+    """On the drawn GDS: MC and MCC lie in the band between the two middle rows, inside the span
+    of the replica fingers, so that DR and DC run from each finger straight to their cascode."""
+    import json
+    import os
+    gds = ROOT / "build" / "layout" / "pass_stage.gds"
+    if not gds.exists():
+        pytest.fail(f"{gds} is missing: run `make layout` first")
+    exe = os.environ.get("PYTHON_EXE", "python3")
+    run = subprocess.run([exe, str(ROOT / "layout" / "instances.py"), str(gds)],
+                         capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    inst = json.loads(run.stdout)["instances"]
+    lo, hi = lay.ROWS // 2 - 1, lay.ROWS // 2
+    y_lo = inst[f"MP_{lo}_0"][1]
+    y_hi = inst[f"MP_{hi}_0"][1]
+    reps = [inst[n] for n in ("MR_a", "MR_b", "MRC_a", "MRC_b")]
+    for c in ("MC", "MCC"):
+        x, y = inst[c]
+        assert y_lo < y < y_hi, c
+        assert min(p[0] for p in reps) < x < max(p[0] for p in reps), c

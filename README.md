@@ -124,8 +124,8 @@ DRC, LVS and its extraction, and the regulator's flag rows simulate that extract
 
 The pass stage is drawn too (layout/pass_stage.py): 2000 pass fingers of 3 um in ten rows, the
 sense and clamp replicas' two fingers each and the wind-up replica's two halves at positions
-point-symmetric about the array's centre, dummies at the rows' ends, metal3 straps and metal4 combs
-sized for 150 mA. Its own sign-off (`signoff/pass_stage.toml`) adds the replica's ratio on the
+point-symmetric about the array's centre, the cascodes between the two middle rows beside the
+replica fingers, dummies at the rows' ends, metal3 straps and metal4 combs sized for 150 mA. Its own sign-off (`signoff/pass_stage.toml`) adds the replica's ratio on the
 block alone. doc/pass_stage_layout.md gives the placement and the output path's metal resistance,
 which the dropout deck carries at the pins (extraction is capacitance only); the flag bench's
 dropout, the divisor of VL/dropout, does not carry it (about 6 mV at 50 mA and 125 C).

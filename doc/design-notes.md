@@ -1588,8 +1588,8 @@ the time from signoff's deck to the post's log, as tools/bench_time.py reads it)
   beside it, where most pass fingers sit inside a 226-finger cell; Magic writes no sa or sb and the
   kit's model gets no such term, so no run here shows what that costs in silicon. (2) The flag
   bench reads the regulator's own dropout without the straps' resistance, so vl_ratio's divisor is
-  about 6 mV short at 125 C and 50 mA. (3) The cascodes sit under the array, not beside their
-  replicas: their place does not enter the ratio, and DR's wire is within its estimate.
+  about 6 mV short at 125 C and 50 mA. (3) The cascodes sat under the array, not beside their
+  replicas (since moved: "Pass stage: the cascodes beside their replicas").
 
 ## Detector repairs: MN2's drain matched, a local NB diode, the layout without a router
 The review of the detector's cell and layout (2026-12-25). Runs: `S flag --corner C --at
@@ -1758,7 +1758,8 @@ The first `make signoff` with the pass stage, the repaired detector and the sens
   on the extraction (`S flag --corner tt --at iload=0.05 --schematic`; the sign-off run's value).
 - **The straps in VL/dropout**: the dropout deck carries the pass stage's strap resistance at the
   pins; the flag bench does not, so its VL/dropout divides by a dropout about 6 mV short at 50 mA
-  and 125 C (0.0914 ohm at the high sheet resistance, 1.34 times that at 125 C). At the row's
+  and 125 C (0.0914 ohm at the high sheet resistance, 1.34 times that at 125 C; 0.0965 ohm since
+  the cascodes' band, "Pass stage: the cascodes beside their replicas"). At the row's
   worst point, 1.5601 at ff_hot, 50 mA, with a dropout of about 112 mV, that would read about
   1.48 against the row's 1.1.
 - **Error budget**: `make error-budget` on the drawn blocks stopped at two of its 60 mismatch runs
@@ -1781,3 +1782,30 @@ The first `make signoff` with the pass stage, the repaired detector and the sens
   (otsense 28.0, flag 22.1, regulation 14.4, loop 5.7, uv 5.1, model 3.4), the detector's own 6.0,
   the sensor's 1.1, the pass stage's 0.2. The faults: replica_drain_on_isns model_vl 21.5 to
   33.7% at the five corners.
+
+## Pass stage: the cascodes beside their replicas
+- **What failed**: the drawn pass stage put the cascodes MC and MCC in one row under the array with
+  the clamp's diode, 4 um below it, while the block asks for them beside their replicas. Each
+  replica finger's drain (DR, DC) ran to a line under its middle row, along it to the left margin's
+  trunk and back along the side row's lane to its cascode: about 200 um of wire each way.
+- **Cause**: the first cut placed every device outside the pass array in one row, which the
+  margin trunks already reached.
+- **Fix**: a band between the two middle rows holds MC and MCC side by side at the array's centre,
+  between the replica fingers of the two rows (MR's fingers 39 um either side of the centre, MC
+  6 um left of it and MCC 6 um right); each replica finger's drain strip runs on metal2 straight
+  up (lower row) or down (upper row) to its lane in the band, and the lane to its cascode's source.
+  The lanes still reach the margin, where DR and DC leave the block for the hold amplifier. NCD, an
+  NMOS, stays under the array. Every n-well of a cascode is 4 um from any other. A test reads the
+  drawn GDS and holds MC and MCC between the middle rows and inside the replica fingers' span.
+- **Result** (`make layout`, `signoff run signoff/pass_stage.toml`): DRC, LVS, extraction, the
+  replica row (worst 0.99691, as before) and the planted fault pass. In the merged extraction DR
+  carries 66.8 fF and DC 65.1 fF, against 102.3 and 105.9 fF; K rises from 42.9 to 70.0 fF (a lane
+  in the band and one under the array). The block is 218.3 um tall, not 209.2 (43918 um^2 by the
+  sign-off's count, not 42248).
+- **Strap resistance**: the band is a stretch of each metal4 comb finger with no strap on it. The
+  script counted a comb finger as evenly tapped over the span from the first strap to the last,
+  which gives VIN 47.8 and VOUT 51.8 mohm (high corner) with the band; it now counts each finger
+  tap by tap from its bar, so the band counts in full for the five rows beyond it: VIN 46.3 and VOUT
+  50.2 mohm at the high corner (34.7 and 37.9 nominal), against 43.9 and 47.5 before the band.
+  The dropout deck carries the new values (tests/test_pass_layout.py holds them to the script's).
+
