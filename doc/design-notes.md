@@ -1787,7 +1787,7 @@ The first `make signoff` with the pass stage, the repaired detector and the sens
 - **What failed**: the drawn pass stage put the cascodes MC and MCC in one row under the array with
   the clamp's diode, 4 um below it, while the block asks for them beside their replicas. Each
   replica finger's drain (DR, DC) ran to a line under its middle row, along it to the left margin's
-  trunk and back along the side row's lane to its cascode: about 200 um of wire each way.
+  trunk and back along the side row's lane to its cascode: about 200 um of wire in all.
 - **Cause**: the first cut placed every device outside the pass array in one row, which the
   margin trunks already reached.
 - **Fix**: a band between the two middle rows holds MC and MCC side by side at the array's centre,
@@ -1795,7 +1795,7 @@ The first `make signoff` with the pass stage, the repaired detector and the sens
   6 um left of it and MCC 6 um right); each replica finger's drain strip runs on metal2 straight
   up (lower row) or down (upper row) to its lane in the band, and the lane to its cascode's source.
   The lanes still reach the margin, where DR and DC leave the block for the hold amplifier. NCD, an
-  NMOS, stays under the array. Every n-well of a cascode is 4 um from any other. A test reads the
+  NMOS, stays under the array. Each cascode's cell outline is 4 um or more from any other. A test reads the
   drawn GDS and holds MC and MCC between the middle rows and inside the replica fingers' span.
 - **Result** (`make layout`, `signoff run signoff/pass_stage.toml`): DRC, LVS, extraction, the
   replica row (worst 0.99691, as before) and the planted fault pass. In the merged extraction DR
