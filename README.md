@@ -152,9 +152,11 @@ The regulator's rows simulate the dropout detector, the pass stage and the over-
 sensor from their extractions and the other seven blocks from their schematics; the netlist column
 says which drawn blocks each row's bench holds. The drawn blocks' own rows are on their extraction
 alone. The sign-off runs below were made here on the committed cells, with the commands that CI
-runs. The four crossings beyond the five corners in doc/crossings.md (`make crossings`, outside CI)
-were run before the pass stage and the sensor were drawn and the detector repaired, and not since;
-the detector's repair reran the flag bench at two of them (design notes, "Detector repairs").
+runs. The four crossings beyond the five corners in doc/crossings.md (`make crossings`, outside CI,
+at 84ec58e with the three drawn blocks) meet every figure but three: fault_delay, a stretch row,
+2.048 us at ss_lowrc_hot, 50 mA, and the phase margin at ff_hot_4v4, 1 mA, whose operating point
+falls back (open in signoff/pending as crossing_loop_fallback; design notes, "Crossings with the
+three drawn blocks").
 `.ci/run` in a fresh clone at 756bd36 (empty HOME, 8 cores): every configuration SIGNOFF PASS,
 16 min 11 s, 99.8 core-minutes of CPU (user 97.28, sys 2.48).
 

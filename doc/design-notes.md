@@ -1809,3 +1809,22 @@ The first `make signoff` with the pass stage, the repaired detector and the sens
   50.2 mohm at the high corner (34.7 and 37.9 nominal), against 43.9 and 47.5 before the band.
   The dropout deck carries the new values (tests/test_pass_layout.py holds them to the script's).
 
+## Crossings with the three drawn blocks
+Runs: `make crossings`'s four commands (`signoff sim signoff/crossings.toml BENCHES --corner
+CROSSING --samples 0 -j 3 --out build/crossings/CROSSING`) at 84ec58e, the four started at once
+rather than one after another, then `python3 tools/crossings.py --table-only`; doc/crossings.md.
+- **Result**: every figure of the four crossings but three is met. fault_delay (a stretch row)
+  reads 2.048 us at ss_lowrc_hot, 50 mA, against 2 us (before the drawn blocks: 2.042 us at
+  10 mA); the loop bench at ff_hot_4v4, 1 mA, both ESRs, gives no figure: op and ac fell back to
+  ngspice's transient snapshot, and the post refuses the run. Against the schematic-era table:
+  dropout up 5 to 8 mV (the straps now in the deck), vl_ratio at 50 mA down to 1.227 (lowest,
+  ss_lowrc_hot), quiescent up to 74.9 uA (ss_cold_5v5; the row is judged at tt only).
+- **The loop point**: the same run by hand with signoff's .spiceinit falls back as in the table;
+  without it (ngspice's default behaviour) it converges, so the step that fails is numerical. Three
+  tries, each over all 108 loop points (the five corners and the four crossings, --samples 0):
+  gmin steps of 2 fell back at 6 (tt, 0.1 mA among them); `.nodeset v(VOUT)=3.3` at 10 (ss_hot,
+  0, 1 and 5 mA); a 1e12 ohm shunt in place of 1e13 at 4 (ss_lowrc_hot, 1 and 50 mA), where it
+  gave 53.52 and 54.34 deg at the point. Each try clears the point and breaks others, so the bench
+  keeps gmin steps of 3 and the 1e13 ohm shunt (0 fallbacks over the other 106 points) and the
+  point stays open in signoff/pending (crossing_loop_fallback).
+
