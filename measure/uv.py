@@ -1,5 +1,7 @@
-"""uv bench: VOUT at FAULT's fall as % of 3.3 V, with DO and UV at that moment. The trip must come
-from UV, with DO still 0: a fall with DO high or UV low is an error, not a trip."""
+"""uv bench: VOUT at FAULT's fall as % of 3.3 V, with DO and UV at that moment. The run starts
+from a power-up: FAULT must stand high at the end of its hold (t_hold), and the trip is its first
+fall after it. The trip must come from UV, with DO still 0: a fall with DO high or UV low is an
+error, not a trip."""
 from pathlib import Path
 
 from measure.common import MeasureError, first_crossing, load_tran, main, read_meta, value_at
@@ -17,9 +19,11 @@ def measure(run: Path) -> dict[str, float]:
     data = load_tran(raw, ["v(vin)", "v(vout)", "v(fault)", "v(xdut.do)", "v(xdut.uv)"],
                      meta["tstop_s"], "trip_pct")
     t = data["time"]
-    if data["v(fault)"][0] < FAULT_LEVEL:
-        raise MeasureError(f"{raw}: FAULT starts low (figure trip_pct)")
-    tc = first_crossing(t, data["v(fault)"], FAULT_LEVEL, "fall", raw, "trip_pct")
+    if value_at(t, data["v(fault)"], meta["t_hold"]) < FAULT_LEVEL:
+        raise MeasureError(f"{raw}: FAULT low at the end of the power-up's hold, "
+                           f"{meta['t_hold']:.4g} s (figure trip_pct)")
+    tc = first_crossing(t, data["v(fault)"], FAULT_LEVEL, "fall", raw, "trip_pct",
+                        after=meta["t_hold"])
     if tc < meta["t_slow"]:
         raise MeasureError(f"{raw}: FAULT fell at {tc:.4g} s, before the slow drag began "
                            "(figure trip_pct)")

@@ -1,7 +1,8 @@
 """Tests of the uv post on synthetic runs (tests/cases/uv.json), written as ngspice raw files and
 wrdata meta files and read back as the post reads them: the trip's known figure with DO low and UV
 high, and the runs that must be errors (DO high or UV low at the trip, a fall before the slow drag
-or too near the run's end, no fall, FAULT low from the start, a run cut short, a garbled file)."""
+or too near the run's end, no fall, FAULT low at the end of the power-up's hold, a run cut short, a
+garbled file), and a trip after a power-up that starts FAULT low."""
 import json
 from pathlib import Path
 
@@ -22,6 +23,7 @@ def uv_run(tmp_path, do="low", uvf="high_at_trip", fault="fault", cut_us=None):
     write_raw(tmp_path / "uv.raw", {"time": g[keep] * 1e-6,
                                     **{k: sampled(v, g)[keep] for k, v in waves.items()}})
     write_meta(tmp_path / "uv_meta.txt", {"tstop_s": C["tstop_us"] * 1e-6,
+                                          "t_hold": C["t_hold_us"] * 1e-6,
                                           "t_slow": C["t_slow_us"] * 1e-6})
     return tmp_path
 
@@ -31,6 +33,11 @@ def test_trip_from_uv(tmp_path):
     assert fig["trip_pct"] == pytest.approx(C["trip_pct"], abs=1e-3)
     assert fig["do_at_trip"] == 0
     assert fig["uv_at_trip"] == 1
+
+
+def test_trip_after_a_power_up(tmp_path):
+    fig = uv.measure(uv_run(tmp_path, fault="fault_powerup"))
+    assert fig["trip_pct"] == pytest.approx(C["trip_pct"], abs=1e-3)
 
 
 def test_do_high_before_the_trip_only_is_a_trip_from_uv(tmp_path):
@@ -48,7 +55,7 @@ def test_trip_not_from_uv_fails(tmp_path, do, uvf):
 
 @pytest.mark.parametrize("fault, match", [("fault_early", "before the slow drag"),
                                           ("fault_late", "too near the run's end"),
-                                          ("fault_low_from_start", "starts low")])
+                                          ("fault_low_at_hold", "low at the end of the power-up")])
 def test_misplaced_fall_fails(tmp_path, fault, match):
     with pytest.raises(MeasureError, match=match):
         uv.measure(uv_run(tmp_path, fault=fault))
