@@ -2,7 +2,11 @@
 
 * PARAMETERS
 * ot0: the state each run starts in (0: OT clear, 1: OT set); the control block sets it.
-.param esr=0.05 ot0=0
+* only_hot: 1 runs the 125 C run alone (ot_at_125, the one figure its rows ask of a mismatch sample
+* at the corner's VIN); 0 runs the whole bench. Vsel hands it to the control block.
+.param esr=0.05 ot0=0 only_hot=0
+Vsel SEL 0 {only_hot}
+Rsel SEL 0 1meg
 
 * SOURCES
 * Vsen carries the sensor's own current from VIN; FAULT has the board's pull-up. No regulator here:
@@ -60,7 +64,10 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 set maxpts = 5000
-save v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
+save v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen) v(vref) v(xdut.vp)
+let only_hot = @vsel[dc]
+wrdata otsense_scope_meta.txt only_hot
+if only_hot < 0.5
 
 * RISING TRIP
 set lo = 100
@@ -151,7 +158,13 @@ end
 let td = $trip_hi + 2
 set tdelay = "$&td"
 set k = 0
-while $k < 3
+set kend = 3
+else
+* the 125 C run alone
+set k = 1
+set kend = 2
+end
+while $k < $kend
   if $k = 0
     set tc = 27
     set run = iq
@@ -174,7 +187,9 @@ while $k < 3
   stop after $maxpts
   tran 0.05u 100u 0 $tmx
   delete all
-  write otsense_{$run}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen)
+* the last three runs also keep the comparator's inputs, VREF and VP: at 125 C their difference
+* is the margin to the trip
+  write otsense_{$run}.raw v(vin) v(ot) v(xdut.out) v(xdut.x) v(fault) i(vsen) v(vref) v(xdut.vp)
   setplot new
   let temp_c = $tc
   let ot_start = 0

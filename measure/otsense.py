@@ -7,7 +7,11 @@ temperature that left OT clear and the lowest that set it, over the runs started
 from the runs themselves, not taken from the deck's own bisection. A run that does not start in its
 stated state, a missing or damaged run, a bracket that is not ordered, wider than 0.5 C or not
 closed by its end runs is an error, never a figure. fault_delay_us runs from OT passing a tenth of
-VIN on its way up to FAULT's fall through 1.65 V, on a run 2 C above the trip started clear."""
+VIN on its way up to FAULT's fall through 1.65 V, on a run 2 C above the trip started clear.
+
+A run of the deck with only_hot set holds the 125 C run alone, as its scope file says
+(otsense_scope_meta.txt), and gives ot_at_125 and the comparator's margin at 125 C alone; a run
+without a scope file is an error."""
 from pathlib import Path
 
 import numpy as np
@@ -22,15 +26,16 @@ BRACKET_C = 0.5    # the widest bracket that gives a figure
 TRACES = ["v(vin)", "v(ot)", "v(xdut.out)", "v(xdut.x)", "v(fault)", "i(vsen)"]
 
 
-def load_run(run: Path, name: str, figure: str) -> dict:
-    """One run: its traces, temperature and starting state, with the start checked."""
+def load_run(run: Path, name: str, figure: str, extra: tuple[str, ...] = ()) -> dict:
+    """One run: its traces (TRACES and extra), temperature and starting state, with the start
+    checked."""
     meta = read_meta(run / f"otsense_{name}_meta.txt", figure)
     for key in ("temp_c", "ot_start", "tstop_s"):
         if key not in meta or not np.isfinite(meta[key]):
             raise MeasureError(f"{run}/otsense_{name}_meta.txt: no {key} (figure {figure})")
     raw = run / f"otsense_{name}.raw"
     try:
-        data = load_tran(raw, TRACES, meta["tstop_s"], figure)
+        data = load_tran(raw, TRACES + list(extra), meta["tstop_s"], figure)
     except MeasureError as exc:
         # the deck stops a run at max_points time points: a stalled run, not a short one
         bound = meta.get("max_points")
@@ -83,7 +88,24 @@ def bracket(run: Path, kind: str, started_set: bool, figure: str) -> tuple[float
     return lo, hi
 
 
+def hot_figure(run: Path) -> dict[str, float]:
+    """ot_at_125 from the 125 C run, which must start clear at 125 C, and the comparator's margin
+    there: VREF less VP at the run's end, in mV (positive while VP lies under the trip)."""
+    hot = load_run(run, "hot", "ot_at_125", ("v(vref)", "v(xdut.vp)"))
+    if hot["started_set"] or abs(hot["temp_c"] - 125) > 0.01:
+        raise MeasureError(f"{hot['raw']}: the 125 C run must start clear at 125 C "
+                           "(figure ot_at_125)")
+    return {"ot_at_125": 1.0 if hot["ends_set"] else 0.0,
+            "margin_125_mv": float(hot["v(vref)"][-1] - hot["v(xdut.vp)"][-1]) * 1e3}
+
+
 def measure(run: Path) -> dict[str, float]:
+    scope = read_meta(run / "otsense_scope_meta.txt", "ot_at_125")
+    if scope.get("only_hot") not in (0.0, 1.0):
+        raise MeasureError(f"{run}/otsense_scope_meta.txt: no only_hot of 0 or 1 "
+                           "(figure ot_at_125)")
+    if scope["only_hot"]:
+        return hot_figure(run)
     t_lo, t_hi = bracket(run, "rise", False, "trip_c")
     r_lo, r_hi = bracket(run, "fall", True, "release_c")
     trip, release = (t_lo + t_hi) / 2, (r_lo + r_hi) / 2
@@ -95,10 +117,7 @@ def measure(run: Path) -> dict[str, float]:
     t = iq["time"]
     iq_ua = window_mean(t, iq["i(vsen)"], t[-1] / 2, t[-1], iq["raw"], "iq_ua") * 1e6
 
-    hot = load_run(run, "hot", "ot_at_125")
-    if hot["started_set"] or abs(hot["temp_c"] - 125) > 0.01:
-        raise MeasureError(f"{hot['raw']}: the 125 C run must start clear at 125 C "
-                           "(figure ot_at_125)")
+    hot = hot_figure(run)
 
     dly = load_run(run, "delay", "fault_delay_us")
     if dly["started_set"] or not dly["temp_c"] > t_hi:
@@ -115,7 +134,7 @@ def measure(run: Path) -> dict[str, float]:
         raise MeasureError(f"{dly['raw']}: FAULT never falls after OT rises "
                            "(figure fault_delay_us)")
     return {"trip_c": trip, "release_c": release, "hyst_c": trip - release, "iq_ua": iq_ua,
-            "ot_at_125": 1.0 if hot["ends_set"] else 0.0,
+            **hot,
             "fault_delay_us": (falls[0] - ups[0]) * 1e6, "delay_temp_c": dly["temp_c"]}
 
 

@@ -2,7 +2,7 @@
 files and wrdata meta files and read back as the post reads them: the figures worked out from the
 runs' temperatures and the bisection's steps, and the runs that must be errors (a garbled file, a
 wrong starting state, a missing run, a run cut short, a NaN, a search whose end runs do not close
-its bracket)."""
+its bracket, a missing scope file), and the 125 C run alone when the scope file says so."""
 import json
 from pathlib import Path
 
@@ -20,7 +20,7 @@ MAX_POINTS = 5000.0
 
 
 def write_run(folder, name, temp_c, start_set, end_set=None, ot=None, out=None, fault=None,
-              iq=None, cut_us=None, nan=False, x=None, stopped=False):
+              iq=None, cut_us=None, nan=False, x=None, stopped=False, vp=1.1):
     """One run: OT (and OUT) from its start state to its end state at 50 us, unless given; X, the
     NOR's output, is OT's complement unless given. The deck's bound on time points is MAX_POINTS,
     or, for a run that the bound stopped, the points the run holds."""
@@ -36,7 +36,8 @@ def write_run(folder, name, temp_c, start_set, end_set=None, ot=None, out=None, 
     traces = {"time": g[keep] * 1e-6, "v(vin)": np.full(keep.sum(), VIN),
               "v(ot)": sampled(ot, g)[keep], "v(xdut.out)": sampled(out, g)[keep],
               "v(xdut.x)": sampled(x, g)[keep],
-              "v(fault)": sampled(fault, g)[keep], "i(vsen)": sampled(iq, g)[keep] * 1e-6}
+              "v(fault)": sampled(fault, g)[keep], "i(vsen)": sampled(iq, g)[keep] * 1e-6,
+              "v(vref)": np.full(keep.sum(), 1.2), "v(xdut.vp)": np.full(keep.sum(), vp)}
     if nan:
         traces["v(ot)"][len(traces["v(ot)"]) // 2] = np.nan
     write_raw(folder / f"otsense_{name}.raw", traces)
@@ -47,6 +48,7 @@ def write_run(folder, name, temp_c, start_set, end_set=None, ot=None, out=None, 
 
 def bench(folder, skip=(), **change):
     """The whole set of runs of one corner, with one run changed or left out."""
+    write_meta(folder / "otsense_scope_meta.txt", {"only_hot": 0.0})
     runs = {}
     for k, (t, s) in enumerate(CASE["rise"]):
         runs[f"rise{k}"] = dict(temp_c=t, start_set=False, end_set=s)
@@ -162,3 +164,27 @@ def test_delay_from_ots_start_when_fault_falls_before_ot_is_half_way(tmp_path):
 def test_delay_without_fault_is_an_error(tmp_path):
     with pytest.raises(MeasureError, match="FAULT never falls"):
         otsense.measure(bench(tmp_path, delay=dict(fault=[[0, 3.3], [TSTOP, 3.3]])))
+
+
+def test_only_hot_gives_the_125_c_figure_alone(tmp_path):
+    write_meta(tmp_path / "otsense_scope_meta.txt", {"only_hot": 1.0})
+    write_run(tmp_path, "hot", 125, False, end_set=False, vp=1.15)
+    fig = otsense.measure(tmp_path)
+    assert set(fig) == {"ot_at_125", "margin_125_mv"}
+    assert fig["ot_at_125"] == 0.0
+    assert fig["margin_125_mv"] == pytest.approx(50.0, abs=1e-6)
+    write_run(tmp_path, "hot", 125, False, end_set=True)
+    assert otsense.measure(tmp_path)["ot_at_125"] == 1.0
+
+
+def test_only_hot_without_its_run_is_an_error(tmp_path):
+    write_meta(tmp_path / "otsense_scope_meta.txt", {"only_hot": 1.0})
+    with pytest.raises(MeasureError):
+        otsense.measure(tmp_path)
+
+
+def test_missing_scope_file_is_an_error(tmp_path):
+    bench(tmp_path)
+    (tmp_path / "otsense_scope_meta.txt").unlink()
+    with pytest.raises(MeasureError, match="no such meta file"):
+        otsense.measure(tmp_path)
