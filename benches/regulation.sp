@@ -25,7 +25,10 @@ Iload VOUT 0 PWL(0 0 800u 0 810u 25m 1100u 25m 1110u 1m 1300u 1m 1301u 50m 1500u
 .control
 set num_threads=1
 save v(vout) v(fault)
-tran 0.1u 1900u 0 0.5u
+* steps of 1 us at most: the load's edges are breakpoints, and ngspice's error control shortens
+* the steps through each response. Over the five corners' 20 points, vout_error_pct at 1 us is
+* within 0.021% of 3.3 V (0.7 mV) of its value at 0.5 us, and a run takes half the CPU time.
+tran 0.1u 1900u 0 1u
 write regulation.raw v(vout) v(fault)
 let tstop_s = 1900u
 let t_settled = 600u
