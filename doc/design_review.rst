@@ -439,7 +439,10 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
        fell back in both analyses; the post refuses a fallback in either.
      - tests/test_dc_points.py (a fallback in ac after a converged op); ``signoff sim
        signoff/crossings.toml loop --corner ss_lowrc_hot,ff_hot_4v4`` (24 of 24 points, no
-       fallback); the last run, rows phase_margin and phase_margin_zero_load.
+       fallback, before the pass stage and the sensor were drawn); the last run, rows phase_margin
+       and phase_margin_zero_load. With the three drawn blocks (``make crossings`` at 84ec58e)
+       ff_hot_4v4 at 1 mA falls back in both analyses: open in signoff/pending
+       (crossing_loop_fallback), three tries in the design notes.
    * - O3
      - An otsense run stalled at 167.5 C (every 0.69 ns step rejected) ran into signoff's 30-minute
        time-out.

@@ -1828,3 +1828,34 @@ rather than one after another, then `python3 tools/crossings.py --table-only`; d
   keeps gmin steps of 3 and the 1e13 ohm shunt (0 fallbacks over the other 106 points) and the
   point stays open in signoff/pending (crossing_loop_fallback).
 
+## Sign-off on this machine: one uv sample from ngspice's fallback, 128 core-minutes
+Run: `.ci/run` in a fresh clone at b5b020f (empty HOME, 8 cores).
+- **What failed**: (1) uv_trip_mismatch gave no value at tt, sample 38: the uv bench's operating
+  point (VIN at 5 V, the regulator running) failed gmin and source stepping, even with gmin steps
+  of 3, and the post refused the transient fallback; the other 59 samples and the five corners
+  measured. (2) `.ci/run` printed 125.6 + 2.9 = 128.4 core-minutes, over the 120 budget; the
+  regulator's benches took 106.5 bench-minutes (otsense 33.4, flag 24.3, regulation 14.3, uv 7.7,
+  loop 7.2), the detector's own 8.6 and the planted faults 7.2.
+- **Cause**: (1) the uv bench was the one transient bench that still started from an operating
+  point with the regulator running; moving the pass stage's cascodes changed the extraction's
+  capacitors, and with them the path of gmin stepping (the circuit's DC equations are the same).
+  (2) This machine, not the change: `signoff sim signoff/mobilerailguard.toml B --corner tt
+  --samples 0 -j 1`, four runs at once, took otsense 72.0 s and flag 70.3 s of CPU at 756bd36
+  (the last CI, 99.8 core-minutes on the machine of that session) and 72.0 s and 68.5 s at
+  b5b020f.
+- **Fix**: (1) the uv bench starts from a power-up, as the flag, regulation and budget benches
+  do: VIN from 0 V in 10 us and 600 us held, the drag's source rising with VIN to 3.2 V, the post
+  reading FAULT's first fall after the hold and refusing FAULT low at the hold's end (tests/test_uv.py:
+  a trip after a power-up that starts FAULT low, and FAULT low at the hold). The gmin aid is gone.
+  The five corners' trips move by at most 0.002% (ff_hot 94.3324 against 94.3341%); the 60 samples
+  at tt all measure (`signoff sim signoff/mobilerailguard.toml uv --corner tt --samples 60`), 93.85
+  to 94.62%, and no run logs the fallback. (2) Less CPU where it was spent on nothing a row reads:
+  - otsense: ot_clear_125_mismatch's 30 samples ran the whole bench (23 transients) for one
+    figure from one of them. The row now sets only_hot (the 125 C run alone) and temp = 125 (the
+    temperature that run has; signoff refuses a run at another temperature than its point's). A
+    count alone that is 0 in every sample shows no mismatch, which signoff refuses, so the run
+    also gives margin_125_mv, VREF less VP at 125 C. otsense at tt with its 30 and 60 samples:
+    19.8 bench-minutes for 93 runs, every row's tt figure as before (ot_trip 154.317 C).
+  - regulation: steps of 1 us at most in place of 0.5 us: half the CPU of a run, and
+    vout_error_pct within 0.021% of 3.3 V of its 0.5 us value at the five corners' 20 points.
+
