@@ -1859,3 +1859,30 @@ Run: `.ci/run` in a fresh clone at b5b020f (empty HOME, 8 cores).
   - regulation: steps of 1 us at most in place of 0.5 us: half the CPU of a run, and
     vout_error_pct within 0.021% of 3.3 V of its 0.5 us value at the five corners' 20 points.
 
+## Sign-off on a slower machine: 318.7 core-minutes
+Run: `.ci/run` in a fresh clone at 20408d2 (empty HOME, 8 cores: AMD EPYC under KVM, 8 MiB of L3
+shared by the 8 cores).
+- **What failed**: every configuration SIGNOFF PASS, exit 0, 48 min 16 s, but the run printed
+  user 314.28 + sys 4.46 = 318.7 core-minutes against the 120 allowed. The regulator's benches
+  took 276.7 bench-minutes (flag 95.5, otsense 54.0, regulation 29.8, loop 24.0, uv 16.2, model
+  10.5); at b5b020f, on the previous machine, flag 24.3, otsense 33.4, regulation 14.3, loop 7.2.
+- **Cause**: the machine, by two measured factors. (1) One core is slower: `signoff sim
+  signoff/mobilerailguard.toml flag --corner tt --samples 0 -j 1` alone took 110.7 s and, later,
+  92.5 s of CPU (70.3 s on the previous machine with four such commands at once); the same flag
+  deck, run by hand twice, gave 8.5 and 5.2 s of analysis, so the speed also drifts with the
+  host's load. (2) Eight runs at once share the L3: eight copies of that command together took
+  163 to 193 s each. Each flag run solves 1432 equations with about 400 BSIM4 instances, each with
+  its own model card (the kit's mismatch models); the device load is 70% of a run's analysis
+  time (ngspice's `rusage all` on run 1 at tt, 10 mA: load 5.95 s, factor 1.21 s, solve 0.41 s of
+  8.44 s).
+- **Tries**: ngspice's device bypass (`.option bypass=1`) cut a flag run's CPU by about a third
+  but moved fault_delay at tt by +0.54 / +0.30 / +0.29 us at 1 / 10 / 50 mA and VH by up to
+  0.18 mV (the three tt decks of the command above, run by hand with the option and read by
+  measure/flag.py); fault_delay's worst crossing is 2.048 us against 2 us, so bypass was not kept.
+  The earlier tries stand: the flag bench about seven times faster ("Flag bench: 139 of the
+  sign-off's 194 core-minutes"), parallel fingers merged in the extractions, otsense's 125 C
+  samples alone and the regulation bench in steps of 1 us ("Sign-off on this machine: one uv
+  sample from ngspice's fallback, 128 core-minutes").
+- **Open**: signoff/pending, ci_cpu. No bench was changed for this machine; the next cut has to
+  come from fewer time points or fewer runs of the flag, otsense and loop benches with every
+  figure checked against its present value.
