@@ -162,7 +162,9 @@ three drawn blocks").
 `.ci/run` in a fresh clone at 20408d2 (empty HOME, 8 cores): every configuration SIGNOFF PASS,
 48 min 16 s, 318.7 core-minutes of CPU (user 314.28, sys 4.46), over the 120 allowed on this
 slower machine (the same benches printed 99.8 at 756bd36 on an earlier one): open in
-signoff/pending as ci_cpu.
+signoff/pending as ci_cpu. Again at fca1377 (the same circuits and benches, with this table):
+every configuration SIGNOFF PASS, every figure of the table the same, 39 min 44 s, 259.2
+core-minutes (user 255.46, sys 3.75).
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 At tt: `make characterise's signoff sim, -j 8, 2026-12-25`, but for rows marked *, whose tt figures are the tt samples of the

@@ -1883,6 +1883,12 @@ shared by the 8 cores).
   sign-off's 194 core-minutes"), parallel fingers merged in the extractions, otsense's 125 C
   samples alone and the regulation bench in steps of 1 us ("Sign-off on this machine: one uv
   sample from ngspice's fallback, 128 core-minutes").
+- **Again**: `.ci/run` in a fresh clone at fca1377 (the same circuits and benches; docs and
+  signoff/pending changed): every configuration SIGNOFF PASS, the README's results table
+  regenerated from its runs equal to the committed one, 39 min 44 s, user 255.46 + sys 3.75 =
+  259.2 core-minutes (regulator's benches 220.2 bench-minutes: flag 77.1, otsense 42.5,
+  regulation 25.2, loop 17.7, uv 11.5). The same work took a fifth less CPU than at 20408d2:
+  the host's load moves the figure.
 - **Open**: signoff/pending, ci_cpu. No bench was changed for this machine; the next cut has to
   come from fewer time points or fewer runs of the flag, otsense and loop benches with every
   figure checked against its present value.
