@@ -21,8 +21,8 @@ is, the fix, and the row, test or run that covers it.
   VOUT or FAULT disagreeing with the truth in ordinary use; their repairs were planned first
   (design notes, part 2). Q1 to Q7: the review of that plan, working its cases with
   ``signoff sim`` runs of the candidate cells. The plan in the design notes is the changed one.
-- O1 to O3 and C1 to C2: the review of the operating points behind the sign-off's figures and of
-  its CPU time (design notes, part 3, from "Flag bench: 139 of the sign-off's 194 core-minutes").
+- O1 to O4 and C1 to C2: the review of the operating points and loop breaks behind the sign-off's
+  figures and of its CPU time (design notes, part 3, from "Flag bench: 139 of the sign-off's 194 core-minutes").
 
 "Run" is the last ``signoff run signoff/mobilerailguard.toml``, whose figures the README's results
 table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
@@ -434,15 +434,15 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
      - The loop post checked op, but ac solves its own operating point: a fallback in ac could give
        a phase margin from a current-limited start that passes.
      - high
-     - The loop closed in DC (a unity copy of FBD drives FBA with the AC source in series); ngspice's
-       gmin stepping in steps of 3 (``gminfactor=3``), without which ss_lowrc_hot at 5 and 50 mA
-       fell back in both analyses; the post refuses a fallback in either.
-     - tests/test_dc_points.py (a fallback in ac after a converged op); ``signoff sim
-       signoff/crossings.toml loop --corner ss_lowrc_hot,ff_hot_4v4`` (24 of 24 points, no
-       fallback, before the pass stage and the sensor were drawn); the last run, rows phase_margin
-       and phase_margin_zero_load. With the three drawn blocks (``make crossings`` at 84ec58e)
-       ff_hot_4v4 at 1 mA falls back in both analyses: open in signoff/pending
-       (crossing_loop_fallback), three tries in the design notes.
+     - The loop closed in DC (the break a 0 V source in series, with a shunt current source for
+       the second AC run); each AC run's own operating point kept (``keepopinfo``) and checked by
+       the post; gmin stepping with up to 2,000 Newton iterations a step (``itl2=2000``), in steps
+       of 2, without which 8 of the 108 points of the five corners and the crossings fell back;
+       the post refuses a fallback in either run.
+     - tests/test_dc_points.py (a fallback in the second of two analyses), tests/test_measure.py
+       (the second run's point off); ``signoff sim`` of the loop and sensehold benches at the five
+       corners and the four crossings (126 of 126 points, no fallback); the last run, rows
+       phase_margin, phase_margin_zero_load and sense_margin.
    * - O3
      - An otsense run stalled at 167.5 C (every 0.69 ns step rejected) ran into signoff's 30-minute
        time-out.
@@ -451,6 +451,11 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
        times the most any run takes at the five corners) and its post then fails.
      - tests/test_otsense.py (a run stopped at the bound fails); a scratch copy without chgtol at tt,
        VIN 5.5 V, sample 30 stopped 17 s after it started.
+   * - O4
+     - Loop benches opened at a gate dropped its load: sense_margin read 68 deg at 0.1 mA, against 49.
+     - medium
+     - Middlebrook's double injection in both benches.
+     - tests/test_measure.py (a known two-pole loop); rows sense_margin, phase_margin.
    * - C1
      - ``.ci/run`` took 194 core-minutes of CPU, 139 of them in the flag bench's 105 runs: a CI
        machine with two cores would not finish in 120 minutes.

@@ -1,8 +1,9 @@
-"""loop bench: phase margin of T = -v(FBD)/v(FBA), with crossover and gain margin.
+"""loop bench: phase margin of the loop gain T at FB by double injection, with crossover and gain
+margin.
 
-The AC run counts only if its operating point is the regulated one: VOUT within 1% of
-3.3 V, EAO off its rails, and the current-limit clamp off (its sense node L within CLAMP_OFF_V of
-VIN, where the clamp's output device MCL has no gate drive).
+The two AC runs count only if each one's own operating point (loop_opv.txt, loop_opi.txt) is the
+regulated one: VOUT within 1% of 3.3 V, EAO off its rails, and the current-limit clamp off (its
+sense node L within CLAMP_OFF_V of VIN, where the clamp's output device MCL has no gate drive).
 """
 from pathlib import Path
 
@@ -28,6 +29,33 @@ def check_op(op: dict, path: Path) -> None:
     if vin - clamp_l > CLAMP_OFF_V:
         raise MeasureError(f"{path}: operating point has the current-limit clamp on (L {clamp_l:.4g} V "
                            f"against VIN {vin:.4g} V) (figure pm_deg)")
+
+
+def double_injection(tv: np.ndarray, ti: np.ndarray) -> np.ndarray:
+    """Middlebrook's double injection: the loop gain at a break from its voltage loop gain Tv and its
+    current loop gain Ti, both taken at the same point, T = (Tv*Ti - 1) / (Tv + Ti + 2). Tv alone
+    reads too high where the driving side's impedance is not small against the load's, Ti where it
+    is not large; the two together give T with both sides loaded as in the closed loop."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def injected_loop_gain(run: Path, stem: str, drive: str, load: str, source: str,
+                       figure: str = "pm_deg") -> tuple[np.ndarray, np.ndarray]:
+    """(frequency, T) from a deck's two AC runs at a break: a series voltage source SOURCE from the
+    driving node DRIVE to the loaded node LOAD (its + on LOAD), and a shunt current source of 1 A
+    into LOAD. STEM_acv.raw, with the voltage source at AC 1, holds v(DRIVE) and v(LOAD): Tv =
+    -v(DRIVE)/v(LOAD). STEM_aci.raw, with the current source at AC 1, holds i(SOURCE), which ngspice
+    counts from + to -, so DRIVE feeds LOAD with i_d = -i(SOURCE) and LOAD takes i_d + 1: Ti =
+    -i_d/(i_d + 1)."""
+    acv, aci = run / f"{stem}_acv.raw", run / f"{stem}_aci.raw"
+    v = load_raw(acv, ["frequency", f"v({drive})", f"v({load})"], figure)
+    i = load_raw(aci, ["frequency", f"i({source})"], figure)
+    freq = np.real(v["frequency"])
+    if len(freq) != len(i["frequency"]) or not np.allclose(freq, np.real(i["frequency"]), rtol=1e-9):
+        raise MeasureError(f"{aci}: its frequencies are not those of {acv} (figure {figure})")
+    tv = -v[f"v({drive})"] / v[f"v({load})"]
+    i_d = -i[f"i({source})"]
+    return freq, double_injection(tv, -i_d / (i_d + 1))
 
 
 def margins(freq: np.ndarray, t: np.ndarray, path: Path) -> dict[str, float]:
@@ -62,12 +90,10 @@ def margins(freq: np.ndarray, t: np.ndarray, path: Path) -> dict[str, float]:
 
 
 def measure(run: Path) -> dict[str, float]:
-    op_path, ac_path = run / "loop_op.txt", run / "loop_ac.raw"
-    check_op(read_meta(op_path, "pm_deg"), op_path)
-    ac = load_raw(ac_path, ["frequency", "v(fbd)", "v(fba)"], "pm_deg")
-    freq = np.real(ac["frequency"])
-    t = -ac["v(fbd)"] / ac["v(fba)"]
-    return margins(freq, t, ac_path)
+    for op_path in (run / "loop_opv.txt", run / "loop_opi.txt"):
+        check_op(read_meta(op_path, "pm_deg"), op_path)
+    freq, t = injected_loop_gain(run, "loop", "fbd", "fba", "vinj")
+    return margins(freq, t, run / "loop_aci.raw")
 
 
 if __name__ == "__main__":

@@ -1,15 +1,15 @@
-"""sensehold bench: phase margin of the sense replica's hold loop, T = -v(DRD)/v(DRA), with the
-operating point's hold error (DR - VOUT) and sensed-current ratio.
+"""sensehold bench: phase margin of the sense replica's hold loop, its loop gain T at DR by double
+injection, with the operating point's hold error (DR - VOUT) and sensed-current ratio.
 
-The AC run counts only if its operating point is the regulated one (VOUT within 1% of 3.3 V, EAO
-off its rails, clamp off) and the hold loop holds DR within HOLD_MAX_V of VOUT with Y off its rails.
+The two AC runs count only if each one's own operating point (sensehold_opv.txt, sensehold_opi.txt)
+is the regulated one (VOUT within 1% of 3.3 V, EAO off its rails, clamp off) and the hold loop holds
+DR within HOLD_MAX_V of VOUT with Y off its rails; the hold error and the sensed current are read
+from the first.
 """
 from pathlib import Path
 
-import numpy as np
-
 from measure import loop
-from measure.common import MeasureError, load_raw, main, read_meta
+from measure.common import MeasureError, main, read_meta
 
 HOLD_MAX_V = 0.01
 
@@ -28,14 +28,16 @@ def check_op(op: dict, path: Path) -> None:
 
 
 def measure(run: Path) -> dict[str, float]:
-    op_path, ac_path = run / "sensehold_op.txt", run / "sensehold_ac.raw"
-    op = read_meta(op_path, "pm_deg")
-    check_op(op, op_path)
+    ops = {}
+    for name in ("sensehold_opv.txt", "sensehold_opi.txt"):
+        ops[name] = read_meta(run / name, "pm_deg")
+        check_op(ops[name], run / name)
+    op_path = run / "sensehold_opv.txt"
+    op = ops[op_path.name]
     if not op.get("op_iload", 0) > 0:
         raise MeasureError(f"{op_path}: no load current recorded (figure isns_error_pct)")
-    ac = load_raw(ac_path, ["frequency", "v(drd)", "v(dra)"], "pm_deg")
-    freq = np.real(ac["frequency"])
-    return {**loop.margins(freq, -ac["v(drd)"] / ac["v(dra)"], ac_path),
+    freq, t = loop.injected_loop_gain(run, "sensehold", "drd", "dra", "vinj")
+    return {**loop.margins(freq, t, run / "sensehold_aci.raw"),
             "hold_error_mv": 1e3 * (op["op_dr"] - op["op_vout"]),
             "isns_error_pct": 100.0 * (1000.0 * op["op_isns"] / op["op_iload"] - 1.0)}
 

@@ -55,3 +55,19 @@ def grid(points_lists, tstop_us, n):
     """n even steps to tstop_us, with every PWL corner of the waveforms added."""
     corners = [p[0] for pts in points_lists for p in pts]
     return np.union1d(np.linspace(0, tstop_us, n), corners)
+
+
+def write_injection(folder: Path, stem: str, drive: str, load: str, source: str, t: np.ndarray,
+                    f: np.ndarray, loading: float = 0.1) -> None:
+    """The two AC runs of a double-injection break (STEM_acv.raw, STEM_aci.raw) for a loop whose
+    gain is t, with the driving side's impedance `loading` times the load's: the loop without the
+    load would read A = t (1 + loading), and the runs give Tv = A + loading and Ti =
+    (A + 1) / loading, in ngspice's signs (i(SOURCE) counted from the load side to the driving
+    side)."""
+    a = t * (1 + loading)
+    tv, ti = a + loading, (a + 1) / loading
+    write_raw(Path(folder) / f"{stem}_acv.raw",
+              {"frequency": f, f"v({drive})": -tv, f"v({load})": np.ones_like(tv)},
+              plotname="AC Analysis")
+    write_raw(Path(folder) / f"{stem}_aci.raw", {"frequency": f, f"i({source})": ti / (1 + ti)},
+              plotname="AC Analysis")

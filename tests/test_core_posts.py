@@ -8,7 +8,7 @@ import pytest
 
 from measure import ilimit, limitloop, recovery, sensehold, startup
 from measure.common import MeasureError
-from rawfile import grid, sampled, write_meta, write_raw
+from rawfile import grid, sampled, write_injection, write_meta, write_raw
 
 CASES = json.loads((Path(__file__).parent / "cases" / "core_posts.json").read_text())
 
@@ -103,12 +103,24 @@ def test_recovery_garbled_raw_fails(tmp_path):
 
 
 def ac_loop(tmp_path, name, nodes, op):
+    """limitloop's run: one AC run with the source on the loaded side, T = -v(nodes[0])/v(nodes[1])."""
     f = np.logspace(-2, 8, 401)
     s = 2j * np.pi * f
     t = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)))
     write_raw(tmp_path / f"{name}_ac.raw", {"frequency": f, nodes[0]: -t, nodes[1]: np.ones_like(t)},
               plotname="AC Analysis")
     write_meta(tmp_path / f"{name}_op.txt", op)
+    return tmp_path
+
+
+def hold_run(tmp_path, op):
+    """sensehold's run: the double injection's two AC runs at DR for the same two-pole loop."""
+    f = np.logspace(-2, 8, 401)
+    s = 2j * np.pi * f
+    t = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)))
+    write_injection(tmp_path, "sensehold", "drd", "dra", "vinj", t, f)
+    write_meta(tmp_path / "sensehold_opv.txt", op)
+    write_meta(tmp_path / "sensehold_opi.txt", HOLD_OP)
     return tmp_path
 
 
@@ -130,7 +142,7 @@ def test_limitloop_refuses_an_operating_point_out_of_limit(tmp_path, change):
 
 
 def test_sensehold_margin_and_ratio(tmp_path):
-    fig = sensehold.measure(ac_loop(tmp_path, "sensehold", ["v(drd)", "v(dra)"], HOLD_OP))
+    fig = sensehold.measure(hold_run(tmp_path, HOLD_OP))
     assert 70 < fig["pm_deg"] < 75
     assert fig["hold_error_mv"] == pytest.approx(1.0, abs=1e-6)
     assert fig["isns_error_pct"] == pytest.approx(1.0, abs=1e-6)
@@ -138,8 +150,15 @@ def test_sensehold_margin_and_ratio(tmp_path):
 
 @pytest.mark.parametrize("change", [{"op_dr": 3.4}, {"op_y": 4.9}, {"op_vout": 3.0}])
 def test_sensehold_refuses_an_operating_point_not_held(tmp_path, change):
-    run = ac_loop(tmp_path, "sensehold", ["v(drd)", "v(dra)"], {**HOLD_OP, **change})
+    run = hold_run(tmp_path, {**HOLD_OP, **change})
     with pytest.raises(MeasureError, match="operating point"):
+        sensehold.measure(run)
+
+
+def test_sensehold_refuses_the_second_run_not_held(tmp_path):
+    run = hold_run(tmp_path, HOLD_OP)
+    write_meta(run / "sensehold_opi.txt", {**HOLD_OP, "op_dr": 3.4})
+    with pytest.raises(MeasureError, match="sensehold_opi.txt: operating point"):
         sensehold.measure(run)
 
 

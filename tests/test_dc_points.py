@@ -1,7 +1,8 @@
 """Tests of the refusal of ngspice's transient fallback (measure.common.check_dc_points, which every
 post's main and the model bench's runs go through), on ngspice logs in tests/cases/ngspice_logs:
-a clean log, a fallback in the AC analysis after a converged op, a fallback in a later transient,
-a log with no analysis, a missing log; from the command line too, and on a real ngspice run."""
+a clean log, a fallback in the second of two analyses (an AC run) after the first converged, a
+fallback in a later transient, a log with no analysis, a missing log; from the command line too,
+and on a real ngspice run."""
 import shutil
 import subprocess
 import sys
@@ -18,8 +19,9 @@ LOGS = ROOT / "tests" / "cases" / "ngspice_logs"
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 
 
-def test_loop_deck_lists_op_then_ac():
-    assert deck_analyses(LOOP_DECK) == ["op", "ac"]
+def test_loop_deck_lists_its_two_ac_runs():
+    # the series source's run, then the shunt source's, each from its own operating point
+    assert deck_analyses(LOOP_DECK) == ["ac", "ac"]
 
 
 def test_clean_log_passes():

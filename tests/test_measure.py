@@ -13,7 +13,7 @@ import pytest
 
 from measure import flag, iq, loop, regulation
 from measure.common import MeasureError, crossings, first_crossing, load_raw, load_tran, low_intervals
-from rawfile import pwl, write_meta, write_raw
+from rawfile import pwl, write_injection, write_meta, write_raw
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).resolve().parents[1]
@@ -153,10 +153,10 @@ def loop_run(tmp_path, vout=3.3, eao=3.0, vin=5.0, clamp_l=5.0):
     f = np.logspace(-2, 8, 401)
     s = 2j * np.pi * f
     t = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)))
-    write_raw(tmp_path / "loop_ac.raw", {"frequency": f, "v(fbd)": -t, "v(fba)": np.ones_like(t)},
-              plotname="AC Analysis")
-    write_meta(tmp_path / "loop_op.txt", {"op_vin": vin, "op_vout": vout, "op_eao": eao,
-                                               "op_clamp_l": clamp_l})
+    write_injection(tmp_path, "loop", "fbd", "fba", "vinj", t, f)
+    for name in ("loop_opv.txt", "loop_opi.txt"):
+        write_meta(tmp_path / name, {"op_vin": vin, "op_vout": vout, "op_eao": eao,
+                                     "op_clamp_l": clamp_l})
     return tmp_path, f, t
 
 
@@ -170,6 +170,50 @@ def test_loop_phase_margin_of_a_known_loop(tmp_path):
     fig = loop.measure(run)
     assert fig["crossover_khz"] == pytest.approx(ff[k] / 1e3, rel=0.01)
     assert fig["pm_deg"] == pytest.approx(180 + np.degrees(np.angle(tt[k])), abs=0.5)
+
+
+def test_double_injection_reads_a_loaded_break_node(tmp_path):
+    # tests/cases/loopgain/two_pole_break.sp in ngspice: a two-pole loop whose break node carries a
+    # 5 pF gate fed through 100 kohm. Double injection reads the known margin; the inductor break,
+    # which leaves the driving node unloaded, misses the third pole and reads about 15 deg high.
+    deck = CASES / "loopgain" / "two_pole_break.sp"
+    (tmp_path / deck.name).write_text(deck.read_text())
+    subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, check=True, capture_output=True)
+    ff = np.logspace(3, 7, 400001)
+    s = 2j * np.pi * ff
+    known = 1000 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 300e3)) * (1 + s * 100e3 * 5e-12))
+    k = np.argmin(np.abs(np.abs(known) - 1))
+    known_pm = 180 + np.degrees(np.angle(known[k]))
+    f, t = loop.injected_loop_gain(tmp_path, "two_pole", "d", "l", "vinj")
+    fig = loop.margins(f, t, tmp_path)
+    assert fig["pm_deg"] == pytest.approx(known_pm, abs=0.2)
+    assert fig["crossover_khz"] == pytest.approx(ff[k] / 1e3, rel=0.01)
+    old = load_raw(tmp_path / "two_pole_acv.raw", ["frequency", "v(do)", "v(lo)"], "test")
+    old_pm = loop.margins(np.real(old["frequency"]), -old["v(do)"] / old["v(lo)"], tmp_path)["pm_deg"]
+    assert old_pm > known_pm + 10
+
+
+def test_loop_refuses_a_wrong_operating_point_of_the_second_run(tmp_path):
+    # each AC run solves its own operating point: the current run's is checked too
+    run, _, _ = loop_run(tmp_path)
+    write_meta(run / "loop_opi.txt", {"op_vin": 5.0, "op_vout": 3.25, "op_eao": 3.0, "op_clamp_l": 5.0})
+    with pytest.raises(MeasureError, match="loop_opi.txt: operating point"):
+        loop.measure(run)
+
+
+def test_double_injection_runs_on_other_frequencies_fail(tmp_path):
+    run, f, t = loop_run(tmp_path)
+    write_raw(tmp_path / "loop_aci.raw", {"frequency": f * 1.01, "i(vinj)": np.ones_like(t)},
+              plotname="AC Analysis")
+    with pytest.raises(MeasureError, match="frequencies"):
+        loop.measure(run)
+
+
+def test_double_injection_without_its_current_run_fails(tmp_path):
+    run, _, _ = loop_run(tmp_path)
+    (run / "loop_aci.raw").unlink()
+    with pytest.raises(MeasureError, match="loop_aci.raw"):
+        loop.measure(run)
 
 
 @pytest.mark.parametrize("op", [{"vout": 3.25}, {"eao": 4.9}, {"eao": 0.1}, {"clamp_l": 3.5}])

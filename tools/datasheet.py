@@ -27,6 +27,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
 
+from measure import loop  # noqa: E402
 from measure.common import MeasureError, load_raw  # noqa: E402
 from results_table import row_netlist, rows_of, table_rows  # noqa: E402
 from threshold_curve import ot_defaults  # noqa: E402
@@ -395,9 +396,10 @@ def loop_gain(run: Run, src: str) -> tuple[str, dict]:
     pms = {}
     for rel in LOOP:
         folder = run.point(rel)
-        d = raw(folder, "loop_ac.raw", ["frequency", "v(fbd)", "v(fba)"])
-        f = np.real(d["frequency"])
-        tl = -d["v(fbd)"] / d["v(fba)"]
+        try:
+            f, tl = loop.injected_loop_gain(folder, "loop", "fbd", "fba", "vinj")
+        except MeasureError as exc:
+            raise SheetError(str(exc)) from exc
         esr, iload = deck_param(folder, "esr"), deck_param(folder, "iload")
         pm = figure(post_figures(folder), "pm_deg", folder)
         pms[rel] = pm
@@ -806,7 +808,8 @@ def main(argv: list[str]) -> None:
             "### Output capacitor", "",
             "Place the output capacitor of the pins table at VOUT, its ESR including the traces. "
             "The loops are signed off at both ends of the ESR's range; outside it their margins "
-            "are not known. The loop bench breaks the feedback at the error amplifier's input at "
+            "are not known. The loop bench takes the loop gain by double injection at the error "
+            "amplifier's input at "
             f"{loads_of(values['phase_margin'])} mA of load (run 1, {src['phase_margin']}), worst "
             "over the corners and loads:", "",
             *cap, "",

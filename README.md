@@ -103,12 +103,14 @@ Every figure comes from a DC solution: when gmin and source stepping fail, ngspi
 of a 10 us transient as its operating point, and every post refuses a run whose log shows it
 (measure/common.py). The benches that run the regulator at VIN from the start of a transient
 (flag, regulation, uv, ilimit, recovery, the dip and lost benches, loadstart) power it up
-first, so their only operating point is the unpowered one; the loop bench keeps its loop closed
-in DC (a unity copy of FB drives the amplifier's input, the AC source in series); the loop and
-sense-hold benches, which need the powered operating point for their AC analysis, set ngspice's
-gmin steps finer and a shunt of 1e13 and 1e12 ohm on every node, each where a point fell back
-without it (one point of the crossings still falls back: crossing_loop_fallback in
-signoff/pending); every otsense run stops after 5,000 time points, so a stalled run fails at once.
+first, so their only operating point is the unpowered one; the loop and sense-hold benches keep
+their loops closed in DC (their break is a 0 V source in series, which injects the AC voltage,
+and a shunt current source, which injects the AC current: Middlebrook's double injection, so the
+break's node keeps its load on both sides), and since their AC runs need the powered operating
+point, they give gmin stepping up to 2,000 Newton iterations a step, with finer steps and a shunt
+of 1e13 and 1e12 ohm on every node, and their posts check each AC run's own point (the decks'
+comments say where the points fell back without these); every otsense run stops after 5,000
+time points, so a stalled run fails at once.
 
 The FAULT logic is transistor-level (a NOR3, an inverter and the open-drain NMOS in 5 V devices),
 so the IP has no standard-cell logic and no OpenROAD flow.
