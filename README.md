@@ -156,11 +156,11 @@ The regulator's rows simulate the dropout detector, the pass stage and the over-
 sensor from their extractions and the other seven blocks from their schematics; the netlist column
 says which drawn blocks each row's bench holds. The drawn blocks' own rows are on their extraction
 alone. The sign-off runs below were made here on the committed cells, with the commands that CI
-runs. The four crossings beyond the five corners in doc/crossings.md (`make crossings`, outside CI,
-at 84ec58e with the three drawn blocks) meet every figure but three: fault_delay, a stretch row,
-2.048 us at ss_lowrc_hot, 50 mA, and the phase margin at ff_hot_4v4, 1 mA, whose operating point
-falls back (open in signoff/pending as crossing_loop_fallback; design notes, "Crossings with the
-three drawn blocks").
+runs. The four crossings beyond the five corners in doc/crossings.md (`make crossings`'s four
+commands, outside CI, at 74534b6 with the three drawn blocks) meet every figure but two, both of
+fault_delay, a stretch row: 2.053 and 2.048 us at ss_lowrc_hot, 10 and 50 mA. Their lowest loop
+margins are 46.6 deg (phase_margin, ff_highrc_cold, 50 mA, 10 mohm) and 48.96 deg (sense_margin,
+ss_lowrc_hot, 0.1 mA).
 `.ci/run` in a fresh clone at 20408d2 (empty HOME, 8 cores): every configuration SIGNOFF PASS,
 48 min 16 s, 318.7 core-minutes of CPU (user 314.28, sys 4.46), over the 120 allowed on this
 slower machine (the same benches printed 99.8 at 756bd36 on an earlier one): open in

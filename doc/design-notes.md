@@ -1825,8 +1825,11 @@ rather than one after another, then `python3 tools/crossings.py --table-only`; d
   gmin steps of 2 fell back at 6 (tt, 0.1 mA among them); `.nodeset v(VOUT)=3.3` at 10 (ss_hot,
   0, 1 and 5 mA); a 1e12 ohm shunt in place of 1e13 at 4 (ss_lowrc_hot, 1 and 50 mA), where it
   gave 53.52 and 54.34 deg at the point. Each try clears the point and breaks others, so the bench
-  keeps gmin steps of 3 and the 1e13 ohm shunt (0 fallbacks over the other 106 points) and the
-  point stays open in signoff/pending (crossing_loop_fallback).
+  kept gmin steps of 3 and the 1e13 ohm shunt (0 fallbacks over the other 106 points) and the
+  point stayed open in signoff/pending (crossing_loop_fallback).
+- **Fix**: up to 2,000 Newton iterations a gmin step (`itl2=2000`, benches/loop.sp says why), with
+  gmin steps of 2: every one of the 108 points is a DC point (`make crossings` at 74534b6 and
+  `signoff sim ... loop --corner` at the five corners); design review O2.
 
 ## Sign-off on this machine: one uv sample from ngspice's fallback, 128 core-minutes
 Run: `.ci/run` in a fresh clone at b5b020f (empty HOME, 8 cores).
