@@ -12,7 +12,7 @@ is, the fix, and the row, test or run that covers it.
   release delay, made on the specification and that plan (design notes, part 1) alone, with the
   kit's models and scratch decks of the review's own, which are not in the project. P9 came from
   the lostbias bench, run before any circuit. The plan in the design notes is the changed one.
-- S1 to S12: the review of the signed-off regulator (its cells, model, tests and documents, and
+- S1 to S13: the review of the signed-off regulator (its cells, model, tests and documents, and
   runs where no row looked). S5 to S8 are the dropout detector's own repairs (its mirror's drains,
   its layout's matching and script), made with the drawing of the pass stage and the sensor
   (design notes, part 3, "Detector repairs"). The other rows' runs are ``signoff sim signoff/mobilerailguard.toml BENCH`` at the five corners,
@@ -344,6 +344,12 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
      - low
      - Each mended; the first entry is marked superseded by "Replica ratio at the process corners".
      - reading.
+   * - S13
+     - The pins tables gave VREF as 1.2 V alone, yet the reference check trips near 1.185 V at
+       ss_lowrc_hot: a slightly low reference holds FAULT low.
+     - low
+     - VREF's accuracy stated in both pins tables and the reference note.
+     - reading; refsag bench.
    * - T1
      - Wind-up after a zero-load power-up: the regulator cannot sink, the power-up's overshoot holds
        EAO at its rail and GATE at VIN for milliseconds. 0 to 50 mA in 1 us, 300 us after a 10 us

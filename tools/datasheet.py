@@ -889,7 +889,12 @@ def main(argv: list[str]) -> None:
             f"{sag['vout']}, and row refsag reads "
             f"{worst_text(values, 'refsag', reg, 'us', lowest=False)} at worst. A reference that "
             "sags by less than the check needs is not caught: VOUT follows it down with UV and "
-            "FAULT quiet. The IP has no second precise reference.", "",
+            "FAULT quiet. The IP has no second precise reference. VREF must be 1.2 V, where "
+            "every row is measured: the reference check holds FAULT low below a VREF of "
+            f"{sag['vref']} at the corners above (the refsag bench), and nearer 1.2 V where slow "
+            "transistors meet low-resistance poly and at the fs corner (fast NMOS, slow PMOS), "
+            "which the sign-off does not run; there a VREF slightly under 1.2 V holds FAULT low "
+            "with VOUT in regulation.", "",
             "### One flag per event", "",
             f"FAULT is released {release} after VIN comes back from a dip (dip bench at tt, run "
             f"1, {src['dip_intervals']}), longer than the loop takes to pull VOUT back after a "

@@ -15,7 +15,7 @@ lost.
 | VIN | supply | 3.0 to 5.5 V, -40 to 125 C |
 | GND | ground | the one substrate ground of every block |
 | VOUT | output | 3.3 V, 0 to 50 mA; 1 uF with 10 to 100 mohm ESR off chip |
-| VREF | input | 1.2 V reference, gates only |
+| VREF | input | 1.2 V reference, gates only. It must be 1.2 V, where every row is measured: the reference check holds FAULT low below a VREF of 1.133 to 1.155 V at the five corners (refsag bench, the sign-off run named over the results table), and nearer 1.2 V where slow transistors meet low-resistance poly (1.185 V at the crossing ss_lowrc_hot, `make crossings` at 74534b6) and at the fs corner (fast NMOS, slow PMOS), which the sign-off does not run; there a VREF slightly under 1.2 V holds FAULT low with VOUT in regulation |
 | IBIAS | input | 5 uA sunk |
 | FAULT | output | open drain through 1 kohm, active low; 100 kohm to 3.3 V off chip; low on dropout, undervoltage, over-temperature, a lost VREF or a lost IBIAS |
 
