@@ -472,9 +472,8 @@ table quotes; ``S`` is ``signoff sim signoff/mobilerailguard.toml``; "tests" is
      - ``.ci/run`` prints its CPU time and the minutes per bench at its end: 89.1 core-minutes in a
        fresh clone at eb85f6e (design notes, "Flag bench: 139 of the sign-off's 194 core-minutes").
        With the three drawn blocks, 99.8 at 756bd36; at 20408d2 and fca1377, on a slower
-       machine, 318.7 and 259.2:
-       open (signoff/pending, ci_cpu; design notes, "Sign-off on a slower machine: 318.7
-       core-minutes").
+       machine, 318.7 and 259.2 (design notes, "Sign-off on a slower machine: 318.7
+       core-minutes"); at bb8fe40, with the double-injection loop benches, 110.3.
    * - C2
      - The faster flag bench must keep the figures at tt: VL, VH and dropout within 0.5 mV and
        fault_delay within 0.05 us of the previous bench's.

@@ -33,9 +33,10 @@ def check_op(op: dict, path: Path) -> None:
 
 def double_injection(tv: np.ndarray, ti: np.ndarray) -> np.ndarray:
     """Middlebrook's double injection: the loop gain at a break from its voltage loop gain Tv and its
-    current loop gain Ti, both taken at the same point, T = (Tv*Ti - 1) / (Tv + Ti + 2). Tv alone
-    reads too high where the driving side's impedance is not small against the load's, Ti where it
-    is not large; the two together give T with both sides loaded as in the closed loop."""
+    current loop gain Ti, both taken at the same point, T = (Tv*Ti - 1) / (Tv + Ti + 2). For a loop
+    of gain A whose driving side has the impedance Zo and whose load has Zi, Tv = A + Zo/Zi and
+    Ti = (A + 1) Zi/Zo, and the two give T = A Zi/(Zi + Zo), both sides loaded as in the closed
+    loop."""
     return (tv * ti - 1) / (tv + ti + 2)
 
 
