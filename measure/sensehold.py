@@ -28,12 +28,11 @@ def check_op(op: dict, path: Path) -> None:
 
 
 def measure(run: Path) -> dict[str, float]:
-    ops = {}
-    for name in ("sensehold_opv.txt", "sensehold_opi.txt"):
-        ops[name] = read_meta(run / name, "pm_deg")
-        check_op(ops[name], run / name)
-    op_path = run / "sensehold_opv.txt"
-    op = ops[op_path.name]
+    ops = [(path, read_meta(path, "pm_deg"))
+           for path in (run / "sensehold_opv.txt", run / "sensehold_opi.txt")]
+    for path, op in ops:
+        check_op(op, path)
+    op_path, op = ops[0]
     if not op.get("op_iload", 0) > 0:
         raise MeasureError(f"{op_path}: no load current recorded (figure isns_error_pct)")
     freq, t = loop.injected_loop_gain(run, "sensehold", "drd", "dra", "vinj")
