@@ -161,15 +161,16 @@ commands, outside CI, at 74534b6 with the three drawn blocks) meet every figure 
 fault_delay, a stretch row: 2.053 and 2.048 us at ss_lowrc_hot, 10 and 50 mA. Their lowest loop
 margins are 46.6 deg (phase_margin, ff_highrc_cold, 50 mA, 10 mohm) and 48.96 deg (sense_margin,
 ss_lowrc_hot, 0.1 mA).
-`.ci/run` in a fresh clone at bb8fe40 (empty HOME, 8 cores): every configuration SIGNOFF PASS,
-277 tests passed, 17 min 42 s, 110.3 core-minutes of CPU (user 107.43, sys 2.84), within the 120
-allowed; the regulator's benches took 91.2 bench-minutes (flag 25.4, otsense 21.8, loop 11.1,
-sensehold 2.2). The CPU depends on the machine: the same benches but for the loop and sense-hold
+`.ci/run` in a fresh clone at 252f595 (empty HOME, 8 cores): every configuration SIGNOFF PASS,
+277 tests passed, about 18 min, 113.4 core-minutes of CPU (user 110.50, sys 2.94), within the 120
+allowed; the regulator's benches took 94.5 bench-minutes (flag 26.7, otsense 22.5, loop 11.7,
+sensehold 2.0). The CPU depends on the machine: the same benches but for the loop and sense-hold
 benches' break printed 259.2 and 318.7 core-minutes at fca1377 and 20408d2 on a slower machine.
-The table below is from that run and `make characterise` at bb8fe40 (the commit after it changes
-documents and one docstring); rows whose benches are those of fca1377 moved a little against that
-run, most in the flag bench: hysteresis 5.812 against 6.028 mV at ff_cold, 1 mA, and the lowest
-fault_delay at tt 1.025 against 1.178 us.
+The table below is from that run and `make characterise` in the same clone. The transient rows
+(flag, startup, recovery, lostref and others) move a little from one build to the next with the
+same sources: the pass stage's extracted netlist lists its capacitors in another order each time
+it is built (design notes, "Figures that move between builds"); the hysteresis at ff_cold, 1 mA
+read 5.812 mV at bb8fe40 and 5.844 mV here.
 
 <!-- results table: written by tools/results_table.py; do not edit by hand -->
 At tt: `make characterise, 2026-12-26`, but for rows marked *, whose tt figures are the tt samples of the
@@ -183,18 +184,18 @@ bench simulates from their extraction.
 |---|---|---|---|---|---|
 | dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 115.6 mV | 143.78 (ss_hot iload=0.05) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 115.6 mV | 143.78 (ss_hot iload=0.05) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic (stretch) |
-| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.702 to 2.915 | 1.56 (ff_hot iload=0.05) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.702 to 2.915 | 1.5601 (ff_hot iload=0.05) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | vl_50ma: Falling VL at 50 mA | at most 600 mV | 188.9 mV | 226.35 (ss_hot iload=0.05) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 7.056 to 37.04 mV | 5.8123 (ff_cold iload=0.001) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.025 to 1.621 us | 1.9492 (ff_hot iload=0.01) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic (stretch) |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 7.035 to 37.06 mV | 5.8435 (ff_cold iload=0.001) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.025 to 1.621 us | 1.9027 (ff_hot iload=0.01) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic (stretch) |
 | regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.094 to 1.196 % | 1.5405 (ff_hot esr=0.01 vdd=4.4) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | no_fault: FAULT falling edges in regulation | at most 0 | 0 to 0 | 0 (tt esr=0.01 vdd=4.4) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.22 % | 94.345 (ff_hot) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.83 to 94.62 * % | 93.834 (tt sample 22) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.85 to 94.62 * % | 93.848 (tt sample 22) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 56.73 to 74.78 deg | 52.652 (ss_cold esr=0.01 iload=0.05) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | quiescent: Zero-load quiescent current | at most 80 uA | 70.95 uA | 70.947 (tt) uA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | current_limit: Output current limit | at least 50 mA | 111 mA | 109.14 (ss_hot) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 1.356 to 2.969 % | 2.9735 (ff_hot iload=0.05 trise=0.0001) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 1.357 to 2.935 % | 2.9732 (ff_hot iload=0.05 trise=0.0001) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 to 0 | 0 (tt iload=0.0 trise=1e-05) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 51.51 to 76.31 deg | 49.111 (ff_cold iload=0.0001) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 70.84 to 70.85 deg | 66.54 (ff_cold esr=0.1) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
@@ -202,11 +203,11 @@ bench simulates from their extraction.
 | phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 87.04 to 87.06 deg | 84.526 (ss_cold esr=0.01 iload=0.0) deg | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | inrush: Peak input current at power-up | at most 150 mA | 116.3 to 127.6 mA | 137.27 (ss_cold iload=0.05 trise=1e-05) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 0.06725 to 117 mA | 125.19 (ss_hot vdd=5.5 vhold=1.5) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2423 to 0.887 % | 1.7903 (ff_hot iload=0.0) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 0.2423 to 0.8978 % | 1.7898 (ff_hot iload=0.0) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 to 0 | 0 (tt iload=0.0) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 0.9248 to 0.9248 V | 1.0367 (ss_cold iload=0.001) V | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 to 1 | 1 (tt iload=0.01 vdip=3.2) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.03613 to 0.2357 % | 0.46646 (ff_cold iload=0.01 vdip=3.35) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.03613 to 0.2357 % | 0.46638 (ff_cold iload=0.01 vdip=3.35) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 154.3 C | 153.97 (ss_hot) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
 | ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.6 C | 13.549 (ss_hot) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
 | ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | 0 (tt) | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
@@ -214,10 +215,10 @@ bench simulates from their extraction.
 | ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.069 uA | 4.0693 (tt) uA | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
 | ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 154.3 to 154.3 C | 154.32 (tt vdd=3.0) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
 | ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 13.23 to 13.6 C | 12.911 (ss_hot vdd=5.5) C | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
-| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 0.7163 to 2.356 us | 2.7142 (ff_cold vref_end=0.9) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 9.215 us | 10.175 (ss_cold) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.609 to 3.087 * | 1.6092 (tt iload=0.05 sample 22) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
-| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.18 to 39.54 * mV | 6.1799 (tt iload=0.001 sample 1) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 0.7367 to 2.356 us | 2.6412 (ff_cold vref_end=0.9) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 9.071 us | 10.18 (ss_cold) us | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.609 to 3.087 * | 1.6093 (tt iload=0.05 sample 22) | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.226 to 39.46 * mV | 6.2262 (tt iload=0.001 sample 11) mV | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 0.8573 to 1.756 * % | 1.7556 (tt esr=0.01 vdd=4.4 sample 22) % | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |
 | ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 to 0 * | 0 (tt only_hot=1 temp=125 sample 1) | ot_sensor extracted, 2 other blocks schematic | met on the schematic |
 | current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 100.8 to 125.8 * mA | 100.8 (tt sample 21) mA | dropout_detector, pass_stage, ot_sensor extracted, 7 other blocks schematic | met on the schematic |

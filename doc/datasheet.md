@@ -17,7 +17,7 @@ warning comes ahead of dropout at light load as at 50 mA. FAULT falls too when V
 an undervoltage trip (94.21 to 94.34 % of 3.3 V over the corners, row uv_trip, run 1), as it does in
 current limit or in a short. It falls as well when the die runs over its over-temperature trip,
 and it fails safe: it falls when the reference or the bias current is lost. It is released, with
-hysteresis, once the headroom is back and VOUT is within 3% of 3.3 V, and 12.06 to 12.13 us after VIN
+hysteresis, once the headroom is back and VOUT is within 3% of 3.3 V, and 12.07 to 12.1 us after VIN
 comes back from a dip into the flag's band (dip bench at tt, run 1), so one event gives one low
 interval. Firmware that sees FAULT high may trust its supply as far as the 10 rows in
 "What FAULT high stands for" below measure it (ff_cold, ff_hot, ss_cold, ss_hot, tt; 120 mismatch samples; run 1), and no further.
@@ -59,18 +59,18 @@ Every row of the sign-off, with its worst figure over the corners and the points
 |---|---|---|---|---|---|---|
 | dropout: Dropout at 50 mA, slow corner, hot | at most 300 mV | 143.78 mV | ss_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | dropout_stretch: Dropout at 50 mA, slow corner, hot (stretch) | at most 200 mV | 143.78 mV | ss_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic (stretch) | [1] |
-| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.56 | ff_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| vl_ratio: Falling VL over the regulator's own dropout, same load and corner | at least 1.1, at most 5 | 1.5601 | ff_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | vl_50ma: Falling VL at 50 mA | at most 600 mV | 226.35 mV | ss_hot iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 5.8123 mV | ff_cold iload=0.001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.9492 us | ff_hot iload=0.01 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic (stretch) | [1] |
+| hysteresis: Flag hysteresis VH - VL | at least 5, at most 50 mV | 5.8435 mV | ff_cold iload=0.001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| fault_delay: FAULT falling after VIN - VOUT crosses VL on a 1 V/ms ramp (stretch) | at most 2 us | 1.9027 us | ff_hot iload=0.01 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic (stretch) | [1] |
 | regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.5405 % | ff_hot esr=0.01 vdd=4.4 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | no_fault: FAULT falling edges in regulation | at most 0 | 0 | tt esr=0.01 vdd=4.4 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | uv_trip: Undervoltage trip, falling | at least 92, at most 96.5 % | 94.345 % | ff_hot | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.834 % | tt sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| uv_trip_mismatch: Undervoltage trip, falling, over mismatch | at least 92, at most 96.5 % | 93.848 % | tt sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | phase_margin: Loop phase margin, 0.1 to 50 mA, ESR 10 to 100 mohm | at least 45 deg | 52.652 deg | ss_cold esr=0.01 iload=0.05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | quiescent: Zero-load quiescent current | at most 80 uA | 70.947 uA | tt | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | current_limit: Output current limit | at least 50 mA | 109.14 mA | ss_hot | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.9735 % | ff_hot iload=0.05 trise=0.0001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| startup: VOUT error from 3.3 V after power-up, from its first entry into the 3% band | at most 3 % | 2.9732 % | ff_hot iload=0.05 trise=0.0001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 | tt iload=0.0 trise=1e-05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | sense_margin: Phase margin of the sense replica's hold loop, 0.1 to 50 mA | at least 45 deg | 49.111 deg | ff_cold iload=0.0001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | limit_margin: Phase margin of the current-limit loop in current limit, ESR 10 to 100 mohm | at least 45 deg | 66.54 deg | ff_cold esr=0.1 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
@@ -78,11 +78,11 @@ Every row of the sign-off, with its worst figure over the corners and the points
 | phase_margin_zero_load: Loop phase margin at zero load, ESR 10 to 100 mohm | at least 45 deg | 84.526 deg | ss_cold esr=0.01 iload=0.0 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | inrush: Peak input current at power-up | at most 150 mA | 137.27 mA | ss_cold iload=0.05 trise=1e-05 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | current_max: Output current with VOUT held at 3.0, 1.5 and 0 V, VIN 3.0 to 5.5 V (input current) | at most 150 mA | 125.19 mA | ss_hot vdd=5.5 vhold=1.5 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7903 % | ff_hot iload=0.0 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7898 % | ff_hot iload=0.0 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 | tt iload=0.0 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | fault_hold: VIN down to which FAULT stays below 0.4 V, VIN falling from 5 V to 0 V | at most 1.5 V | 1.0367 V | ss_cold iload=0.001 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | dip_intervals: FAULT low intervals for one VIN dip into the flag's band, 10 and 50 mA | at most 1 | 1 | tt iload=0.01 vdip=3.2 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.46646 % | ff_cold iload=0.01 vdip=3.35 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.46638 % | ff_cold iload=0.01 vdip=3.35 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | ot_trip: Over-temperature sensor: rising trip temperature | at least 140, at most 170 C | 153.97 C | ss_hot | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
 | ot_hysteresis: Over-temperature sensor: rising trip less release | at least 10, at most 30 C | 13.549 C | ss_hot | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
 | ot_clear_125: Over-temperature sensor: OT set at 125 C (1) or clear (0) | at most 0 | 0 | tt | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
@@ -90,10 +90,10 @@ Every row of the sign-off, with its worst figure over the corners and the points
 | ot_current: Over-temperature sensor's own current from VIN at 27 C, OT clear | at most 5 uA | 4.0693 uA | tt | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
 | ot_trip_vin: Over-temperature sensor: rising trip temperature at VIN 3.0 and 5.5 V | at least 140, at most 170 C | 154.32 C | tt vdd=3.0 | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
 | ot_hysteresis_vin: Over-temperature sensor: rising trip less release at VIN 3.0 and 5.5 V | at least 10, at most 30 C | 12.911 C | ss_hot vdd=5.5 | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
-| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 2.7142 us | ff_cold vref_end=0.9 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 10.175 us | ss_cold | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.6092 | tt iload=0.05 sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
-| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.1799 mV | tt iload=0.001 sample 1 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| lost_reference: FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start | at most 50 us | 2.6412 us | ff_cold vref_end=0.9 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| lost_bias: FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start | at most 50 us | 10.18 us | ss_cold | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| vl_ratio_mismatch: Falling VL over the regulator's own dropout, over mismatch | at least 1.1, at most 5 | 1.6093 | tt iload=0.05 sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
+| hysteresis_mismatch: Flag hysteresis VH - VL, over mismatch | at least 5, at most 50 mV | 6.2262 mV | tt iload=0.001 sample 11 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | regulation_mismatch: VOUT error from 3.3 V in regulation, DC and load step, over mismatch | at most 3 % | 1.7556 % | tt esr=0.01 vdd=4.4 sample 22 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
 | ot_clear_125_mismatch: Over-temperature sensor: OT set at 125 C, over mismatch | at most 0 | 0 | tt only_hot=1 temp=125 sample 1 | ot_sensor from the extracted layout, 2 other blocks schematic | met on the schematic | [1] |
 | current_limit_mismatch: Output current limit, over mismatch | at least 50 mA | 100.8 mA | tt sample 21 | dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic | met on the schematic | [1] |
@@ -116,9 +116,9 @@ The rows of run 1 that see VOUT or FAULT where FAULT should say whether the rail
 | no_fault: FAULT falling edges in regulation | at most 0 | 0 (tt esr=0.01 vdd=4.4) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | regulation: VOUT error from 3.3 V in regulation, DC and load step | at most 3 % | 1.5405 % (ff_hot esr=0.01 vdd=4.4) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | startup_fault: FAULT falling edges after FAULT's release at power-up | at most 0 | 0 (tt iload=0.0 trise=1e-05) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
-| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7903 % (ff_hot iload=0.0) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
+| recovery: VOUT error from 3.3 V after leaving dropout, from FAULT's release | at most 3 % | 1.7898 % (ff_hot iload=0.0) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | recovery_fault: FAULT falling edges after FAULT's release on leaving dropout | at most 0 | 0 (tt iload=0.0) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
-| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.46646 % (ff_cold iload=0.01 vdip=3.35) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
+| dip_recovery: VOUT error from 3.3 V after FAULT's release from a VIN dip (from the dip where FAULT stays high) | at most 3 % | 0.46638 % (ff_cold iload=0.01 vdip=3.35) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | loadstart_fault: FAULT low intervals for a 0 to 50 mA step after a zero-load power-up | at most 0 | 0 (tt esr=0.01 vdd=4.4) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | refsag: VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms | at most 10 us | 0 us (tt) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
 | refsag_release: FAULT released and VOUT within 3% once VREF is back at 1.2 V after a sag (1 = yes) | at least 1 | 1 (tt) | ff_cold, ff_hot, ss_cold, ss_hot, tt |
@@ -158,7 +158,7 @@ Load steps 1 to 50 mA at 1300 us (1 us edge), 50 to 1 mA at 1500 us (1 us edge).
 
 ![power-up](ds_power_up.png)
 
-VOUT enters the 3% band 87.32 us after VIN starts to rise and stays within 2.97 % from there; FAULT is released at 99.4 us; the peak input current is 127.6 mA.
+VOUT enters the 3% band 87.36 us after VIN starts to rise and stays within 2.91 % from there; FAULT is released at 99.06 us; the peak input current is 127.6 mA.
 
 ### dropout_detector layout (`make layout-png`, from the layout of run 2; extracted and checked there)
 
@@ -213,11 +213,11 @@ An on-chip sensor (a self-biased PTAT core against VREF) pulls FAULT low when th
 
 ### A lost or sagging reference, a lost bias current
 
-FAULT fails safe. With VREF gone the regulator's output follows it down while the undervoltage comparator, which compares against the same reference, stays quiet; a check of VREF against a yardstick of its own (a branch of the over-temperature sensor's PTAT current through units of its resistor, plus an NMOS diode's VGS) pulls FAULT low, and so does the over-temperature sensor, whose PTAT voltage then stands above the missing reference. With IBIAS open the sensor, which runs from its own core, sees the bias current gone and pulls FAULT low. The lostref and lostbias benches (VIN 5 V, 10 mA resistive load) time FAULT from the loss's start to its last moment above 0.4 V (run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic): FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start, 2.714 us (ff_cold vref_end=0.9) at worst; FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start, 10.17 us (ss_cold) at worst. The refsag bench lets VREF sag (VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms; run 1, ff_cold, ff_hot, ss_cold, ss_hot, tt, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic): FAULT falls with VREF at 1.133 to 1.155 V (ff_cold; ss_cold) and VOUT at 3.113 to 3.173 V (ff_cold; ss_cold), and row refsag reads 0 us (tt) at worst. A reference that sags by less than the check needs is not caught: VOUT follows it down with UV and FAULT quiet. The IP has no second precise reference. VREF must be 1.2 V, where every row is measured: the reference check holds FAULT low below a VREF of 1.133 to 1.155 V (ff_cold; ss_cold) at the corners above (the refsag bench), and nearer 1.2 V where slow transistors meet low-resistance poly and at the fs corner (fast NMOS, slow PMOS), which the sign-off does not run; there a VREF slightly under 1.2 V holds FAULT low with VOUT in regulation.
+FAULT fails safe. With VREF gone the regulator's output follows it down while the undervoltage comparator, which compares against the same reference, stays quiet; a check of VREF against a yardstick of its own (a branch of the over-temperature sensor's PTAT current through units of its resistor, plus an NMOS diode's VGS) pulls FAULT low, and so does the over-temperature sensor, whose PTAT voltage then stands above the missing reference. With IBIAS open the sensor, which runs from its own core, sees the bias current gone and pulls FAULT low. The lostref and lostbias benches (VIN 5 V, 10 mA resistive load) time FAULT from the loss's start to its last moment above 0.4 V (run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic): FAULT held below 0.4 V after VREF falls to 0 or 0.9 V in 10 us, from the fall's start, 2.641 us (ff_cold vref_end=0.9) at worst; FAULT held below 0.4 V after IBIAS opens in 10 us, from the opening's start, 10.18 us (ss_cold) at worst. The refsag bench lets VREF sag (VOUT under 90% of 3.3 V with FAULT not low, VREF sagging from 1.2 to 0.9 V at 0.15 V/ms; run 1, ff_cold, ff_hot, ss_cold, ss_hot, tt, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic): FAULT falls with VREF at 1.133 to 1.155 V (ff_cold; ss_cold) and VOUT at 3.113 to 3.173 V (ff_cold; ss_cold), and row refsag reads 0 us (tt) at worst. A reference that sags by less than the check needs is not caught: VOUT follows it down with UV and FAULT quiet. The IP has no second precise reference. VREF must be 1.2 V, where every row is measured: the reference check holds FAULT low below a VREF of 1.133 to 1.155 V (ff_cold; ss_cold) at the corners above (the refsag bench), and nearer 1.2 V where slow transistors meet low-resistance poly and at the fs corner (fast NMOS, slow PMOS), which the sign-off does not run; there a VREF slightly under 1.2 V holds FAULT low with VOUT in regulation.
 
 ### One flag per event
 
-FAULT is released 12.06 to 12.13 us (tt_iload_0.01_vdip_3.35; tt_iload_0.05_vdip_3.2) after VIN comes back from a dip (dip bench at tt, run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic), longer than the loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's band gives one low interval, not two. The dip bench drops VIN from 5 V to 3.2 and 3.35 V for 200 us at 10 and 50 mA (run 1): at most 1 interval (tt iload=0.01 vdip=3.2) (row dip_intervals), and VOUT within 0.4665 % (ff_cold iload=0.01 vdip=3.35) of 3.3 V after the release (row dip_recovery).
+FAULT is released 12.07 to 12.1 us (tt_iload_0.01_vdip_3.35; tt_iload_0.05_vdip_3.35) after VIN comes back from a dip (dip bench at tt, run 1, dropout_detector, pass_stage, ot_sensor from the extracted layout, 7 other blocks schematic), longer than the loop takes to pull VOUT back after a fast VIN step, so a dip of VIN into the flag's band gives one low interval, not two. The dip bench drops VIN from 5 V to 3.2 and 3.35 V for 200 us at 10 and 50 mA (run 1): at most 1 interval (tt iload=0.01 vdip=3.2) (row dip_intervals), and VOUT within 0.4664 % (ff_cold iload=0.01 vdip=3.35) of 3.3 V after the release (row dip_recovery).
 
 ### The behavioural model
 

@@ -1898,3 +1898,19 @@ shared by the 8 cores).
   benches 91.2 bench-minutes: flag 25.4, otsense 21.8, loop 11.1, regulation 9.0), with the loop and
   sense-hold benches' two AC runs each; ci_cpu is off the pending list. The figure still depends on
   the machine, as the two runs above show.
+
+## Figures that move between builds
+Runs: `.ci/run` in fresh clones at bb8fe40 and at 252f595 (the second differs from the first in
+documents and one post's code, not in any deck, cell or layout), 2026-12-26.
+- **What failed**: the same benches gave different figures in the two runs: hysteresis at ff_cold,
+  1 mA 5.812 and 5.844 mV, fault_delay's worst 1.9492 and 1.9027 us, lost_reference's worst 2.7142
+  and 2.6412 us, startup's worst 2.9735 and 2.9732%; the loop, sense-hold, dropout and uv figures
+  were equal. The crossings at 74534b6 moved against those at 84ec58e in the same way.
+- **Cause**: build/layout/pass_stage.merged.spice lists the same 45 capacitors (equal values and
+  nodes) in another order, with some terminals swapped, each time layout/extract.py runs Magic on
+  a new build; the detector's and the sensor's merged netlists were equal. The equations are the
+  same, but ngspice adds them in another order, and the transient benches near a threshold (the
+  flag's delay above all) follow the rounding.
+- **Fix (not made)**: layout/extract.py writing the capacitors in one order (terminals and lines
+  sorted); every figure of the sign-off would move once, so it waits for a change that reruns it.
+
